@@ -1,0 +1,27 @@
+import sys
+
+from vibrant_tiles.build import mos_primitive
+from vibrant_tiles.primitive import Device, Primitive
+
+PAIR = Primitive(
+    name="pair",
+    device="nfet_01v8",
+    w=20,
+    l=1,
+    fingers=4,
+    pattern="ABBA/BAAB",
+    devices={
+        "A": Device("M1", {"d": "D1", "g": "G1", "s": "S"}),
+        "B": Device("M2", {"d": "D2", "g": "G2", "s": "S"}),
+    },
+    dummies=1,
+    ring="ptap",
+)
+
+
+def build(build_dir="build"):
+    return mos_primitive(PAIR, build_dir)
+
+
+if __name__ == "__main__":
+    build(*sys.argv[1:])

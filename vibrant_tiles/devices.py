@@ -1,0 +1,169 @@
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from .tech import LAYERS, RULES, snap
+
+NAME_KEY = 1
+GROUP_KEY = 2
+DUMMY_NAME = "dummy"
+
+# contact strip between gates: one licon column with its diff enclosure
+STRIP = snap(RULES["licon.1"] + 2 * RULES["licon.5c"])
+# poly head band from the diff edge: licon spacing, licon, poly enclosure
+HEAD_LICON = RULES["licon.14"]
+HEAD_TOP = snap(HEAD_LICON + RULES["licon.1"] + RULES["licon.8a"])
+GATE_PAD_M1 = (0.38, 0.32)
+LI_PAD = snap(RULES["licon.1"] + 2 * RULES["li.5"])
+STRAP = snap(RULES["via.1a"] + 2 * RULES["via.4a"])
+
+
+class Drawing:
+    """A klayout cell with the kit's layers, drawn in um."""
+
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
+
+    def box(self, layer, x0, y0, x1, y1, properties=None):
+        box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+        shapes = self.cell.shapes(self.index[layer])
+        if properties:
+            return shapes.insert(box, self.layout.properties_id(properties))
+        return shapes.insert(box)
+
+    def centred(self, layer, x, y, width, height, properties=None):
+        return self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2, properties)
+
+    def label(self, net, layer, x0, y0, x1, y1):
+        self.box(layer, x0, y0, x1, y1)
+        self.box(layer + ".pin", x0, y0, x1, y1)
+        text = db.DText(net, db.DTrans(db.DVector(snap((x0 + x1) / 2), snap((y0 + y1) / 2))))
+        self.cell.shapes(self.index[layer + ".label"]).insert(text)
+
+    def region(self, layer):
+        return db.Region(self.cell.begin_shapes_rec(self.index[layer]))
+
+    def write(self, path):
+        self.layout.write(str(path))
+
+
+def cut_column(size, space, start, stop, margin):
+    """Centres of cuts of one size spread evenly over [start, stop] inside a margin."""
+    length = stop - start - 2 * margin
+    count = max(1, int((length - size) // (size + space) + 1 + 1e-9))
+    pitch = size + space
+    first = start + margin + size / 2 + (length - size - (count - 1) * pitch) / 2
+    return [snap(first + index * pitch) for index in range(count)]
+
+
+def licon_stack(drawing, x, y0, y1, metal=True, vias=False):
+    """Contact strip over diffusion: licon column, li1, and optionally mcon, met1 and via1."""
+    size = RULES["licon.1"]
+    for y in cut_column(size, RULES["licon.2"], y0, y1, RULES["licon.5c"]):
+        drawing.centred("licon", x, y, size, size)
+    drawing.box("li1", x - size / 2, y0 + RULES["licon.5c"] - RULES["li.5"],
+                x + size / 2, y1 - RULES["licon.5c"] + RULES["li.5"])
+    if not metal:
+        return
+    mcon = RULES["ct.1"]
+    for y in cut_column(mcon, RULES["ct.2"], y0, y1, RULES["m1.5"]):
+        drawing.centred("mcon", x, y, mcon, mcon)
+    drawing.box("met1", x - STRAP / 2, y0, x + STRAP / 2, y1)
+    if vias:
+        via = RULES["via.1a"]
+        for y in cut_column(via, RULES["via.2"], y0, y1, RULES["via.5a"]):
+            drawing.centred("via", x, y, via, via)
+
+
+@dataclass
+class Finger:
+    """One gate of a row, with where its head and strips lie."""
+
+    row: int
+    col: int
+    name: str
+    group: str
+    gate: tuple
+    pad: tuple
+    strips: tuple
+
+
+@dataclass
+class MosRow:
+    """A row of gates on one continuous diffusion."""
+
+    x0: float
+    y0: float
+    count: int
+    w: float
+    l: float
+    heads: str
+    pitch: float = field(init=False)
+
+    def __post_init__(self):
+        self.pitch = snap(self.l + STRIP)
+
+    @property
+    def x1(self):
+        return snap(self.x0 + self.count * self.pitch + STRIP)
+
+    @property
+    def y1(self):
+        return snap(self.y0 + self.w)
+
+    def strip_x(self, index):
+        return snap(self.x0 + index * self.pitch + STRIP / 2)
+
+    def gate_x(self, index):
+        return snap(self.x0 + index * self.pitch + STRIP + self.l / 2)
+
+    def head_y(self):
+        """Centre of the poly contact on each gate's head."""
+        half = RULES["licon.1"] / 2
+        if self.heads == "up":
+            return snap(self.y1 + HEAD_LICON + half)
+        return snap(self.y0 - HEAD_LICON - half)
+
+    def head_extent(self):
+        """Outer edge of the head band (poly and li1)."""
+        return snap(self.y1 + HEAD_TOP) if self.heads == "up" else snap(self.y0 - HEAD_TOP)
+
+
+def draw_mos_row(drawing, row, names, group, metal=True, row_index=0):
+    """Diffusion, gates with heads and contact strips of one row.
+
+    names holds the device name of each gate (DUMMY_NAME for a dummy). Gate
+    shapes carry the device name and the matched group as GDS properties.
+    """
+    drawing.box("diff", row.x0, row.y0, row.x1, row.y1)
+    size = RULES["licon.1"]
+    head_w = max(row.l, snap(size + 2 * RULES["licon.8"]))
+    head_y = row.head_y()
+    endcap = RULES["poly.8"]
+    fingers = []
+    for index, name in enumerate(names):
+        x = row.gate_x(index)
+        properties = {NAME_KEY: name, GROUP_KEY: group}
+        drawing.box("poly", x - row.l / 2, row.y0, x + row.l / 2, row.y1, properties)
+        if row.heads == "up":
+            drawing.box("poly", x - row.l / 2, row.y0 - endcap, x + row.l / 2, row.y0)
+            drawing.box("poly", x - head_w / 2, row.y1, x + head_w / 2, row.head_extent())
+        else:
+            drawing.box("poly", x - row.l / 2, row.y1, x + row.l / 2, row.y1 + endcap)
+            drawing.box("poly", x - head_w / 2, row.head_extent(), x + head_w / 2, row.y0)
+        drawing.centred("licon", x, head_y, size, size)
+        enclosure = RULES["npc.enc"]
+        drawing.centred("npc", x, head_y, size + 2 * enclosure, size + 2 * enclosure)
+        drawing.centred("li1", x, head_y, LI_PAD, LI_PAD)
+        if metal:
+            drawing.centred("mcon", x, head_y, RULES["ct.1"], RULES["ct.1"])
+            drawing.centred("met1", x, head_y, *GATE_PAD_M1)
+            drawing.centred("via", x, head_y, RULES["via.1a"], RULES["via.1a"])
+        gate = (snap(x - row.l / 2), row.y0, snap(x + row.l / 2), row.y1)
+        fingers.append(Finger(row_index, index, name, group, gate, (x, head_y), (index, index + 1)))
+    for index in range(row.count + 1):
+        licon_stack(drawing, row.strip_x(index), row.y0, row.y1, metal=metal, vias=metal)
+    return fingers

@@ -1,0 +1,99 @@
+from dataclasses import dataclass
+
+from .primitive import DUMMY
+
+
+@dataclass(frozen=True)
+class Unit:
+    row: int
+    col: int
+    letter: str
+
+    @property
+    def dummy(self):
+        return self.letter == DUMMY
+
+
+@dataclass
+class Tiling:
+    rows: int
+    cols: int
+    units: list
+    dummies: int
+
+    def row(self, index):
+        return [unit for unit in self.units if unit.row == index]
+
+    def centroids(self):
+        """Each device letter's centroid in unit steps (column, row)."""
+        found = {}
+        for unit in self.units:
+            if not unit.dummy:
+                found.setdefault(unit.letter, []).append((unit.col, unit.row))
+        return {letter: (sum(c for c, _ in cells) / len(cells), sum(r for _, r in cells) / len(cells))
+                for letter, cells in sorted(found.items())}
+
+    def outer(self, unit):
+        edge = self.dummies
+        return (unit.row < edge or unit.col < edge or unit.row >= self.rows - edge
+                or unit.col >= self.cols - edge)
+
+
+def tile(primitive):
+    """Expand the pattern into a grid with dummies on all four edges."""
+    pattern = primitive.rows
+    edge = primitive.dummies
+    cols = len(pattern[0]) + 2 * edge
+    rows = len(pattern) + 2 * edge
+    units = []
+    for row in range(rows):
+        for col in range(cols):
+            inner_row = row - edge
+            inner_col = col - edge
+            if 0 <= inner_row < len(pattern) and 0 <= inner_col < len(pattern[0]):
+                letter = pattern[inner_row][inner_col]
+            else:
+                letter = DUMMY
+            units.append(Unit(row, col, letter))
+    return Tiling(rows, cols, units, edge)
+
+
+class SharingError(ValueError):
+    pass
+
+
+def strip_nets(letters, devices, supply):
+    """Nets of the contact strips of one row of gates on shared diffusion.
+
+    A strip between two gates must carry a drain or source net of both. A
+    dummy takes its active neighbour's net on the strip they share, and the
+    ring's supply everywhere else. Returns len(letters) + 1 nets.
+    """
+    count = len(letters)
+    active = [index for index, letter in enumerate(letters) if letter != DUMMY]
+    choices = {}
+    for index in active:
+        device = devices[letters[index]]
+        choices[index] = [(device.net("d"), device.net("s")), (device.net("s"), device.net("d"))]
+
+    def solve(position, left_net):
+        if position == len(active):
+            return []
+        index = active[position]
+        for left, right in choices[index]:
+            previous = active[position - 1] if position else None
+            if previous is not None and previous == index - 1 and left != left_net:
+                continue
+            rest = solve(position + 1, right)
+            if rest is not None:
+                return [(left, right)] + rest
+        return None
+
+    solution = solve(0, None)
+    if solution is None:
+        raise SharingError(f"row {''.join(letters)} cannot share its diffusion")
+    nets = [supply] * (count + 1)
+    for index, (left, right) in zip(active, solution):
+        nets[index] = left
+        nets[index + 1] = right
+    return nets
