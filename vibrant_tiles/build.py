@@ -14,7 +14,7 @@ CHANNEL_TAIL = 0.3     # last track to the next row's diff
 BUS_GAP = 0.45
 
 
-def mos_primitive(primitive, build_dir, wiring=None):
+def mos_primitive(primitive, build_dir):
     """Draw a MOS primitive as a cell of its own, with its netlist, grid and routing record.
 
     Pattern rows alternate between a channel above and a channel below, so
@@ -22,7 +22,6 @@ def mos_primitive(primitive, build_dir, wiring=None):
     tie to it in li1.
     """
     tiling = tile(primitive)
-    wiring = wiring or {}
     drawing = Drawing(primitive.name)
     devices = primitive.devices
     supply = primitive.supply
@@ -43,7 +42,7 @@ def mos_primitive(primitive, build_dir, wiring=None):
 
     # nets of each row's strips and gates
     letters = {row: [unit.letter for unit in tiling.row(row)] for row in range(tiling.rows)}
-    wired = {row: list(wiring.get(row, letters[row])) for row in letters}
+    wired = {row: list(letters[row]) for row in letters}
     strips = {row: strip_nets(wired[row], devices, supply) for row in wired}
     gates = {row: [devices[letter].net("g") if letter in devices else supply for letter in wired[row]]
              for row in wired}
