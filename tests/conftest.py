@@ -1,0 +1,85 @@
+import json
+import shutil
+
+import klayout.db as db
+import pytest
+
+from cells import pair
+from vibrant_tiles.devices import GROUP_KEY, NAME_KEY
+from vibrant_tiles.tech import LAYERS
+
+
+@pytest.fixture(scope="session")
+def pair_build(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pair")
+    pair.build(folder)
+    return folder
+
+
+@pytest.fixture
+def pair_copy(pair_build, tmp_path):
+    """A private copy of the built pair that a test may damage."""
+    shutil.copytree(pair_build, tmp_path / "build")
+    folder = tmp_path / "build"
+    return {
+        "gds": folder / "gds" / "pair.gds",
+        "grid": folder / "gds" / "pair.grid.json",
+        "netlist": folder / "netlist" / "pair.spice",
+    }
+
+
+class Editor:
+    """Opens a GDS, lets a test change it in um, and writes it back."""
+
+    def __init__(self, path):
+        self.path = path
+        self.layout = db.Layout()
+        self.layout.read(str(path))
+        self.cell = self.layout.top_cell()
+
+    def layer(self, name):
+        return self.layout.layer(*LAYERS[name])
+
+    def shapes(self, name):
+        return self.cell.shapes(self.layer(name))
+
+    def units(self):
+        """Gate shapes with their properties, in file order."""
+        found = []
+        for shape in self.shapes("poly").each():
+            if shape.prop_id:
+                properties = dict(self.layout.properties(shape.prop_id))
+                found.append((shape, properties.get(NAME_KEY), properties.get(GROUP_KEY)))
+        return found
+
+    def unit_at(self, x, y):
+        for shape, name, group in self.units():
+            box = shape.dbox
+            if box.left <= x <= box.right and box.bottom <= y <= box.top:
+                return shape, name, group
+        raise LookupError(f"no unit at {x}, {y}")
+
+    def relabel(self, shape, name, group):
+        shape.prop_id = self.layout.properties_id({NAME_KEY: name, GROUP_KEY: group})
+
+    def cut(self, name, x0, y0, x1, y1):
+        merged = db.Region(self.shapes(name)) - db.Region(db.DBox(x0, y0, x1, y1).to_itype(self.layout.dbu))
+        self.shapes(name).clear()
+        self.shapes(name).insert(merged)
+
+    def add(self, name, x0, y0, x1, y1):
+        self.shapes(name).insert(db.DBox(x0, y0, x1, y1))
+
+    def write(self):
+        self.layout.write(str(self.path))
+
+
+@pytest.fixture
+def editor():
+    return Editor
+
+
+def edit_json(path, change):
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))

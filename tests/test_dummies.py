@@ -1,0 +1,81 @@
+import pytest
+
+from conftest import edit_json
+from vibrant_tiles.checks import dummies
+from vibrant_tiles.checks.common import CheckError
+
+# grid positions of the pair: columns and rows in um
+XS = [0.79, 2.08, 3.37, 4.66, 5.95, 7.24]
+YS = [25.02, 16.76, 11.26, 2.5]
+
+
+def run(files):
+    return dummies.check(files["gds"], files["grid"], files["netlist"])
+
+
+def test_clean_pair_passes(pair_copy):
+    result = run(pair_copy)
+    assert result.passed, result.report()
+    assert "16 outer units" in result.report()
+
+
+@pytest.mark.parametrize("row, col", [(0, 2), (1, 0), (3, 5)])
+def test_one_outer_unit_that_is_not_a_dummy_fails(pair_copy, editor, row, col):
+    gds = editor(pair_copy["gds"])
+    shape, name, group = gds.unit_at(XS[col], YS[row])
+    assert name == "dummy"
+    gds.relabel(shape, "M1", group)
+    gds.write()
+    result = run(pair_copy)
+    assert not result.passed
+    assert sum("not a dummy" in line for line in result.lines) == 1
+
+
+def test_wider_dummy_edge_than_drawn_fails(pair_copy):
+    edit_json(pair_copy["grid"], lambda grid: grid["primitives"][0].update(dummies=2))
+    result = run(pair_copy)
+    assert not result.passed
+
+
+def test_unit_missing_from_the_grid_fails(pair_copy, editor):
+    gds = editor(pair_copy["gds"])
+    shape, name, group = gds.unit_at(XS[0], YS[0])
+    shape.prop_id = 0
+    gds.write()
+    result = run(pair_copy)
+    assert not result.passed
+    assert any("row 0 column 0 holds 0 units" in line for line in result.lines)
+
+
+def test_unit_off_the_grid_fails(pair_copy):
+    edit_json(pair_copy["grid"], lambda grid: grid["primitives"][0]["x"].__setitem__(3, 4.67))
+    result = run(pair_copy)
+    assert not result.passed
+    assert any("at no grid position" in line for line in result.lines)
+
+
+def test_missing_grid_fails(pair_copy):
+    pair_copy["grid"].unlink()
+    with pytest.raises(CheckError, match="no grid"):
+        run(pair_copy)
+
+
+@pytest.mark.parametrize("text", ["{", "[]", '{"primitives": []}', '{"primitives": [{"name": "pair"}]}',
+                                  '{"primitives": [{"name": "pair", "supply": "VSS", "dummies": 1, "rows": 4, '
+                                  '"cols": 6, "x": [0.79], "y": [25.02, 16.76, 11.26, 2.5]}]}'])
+def test_garbled_grid_fails(pair_copy, text):
+    pair_copy["grid"].write_text(text)
+    with pytest.raises(CheckError):
+        run(pair_copy)
+
+
+def test_missing_gds_fails(pair_copy):
+    pair_copy["gds"].unlink()
+    with pytest.raises(CheckError):
+        run(pair_copy)
+
+
+def test_garbled_gds_fails(pair_copy):
+    pair_copy["gds"].write_text("not a layout")
+    with pytest.raises(CheckError):
+        run(pair_copy)
