@@ -1,10 +1,10 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := pair
+CELLS := pair bias_mirror load_mirror
 BUILD := build
 
-.PHONY: all cells check test signoff check-cells clean
+.PHONY: all cells netlists currents check test signoff check-cells check-current clean
 
 all: cells
 
@@ -17,8 +17,20 @@ $(VENV)/installed: pyproject.toml
 cells: $(VENV)/installed
 	$(PY) -m cells $(BUILD) $(CELLS)
 
+netlists: $(VENV)/installed
+	$(PY) -m cells --netlists $(BUILD) $(CELLS)
+
+# design currents for the router, committed under cells/currents; rerun after a netlist or bench change
+currents: netlists
+	$(PY) -m vibrant_tiles.operating --jobs 2 --design cells/currents $(CELLS)
+
 check-cells: cells
 	$(PY) -m vibrant_tiles.checks $(BUILD) $(CELLS)
+
+# fresh operating points of the built netlists at every corner, then the current-density check
+check-current: cells
+	$(PY) -m vibrant_tiles.operating --jobs 2 --out $(BUILD)/op $(CELLS)
+	$(PY) -m vibrant_tiles.checks --only current $(BUILD) $(CELLS)
 
 test: cells
 	$(PY) -m pytest -q
@@ -26,7 +38,7 @@ test: cells
 signoff: cells
 	signoff run signoff/opamp.toml
 
-check: test signoff
+check: test check-cells check-current signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -3,9 +3,17 @@ import sys
 
 
 def main(argv):
+    """python -m cells [--netlists] BUILD_DIR CELL ..."""
+    netlists = argv[:1] == ["--netlists"]
+    if netlists:
+        argv = argv[1:]
     build_dir, names = argv[0], argv[1:]
     for name in names:
-        importlib.import_module(f"cells.{name}").build(build_dir)
+        module = importlib.import_module(f"cells.{name}")
+        if netlists:
+            module.netlist(build_dir)
+        else:
+            module.build(build_dir)
 
 
 if __name__ == "__main__":

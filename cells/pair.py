@@ -1,6 +1,7 @@
 import sys
+from pathlib import Path
 
-from vibrant_tiles.build import mos_primitive
+from vibrant_tiles.build import load_currents, mos_primitive, write_netlist
 from vibrant_tiles.primitive import Device, Primitive
 
 PAIR = Primitive(
@@ -19,8 +20,15 @@ PAIR = Primitive(
 )
 
 
+CURRENTS = Path(__file__).parent / "currents" / "pair.json"
+
+
 def build(build_dir="build"):
-    return mos_primitive(PAIR, build_dir)
+    return mos_primitive(PAIR, build_dir, load_currents(CURRENTS))
+
+
+def netlist(build_dir="build"):
+    write_netlist(PAIR, build_dir)
 
 
 if __name__ == "__main__":

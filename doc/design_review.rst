@@ -43,9 +43,9 @@ First review
    * - O5
      - li1 and licon have no current-density figure in the technology LEF.
      - minor
-     - li1 and licon carry at most one finger's current, inside its contact strip, and the check's report says so.
-     - current-density case of a contact strip carrying two fingers' current
-     - pending
+     - li1 and licon carry at most one finger's current for each gate edge that their contact strip borders, so a strip shared by two fingers carries both and li1 never routes between strips. The check's report states the rule.
+     - current-density case of a contact strip at a row end carrying two fingers' current, which fails
+     - done
    * - B1
      - The kit's channel noise is about 3.4 times the long-channel value in power, so the lecture's noise expression is a factor of 2 low in density.
      - major
@@ -62,8 +62,8 @@ First review
      - A 0.14 um met1 strap at 300 uA passes at ss_125 against the 90 C figure.
      - minor
      - Each limit is derated from 90 C by Black's law with n = 2 and Ea = 0.9 eV.
-     - a 0.14 um met1 case at 300 uA at ss_125 that must fail, and one just inside the derated limit
-     - pending
+     - a 0.14 um met1 case at 300 uA at ss_125 that fails, and one just inside the derated limit that passes
+     - done
    * - B4
      - The estimated CI time was about 50 minutes on 2 cores.
      - note
@@ -105,9 +105,9 @@ Second review
    * - Vias
      - The current-density check judged segments by width only, so one via between a wide met1 track and a wide met2 strap could carry almost four times its derated limit at 125 C.
      - major
-     - The routing record lists every via and contact group with its layer, cut count and the terminals it feeds. The count is chosen from the current, and the check fails where cuts times the derated per-cut limit is below the largest current over all corners.
-     - current-density cases with a single via1 cut at 300 uA
-     - pending
+     - The routing record lists every via and contact group with its layer, cut count, box and the terminals it feeds. The router chooses the count from the design current, and the check counts the cuts in the GDS and fails where cuts times the derated per-cut limit is below the current at any corner.
+     - current-density case of a single via1 cut at 300 uA, which fails; the bus vias of ``bias_mirror`` and ``load_mirror`` are drawn with three cuts
+     - done
    * - Wiring
      - The centroid check read device names from the gate properties, so a row wired AABB under labels that read BAAB passed, with centroids a whole finger pitch apart.
      - major

@@ -83,3 +83,22 @@ def edit_json(path, change):
     data = json.loads(path.read_text())
     change(data)
     path.write_text(json.dumps(data))
+
+
+def grid_positions(files):
+    """Column and row centres of the pair's grid, in um."""
+    entry = json.loads(files["grid"].read_text())["primitives"][0]
+    return entry["x"], entry["y"]
+
+
+def ring_edges(files):
+    """Outer and inner edge of the ring's tap loop, in um."""
+    layout = db.Layout()
+    layout.read(str(files["gds"]))
+    taps = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*LAYERS["tap"]))).merged()
+    polygon = next(iter(taps.each()))
+    hole = db.Polygon(list(polygon.each_point_hole(0))).bbox()
+    outer = polygon.bbox()
+    scale = layout.dbu
+    return ((outer.left * scale, outer.bottom * scale, outer.right * scale, outer.top * scale),
+            (hole.left * scale, hole.bottom * scale, hole.right * scale, hole.top * scale))

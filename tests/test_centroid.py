@@ -4,8 +4,7 @@ import pytest
 from vibrant_tiles.checks import centroid
 from vibrant_tiles.checks.common import CheckError
 
-# an M1 finger of the first pattern row
-M1_X, M1_Y = 2.08, 16.76
+from conftest import grid_positions
 
 
 class Unit:
@@ -49,8 +48,10 @@ def test_centroid_is_area_weighted():
 def test_moved_gate_in_the_gds(pair_copy, editor, dx, passes):
     # one of four equal fingers moved by 4 steps moves its device's centroid by one; a gate moved
     # along its width would leave diffusion joining drain and source, so only x is moved here
+    # an M1 finger of the first pattern row
+    xs, ys = grid_positions(pair_copy)
     gds = editor(pair_copy["gds"])
-    shape, name, group = gds.unit_at(M1_X, M1_Y)
+    shape, name, group = gds.unit_at(xs[1], ys[1])
     assert name == "M1"
     shape.transform(db.DTrans(db.DVector(dx, 0)))
     gds.write()
@@ -59,8 +60,10 @@ def test_moved_gate_in_the_gds(pair_copy, editor, dx, passes):
 
 
 def test_property_that_disagrees_with_the_wiring_fails(pair_copy, editor):
+    # an M1 finger of the first pattern row
+    xs, ys = grid_positions(pair_copy)
     gds = editor(pair_copy["gds"])
-    shape, name, group = gds.unit_at(M1_X, M1_Y)
+    shape, name, group = gds.unit_at(xs[1], ys[1])
     gds.relabel(shape, "M2", group)
     gds.write()
     result = centroid.check(pair_copy["gds"], pair_copy["netlist"])

@@ -1,13 +1,8 @@
 import pytest
 
-from conftest import edit_json
+from conftest import edit_json, grid_positions
 from vibrant_tiles.checks import dummies
 from vibrant_tiles.checks.common import CheckError
-
-# grid positions of the pair: columns and rows in um
-XS = [0.79, 2.08, 3.37, 4.66, 5.95, 7.24]
-YS = [25.02, 16.76, 11.26, 2.5]
-
 
 def run(files):
     return dummies.check(files["gds"], files["grid"], files["netlist"])
@@ -21,8 +16,9 @@ def test_clean_pair_passes(pair_copy):
 
 @pytest.mark.parametrize("row, col", [(0, 2), (1, 0), (3, 5)])
 def test_one_outer_unit_that_is_not_a_dummy_fails(pair_copy, editor, row, col):
+    xs, ys = grid_positions(pair_copy)
     gds = editor(pair_copy["gds"])
-    shape, name, group = gds.unit_at(XS[col], YS[row])
+    shape, name, group = gds.unit_at(xs[col], ys[row])
     assert name == "dummy"
     gds.relabel(shape, "M1", group)
     gds.write()
@@ -38,8 +34,9 @@ def test_wider_dummy_edge_than_drawn_fails(pair_copy):
 
 
 def test_unit_missing_from_the_grid_fails(pair_copy, editor):
+    xs, ys = grid_positions(pair_copy)
     gds = editor(pair_copy["gds"])
-    shape, name, group = gds.unit_at(XS[0], YS[0])
+    shape, name, group = gds.unit_at(xs[0], ys[0])
     shape.prop_id = 0
     gds.write()
     result = run(pair_copy)
@@ -48,7 +45,8 @@ def test_unit_missing_from_the_grid_fails(pair_copy, editor):
 
 
 def test_unit_off_the_grid_fails(pair_copy):
-    edit_json(pair_copy["grid"], lambda grid: grid["primitives"][0]["x"].__setitem__(3, 4.67))
+    xs, ys = grid_positions(pair_copy)
+    edit_json(pair_copy["grid"], lambda grid: grid["primitives"][0]["x"].__setitem__(3, xs[3] + 0.01))
     result = run(pair_copy)
     assert not result.passed
     assert any("at no grid position" in line for line in result.lines)

@@ -40,7 +40,8 @@ def test_routing_record_names_nets_and_terminals(pair_build):
     for item in record["segments"] + record["vias"]:
         assert item["net"] and item["feeds"]
     gates = {feed for item in record["segments"] for feed in item["feeds"] if feed.endswith(":g")}
-    assert len(gates) == 12
+    assert len([gate for gate in gates if gate.startswith("M")]) == 8
+    assert len(gates) == 24
 
 
 def test_port_without_device_is_refused(tmp_path):

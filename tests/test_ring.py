@@ -1,12 +1,9 @@
 import pytest
 
-from conftest import edit_json
+from conftest import edit_json, ring_edges
 from vibrant_tiles.checks import ring
 from vibrant_tiles.checks.common import CheckError
 
-# the pair's ring: outer edge and inner edge in um
-OUTER = (-1.01, -1.01, 11.47, 28.53)
-INNER = (-0.6, -0.6, 11.06, 28.12)
 STEP = 0.005
 
 
@@ -28,10 +25,11 @@ def test_clean_pair_passes(pair_copy):
 
 @pytest.mark.parametrize("side", ["left", "top"])
 def test_tap_gap_of_one_grid_step_fails(pair_copy, editor, side):
+    outer, inner = ring_edges(pair_copy)
     if side == "left":
-        gap = (OUTER[0] - 0.1, 14.0, INNER[0] + 0.05, 14.0 + STEP)
+        gap = (outer[0] - 0.1, 14.0, inner[0] + 0.05, 14.0 + STEP)
     else:
-        gap = (5.0, INNER[3] - 0.05, 5.0 + STEP, OUTER[3] + 0.1)
+        gap = (5.0, inner[3] - 0.05, 5.0 + STEP, outer[3] + 0.1)
     result = damaged(pair_copy, editor, lambda gds: gds.cut("tap", *gap))
     assert not result.passed
     assert any("no closed tap loop" in line for line in result.lines)
@@ -39,7 +37,8 @@ def test_tap_gap_of_one_grid_step_fails(pair_copy, editor, side):
 
 @pytest.mark.parametrize("layer", ["met1", "li1"])
 def test_metal_gap_of_one_grid_step_fails(pair_copy, editor, layer):
-    gap = (OUTER[0] - 0.1, 14.0, INNER[0], 14.0 + STEP)
+    outer, inner = ring_edges(pair_copy)
+    gap = (outer[0] - 0.1, 14.0, inner[0], 14.0 + STEP)
     result = damaged(pair_copy, editor, lambda gds: gds.cut(layer, *gap))
     assert not result.passed
     assert any(f"{layer} leaves the tap loop bare" in line for line in result.lines)
@@ -51,19 +50,22 @@ def test_ring_removed_fails(pair_copy, editor):
 
 
 def test_side_without_licon_fails(pair_copy, editor):
-    result = damaged(pair_copy, editor, lambda gds: gds.cut("licon", OUTER[0] - 1, INNER[3], OUTER[2] + 1, OUTER[3] + 1))
+    outer, inner = ring_edges(pair_copy)
+    result = damaged(pair_copy, editor, lambda gds: gds.cut("licon", outer[0] - 1, inner[3], outer[2] + 1, outer[3] + 1))
     assert not result.passed
     assert any("no licon on the top side" in line for line in result.lines)
 
 
 def test_nsdm_over_a_ptap_ring_fails(pair_copy, editor):
-    result = damaged(pair_copy, editor, lambda gds: gds.add("nsdm", OUTER[0] - 0.2, 10.0, INNER[0] - 0.1, 11.0))
+    outer, inner = ring_edges(pair_copy)
+    result = damaged(pair_copy, editor, lambda gds: gds.add("nsdm", outer[0] - 0.2, 10.0, inner[0] - 0.1, 11.0))
     assert not result.passed
     assert any("nsdm over the ptap ring" in line for line in result.lines)
 
 
 def test_nwell_over_a_ptap_ring_fails(pair_copy, editor):
-    result = damaged(pair_copy, editor, lambda gds: gds.add("nwell", OUTER[0] - 1, 10.0, INNER[0] - 0.1, 11.0))
+    outer, inner = ring_edges(pair_copy)
+    result = damaged(pair_copy, editor, lambda gds: gds.add("nwell", outer[0] - 1, 10.0, inner[0] - 0.1, 11.0))
     assert not result.passed
 
 
@@ -76,7 +78,8 @@ def test_grid_that_states_ntap_fails(pair_copy):
 
 
 def test_diff_outside_the_ring_fails(pair_copy, editor):
-    result = damaged(pair_copy, editor, lambda gds: gds.add("diff", OUTER[2] + 1, 5.0, OUTER[2] + 2, 6.0))
+    outer, inner = ring_edges(pair_copy)
+    result = damaged(pair_copy, editor, lambda gds: gds.add("diff", outer[2] + 1, 5.0, outer[2] + 2, 6.0))
     assert not result.passed
     assert any(line.startswith("diff at") and "in no ring" in line for line in result.lines)
 

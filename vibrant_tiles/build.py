@@ -1,25 +1,78 @@
 import json
 from pathlib import Path
 
-from . import netlister, router
-from .devices import DUMMY_NAME, LI_PAD, MosRow, Drawing, draw_mos_row
+from . import electromigration, netlister, router
+from .devices import DUMMY_NAME, GATE_PAD_M1, HEAD_LICON, LI_PAD, MosRow, Drawing, draw_mos_row
 from .ring import WIDTH as RING_WIDTH, draw_ring
-from .tech import RULES, snap
+from .tech import RULES, kit, snap
 from .tiler import strip_nets, tile
 
 ROW_GAP = 0.5          # diff to diff between rows that face away from each other
-RING_GAP = 0.6         # diff to ring tap
-TRACK_CLEAR = 0.6      # diff edge to the first track
+# diff to ring tap: a dummy's poly contact must clear the ring's psdm-covered tap
+RING_GAP = snap(HEAD_LICON + RULES["licon.1"] + RULES["licon.9"] + RULES["psd.5a"])
+# diff edge to the first track: the gate's met1 pad, then met1 spacing
+TRACK_CLEAR = snap(HEAD_LICON + RULES["licon.1"] / 2 + GATE_PAD_M1[1] / 2 + RULES["m1.2"])
 CHANNEL_TAIL = 0.3     # last track to the next row's diff
 BUS_GAP = 0.45
 
 
-def mos_primitive(primitive, build_dir):
+def load_currents(path):
+    """Design currents of a cell: each terminal's largest magnitude at each corner temperature."""
+    path = Path(path)
+    if not path.is_file():
+        raise router.RoutingError(f"{path}: no design currents; run make currents")
+    data = json.loads(path.read_text())
+    return {terminal: {float(temp): amps for temp, amps in values.items()}
+            for terminal, values in data["terminals"].items()}
+
+
+def wiring(primitive, tiling):
+    """Letters, strip nets and netlist instances of every row, keyed by (row, column)."""
+    devices = primitive.devices
+    supply = primitive.supply
+    letters = {row: [unit.letter for unit in tiling.row(row)] for row in range(tiling.rows)}
+    strips = {row: strip_nets(letters[row], devices, supply) for row in letters}
+    instances = {}
+    counters = {}
+    for row in range(tiling.rows):
+        for col, letter in enumerate(letters[row]):
+            left, right = strips[row][col], strips[row][col + 1]
+            if letter in devices:
+                device = devices[letter]
+                base = device.name
+                drain, source = (left, right) if left == device.net("d") else (right, left)
+                gate = device.net("g")
+            else:
+                base = "DUM"
+                drain, source, gate = left, right, supply
+            counters[base] = counters.get(base, 0) + 1
+            instances[(row, col)] = netlister.Instance(f"{base}_{counters[base]}", primitive.device,
+                                                       (drain, gate, source, supply),
+                                                       {"L": primitive.l, "W": primitive.unit_w})
+    return letters, strips, instances
+
+
+def ports(primitive, instances):
+    """Every net of the cell, sorted, with the ring's supply last."""
+    nets = {net for instance in instances.values() for net in instance.nets} - {primitive.supply}
+    return sorted(nets) + [primitive.supply]
+
+
+def write_netlist(primitive, build_dir, instances=None):
+    if instances is None:
+        instances = wiring(primitive, tile(primitive))[2]
+    folder = Path(build_dir) / "netlist"
+    folder.mkdir(parents=True, exist_ok=True)
+    ordered = [instances[key] for key in sorted(instances)]
+    netlister.write(folder / f"{primitive.name}.spice", primitive.name, ports(primitive, instances), ordered)
+
+
+def mos_primitive(primitive, build_dir, currents):
     """Draw a MOS primitive as a cell of its own, with its netlist, grid and routing record.
 
     Pattern rows alternate between a channel above and a channel below, so
     that each channel is fed from one side only. Dummy rows face the ring and
-    tie to it in li1.
+    tie to it in li1. Track, bus and via sizes follow the design currents.
     """
     tiling = tile(primitive)
     drawing = Drawing(primitive.name)
@@ -28,6 +81,7 @@ def mos_primitive(primitive, build_dir):
     edge = tiling.dummies
     length = primitive.l
     width = primitive.unit_w
+    sizer = router.Sizer(currents, electromigration.read_limits(kit(primitive.kit).tech_lef))
 
     # rows from the top, with the side their heads face
     faces = []
@@ -40,22 +94,34 @@ def mos_primitive(primitive, build_dir):
         else:
             faces.append("up" if inner % 2 == 0 else "down")
 
-    # nets of each row's strips and gates
-    letters = {row: [unit.letter for unit in tiling.row(row)] for row in range(tiling.rows)}
-    wired = {row: list(letters[row]) for row in letters}
-    strips = {row: strip_nets(wired[row], devices, supply) for row in wired}
-    gates = {row: [devices[letter].net("g") if letter in devices else supply for letter in wired[row]]
-             for row in wired}
+    letters, strips, instances = wiring(primitive, tiling)
 
-    # channel heights
-    def channel_nets(row):
-        return list(dict.fromkeys([net for net in strips[row] + gates[row]]))
+    def strip_feeds(row, index):
+        feeds = []
+        for col in (index - 1, index):
+            if 0 <= col < tiling.cols:
+                instance = instances[(row, col)]
+                terminal = "d" if instance.nets[0] == strips[row][index] else "s"
+                feeds.append(f"{instance.name}:{terminal}")
+        return feeds
 
+    def gate_net(row, col):
+        return instances[(row, col)].nets[1]
+
+    # track widths of each channel from the current of its net
+    channel_nets = {}
     channel_height = {}
     for row, face in enumerate(faces):
-        if face in ("up", "down"):
-            count = len(channel_nets(row))
-            channel_height[row] = snap(TRACK_CLEAR + (count - 1) * router.TRACK_PITCH + router.TRACK + CHANNEL_TAIL)
+        if face not in ("up", "down"):
+            continue
+        feeds = {}
+        for index, net in enumerate(strips[row]):
+            feeds.setdefault(net, []).extend(strip_feeds(row, index))
+        for col in range(tiling.cols):
+            feeds.setdefault(gate_net(row, col), []).append(f"{instances[(row, col)].name}:g")
+        channel_nets[row] = {net: sizer.width("met1", feeds[net]) for net in feeds}
+        channel_height[row] = snap(TRACK_CLEAR + router.channel_depth(list(channel_nets[row].values()))
+                                   + CHANNEL_TAIL)
 
     # place rows from the bottom up
     y = 0.0
@@ -70,79 +136,46 @@ def mos_primitive(primitive, build_dir):
         if face == "up":
             y += channel_height[row]
         elif row > 0:
-            above = faces[row - 1]
-            y += ROW_GAP if not (face == "ring_down" and above == "ring_down") else ROW_GAP
+            y += ROW_GAP
     top = rows[0]
     bottom = rows[tiling.rows - 1]
     array = (top.x0, bottom.y0, top.x1, top.y1)
+    routes = router.Router(drawing, sizer)
 
-    # draw rows
-    fingers = []
-    instances = []
-    counters = {}
+    # draw rows, recording each contact strip and gate head
     for row in range(tiling.rows):
         metal = faces[row] in ("up", "down")
-        names = []
-        for unit in tiling.row(row):
-            names.append(devices[unit.letter].name if unit.letter in devices else DUMMY_NAME)
-        fingers += draw_mos_row(drawing, rows[row], names, primitive.name, metal=metal, row_index=row)
-        for col, letter in enumerate(wired[row]):
-            left, right = strips[row][col], strips[row][col + 1]
-            if letter in devices:
-                device = devices[letter]
-                base = device.name
-                drain, source = (left, right) if left == device.net("d") else (right, left)
-                gate = device.net("g")
-            else:
-                base = "DUM"
-                drain, source, gate = left, right, supply
-            counters[base] = counters.get(base, 0) + 1
-            instances.append(netlister.Instance(f"{base}_{counters[base]}", primitive.device,
-                                                (drain, gate, source, supply),
-                                                {"L": length, "W": width}))
-
-    # strip and gate terminals fed by each strap
-    terminal_names = {}
-    for index, instance in enumerate(instances):
-        terminal_names[(index // tiling.cols, index % tiling.cols)] = instance.name
+        names = [devices[letter].name if letter in devices else DUMMY_NAME for letter in letters[row]]
+        fingers, contacts = draw_mos_row(drawing, rows[row], names, primitive.name, metal=metal, row_index=row)
+        for index, strip in enumerate(contacts):
+            record(routes, strips[row][index], strip, strip_feeds(row, index))
+        for col, finger in enumerate(fingers):
+            record(routes, gate_net(row, col), finger.head, [f"{instances[(row, col)].name}:g"])
 
     # dummy rows: li1 from every strip and head out to the ring
     ring_inner = (array[0] - RING_GAP, array[1] - RING_GAP, array[2] + RING_GAP, array[3] + RING_GAP)
-
     channels = []
     for row, face in enumerate(faces):
         mos = rows[row]
         if face in ("ring_up", "ring_down"):
-            target = ring_inner[3] if face == "ring_up" else ring_inner[1]
+            target = ring_inner[3] + 0.01 if face == "ring_up" else ring_inner[1] - 0.01
             for index in range(tiling.cols + 1):
-                x = mos.strip_x(index)
-                half = RULES["licon.1"] / 2
-                if face == "ring_up":
-                    drawing.box("li1", x - half, mos.y1 - 0.1, x + half, target + 0.01)
-                else:
-                    drawing.box("li1", x - half, target - 0.01, x + half, mos.y0 + 0.1)
-            for index in range(tiling.cols):
-                x = mos.gate_x(index)
-                half = LI_PAD / 2
-                head = mos.head_y()
-                if face == "ring_up":
-                    drawing.box("li1", x - half, head, x + half, target + 0.01)
-                else:
-                    drawing.box("li1", x - half, target - 0.01, x + half, head)
+                start = mos.y1 - 0.1 if face == "ring_up" else mos.y0 + 0.1
+                routes.segment(strips[row][index], "li1", mos.strip_x(index), start, mos.strip_x(index), target,
+                               RULES["licon.1"], strip_feeds(row, index))
+            for col in range(tiling.cols):
+                routes.segment(supply, "li1", mos.gate_x(col), mos.head_y(), mos.gate_x(col), target, LI_PAD,
+                               [f"{instances[(row, col)].name}:g"])
             continue
         up = face == "up"
         edge_y = mos.y1 + TRACK_CLEAR if up else mos.y0 - TRACK_CLEAR
-        channel = router.Channel(f"row{row}", snap(edge_y), 1 if up else -1)
+        channel = router.Channel(f"row{row}", snap(edge_y), 1 if up else -1, widths=channel_nets[row])
         for index, net in enumerate(strips[row]):
-            feeds = []
-            for col in (index - 1, index):
-                if 0 <= col < tiling.cols:
-                    feeds.append(f"{terminal_names[(row, col)]}:{'d' if instances[row * tiling.cols + col].nets[0] == net else 's'}")
-            channel.add(net, mos.strip_x(index), mos.y0, mos.y1, feeds)
-        for index, net in enumerate(gates[row]):
+            channel.add(net, mos.strip_x(index), mos.y0, mos.y1, strip_feeds(row, index))
+        for col in range(tiling.cols):
             pad = mos.head_y()
-            channel.add(net, mos.gate_x(index), pad - router.VIA_END, pad + router.VIA_END,
-                        [f"{terminal_names[(row, index)]}:g"])
+            channel.add(gate_net(row, col), mos.gate_x(col), pad - router.VIA_END, pad + router.VIA_END,
+                        [f"{instances[(row, col)].name}:g"])
         channels.append(channel)
 
     # nets in several channels get a bus on the right; the supply runs into the ring
@@ -151,15 +184,14 @@ def mos_primitive(primitive, build_dir):
         for net in channel.nets:
             counts[net] = counts.get(net, 0) + 1
     joins = [net for net in counts if counts[net] > 1 and net != supply]
-    routes = router.Router(drawing)
-    bus_x0 = snap(array[2] + BUS_GAP)
-    bus_end = routes.route(channels, bus_x0, joins, extend={})
+    bus_end = routes.route(channels, snap(array[2] + BUS_GAP), joins)
     if joins:
         ring_inner = (ring_inner[0], ring_inner[1], snap(max(ring_inner[2], bus_end + BUS_GAP)), ring_inner[3])
     for channel in channels:
         if supply in channel.nets:
             y = channel.track_y(supply)
-            drawing.box("met1", ring_inner[0] - 0.01, y - router.TRACK / 2, ring_inner[2] + 0.01, y + router.TRACK / 2)
+            routes.segment(supply, "met1", ring_inner[0] - 0.01, y, ring_inner[2] + 0.01, y,
+                           channel.width(supply), channel.feeds(supply))
 
     # implant and ring
     enclosure = RULES["nsd.enc"]
@@ -168,27 +200,24 @@ def mos_primitive(primitive, build_dir):
     outer = draw_ring(drawing, ring_inner, primitive.ring, supply)
 
     # port labels on the first track of each net
-    ports = []
+    labelled = set()
     for channel in channels:
         for net in channel.nets:
-            if net == supply or net in ports:
+            if net == supply or net in labelled:
                 continue
-            ports.append(net)
+            labelled.add(net)
             y = channel.track_y(net)
-            xs = [strap.x for strap in channel.straps if strap.net == net]
-            x = min(xs)
-            drawing.label(net, "met1", x - 0.13, y - router.TRACK / 2, x + 0.13, y + router.TRACK / 2)
-    ports = sorted(ports) + [supply]
+            half = channel.width(net) / 2
+            x = min(strap.x for strap in channel.straps if strap.net == net)
+            drawing.label(net, "met1", x - 0.13, y - half, x + 0.13, y + half)
 
     build_dir = Path(build_dir)
     gds_dir = build_dir / "gds"
-    netlist_dir = build_dir / "netlist"
     gds_dir.mkdir(parents=True, exist_ok=True)
-    netlist_dir.mkdir(parents=True, exist_ok=True)
     drawing.box("boundary", *outer)
     drawing.write(gds_dir / f"{primitive.name}.gds")
     routes.record(gds_dir / f"{primitive.name}.routes.json")
-    netlister.write(netlist_dir / f"{primitive.name}.spice", primitive.name, ports, instances)
+    write_netlist(primitive, build_dir, instances)
     grid = {
         "cell": primitive.name,
         "primitives": [{
@@ -209,4 +238,12 @@ def mos_primitive(primitive, build_dir):
     with open(gds_dir / f"{primitive.name}.grid.json", "w") as handle:
         json.dump(grid, handle, indent=1)
         handle.write("\n")
-    return drawing, ports
+    return drawing, ports(primitive, instances)
+
+
+def record(routes, net, contacts, feeds):
+    """Enter a strip's or head's cuts and conductors into the routing record."""
+    for layer, cuts, box in contacts.cuts:
+        routes.group(net, layer, cuts, box, feeds)
+    for layer, width, start, end in contacts.conductors:
+        routes.segment(net, layer, *start, *end, width, feeds, draw=False)

@@ -10,12 +10,15 @@ DUMMY_NAME = "dummy"
 
 # contact strip between gates: one licon column with its diff enclosure
 STRIP = snap(RULES["licon.1"] + 2 * RULES["licon.5c"])
-# poly head band from the diff edge: licon spacing, licon, poly enclosure
-HEAD_LICON = RULES["licon.14"]
+# poly head band from the diff edge: licon spacing, licon, poly enclosure; the
+# pfet's psdm around its diffusion sets the larger spacing, used for both types
+HEAD_LICON = max(RULES["licon.14"], snap(RULES["licon.9"] + RULES["psd.5a"]))
 HEAD_TOP = snap(HEAD_LICON + RULES["licon.1"] + RULES["licon.8a"])
 GATE_PAD_M1 = (0.38, 0.32)
 LI_PAD = snap(RULES["licon.1"] + 2 * RULES["li.5"])
 STRAP = snap(RULES["via.1a"] + 2 * RULES["via.4a"])
+# gate to gate, so that the met1 gate pad clears the strip's met1 by m1.2
+MIN_PITCH = 0.93
 
 
 class Drawing:
@@ -59,23 +62,45 @@ def cut_column(size, space, start, stop, margin):
     return [snap(first + index * pitch) for index in range(count)]
 
 
+@dataclass
+class Contacts:
+    """What one contact strip or gate head holds: cut groups and conductors, as boxes in um."""
+
+    cuts: list = field(default_factory=list)        # (layer, count, box)
+    conductors: list = field(default_factory=list)  # (layer, width, from, to)
+
+
+def cut_group(drawing, layer, size, xs, ys):
+    for x in xs:
+        for y in ys:
+            drawing.centred(layer, x, y, size, size)
+    half = size / 2
+    box = (snap(min(xs) - half), snap(min(ys) - half), snap(max(xs) + half), snap(max(ys) + half))
+    return (layer, len(xs) * len(ys), box)
+
+
 def licon_stack(drawing, x, y0, y1, metal=True, vias=False):
     """Contact strip over diffusion: licon column, li1, and optionally mcon, met1 and via1."""
+    contacts = Contacts()
     size = RULES["licon.1"]
-    for y in cut_column(size, RULES["licon.2"], y0, y1, RULES["licon.5c"]):
-        drawing.centred("licon", x, y, size, size)
-    drawing.box("li1", x - size / 2, y0 + RULES["licon.5c"] - RULES["li.5"],
-                x + size / 2, y1 - RULES["licon.5c"] + RULES["li.5"])
+    ys = cut_column(size, RULES["licon.2"], y0, y1, RULES["licon.5c"])
+    contacts.cuts.append(cut_group(drawing, "licon", size, [x], ys))
+    bottom = snap(y0 + RULES["licon.5c"] - RULES["li.5"])
+    top = snap(y1 - RULES["licon.5c"] + RULES["li.5"])
+    drawing.box("li1", x - size / 2, bottom, x + size / 2, top)
+    contacts.conductors.append(("li1", size, (x, bottom), (x, top)))
     if not metal:
-        return
+        return contacts
     mcon = RULES["ct.1"]
-    for y in cut_column(mcon, RULES["ct.2"], y0, y1, RULES["m1.5"]):
-        drawing.centred("mcon", x, y, mcon, mcon)
+    ys = cut_column(mcon, RULES["ct.2"], y0, y1, RULES["m1.5"])
+    contacts.cuts.append(cut_group(drawing, "mcon", mcon, [x], ys))
     drawing.box("met1", x - STRAP / 2, y0, x + STRAP / 2, y1)
+    contacts.conductors.append(("met1", STRAP, (x, y0), (x, y1)))
     if vias:
         via = RULES["via.1a"]
-        for y in cut_column(via, RULES["via.2"], y0, y1, RULES["via.5a"]):
-            drawing.centred("via", x, y, via, via)
+        ys = cut_column(via, RULES["via.2"], y0, y1, RULES["via.5a"])
+        contacts.cuts.append(cut_group(drawing, "via", via, [x], ys))
+    return contacts
 
 
 @dataclass
@@ -89,6 +114,7 @@ class Finger:
     gate: tuple
     pad: tuple
     strips: tuple
+    head: Contacts
 
 
 @dataclass
@@ -102,23 +128,25 @@ class MosRow:
     l: float
     heads: str
     pitch: float = field(init=False)
+    strip: float = field(init=False)
 
     def __post_init__(self):
-        self.pitch = snap(self.l + STRIP)
+        self.pitch = max(snap(self.l + STRIP), MIN_PITCH)
+        self.strip = snap(self.pitch - self.l)
 
     @property
     def x1(self):
-        return snap(self.x0 + self.count * self.pitch + STRIP)
+        return snap(self.x0 + self.count * self.pitch + self.strip)
 
     @property
     def y1(self):
         return snap(self.y0 + self.w)
 
     def strip_x(self, index):
-        return snap(self.x0 + index * self.pitch + STRIP / 2)
+        return snap(self.x0 + index * self.pitch + self.strip / 2)
 
     def gate_x(self, index):
-        return snap(self.x0 + index * self.pitch + STRIP + self.l / 2)
+        return snap(self.x0 + index * self.pitch + self.strip + self.l / 2)
 
     def head_y(self):
         """Centre of the poly contact on each gate's head."""
@@ -133,7 +161,7 @@ class MosRow:
 
 
 def draw_mos_row(drawing, row, names, group, metal=True, row_index=0):
-    """Diffusion, gates with heads and contact strips of one row.
+    """Diffusion, gates with heads and contact strips of one row; returns its fingers and strips.
 
     names holds the device name of each gate (DUMMY_NAME for a dummy). Gate
     shapes carry the device name and the matched group as GDS properties.
@@ -154,16 +182,17 @@ def draw_mos_row(drawing, row, names, group, metal=True, row_index=0):
         else:
             drawing.box("poly", x - row.l / 2, row.y1, x + row.l / 2, row.y1 + endcap)
             drawing.box("poly", x - head_w / 2, row.head_extent(), x + head_w / 2, row.y0)
-        drawing.centred("licon", x, head_y, size, size)
+        head = Contacts()
+        head.cuts.append(cut_group(drawing, "licon", size, [x], [head_y]))
         enclosure = RULES["npc.enc"]
         drawing.centred("npc", x, head_y, size + 2 * enclosure, size + 2 * enclosure)
         drawing.centred("li1", x, head_y, LI_PAD, LI_PAD)
         if metal:
-            drawing.centred("mcon", x, head_y, RULES["ct.1"], RULES["ct.1"])
+            head.cuts.append(cut_group(drawing, "mcon", RULES["ct.1"], [x], [head_y]))
             drawing.centred("met1", x, head_y, *GATE_PAD_M1)
-            drawing.centred("via", x, head_y, RULES["via.1a"], RULES["via.1a"])
+            head.cuts.append(cut_group(drawing, "via", RULES["via.1a"], [x], [head_y]))
         gate = (snap(x - row.l / 2), row.y0, snap(x + row.l / 2), row.y1)
-        fingers.append(Finger(row_index, index, name, group, gate, (x, head_y), (index, index + 1)))
-    for index in range(row.count + 1):
-        licon_stack(drawing, row.strip_x(index), row.y0, row.y1, metal=metal, vias=metal)
-    return fingers
+        fingers.append(Finger(row_index, index, name, group, gate, (x, head_y), (index, index + 1), head))
+    strips = [licon_stack(drawing, row.strip_x(index), row.y0, row.y1, metal=metal, vias=metal)
+              for index in range(row.count + 1)]
+    return fingers, strips

@@ -56,6 +56,7 @@ RULES = {
     "licon.7": 0.12,        # tap enclosure of licon, one direction
     "licon.8": 0.05,        # poly enclosure of licon
     "licon.8a": 0.08,       # poly enclosure of licon, one direction
+    "licon.9": 0.11,        # poly licon to psdm
     "licon.11": 0.055,      # diff licon to gate
     "licon.14": 0.19,       # poly licon to diff
     "npc.1": 0.27,          # npc width
@@ -81,6 +82,7 @@ RULES = {
     "m2.5": 0.085,          # met2 enclosure of via, one direction
     "m2.6": 0.0676,         # met2 area
     "nsd.enc": 0.125,       # implant enclosure of diff/tap
+    "psd.5a": 0.125,        # psdm enclosure of pdiff
     "nsd.1": 0.38,          # implant width and spacing
     "nwell.1": 0.84,        # nwell width
     "nwell.enc": 0.18,      # nwell enclosure of pdiff and ntap

@@ -1,30 +1,53 @@
 import sys
 from pathlib import Path
 
-from . import centroid, dummies, ring
+from ..tech import KitError, kit
+from . import centroid, current, dummies, ring
 from .common import CheckError
 
+GEOMETRY = ("centroid", "dummies", "ring")
 
-def run(build_dir, cell):
-    gds = Path(build_dir) / "gds" / f"{cell}.gds"
-    grid = Path(build_dir) / "gds" / f"{cell}.grid.json"
-    netlist = Path(build_dir) / "netlist" / f"{cell}.spice"
-    return [
-        centroid.check(gds, netlist),
-        dummies.check(gds, grid, netlist),
-        ring.check(gds, grid),
-    ]
+
+def run(build_dir, cell, names):
+    build_dir = Path(build_dir)
+    gds = build_dir / "gds" / f"{cell}.gds"
+    grid = build_dir / "gds" / f"{cell}.grid.json"
+    netlist = build_dir / "netlist" / f"{cell}.spice"
+    results = []
+    for name in names:
+        if name == "centroid":
+            results.append(centroid.check(gds, netlist))
+        elif name == "dummies":
+            results.append(dummies.check(gds, grid, netlist))
+        elif name == "ring":
+            results.append(ring.check(gds, grid))
+        elif name == "current":
+            try:
+                lef = kit().tech_lef
+            except KitError as error:
+                raise CheckError(str(error)) from None
+            routes = build_dir / "gds" / f"{cell}.routes.json"
+            results.append(current.check(gds, routes, build_dir / "op" / f"{cell}.json", lef))
+        else:
+            raise CheckError(f"no check named {name}")
+    return results
 
 
 def main(argv):
+    """python -m vibrant_tiles.checks [--only a,b] BUILD_DIR CELL ..."""
+    names = list(GEOMETRY)
+    if argv[:1] == ["--only"] and len(argv) > 1:
+        names = argv[1].split(",")
+        argv = argv[2:]
     if len(argv) < 2:
-        print("usage: python -m vibrant_tiles.checks BUILD_DIR CELL ...", file=sys.stderr)
+        print("usage: python -m vibrant_tiles.checks [--only centroid,dummies,ring,current] BUILD_DIR CELL ...",
+              file=sys.stderr)
         return 2
     build_dir, cells = argv[0], argv[1:]
     failed = 0
     for cell in cells:
         try:
-            results = run(build_dir, cell)
+            results = run(build_dir, cell, names)
         except CheckError as error:
             print(f"cannot check {cell}: {error}")
             failed += 1

@@ -1,0 +1,40 @@
+import sys
+from pathlib import Path
+
+from vibrant_tiles.build import load_currents, mos_primitive, write_netlist
+from vibrant_tiles.primitive import Device, Primitive
+
+# M3 and M4 with M11 beside them at the same L and current per um, in 3/0.5
+# unit fingers; the second row is the first turned by 180 degrees
+ROW = "CCAACCCCCCBBCCCC"
+
+LOAD_MIRROR = Primitive(
+    name="load_mirror",
+    device="pfet_01v8",
+    w=12,
+    l=0.5,
+    fingers=4,
+    pattern=f"{ROW}/{ROW[::-1]}",
+    devices={
+        "A": Device("M3", {"d": "N1", "g": "N1", "s": "VDD"}),
+        "B": Device("M4", {"d": "N2", "g": "N1", "s": "VDD"}),
+        "C": Device("M11", {"d": "OUT", "g": "N2", "s": "VDD"}),
+    },
+    dummies=1,
+    ring="ntap",
+)
+
+
+CURRENTS = Path(__file__).parent / "currents" / "load_mirror.json"
+
+
+def build(build_dir="build"):
+    return mos_primitive(LOAD_MIRROR, build_dir, load_currents(CURRENTS))
+
+
+def netlist(build_dir="build"):
+    write_netlist(LOAD_MIRROR, build_dir)
+
+
+if __name__ == "__main__":
+    build(*sys.argv[1:])

@@ -1,0 +1,404 @@
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+from typing import NamedTuple
+
+from .tech import MODELS, kit
+
+TERMINALS = ("d", "g", "s")
+
+# +1 for n-channel, -1 for p-channel
+POLARITY = {MODELS["nfet_01v8"]: 1, MODELS["pfet_01v8"]: -1}
+
+CHANNEL = ("id", "isub", "vds")
+JUNCTION = ("ibd", "ibs", "igidl", "igisl")
+GATE = ("igs", "igd", "igb", "igcs", "igcd")
+QUANTITIES = CHANNEL + JUNCTION + GATE
+
+# a safety net only, a run that reaches it fails
+TIMEOUT = 600
+
+# lines that mark a run as failed even when ngspice exits with 0
+FAULTS = (
+    re.compile(r"^\s*error", re.IGNORECASE),
+    re.compile(r"\berror:", re.IGNORECASE),
+    re.compile(r"singular matrix", re.IGNORECASE),
+    re.compile(r"source stepping failed", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"warning from checkvalid", re.IGNORECASE),
+    re.compile(r"no such vector", re.IGNORECASE),
+)
+
+# the compatibility mode that the kit's own ngspice set-up selects, with one
+# thread and a fixed seed
+SPICEINIT = """\
+set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+set rndseed=1
+"""
+
+
+class OperatingError(RuntimeError):
+    """An operating point that could not be run or read."""
+
+
+class Corner(NamedTuple):
+    name: str
+    process: str
+    temp: float
+
+
+@dataclass(frozen=True)
+class Finger:
+    name: str
+    model: str
+
+    @property
+    def polarity(self):
+        return POLARITY[self.model]
+
+    def vector(self, quantity):
+        # the kit's device is a subcircuit around one BSIM4 instance named after the model
+        return f"@m.xdut.x{self.name.lower()}.m{self.model}[{quantity}]"
+
+
+def corners(limits_path):
+    path = Path(limits_path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise OperatingError(f"{path}: no limits file") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise OperatingError(f"{path}: garbled limits file ({error})") from None
+
+    entries = data.get("corner")
+    if not isinstance(entries, list) or not entries:
+        raise OperatingError(f"{path}: no [[corner]] entries")
+
+    found = []
+    for index, entry in enumerate(entries, 1):
+        missing = [key for key in Corner._fields if key not in entry]
+        if missing:
+            raise OperatingError(f"{path}: corner {index} has no {', '.join(missing)}")
+        name, process, temp = (entry[key] for key in Corner._fields)
+        if not isinstance(name, str) or not name or not isinstance(process, str) or not process:
+            raise OperatingError(f"{path}: corner {index} needs a name and a process as strings")
+        if isinstance(temp, bool) or not isinstance(temp, (int, float)) or not math.isfinite(temp):
+            raise OperatingError(f"{path}: corner {name} has a temp that is not a number")
+        found.append(Corner(name, process, temp))
+
+    names = [corner.name for corner in found]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise OperatingError(f"{path}: corner names repeated: {', '.join(repeated)}")
+    return found
+
+
+def fingers(netlist_path, cell):
+    """Every X instance of the cell's subcircuit, in netlist order."""
+    path = Path(netlist_path)
+    if not path.is_file():
+        raise OperatingError(f"{path}: no netlist")
+
+    found = []
+    inside = False
+    seen = False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = seen = True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x"):
+            if len(words) < 6:
+                raise OperatingError(f"{path}:{number}: instance line is too short")
+            model = words[5]
+            if model not in POLARITY:
+                raise OperatingError(f"{path}:{number}: {words[0]} is a {model}, which this runner cannot read")
+            found.append(Finger(words[0][1:], model))
+
+    if not seen:
+        raise OperatingError(f"{path}: no subcircuit {cell}")
+    if not found:
+        raise OperatingError(f"{path}: subcircuit {cell} holds no instances")
+    names = [finger.name.lower() for finger in found]
+    if len(set(names)) != len(names):
+        raise OperatingError(f"{path}: instance names repeated in {cell}")
+    return found
+
+
+def compose(cell, netlist, bench, model_lib, corner, members, also=()):
+    lines = [
+        f"* {cell} operating point, {corner.name}",
+        f".lib {Path(model_lib).resolve()} {corner.process}",
+        f".include {Path(netlist).resolve()}",
+        f".include {Path(bench).resolve()}",
+        f".temp {corner.temp}",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+        "op",
+    ]
+    for finger in members:
+        lines.append("print " + " ".join(finger.vector(quantity) for quantity in QUANTITIES))
+    if also:
+        lines.append("print " + " ".join(also))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(deck, folder, timeout=TIMEOUT):
+    """Runs one deck in its own folder and returns what ngspice printed."""
+    program = shutil.which("ngspice")
+    if program is None:
+        raise OperatingError("ngspice is not on PATH")
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.spice").write_text(deck)
+    log = folder / "ngspice.log"
+
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run([program, "-b", "deck.spice"], cwd=folder, env=environment,
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise OperatingError(f"{folder}: ngspice ran past the {timeout} s time-out") from None
+
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    if done.returncode != 0:
+        raise OperatingError(f"{folder}: ngspice exited with {done.returncode}: {summary(output)}")
+    faults = [line.strip() for line in output.splitlines() if any(fault.search(line) for fault in FAULTS)]
+    if faults:
+        raise OperatingError(f"{folder}: ngspice reported: {'; '.join(faults[:3])}")
+    return output
+
+
+def summary(output):
+    lines = [line.strip() for line in output.splitlines() if line.strip()]
+    errors = [line for line in lines if "error" in line.lower()]
+    return "; ".join((errors or lines)[-3:]) or "no output"
+
+
+def read_values(output, names):
+    """The printed value of every name, each exactly once and finite."""
+    wanted = {name.lower() for name in names}
+    found = {}
+    for line in output.splitlines():
+        key, sign, text = line.partition("=")
+        key = key.strip().lower()
+        if not sign or key not in wanted:
+            continue
+        if key in found:
+            raise OperatingError(f"{key} is printed twice")
+        try:
+            value = float(text.strip())
+        except ValueError:
+            raise OperatingError(f"{key}: {text.strip()!r} is not a number") from None
+        if not math.isfinite(value):
+            raise OperatingError(f"{key}: {text.strip()!r} is not a finite number")
+        found[key] = value
+
+    missing = sorted(wanted - set(found))
+    if missing:
+        more = f" and {len(missing) - 1} more" if len(missing) > 1 else ""
+        raise OperatingError(f"no value printed for {missing[0]}{more}")
+    return {name: found[name.lower()] for name in names}
+
+
+def terminal_currents(finger, values):
+    """Drain, gate and source current of one finger, positive into the terminal."""
+    value = {quantity: values[finger.vector(quantity)] for quantity in QUANTITIES}
+    # Gate tunnelling is off in the kit's models (igcmod = igbmod = 0), so the
+    # gate current is zero. A model with tunnelling is refused, not guessed at.
+    leaking = [quantity for quantity in GATE if value[quantity] != 0]
+    if leaking:
+        raise OperatingError(f"{finger.name}: gate tunnelling ({', '.join(leaking)}) is not read by this runner")
+
+    # The BSIM4 id is the channel current from the conducting drain to the
+    # conducting source, positive for either polarity, so it is signed here by
+    # the mode (vds, already in the polarity's sense) and by the polarity.
+    # Impact ionisation leaves through the conducting drain, GIDL and GISL
+    # through the physical drain and source, and ibd and ibs are the
+    # body-to-drain and body-to-source junction currents.
+    channel, impact = value["id"], value["isub"]
+    if value["vds"] >= 0:
+        drain, source = channel + impact, -channel
+    else:
+        drain, source = -channel, channel + impact
+    sign = finger.polarity
+    return {
+        "d": sign * (drain + value["igidl"] - value["ibd"]),
+        "g": 0.0,
+        "s": sign * (source + value["igisl"] - value["ibs"]),
+    }
+
+
+def run_corner(cell, netlist, bench, corner, folder, model_lib=None, timeout=TIMEOUT):
+    netlist, bench = Path(netlist), Path(bench)
+    if not bench.is_file():
+        raise OperatingError(f"{bench}: no bench")
+    members = fingers(netlist, cell)
+    model_lib = Path(model_lib or kit().model_lib)
+    if not model_lib.is_file():
+        raise OperatingError(f"{model_lib}: no model library")
+
+    deck = compose(cell, netlist, bench, model_lib, corner, members)
+    output = simulate(deck, folder, timeout)
+    names = [finger.vector(quantity) for finger in members for quantity in QUANTITIES]
+    try:
+        values = read_values(output, names)
+        terminals = {}
+        for finger in members:
+            for terminal, current in terminal_currents(finger, values).items():
+                terminals[f"{finger.name}:{terminal}"] = current
+    except OperatingError as error:
+        raise OperatingError(f"{folder}: {error}") from None
+    return terminals
+
+
+def run(cell, netlist, bench, corner_list, work=None, jobs=2, model_lib=None, timeout=TIMEOUT):
+    """Every corner of one cell over at most `jobs` ngspice runs at a time."""
+    if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
+        raise OperatingError(f"jobs must be a whole number of at least 1, not {jobs!r}")
+    if not corner_list:
+        raise OperatingError(f"{cell}: no corners to run")
+    work = Path(work) if work is not None else Path("build/op/run") / cell
+    fingers(netlist, cell)
+    if not Path(bench).is_file():
+        raise OperatingError(f"{bench}: no bench")
+    model_lib = model_lib or kit().model_lib
+
+    def one(corner):
+        try:
+            return run_corner(cell, netlist, bench, corner, work / corner.name, model_lib, timeout), None
+        except OperatingError as error:
+            return None, f"{corner.name}: {error}"
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        outcomes = list(pool.map(one, corner_list))
+
+    errors = [error for _, error in outcomes if error]
+    if errors:
+        raise OperatingError(f"{cell}: {len(errors)} of {len(corner_list)} corners failed\n  " + "\n  ".join(errors))
+    return {
+        "cell": cell,
+        "corners": {
+            corner.name: {"process": corner.process, "temp": corner.temp, "terminals": terminals}
+            for corner, (terminals, _) in zip(corner_list, outcomes)
+        },
+    }
+
+
+def device_total(terminals, device, terminal="d"):
+    """Sum of one device's finger currents at one terminal (M12 sums M12_1, M12_2 and so on)."""
+    if terminal not in TERMINALS:
+        raise OperatingError(f"unknown terminal {terminal!r}")
+    pattern = re.compile(rf"{re.escape(device)}_\d+:{terminal}")
+    currents = [current for name, current in terminals.items() if pattern.fullmatch(name)]
+    if not currents:
+        raise OperatingError(f"no fingers of {device} at terminal {terminal}")
+    return sum(currents)
+
+
+def largest(result):
+    """Corner, terminal and current of the greatest terminal current in magnitude."""
+    best = None
+    for corner, entry in result["corners"].items():
+        for terminal, current in entry["terminals"].items():
+            if best is None or abs(current) > abs(best[2]):
+                best = (corner, terminal, current)
+    if best is None:
+        raise OperatingError(f"{result.get('cell')}: no terminal currents")
+    return best
+
+
+def design_currents(result):
+    """Each terminal's largest current magnitude at each corner temperature, which the router sizes for."""
+    terminals = {}
+    for entry in result["corners"].values():
+        temp = str(float(entry["temp"]))
+        for terminal, current in entry["terminals"].items():
+            worst = terminals.setdefault(terminal, {})
+            worst[temp] = max(worst.get(temp, 0.0), abs(current))
+    if not terminals:
+        raise OperatingError(f"{result.get('cell')}: no terminal currents")
+    return {
+        "generated_by": "make currents (python -m vibrant_tiles.operating --design cells/currents)",
+        "cell": result["cell"],
+        "terminals": {name: {temp: float(f"{value:.4g}") for temp, value in sorted(worst.items())}
+                      for name, worst in sorted(terminals.items())},
+    }
+
+
+def write_design(design, path):
+    """One line per terminal, to keep the committed file short."""
+    lines = [f'{json.dumps(name)}: {json.dumps(values)}' for name, values in design["terminals"].items()]
+    head = {key: value for key, value in design.items() if key != "terminals"}
+    text = json.dumps(head, indent=1)[:-2] + ',\n "terminals": {\n  ' + ",\n  ".join(lines) + "\n }\n}\n"
+    json.loads(text)
+    Path(path).write_text(text)
+
+
+def write(result, out):
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    path = out / f"{result['cell']}.json"
+    path.write_text(json.dumps(result, indent=1) + "\n")
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m vibrant_tiles.operating",
+                                     description="Terminal currents of every finger of a cell at every corner.")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (default 2)")
+    parser.add_argument("--out", default="build/op", help="output folder (default build/op)")
+    parser.add_argument("--limits", default="signoff/opamp.limits.toml", help="limits file with the corners")
+    parser.add_argument("--design", help="also write each cell's design currents for the router to this folder")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    arguments = parser.parse_args(argv)
+
+    try:
+        corner_list = corners(arguments.limits)
+    except OperatingError as error:
+        print(f"operating points: FAIL: {error}", file=sys.stderr)
+        return 1
+
+    out = Path(arguments.out)
+    failed = 0
+    for cell in arguments.cells:
+        try:
+            result = run(cell, Path("build/netlist") / f"{cell}.spice", Path("benches") / f"op_{cell}.spice",
+                         corner_list, out / "run" / cell, arguments.jobs)
+            path = write(result, out)
+            corner, terminal, current = largest(result)
+            if arguments.design:
+                design = Path(arguments.design)
+                design.mkdir(parents=True, exist_ok=True)
+                write_design(design_currents(result), design / f"{cell}.json")
+        except OperatingError as error:
+            print(f"{cell}: FAIL: {error}", file=sys.stderr)
+            failed += 1
+            continue
+        print(f"{cell}: {len(corner_list)} corners, largest {current * 1e6:.2f} uA at {terminal} "
+              f"in {corner}, written to {path}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -14,10 +14,14 @@ On a fresh machine two commands do the whole set-up:
 | target | does |
 |---|---|
 | `make` | venv, then every cell's GDS, netlist, placement grid and routing record |
-| `make check` | `make test` and `make signoff` |
+| `make check` | `make test`, `make check-cells`, `make check-current` and `make signoff` |
 | `make test` | pytest |
-| `make check-cells` | the own checks (centroid, dummies, ring) on every built cell |
+| `make check-cells` | the own geometric checks (centroid, dummies, ring) on every built cell |
+| `make check-current` | fresh operating points of every cell at all 15 corners, then the current-density check |
 | `make signoff` | `signoff run signoff/opamp.toml` |
+| `make currents` | the design currents under `cells/currents/` that the router sizes wires and vias for; run it after a change to a cell's devices or to its operating-point bench, and commit the result |
+
+The design currents are generated files. Each holds, for every terminal of every finger, the largest current at each corner temperature over the five process corners, taken from the operating-point benches in `benches/`.
 
 ## Required tools
 
@@ -33,4 +37,10 @@ The sky130A kit must lie in `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
 
 | cell | primitive | ports |
 |---|---|---|
-| `pair` | common-centroid differential pair, nfet_01v8, 2 x 20/1 um in fingers of 5 um, `ABBA/BAAB`, ptap ring | D1 D2 G1 G2 S VSS |
+| `pair` | common-centroid differential pair, nfet_01v8, M1 and M2 20/1 um each in fingers of 5 um, `ABBA/BAAB`, ptap ring | D1 D2 G1 G2 S VSS |
+| `bias_mirror` | ratioed mirror, nfet_01v8, MB 2/1, M0 5 x 2/1 and M12 15 x 2/1 in 1/1 fingers, two rows turned by 180 degrees, ptap ring | IBIAS OUT TAIL VSS |
+| `load_mirror` | ratioed mirror, pfet_01v8, M3 and M4 12/0.5 with M11 72/0.5 beside them in 3/0.5 fingers, ntap ring in the nwell | N1 N2 OUT VDD |
+
+## Current density
+
+Track, bus and via sizes follow the design currents with 25% headroom. The current-density check judges every recorded segment by its width and every via or contact group by its cut count, against the technology LEF's `DCCURRENTDENSITY` figures at 90 C, derated above 90 C by Black's law (n = 2, Ea = 0.9 eV, a factor of 0.28 at 125 C). li1 and licon have no figure in the LEF, so a contact strip may carry only the current of the fingers whose gate edges it borders, one finger's current per edge.
