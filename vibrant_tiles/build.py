@@ -27,7 +27,7 @@ def load_currents(path):
 
 
 def wiring(primitive, tiling):
-    """Letters, strip nets and netlist instances of every row, keyed by (row, column)."""
+    """Strip nets of every row, and netlist instances keyed by (row, column)."""
     devices = primitive.devices
     supply = primitive.supply
     letters = {row: [unit.letter for unit in tiling.row(row)] for row in range(tiling.rows)}
@@ -49,7 +49,7 @@ def wiring(primitive, tiling):
             instances[(row, col)] = netlister.Instance(f"{base}_{counters[base]}", primitive.device,
                                                        (drain, gate, source, supply),
                                                        {"L": primitive.l, "W": primitive.unit_w})
-    return letters, strips, instances
+    return strips, instances
 
 
 def ports(primitive, instances):
@@ -60,7 +60,7 @@ def ports(primitive, instances):
 
 def write_netlist(primitive, build_dir, instances=None):
     if instances is None:
-        instances = wiring(primitive, tile(primitive))[2]
+        instances = wiring(primitive, tile(primitive))[1]
     folder = Path(build_dir) / "netlist"
     folder.mkdir(parents=True, exist_ok=True)
     ordered = [instances[key] for key in sorted(instances)]
@@ -94,7 +94,7 @@ def mos_primitive(primitive, build_dir, currents):
         else:
             faces.append("up" if inner % 2 == 0 else "down")
 
-    letters, strips, instances = wiring(primitive, tiling)
+    strips, instances = wiring(primitive, tiling)
 
     def strip_feeds(row, index):
         feeds = []
@@ -145,7 +145,7 @@ def mos_primitive(primitive, build_dir, currents):
     # draw rows, recording each contact strip and gate head
     for row in range(tiling.rows):
         metal = faces[row] in ("up", "down")
-        names = [devices[letter].name if letter in devices else DUMMY_NAME for letter in letters[row]]
+        names = [devices[unit.letter].name if unit.letter in devices else DUMMY_NAME for unit in tiling.row(row)]
         fingers, contacts = draw_mos_row(drawing, rows[row], names, primitive.name, metal=metal, row_index=row)
         for index, strip in enumerate(contacts):
             record(routes, strips[row][index], strip, strip_feeds(row, index))
