@@ -1,12 +1,15 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-CELLS := pair bias_mirror load_mirror
+# cells whose wiring is sized for current, and passive ones
+MOS_CELLS := pair bias_mirror load_mirror
+PASSIVE_CELLS := cdac6 miller_cap rnull
+CELLS := $(MOS_CELLS) $(PASSIVE_CELLS)
 BUILD := build
 
-.PHONY: all cells netlists currents check test signoff check-cells check-current clean
+.PHONY: all cells build-views views netlists currents check test signoff check-cells check-current check-load clean
 
-all: cells
+all: cells build-views
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -17,28 +20,42 @@ $(VENV)/installed: pyproject.toml
 cells: $(VENV)/installed
 	$(PY) -m cells $(BUILD) $(CELLS)
 
+# pin lists, LEF abstracts and symbols of the built cells, under build/
+build-views: cells
+	$(PY) -m vibrant_tiles.views $(BUILD) $(CELLS)
+
+# the same with the netlists, copied into netlist/, views/, lef/ and symbols/ to be committed
+views: cells
+	$(PY) -m vibrant_tiles.views --commit $(BUILD) $(CELLS)
+
 netlists: $(VENV)/installed
 	$(PY) -m cells --netlists $(BUILD) $(CELLS)
 
 # design currents for the router, committed under cells/currents; rerun after a netlist or bench change
 currents: netlists
-	$(PY) -m vibrant_tiles.operating --jobs 2 --design cells/currents $(CELLS)
+	$(PY) -m vibrant_tiles.operating --jobs 2 --design cells/currents $(MOS_CELLS)
 
 check-cells: cells
 	$(PY) -m vibrant_tiles.checks $(BUILD) $(CELLS)
 
 # fresh operating points of the built netlists at every corner, then the current-density check
 check-current: cells
-	$(PY) -m vibrant_tiles.operating --jobs 2 --out $(BUILD)/op $(CELLS)
-	$(PY) -m vibrant_tiles.checks --only current $(BUILD) $(CELLS)
+	$(PY) -m vibrant_tiles.operating --jobs 2 --out $(BUILD)/op $(MOS_CELLS)
+	$(PY) -m vibrant_tiles.checks --only current $(BUILD) $(MOS_CELLS)
+
+# the extracted CDAC's capacitance at its bottom plates, against the hand figure and the 2 pF load
+check-load: cells
+	signoff extract signoff/opamp.toml cdac6
+	$(PY) -m vibrant_tiles.capacitance --limits signoff/opamp.limits.toml --schematic $(BUILD)/netlist/cdac6.spice \
+	    --gds $(BUILD)/gds/cdac6.gds $(BUILD)/extracted/cdac6.spice
 
 test: cells
 	$(PY) -m pytest -q
 
-signoff: cells
+signoff: build-views
 	signoff run signoff/opamp.toml
 
-check: test check-cells check-current signoff
+check: test check-cells check-current check-load signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -26,14 +26,14 @@ First review
      - With single-unit LSB and terminating weights, the CDAC's smallest weights sit half a pitch off the array's centre.
      - major
      - 128 half-size units, every weight an even count placed point-symmetrically. capm shapes and resistor bodies carry the device property.
-     - centroid test on cdac6 and on a case with one bit in one half
-     - pending
+     - the centroid test of cdac6, which traces each capm's top and bottom plate nets, and its case with bit 4 wholly in one half, which fails; the ``pair_off_centroid`` fault
+     - done
    * - O3
      - ``make`` overwrote the committed views in place, so ``rebuilt`` compared each view with itself.
      - major
      - Every view is written under ``build/`` and ``[[rebuilt]]`` pairs each committed folder with its built twin.
-     - fault ``stale_view``
-     - pending
+     - fault ``stale_view``, caught by ``rebuilt``
+     - done
    * - O4
      - A dummy with both strips on the ring supply shorts the drain that it shares with its neighbour.
      - major
@@ -74,7 +74,7 @@ First review
      - The 15 corners never move RZ or CC, and ff at -40 C with res and cap high drops the phase margin to 28.6 degrees.
      - critical
      - RZ is drawn long enough that its body dominates. The sizing module and the ``loop`` bench are run at the passive extremes at ff_m40, ss_125 and sf_125.
-     - passive-crossing runs of the ``loop`` bench
+     - passive-crossing runs of the ``loop`` bench. A sweep of the kit's res_high_po_0p35 from L = 0.5 um to 40 um found 963 Ohm of head per segment with no temperature coefficient, against 995 Ohm per um of body, so the head does not move RZ with temperature as the failing case assumed, and at 2 kOhm the body can be only 52% of the total (a listed miss).
      - pending
    * - L2
      - At cold corners the follower leaves its working range at 0.7 V and 1.1 V, while gain and bandwidth were judged at 0.9 V only.

@@ -87,7 +87,7 @@ def test_gds_without_units_fails(pair_copy, editor):
     for shape, name, group in gds.units():
         shape.prop_id = 0
     gds.write()
-    with pytest.raises(CheckError, match="no gate shape"):
+    with pytest.raises(CheckError, match="no gate, capm or resistor body"):
         centroid.check(pair_copy["gds"], pair_copy["netlist"])
 
 

@@ -1,10 +1,7 @@
 import argparse
 import json
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -12,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
 
+from .ngspice import TIMEOUT, SimulationError, read_values, simulate
 from .tech import MODELS, kit
 
 TERMINALS = ("d", "g", "s")
@@ -24,32 +22,7 @@ JUNCTION = ("ibd", "ibs", "igidl", "igisl")
 GATE = ("igs", "igd", "igb", "igcs", "igcd")
 QUANTITIES = CHANNEL + JUNCTION + GATE
 
-# a safety net only, a run that reaches it fails
-TIMEOUT = 600
-
-# lines that mark a run as failed even when ngspice exits with 0
-FAULTS = (
-    re.compile(r"^\s*error", re.IGNORECASE),
-    re.compile(r"\berror:", re.IGNORECASE),
-    re.compile(r"singular matrix", re.IGNORECASE),
-    re.compile(r"source stepping failed", re.IGNORECASE),
-    re.compile(r"timestep too small", re.IGNORECASE),
-    re.compile(r"warning from checkvalid", re.IGNORECASE),
-    re.compile(r"no such vector", re.IGNORECASE),
-)
-
-# the compatibility mode that the kit's own ngspice set-up selects, with one
-# thread and a fixed seed
-SPICEINIT = """\
-set ngbehavior=hsa
-set ng_nomodcheck
-set num_threads=1
-set rndseed=1
-"""
-
-
-class OperatingError(RuntimeError):
-    """An operating point that could not be run or read."""
+OperatingError = SimulationError
 
 
 class Corner(NamedTuple):
@@ -158,67 +131,6 @@ def compose(cell, netlist, bench, model_lib, corner, members, also=()):
         lines.append("print " + " ".join(also))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def simulate(deck, folder, timeout=TIMEOUT):
-    """Runs one deck in its own folder and returns what ngspice printed."""
-    program = shutil.which("ngspice")
-    if program is None:
-        raise OperatingError("ngspice is not on PATH")
-
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.spice").write_text(deck)
-    log = folder / "ngspice.log"
-
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run([program, "-b", "deck.spice"], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise OperatingError(f"{folder}: ngspice ran past the {timeout} s time-out") from None
-
-    output = done.stdout + done.stderr
-    log.write_text(output)
-    if done.returncode != 0:
-        raise OperatingError(f"{folder}: ngspice exited with {done.returncode}: {summary(output)}")
-    faults = [line.strip() for line in output.splitlines() if any(fault.search(line) for fault in FAULTS)]
-    if faults:
-        raise OperatingError(f"{folder}: ngspice reported: {'; '.join(faults[:3])}")
-    return output
-
-
-def summary(output):
-    lines = [line.strip() for line in output.splitlines() if line.strip()]
-    errors = [line for line in lines if "error" in line.lower()]
-    return "; ".join((errors or lines)[-3:]) or "no output"
-
-
-def read_values(output, names):
-    """The printed value of every name, each exactly once and finite."""
-    wanted = {name.lower() for name in names}
-    found = {}
-    for line in output.splitlines():
-        key, sign, text = line.partition("=")
-        key = key.strip().lower()
-        if not sign or key not in wanted:
-            continue
-        if key in found:
-            raise OperatingError(f"{key} is printed twice")
-        try:
-            value = float(text.strip())
-        except ValueError:
-            raise OperatingError(f"{key}: {text.strip()!r} is not a number") from None
-        if not math.isfinite(value):
-            raise OperatingError(f"{key}: {text.strip()!r} is not a finite number")
-        found[key] = value
-
-    missing = sorted(wanted - set(found))
-    if missing:
-        more = f" and {len(missing) - 1} more" if len(missing) > 1 else ""
-        raise OperatingError(f"no value printed for {missing[0]}{more}")
-    return {name: found[name.lower()] for name in names}
 
 
 def terminal_currents(finger, values):

@@ -2,7 +2,13 @@ from dataclasses import dataclass, field
 
 from . import tech
 
-MOS = ("nfet_01v8", "pfet_01v8")
+TERMINALS = {"nfet_01v8": {"d", "g", "s"}, "pfet_01v8": {"d", "g", "s"}, "cap_mim_m3_1": {"top", "bottom"},
+             "res_high_po_0p35": {"r0", "r1"}}
+# body width that each fixed-width resistor device is drawn and modelled at
+RESISTORS = {"res_high_po_0p35": 0.35}
+# Magic takes this much of the marked body into the head at each end, and what
+# is left must be no narrower than the body is wide (P+ poly.1a)
+HEAD_OVERLAP = 0.08
 RING_TYPES = ("ptap", "ntap")
 DUMMY = "D"
 
@@ -74,11 +80,33 @@ class Primitive:
                 self._fail("devices", f"device {device.name} ({letter}) is not in the pattern")
             if count % self.fingers:
                 self._fail("fingers", f"device {device.name} has {count} units, not a multiple of {self.fingers}")
-        if self.device in MOS:
+        terminals = TERMINALS.get(self.device, set())
+        if terminals:
             for device in self.devices.values():
-                missing = {"d", "g", "s"} - set(device.nets)
+                missing = terminals - set(device.nets)
                 if missing:
                     self._fail("devices", f"device {device.name} lacks nets for {', '.join(sorted(missing))}")
+        if self.device in RESISTORS:
+            self._check_resistor(rows)
+
+    def _check_resistor(self, rows):
+        width = RESISTORS[self.device]
+        if abs(self.w - width) > 1e-9:
+            self._fail("w", f"{self.device} has the fixed width {width} um, not {self.w!r}")
+        if abs(tech.snap(self.l) - self.l) > 1e-9:
+            self._fail("l", f"segment length {self.l!r} um is off the {tech.GRID} um grid")
+        shortest = tech.snap(width + 2 * HEAD_OVERLAP)
+        if self.l < shortest - 1e-9:
+            self._fail("l", f"segment length {self.l!r} um is under the {shortest} um that {self.device} needs")
+        if self.fingers != 1:
+            self._fail("fingers", f"a resistor segment is one unit, so fingers must be 1, not {self.fingers!r}")
+        if len(rows) != 1 or DUMMY in rows[0]:
+            self._fail("pattern", f"resistor segments lie in one row and dummies come from the count, "
+                                  f"not {self.pattern!r}")
+        if len(self.devices) != 1:
+            self._fail("devices", f"a resistor primitive holds one device, not {len(self.devices)}")
+        if self.ring != "ptap":
+            self._fail("ring", f"a resistor is drawn in a ptap ring, not {self.ring}")
 
     @property
     def rows(self):

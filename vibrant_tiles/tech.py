@@ -13,6 +13,8 @@ LAYERS = {
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
+    "poly.res": (66, 13),
+    "rpm": (86, 20),
     "licon": (66, 44),
     "npc": (95, 20),
     "nsdm": (93, 44),
@@ -49,8 +51,12 @@ RULES = {
     "poly.5": 0.055,        # poly to tap spacing
     "poly.7": 0.25,         # diff extension past gate
     "poly.8": 0.13,         # poly endcap past diff
+    "poly.9": 0.48,         # poly resistor to diff/tap spacing
     "licon.1": 0.17,        # licon size
+    "licon.1b": 0.19,       # licon width inside a poly resistor head
+    "licon.1c": 2.0,        # licon length inside a poly resistor head
     "licon.2": 0.17,        # licon spacing
+    "licon.2c": 0.51,       # slotted licon spacing, long edges facing
     "licon.5a": 0.04,       # diff enclosure of licon
     "licon.5c": 0.06,       # diff enclosure of licon, one direction
     "licon.7": 0.12,        # tap enclosure of licon, one direction
@@ -61,6 +67,10 @@ RULES = {
     "licon.14": 0.19,       # poly licon to diff
     "npc.1": 0.27,          # npc width
     "npc.enc": 0.10,        # npc enclosure of poly licon
+    "rpm.1a": 1.27,         # rpm width
+    "rpm.3": 0.20,          # rpm enclosure of the poly resistor
+    "rpm.4": 0.11,          # psdm enclosure of the poly resistor
+    "rpm.5": 0.095,         # npc enclosure of the poly resistor
     "li.1": 0.17,           # li1 width
     "li.3": 0.17,           # li1 spacing
     "li.5": 0.08,           # li1 enclosure of licon, one direction
@@ -81,6 +91,20 @@ RULES = {
     "m2.4": 0.055,          # met2 enclosure of via
     "m2.5": 0.085,          # met2 enclosure of via, one direction
     "m2.6": 0.0676,         # met2 area
+    "via2.1a": 0.2,         # via2 size
+    "via2.2": 0.2,          # via2 spacing
+    "via2.4a": 0.085,       # met2 enclosure of via2, one direction
+    "m3.1": 0.3,            # met3 width
+    "m3.2": 0.3,            # met3 spacing
+    "via3.1a": 0.2,         # via3 size
+    "via3.2": 0.2,          # via3 spacing
+    "m4.1": 0.3,            # met4 width
+    "m4.2": 0.3,            # met4 spacing
+    "m4.5b": 0.4,           # met4 spacing to met4 wider than 3 um
+    "capm.1": 1.0,          # capm width
+    "capm.2a": 0.84,        # capm spacing
+    "capm.3": 0.14,         # met3 enclosure of capm
+    "capm.11": 1.34,        # capm to met3 that does not surround it (Magic)
     "nsd.enc": 0.125,       # implant enclosure of diff/tap
     "psd.5a": 0.125,        # psdm enclosure of pdiff
     "nsd.1": 0.38,          # implant width and spacing

@@ -59,8 +59,7 @@ def check(gds, netlist):
             passed = False
             where = f"({unit.centre[0] * DBU:.3f}, {unit.centre[1] * DBU:.3f})"
             owner = unit.device or "no device"
-            lines.append(f"unit at {where} carries {unit.label} but its nets "
-                         f"(gate {unit.gate}, strips {'/'.join(unit.strips)}) belong to {owner}")
+            lines.append(f"unit at {where} carries {unit.label} but its nets ({unit.describe()}) belong to {owner}")
 
     # centroids of the traced devices in each group
     groups = {}

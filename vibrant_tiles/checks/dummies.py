@@ -14,7 +14,9 @@ def primitives(grid, path):
         for key, kind in FIELDS.items():
             if not isinstance(entry, dict) or not isinstance(entry.get(key), kind):
                 raise CheckError(f"{path}: a primitive without a readable '{key}'")
-        if len(entry["x"]) != entry["cols"] or len(entry["y"]) != entry["rows"] or entry["dummies"] < 0:
+        rows = entry.get("dummy_rows", entry["dummies"])
+        if len(entry["x"]) != entry["cols"] or len(entry["y"]) != entry["rows"] or entry["dummies"] < 0 \
+                or not isinstance(rows, int) or rows < 0:
             raise CheckError(f"{path}: {entry['name']} has positions that do not match its rows and columns")
     return grid["primitives"]
 
@@ -36,8 +38,10 @@ def place(units, entry):
 
 
 def outer(entry, row, col):
+    """Whether a place is on the dummy edge; a resistor has dummy columns only (dummy_rows 0)."""
     edge = entry["dummies"]
-    return row < edge or col < edge or row >= entry["rows"] - edge or col >= entry["cols"] - edge
+    rows = entry.get("dummy_rows", edge)
+    return row < rows or col < edge or row >= entry["rows"] - rows or col >= entry["cols"] - edge
 
 
 def check(gds, grid_path, netlist):
@@ -65,9 +69,10 @@ def check(gds, grid_path, netlist):
                     continue
                 edge_count += 1
                 unit = found[0]
-                if unit.label != DUMMY_NAME or unit.device != DUMMY_NAME or unit.gate != entry["supply"]:
+                if unit.label != DUMMY_NAME or unit.device != DUMMY_NAME or not unit.off_on(entry["supply"]):
                     passed = False
-                    lines.append(f"{name}: outer unit at row {row} column {col} is {unit.label}, "
-                                 f"gate on {unit.gate or 'no net'}, not a dummy off on {entry['supply']}")
-        lines.append(f"{name}: {edge_count} outer units, {entry['dummies']} dummy rows and columns on each edge")
+                    lines.append(f"{name}: outer unit at row {row} column {col} is {unit.label} "
+                                 f"({unit.describe()}), not a dummy off on {entry['supply']}")
+        lines.append(f"{name}: {edge_count} outer units, {entry.get('dummy_rows', entry['dummies'])} dummy rows "
+                     f"and {entry['dummies']} dummy columns on each edge")
     return Result("dummies", cell.name, passed, lines)

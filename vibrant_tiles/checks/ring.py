@@ -24,12 +24,12 @@ def where(box):
     return f"({box.left * DBU:.3f}, {box.bottom * DBU:.3f}; {box.right * DBU:.3f}, {box.top * DBU:.3f})"
 
 
-def find_loop(taps, gates):
-    """The tap polygon whose hole holds every gate of the group, with that hole."""
+def find_loop(taps, units):
+    """The tap polygon whose hole holds every unit of the group, with that hole."""
     for polygon in taps.each():
         for index in range(polygon.holes()):
             hole = db.Region(db.Polygon([point for point in polygon.each_point_hole(index)]))
-            if gates.not_inside(hole).is_empty():
+            if units.not_inside(hole).is_empty():
                 return polygon, hole
     return None, None
 
@@ -48,11 +48,11 @@ def sides(loop, hole):
     return {name: body & db.Region(box) for name, box in bands.items()}
 
 
-def check_primitive(entry, gates, layers, texts):
+def check_primitive(entry, units, layers, texts):
     name = entry["name"]
     kind = KINDS[entry["ring"]]
     lines = []
-    loop, hole = find_loop(layers["tap"], gates)
+    loop, hole = find_loop(layers["tap"], units)
     if loop is None:
         return [f"{name}: no closed tap loop encloses its devices"], False
     passed = True
@@ -61,9 +61,9 @@ def check_primitive(entry, gates, layers, texts):
         lines.append(f"{name}: the tap loop has {loop.holes()} holes, not one")
     body = db.Region(loop)
 
-    # every diff and poly shape that touches the group's gates lies inside the loop
-    for layer in ("diff", "poly"):
-        touching = layers[layer].interacting(gates)
+    # every diff, poly and capm shape that touches the group's units lies inside the loop
+    for layer in ("diff", "poly", "capm"):
+        touching = layers[layer].interacting(units)
         for polygon in touching.not_inside(hole).each():
             passed = False
             lines.append(f"{name}: {layer} at {where(polygon.bbox())} is not inside its ring")
@@ -108,7 +108,7 @@ def check(gds, grid_path):
     layout, cell = load(gds)
     grid = entries(read_json(grid_path, "grid"), grid_path)
     layers = {name: region(layout, cell, name).merged()
-              for name in ("tap", "diff", "poly", "li1", "met1", "licon", "mcon", "psdm", "nsdm", "nwell")}
+              for name in ("tap", "diff", "poly", "capm", "li1", "met1", "licon", "mcon", "psdm", "nsdm", "nwell")}
     texts = []
     index = layer_index(layout, "met1.label")
     if index is not None:
@@ -117,23 +117,23 @@ def check(gds, grid_path):
             if iterator.shape().is_text():
                 texts.append(iterator.shape().text.transformed(iterator.trans()))
             iterator.next()
-    units = unit_shapes(layout, cell, layers=("poly",))
+    shapes = unit_shapes(layout, cell, layers=("poly", "capm"))
     lines = []
     passed = True
     holes = db.Region()
     for entry in grid:
-        gates = db.Region([unit.box for unit in units if unit.group == entry["name"]])
-        if gates.is_empty():
-            raise CheckError(f"no gate of {entry['name']} in the GDS")
-        entry_lines, entry_passed = check_primitive(entry, gates, layers, texts)
+        units = db.Region([shape.box for shape in shapes if shape.group == entry["name"]])
+        if units.is_empty():
+            raise CheckError(f"no unit of {entry['name']} in the GDS")
+        entry_lines, entry_passed = check_primitive(entry, units, layers, texts)
         lines += entry_lines
         passed &= entry_passed
-        loop, hole = find_loop(layers["tap"], gates)
+        loop, hole = find_loop(layers["tap"], units)
         if hole is not None:
             holes += hole
 
-    # no diffusion or poly outside every ring
-    for layer in ("diff", "poly"):
+    # no diffusion, poly or capacitor outside every ring
+    for layer in ("diff", "poly", "capm"):
         for polygon in layers[layer].not_inside(holes).each():
             passed = False
             lines.append(f"{layer} at {where(polygon.bbox())} lies in no ring")

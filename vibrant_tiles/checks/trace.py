@@ -15,23 +15,24 @@ LABELS = ("li1.label", "met1.label", "met2.label", "met3.label", "met4.label")
 # how far past a gate edge the diffusion is probed, in um
 PROBE = 0.02
 
-INSTANCE = re.compile(r"^X(?P<device>\S+?)_(?P<finger>\d+)\s+(?P<d>\S+)\s+(?P<g>\S+)\s+(?P<s>\S+)\s+(?P<b>\S+)"
-                      r"\s+(?P<model>\S+)(?:\s+\w+=\S+)*\s*$")
+INSTANCE = re.compile(r"^X(?P<device>\S+?)_(?P<finger>\d+)\s+(?P<nets>(?:[^\s=]+\s+)+?)(?P<model>sky130_fd_pr__\S+)"
+                      r"(?:\s+\w+=\S+)*\s*$")
 
-
-@dataclass
-class Terminals:
-    d: str
-    g: str
-    s: str
+# terminal names of each model, in netlist order
+PINS = {
+    "sky130_fd_pr__nfet_01v8": ("d", "g", "s", "b"),
+    "sky130_fd_pr__pfet_01v8": ("d", "g", "s", "b"),
+    "sky130_fd_pr__cap_mim_m3_1": ("top", "bottom"),
+    "sky130_fd_pr__res_high_po_0p35": ("r0", "r1", "b"),
+}
 
 
 @dataclass
 class Schematic:
     name: str
     ports: list
-    devices: dict       # device name -> Terminals
-    dummy_gates: set
+    devices: dict       # device name -> {terminal: net}
+    dummy_nets: set     # nets on a dummy's gate or plates
 
 
 @dataclass
@@ -39,11 +40,23 @@ class TracedUnit:
     label: str          # device name from the shape's property
     group: str
     device: str         # device name from the traced nets, DUMMY_NAME, or "" when none matches
-    gate: str
-    strips: tuple
+    nets: dict          # gate and strips of a gate, or top and bottom of a capacitor
     area: int
     centre: tuple
     box: db.Box
+
+    def describe(self):
+        if "gate" in self.nets:
+            return f"gate {self.nets['gate'] or 'no net'}, strips {self.nets['left'] or '?'}/{self.nets['right'] or '?'}"
+        if "top" in self.nets:
+            return f"top {self.nets['top'] or 'no net'}, bottom {self.nets['bottom'] or 'no net'}"
+        return f"ends {self.nets['low'] or 'no net'}/{self.nets['high'] or 'no net'}"
+
+    def off_on(self, supply):
+        """A dummy is off when its gate, or both of its plates or ends, are on the supply."""
+        if "gate" in self.nets:
+            return self.nets["gate"] == supply
+        return all(net == supply for net in self.nets.values())
 
 
 def read_schematic(path):
@@ -54,7 +67,7 @@ def read_schematic(path):
     name = None
     ports = []
     devices = {}
-    dummy_gates = set()
+    dummy_nets = set()
     ended = False
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         text = line.strip()
@@ -73,21 +86,34 @@ def read_schematic(path):
             ended = True
             continue
         match = INSTANCE.match(text)
-        if name is None or ended or not match:
+        if name is None or ended or not match or match["model"] not in PINS:
             raise CheckError(f"{path}:{number}: cannot read '{text}'")
-        terminals = Terminals(match["d"], match["g"], match["s"])
+        nets = match["nets"].split()
+        pins = PINS[match["model"]]
+        if len(nets) != len(pins):
+            raise CheckError(f"{path}:{number}: {len(nets)} nets for the {len(pins)} pins of {match['model']}")
+        terminals = dict(zip(pins, nets))
         device = match["device"]
         if device == "DUM":
-            dummy_gates.add(terminals.g)
+            dummy_nets.add(terminals.get("g", terminals.get("top", terminals.get("r0"))))
             continue
         known = devices.setdefault(device, terminals)
-        if {known.d, known.s} != {terminals.d, terminals.s} or known.g != terminals.g:
+        if same(known) != same(terminals):
             raise CheckError(f"{path}:{number}: fingers of {device} have different nets")
     if name is None or not ended:
         raise CheckError(f"{path}: no complete .subckt")
     if not devices:
         raise CheckError(f"{path}: no devices")
-    return Schematic(name, ports, devices, dummy_gates)
+    return Schematic(name, ports, devices, dummy_nets)
+
+
+def same(terminals):
+    """What two fingers of one device share: drain and source may swap."""
+    if "g" in terminals:
+        return terminals["g"], frozenset((terminals["d"], terminals["s"]))
+    if "r0" in terminals:
+        return frozenset((terminals["r0"], terminals["r1"]))
+    return terminals["top"], terminals["bottom"]
 
 
 def connectivity(layout, cell):
@@ -100,26 +126,42 @@ def connectivity(layout, cell):
             index = layout.layer(*LAYERS[name])
         return index
 
-    poly = l2n.make_layer(layer("poly"), "poly")
+    # a resistor body is not a conductor, so its two heads stay apart
+    drawn_poly = l2n.make_layer(layer("poly"), "drawn_poly")
+    bodies = l2n.make_layer(layer("poly.res"), "bodies")
+    poly = drawn_poly - bodies
+    l2n.register(poly, "poly")
     diff = l2n.make_layer(layer("diff"), "diff")
     tap = l2n.make_layer(layer("tap"), "tap")
     licon = l2n.make_layer(layer("licon"), "licon")
+    capm = l2n.make_layer(layer("capm"), "capm")
     strips = diff - poly
     l2n.register(strips, "strips")
     conductors = [l2n.make_layer(layer(name), name) for name in STACK]
-    for item in [poly, strips, tap, licon] + conductors:
+    by_name = dict(zip(STACK, conductors))
+
+    # a via3 on a capm joins the top plate to met4, not the met3 plate below it
+    plate_contacts = by_name["via3"] & capm
+    l2n.register(plate_contacts, "plate_contacts")
+    plain_via3 = by_name["via3"] - capm
+    l2n.register(plain_via3, "plain_via3")
+    for item in [poly, strips, tap, licon, capm, plate_contacts, plain_via3] + conductors:
         l2n.connect(item)
     for item in (poly, strips, tap):
         l2n.connect(item, licon)
     l2n.connect(licon, conductors[0])
-    for lower, upper in zip(conductors, conductors[1:]):
-        l2n.connect(lower, upper)
-    by_name = dict(zip(STACK, conductors))
+    for lower, upper in zip(STACK, STACK[1:]):
+        if "via3" not in (lower, upper):
+            l2n.connect(by_name[lower], by_name[upper])
+    l2n.connect(by_name["met3"], plain_via3)
+    l2n.connect(plain_via3, by_name["met4"])
+    l2n.connect(capm, plate_contacts)
+    l2n.connect(plate_contacts, by_name["met4"])
     for name in LABELS:
         text = l2n.make_text_layer(layer(name), name.replace(".", "_"))
         l2n.connect(by_name[name.split(".")[0]], text)
     l2n.extract_netlist()
-    return l2n, poly, strips
+    return l2n, {"poly": poly, "strips": strips, "capm": capm, "met3": by_name["met3"], "bodies": bodies}
 
 
 def net_name(l2n, region, x, y):
@@ -128,29 +170,46 @@ def net_name(l2n, region, x, y):
 
 
 def trace_units(layout, cell, schematic):
-    """Every gate shape with a device property, with the device that its traced nets belong to.
+    """Every gate, capm or resistor body with a device property, with the device that its traced nets belong to.
 
-    MIM and resistor units are not traced yet, so a cell holding them cannot be judged.
+    A resistor body runs along y, so its heads are probed above and below it.
     """
     units = unit_shapes(layout, cell)
-    others = sorted({unit.layer for unit in units if unit.layer != "poly"})
+    others = sorted({unit.layer for unit in units if unit.layer not in ("poly", "capm")})
     if others:
         raise CheckError(f"units on {', '.join(others)} cannot be traced yet")
     if not units:
-        raise CheckError("no gate shape carries a device property")
-    l2n, poly, strips = connectivity(layout, cell)
+        raise CheckError("no gate, capm or resistor body carries a device property")
+    l2n, regions = connectivity(layout, cell)
     traced = []
     for unit in units:
         box = unit.box
+        cx = (box.left + box.right) / 2 * DBU
         cy = (box.bottom + box.top) / 2 * DBU
-        gate = net_name(l2n, poly, (box.left + box.right) / 2 * DBU, cy)
-        left = net_name(l2n, strips, box.left * DBU - PROBE, cy)
-        right = net_name(l2n, strips, box.right * DBU + PROBE, cy)
-        device = ""
-        if gate in schematic.dummy_gates and gate not in {terms.g for terms in schematic.devices.values()}:
-            device = DUMMY_NAME
-        for name, terms in schematic.devices.items():
-            if gate == terms.g and {left, right} == {terms.d, terms.s}:
-                device = name
-        traced.append(TracedUnit(unit.name, unit.group, device, gate, (left, right), unit.area, unit.centre, box))
+        body = unit.layer == "poly" and not regions["bodies"].interacting(db.Region(box)).is_empty()
+        if body:
+            nets = {
+                "low": net_name(l2n, regions["poly"], cx, box.bottom * DBU - PROBE),
+                "high": net_name(l2n, regions["poly"], cx, box.top * DBU + PROBE),
+            }
+            key = frozenset((nets["low"], nets["high"]))
+            dummy = nets["low"] if nets["low"] == nets["high"] else None
+        elif unit.layer == "poly":
+            nets = {
+                "gate": net_name(l2n, regions["poly"], cx, cy),
+                "left": net_name(l2n, regions["strips"], box.left * DBU - PROBE, cy),
+                "right": net_name(l2n, regions["strips"], box.right * DBU + PROBE, cy),
+            }
+            key = nets["gate"], frozenset((nets["left"], nets["right"]))
+            dummy = nets["gate"]
+        else:
+            nets = {
+                "top": net_name(l2n, regions["capm"], cx, cy),
+                "bottom": net_name(l2n, regions["met3"], cx, cy),
+            }
+            key = nets["top"], nets["bottom"]
+            dummy = nets["top"] if nets["top"] == nets["bottom"] else None
+        matches = [name for name, terms in schematic.devices.items() if key == same(terms)]
+        device = matches[0] if matches else DUMMY_NAME if dummy in schematic.dummy_nets else ""
+        traced.append(TracedUnit(unit.name, unit.group, device, nets, unit.area, unit.centre, box))
     return traced

@@ -1,0 +1,5 @@
+* pair with S given twice
+.subckt pair D1 D2 G1 G2 S S VSS
+XM1_1 D1 G1 S VSS sky130_fd_pr__nfet_01v8 L=1 W=5
+XM2_1 D2 G2 S VSS sky130_fd_pr__nfet_01v8 L=1 W=5
+.ends pair

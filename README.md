@@ -13,11 +13,13 @@ On a fresh machine two commands do the whole set-up:
 
 | target | does |
 |---|---|
-| `make` | venv, then every cell's GDS, netlist, placement grid and routing record |
-| `make check` | `make test`, `make check-cells`, `make check-current` and `make signoff` |
+| `make` | venv, then every cell's GDS, netlist, placement grid and routing record, and its views |
+| `make views` | the views, copied into the committed folders `netlist/`, `views/`, `lef/` and `symbols/`; run it after any change to a cell and commit the result, because `signoff` compares each committed view with the one just built |
+| `make check` | `make test`, `make check-cells`, `make check-current`, `make check-load` and `make signoff` |
 | `make test` | pytest |
 | `make check-cells` | the own geometric checks (centroid, dummies, ring) on every built cell |
 | `make check-current` | fresh operating points of every cell at all 15 corners, then the current-density check |
+| `make check-load` | the extracted cdac6's capacitance at its bottom plates at all 15 corners, against its hand figure and the 2 pF load |
 | `make signoff` | `signoff run signoff/opamp.toml` |
 | `make currents` | the design currents under `cells/currents/` that the router sizes wires and vias for; run it after a change to a cell's devices or to its operating-point bench, and commit the result |
 
@@ -40,6 +42,11 @@ The sky130A kit must lie in `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
 | `pair` | common-centroid differential pair, nfet_01v8, M1 and M2 20/1 um each in fingers of 5 um, `ABBA/BAAB`, ptap ring | D1 D2 G1 G2 S VSS |
 | `bias_mirror` | ratioed mirror, nfet_01v8, MB 2/1, M0 5 x 2/1 and M12 15 x 2/1 in 1/1 fingers, two rows turned by 180 degrees, ptap ring | IBIAS OUT TAIL VSS |
 | `load_mirror` | ratioed mirror, pfet_01v8, M3 and M4 12/0.5 with M11 72/0.5 beside them in 3/0.5 fingers, ntap ring in the nwell | N1 N2 OUT VDD |
+| `cdac6` | unit-capacitor array, cap_mim_m3_1 units of 2.2 x 2.2 um, 128 units (64, 32, 16, 8, 4, 2 and a terminating 2) in an 8 x 16 grid, each weight point-symmetric, dummies on all edges, ptap ring | B0 to B5, BT, TOP, VSS |
+| `miller_cap` | unit-capacitor array, twelve cap_mim_m3_1 units of 3.7 x 11 um (1.03 pF), dummies on all edges, ptap ring | BOT TOP VSS |
+| `rnull` | nulling resistor, one res_high_po_0p35 segment 0.35 x 1.04 um (1998 Ohm at tt and 27 C), a dummy segment at each side, ptap ring | RA RB VSS |
+
+Each view is generated from the built GDS and netlist: a pin list (`views/`), a LEF abstract with every pin on its own metal and all other metal, li1 to met4, as obstruction (`lef/`), and an xschem symbol (`symbols/`) that opens with the kit's xschemrc. A testbench that places a symbol includes the cell's netlist from `netlist/` itself.
 
 ## Current density
 
