@@ -173,7 +173,7 @@ def test_cell_resistance_against_hand_figure(built, tmp_path):
     assert within(measured, 2000, 0.05)
 
 
-@pytest.mark.parametrize("case", ["op_garbled.log", "op_missing.log"])
+@pytest.mark.parametrize("case", ["op_garbled.txt", "op_missing.txt"])
 def test_unreadable_output_fails(case):
     with pytest.raises(operating.OperatingError):
         resistance((CASES / case).read_text())
