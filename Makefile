@@ -5,6 +5,8 @@ PY := $(VENV)/bin/python
 MOS_CELLS := pair bias_mirror load_mirror
 PASSIVE_CELLS := cdac6 miller_cap rnull
 CELLS := $(MOS_CELLS) $(PASSIVE_CELLS)
+# blocks of those cells, which have no layout yet
+BLOCKS := opamp
 BUILD := build
 
 .PHONY: all cells build-views views netlists currents check test signoff check-cells check-current check-load clean
@@ -18,7 +20,7 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 cells: $(VENV)/installed
-	$(PY) -m cells $(BUILD) $(CELLS)
+	$(PY) -m cells $(BUILD) $(CELLS) $(BLOCKS)
 
 # pin lists, LEF abstracts and symbols of the built cells, under build/
 build-views: cells
@@ -27,6 +29,7 @@ build-views: cells
 # the same with the netlists, copied into netlist/, views/, lef/ and symbols/ to be committed
 views: cells
 	$(PY) -m vibrant_tiles.views --commit $(BUILD) $(CELLS)
+	cp $(foreach block,$(BLOCKS),$(BUILD)/netlist/$(block).spice) netlist/
 
 netlists: $(VENV)/installed
 	$(PY) -m cells --netlists $(BUILD) $(CELLS)
