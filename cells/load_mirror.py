@@ -4,16 +4,17 @@ from pathlib import Path
 from vibrant_tiles.build import load_currents, mos_primitive, write_netlist
 from vibrant_tiles.primitive import Device, Primitive
 
-# M3 and M4 with M11 beside them at the same L and current per um, in 3/0.5
-# unit fingers; the second row is the first turned by 180 degrees
-ROW = "CCAACCCCCCBBCCCC"
+# M3 and M4 with M11 beside them at the same L and current per um, in 5/0.5
+# unit fingers; the second row is the first turned by 180 degrees. The wide
+# load keeps N2 high enough for M2 at the top of the input range.
+ROW = "CCAACCBBCCCCCCCCCCCCCCCCBBCCAACC"
 
 LOAD_MIRROR = Primitive(
     name="load_mirror",
     device="pfet_01v8",
-    w=12,
+    w=40,
     l=0.5,
-    fingers=4,
+    fingers=8,
     pattern=f"{ROW}/{ROW[::-1]}",
     devices={
         "A": Device("M3", {"d": "N1", "g": "N1", "s": "VDD"}),

@@ -7,10 +7,10 @@ from vibrant_tiles.primitive import Device, Primitive
 PAIR = Primitive(
     name="pair",
     device="nfet_01v8",
-    w=20,
-    l=1,
-    fingers=4,
-    pattern="ABBA/BAAB",
+    w=40,
+    l=0.5,
+    fingers=8,
+    pattern="ABBAABBA/BAABBAAB",
     devices={
         "A": Device("M1", {"d": "D1", "g": "G1", "s": "S"}),
         "B": Device("M2", {"d": "D2", "g": "G2", "s": "S"}),

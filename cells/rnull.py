@@ -3,15 +3,16 @@ import sys
 from vibrant_tiles.primitive import Device, Primitive
 from vibrant_tiles.resistor import resistor_primitive, write_netlist
 
-# One segment is the most body that 2 kOhm allows: each segment adds about
-# 960 Ohm of head in the kit's model, so a second one would leave no body.
+# two legs of one 2 kOhm segment in parallel give RZ of 1 kOhm; each segment
+# adds about 960 Ohm of head in the kit's model, so no shorter segment is
+# worth having
 RNULL = Primitive(
     name="rnull",
     device="res_high_po_0p35",
     w=0.35,
     l=1.04,
     fingers=1,
-    pattern="R",
+    pattern="RR",
     devices={"R": Device("R", {"r0": "RA", "r1": "RB"})},
     dummies=1,
     ring="ptap",

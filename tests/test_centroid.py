@@ -44,9 +44,9 @@ def test_centroid_is_area_weighted():
     assert centroid.judge("pair", units)[1]
 
 
-@pytest.mark.parametrize("dx, passes", [(0.02, True), (0.04, False), (-0.02, True), (-0.04, False)])
+@pytest.mark.parametrize("dx, passes", [(0.04, True), (0.08, False), (-0.04, True), (-0.08, False)])
 def test_moved_gate_in_the_gds(pair_copy, editor, dx, passes):
-    # one of four equal fingers moved by 4 steps moves its device's centroid by one; a gate moved
+    # one of eight equal fingers moved by 8 steps moves its device's centroid by one; a gate moved
     # along its width would leave diffusion joining drain and source, so only x is moved here
     # an M1 finger of the first pattern row
     xs, ys = grid_positions(pair_copy)

@@ -170,9 +170,9 @@ def test_corner_with_a_text_temp_fails(tmp_path):
 
 def test_fingers_of_the_pair():
     names = [finger.name for finger in operating.fingers(netlist("pair"), "pair")]
-    assert len(names) == 24
+    assert len(names) == 40
     assert sorted(name for name in names if not name.startswith("DUM_")) == \
-        ["M1_1", "M1_2", "M1_3", "M1_4", "M2_1", "M2_2", "M2_3", "M2_4"]
+        [f"M{device}_{finger}" for device in (1, 2) for finger in range(1, 9)]
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -342,7 +342,7 @@ def test_pair_runs_both_corners_from_the_command_line(pair_points):
     assert data["corners"]["ff_m40"]["process"] == "ff"
     assert data["corners"]["ff_m40"]["temp"] == -40
     for entry in data["corners"].values():
-        assert len(entry["terminals"]) == 72
+        assert len(entry["terminals"]) == 3 * 40
         assert all(isinstance(current, float) for current in entry["terminals"].values())
     assert (pair_points["runs"] / "tt_27" / "deck.spice").is_file()
     assert (pair_points["runs"] / "ff_m40" / "deck.spice").is_file()
@@ -359,9 +359,8 @@ def test_bias_reference_reaches_the_diode(mirror_points):
     assert within(device_total(mirror_points["bias_mirror"], "MB"), 20e-6, 0.01)
 
 
-@pytest.mark.xfail(strict=True, reason="M0 carries 90.9 uA with TAIL held at 0.3 V, 9.1 % under 100 uA, "
-                                       "because 0.3 V is only 0.05 V above its vdsat of 0.25 V "
-                                       "(100.1 uA with TAIL at 0.9 V)")
+@pytest.mark.xfail(strict=True, reason="M0 carries 94.1 uA with TAIL held at 0.3 V, 5.9 % under 100 uA, "
+                                       "because its drain sits 0.5 V below the diode's")
 def test_bias_mirror_tail_is_five_references(mirror_points):
     assert within(device_total(mirror_points["bias_mirror"], "M0"), 5 * 20e-6, 0.05)
 

@@ -20,7 +20,7 @@ HEAD = 963.3
 
 
 def make(**changes):
-    fields = dict(name="rfour", device="res_high_po_0p35", w=0.35, l=3.5, fingers=1, pattern="RRRR",
+    fields = dict(name="rfour", device="res_high_po_0p35", w=0.35, l=3.5, fingers=4, pattern="RRRR",
                   devices={"R": Device("R", {"r0": "A", "r1": "B"})}, dummies=2, ring="ptap")
     fields.update(changes)
     return Primitive(**fields)
@@ -88,14 +88,16 @@ def test_netlist_holds_every_segment_and_dummy_in_series(built):
 
 def test_rnull_netlist(built):
     found = instances(built / "netlist" / "rnull.spice")
+    # two legs of one segment, in parallel
     assert found["XR_1"] == (["RA", "RB", "VSS"], MODEL, {"L": "1.04"})
-    assert sorted(found) == ["XDUM_1", "XDUM_2", "XR_1"]
+    assert found["XR_2"] == (["RA", "RB", "VSS"], MODEL, {"L": "1.04"})
+    assert sorted(found) == ["XDUM_1", "XDUM_2", "XR_1", "XR_2"]
     # the kit's 0p35 subcircuit has its width in the name and takes no w or m
     assert rnull.RNULL.w == 0.35 and MODEL.endswith("_0p35")
     assert all({"w", "m", "mult"}.isdisjoint(key.lower() for key in params) for _, _, params in found.values())
 
 
-@pytest.mark.parametrize("cell, count, edge", [("rnull", 1, 1), ("rfour", 4, 2)])
+@pytest.mark.parametrize("cell, count, edge", [("rnull", 2, 1), ("rfour", 4, 2)])
 def test_bodies_carry_their_properties(built, cell, count, edge):
     layout = db.Layout()
     layout.read(str(built / "gds" / f"{cell}.gds"))
@@ -124,10 +126,10 @@ def test_ports_are_labelled_on_met1(built):
 
 def test_grid_sidecar(built):
     entry = json.loads((built / "gds" / "rnull.grid.json").read_text())["primitives"][0]
-    assert (entry["rows"], entry["cols"], entry["dummies"]) == (1, 3, 1)
-    assert len(entry["x"]) == 3 and len(entry["y"]) == 1
+    assert (entry["rows"], entry["cols"], entry["dummies"]) == (1, 4, 1)
+    assert len(entry["x"]) == 4 and len(entry["y"]) == 1
     assert entry["supply"] == "VSS" and entry["ring"] == "ptap"
-    assert entry["devices"] == {"R": "R"} and entry["centroids"] == {"R": [1.0, 0.0]}
+    assert entry["devices"] == {"R": "R"} and entry["centroids"] == {"R": [1.5, 0.0]}
 
 
 @pytest.mark.parametrize("changes, field_name", [
@@ -136,12 +138,12 @@ def test_grid_sidecar(built):
     (dict(w=0.69), "w"),
     (dict(l=3.502), "l"),
     (dict(l=0.505), "l"),
-    (dict(pattern="RRDR"), "pattern"),
+    (dict(pattern="RRDR", fingers=1), "pattern"),
     (dict(pattern="RR/RR"), "pattern"),
     (dict(ring="ntap"), "ring"),
-    (dict(fingers=2), "fingers"),
+    (dict(fingers=3), "fingers"),
     (dict(devices={"R": Device("R", {"r0": "A"})}), "devices"),
-    (dict(pattern="RRSS", devices={"R": Device("R", {"r0": "A", "r1": "B"}),
+    (dict(pattern="RRSS", fingers=2, devices={"R": Device("R", {"r0": "A", "r1": "B"}),
                                    "S": Device("S", {"r0": "C", "r1": "D"})}), "devices"),
 ])
 def test_bad_field_names_the_field(changes, field_name):
@@ -167,10 +169,10 @@ def test_cell_resistance_against_hand_figure(built, tmp_path):
         ".end",
     ]) + "\n"
     measured = resistance(operating.simulate(deck, tmp_path / "run"))
-    segments = len(rnull.RNULL.pattern)
-    hand = segments * (BODY_PER_UM * rnull.RNULL.l + HEAD)
+    legs = len(rnull.RNULL.pattern) // rnull.RNULL.fingers
+    hand = rnull.RNULL.fingers * (BODY_PER_UM * rnull.RNULL.l + HEAD) / legs
     assert within(measured, hand, 0.10)
-    assert within(measured, 2000, 0.05)
+    assert within(measured, 1000, 0.05)
 
 
 @pytest.mark.parametrize("case", ["op_garbled.txt", "op_missing.txt"])
@@ -185,11 +187,11 @@ def test_tolerance_edges():
     assert not within(1799, 2000, 0.10)
 
 
-@pytest.mark.xfail(strict=True, reason="each segment brings about 963 Ohm of head, so at 2 kOhm the body "
-                                        "can reach only 52% of the total")
+@pytest.mark.xfail(strict=True, reason="each segment brings about 963 Ohm of head, so a segment of 2 kOhm "
+                                        "(two in parallel for RZ) has only 52% body")
 def test_body_dominates_the_heads():
-    body = len(rnull.RNULL.pattern) * BODY_PER_UM * rnull.RNULL.l
-    total = body + len(rnull.RNULL.pattern) * HEAD
+    body = BODY_PER_UM * rnull.RNULL.l
+    total = body + HEAD
     assert body >= 0.8 * total
 
 

@@ -98,8 +98,6 @@ class Primitive:
         shortest = tech.snap(width + 2 * HEAD_OVERLAP)
         if self.l < shortest - 1e-9:
             self._fail("l", f"segment length {self.l!r} um is under the {shortest} um that {self.device} needs")
-        if self.fingers != 1:
-            self._fail("fingers", f"a resistor segment is one unit, so fingers must be 1, not {self.fingers!r}")
         if len(rows) != 1 or DUMMY in rows[0]:
             self._fail("pattern", f"resistor segments lie in one row and dummies come from the count, "
                                   f"not {self.pattern!r}")

@@ -36,23 +36,25 @@ class Segment:
 def segments(primitive):
     """Every segment of the row, dummies included, in column order.
 
-    The device's segments run in series from r0 on the first segment's bottom
-    head, joined at the top and bottom heads in turn, to r1.
+    The device's segments form legs of `fingers` segments in series, each leg
+    from r0 on its first segment's bottom head, joined at the top and bottom
+    heads in turn, to r1; the legs stand side by side, in parallel.
     """
     [device] = primitive.devices.values()
     supply = primitive.supply
     count = len(primitive.pattern)
+    per_leg = primitive.fingers
     edge = primitive.dummies
     params = {"L": primitive.l}
     found = []
     for index in range(edge):
         found.append((DUMMY_BASE, index + 1, DUMMY_NAME, supply, supply))
-    entry = device.net("r0")
     for index in range(count):
-        leaving = device.net("r1") if index == count - 1 else f"{device.name}_MID{index + 1}"
-        bottom, top = (entry, leaving) if index % 2 == 0 else (leaving, entry)
+        step = index % per_leg
+        entry = device.net("r0") if step == 0 else f"{device.name}_MID{index}"
+        leaving = device.net("r1") if step == per_leg - 1 else f"{device.name}_MID{index + 1}"
+        bottom, top = (entry, leaving) if step % 2 == 0 else (leaving, entry)
         found.append((device.name, index + 1, device.name, bottom, top))
-        entry = leaving
     for index in range(edge):
         found.append((DUMMY_BASE, edge + index + 1, DUMMY_NAME, supply, supply))
     return [Segment(col, snap(col * PITCH), label, bottom, top,
@@ -119,6 +121,7 @@ def resistor_primitive(primitive, build_dir):
 
     # joins, ties to the ring and port pads
     labelled = set()
+    port_nets = set(ports(primitive)) - {supply}
     for side, (y0, y1) in ends.items():
         nets = [getattr(segment, side) for segment in units]
         for left, right in zip(units, units[1:]):
@@ -129,7 +132,7 @@ def resistor_primitive(primitive, build_dir):
             if net == supply:
                 target = inner[3] + 0.01 if side == "top" else inner[1] - 0.01
                 drawing.box("li1", x - LI_PAD / 2, y0 if side == "top" else y1, x + LI_PAD / 2, target)
-            elif nets.count(net) == 1 and net not in labelled:
+            elif net in port_nets and net not in labelled:
                 labelled.add(net)
                 for y in cut_column(RULES["ct.1"], RULES["ct.2"], y0, y1, RULES["m1.5"]):
                     drawing.centred("mcon", x, y, RULES["ct.1"], RULES["ct.1"])
