@@ -32,7 +32,7 @@ views: cells
 	cp $(foreach block,$(BLOCKS),$(BUILD)/netlist/$(block).spice) netlist/
 
 netlists: $(VENV)/installed
-	$(PY) -m cells --netlists $(BUILD) $(CELLS)
+	$(PY) -m cells --netlists $(BUILD) $(CELLS) $(BLOCKS)
 
 # design currents for the router, committed under cells/currents; rerun after a netlist or bench change
 currents: netlists

@@ -4,16 +4,17 @@ from pathlib import Path
 from vibrant_tiles.build import load_currents, mos_primitive, write_netlist
 from vibrant_tiles.primitive import Device, Primitive
 
-# MB, M0 and M12 in 2/1 unit fingers, in pairs that share a drain; the second
+# MB, M0 and M12 in 4/2 unit fingers, in pairs that share a drain; the second
 # row is the first turned by 180 degrees, so every device shares the array's
-# centre. Wide units keep M0's saturation voltage low for the tail's headroom.
+# centre. Wide units keep M0's saturation voltage low for the tail's headroom,
+# and the long ones raise M12's output resistance for the second stage's gain.
 ROW = "CCCCBBCCCCBBCCCCBBCCAACCBBCCCCBBCCCCCCCCCC"
 
 BIAS_MIRROR = Primitive(
     name="bias_mirror",
     device="nfet_01v8",
-    w=8,
-    l=1,
+    w=16,
+    l=2,
     fingers=4,
     pattern=f"{ROW}/{ROW[::-1]}",
     devices={

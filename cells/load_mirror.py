@@ -4,15 +4,16 @@ from pathlib import Path
 from vibrant_tiles.build import load_currents, mos_primitive, write_netlist
 from vibrant_tiles.primitive import Device, Primitive
 
-# M3 and M4 with M11 beside them at the same L and current per um, in 5/0.5
+# M3 and M4 with M11 beside them at the same L and current per um, in 3.75/0.5
 # unit fingers; the second row is the first turned by 180 degrees. The wide
-# load keeps N2 high enough for M2 at the top of the input range.
+# load keeps N2 high enough for M2 at the top of the input range, and no wider,
+# because M11's gate capacitance sits on N2.
 ROW = "CCAACCBBCCCCCCCCCCCCCCCCBBCCAACC"
 
 LOAD_MIRROR = Primitive(
     name="load_mirror",
     device="pfet_01v8",
-    w=40,
+    w=30,
     l=0.5,
     fingers=8,
     pattern=f"{ROW}/{ROW[::-1]}",

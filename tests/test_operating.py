@@ -359,8 +359,6 @@ def test_bias_reference_reaches_the_diode(mirror_points):
     assert within(device_total(mirror_points["bias_mirror"], "MB"), 20e-6, 0.01)
 
 
-@pytest.mark.xfail(strict=True, reason="M0 carries 94.1 uA with TAIL held at 0.3 V, 5.9 % under 100 uA, "
-                                       "because its drain sits 0.5 V below the diode's")
 def test_bias_mirror_tail_is_five_references(mirror_points):
     assert within(device_total(mirror_points["bias_mirror"], "M0"), 5 * 20e-6, 0.05)
 

@@ -89,8 +89,8 @@ def test_netlist_holds_every_segment_and_dummy_in_series(built):
 def test_rnull_netlist(built):
     found = instances(built / "netlist" / "rnull.spice")
     # two legs of one segment, in parallel
-    assert found["XR_1"] == (["RA", "RB", "VSS"], MODEL, {"L": "1.04"})
-    assert found["XR_2"] == (["RA", "RB", "VSS"], MODEL, {"L": "1.04"})
+    assert found["XR_1"] == (["RA", "RB", "VSS"], MODEL, {"L": "1.345"})
+    assert found["XR_2"] == (["RA", "RB", "VSS"], MODEL, {"L": "1.345"})
     assert sorted(found) == ["XDUM_1", "XDUM_2", "XR_1", "XR_2"]
     # the kit's 0p35 subcircuit has its width in the name and takes no w or m
     assert rnull.RNULL.w == 0.35 and MODEL.endswith("_0p35")
@@ -172,7 +172,7 @@ def test_cell_resistance_against_hand_figure(built, tmp_path):
     legs = len(rnull.RNULL.pattern) // rnull.RNULL.fingers
     hand = rnull.RNULL.fingers * (BODY_PER_UM * rnull.RNULL.l + HEAD) / legs
     assert within(measured, hand, 0.10)
-    assert within(measured, 1000, 0.05)
+    assert within(measured, 1150, 0.05)
 
 
 @pytest.mark.parametrize("case", ["op_garbled.txt", "op_missing.txt"])
@@ -187,8 +187,8 @@ def test_tolerance_edges():
     assert not within(1799, 2000, 0.10)
 
 
-@pytest.mark.xfail(strict=True, reason="each segment brings about 963 Ohm of head, so a segment of 2 kOhm "
-                                        "(two in parallel for RZ) has only 52% body")
+@pytest.mark.xfail(strict=True, reason="each segment brings about 963 Ohm of head, so a segment of 2.3 kOhm "
+                                        "(two in parallel for RZ) has only 58% body")
 def test_body_dominates_the_heads():
     body = BODY_PER_UM * rnull.RNULL.l
     total = body + HEAD

@@ -1,8 +1,9 @@
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from .tech import LAYERS, RULES, snap
+from .tech import GRID, LAYERS, RULES, snap
 
 NAME_KEY = 1
 GROUP_KEY = 2
@@ -54,12 +55,17 @@ class Drawing:
 
 
 def cut_column(size, space, start, stop, margin):
-    """Centres of cuts of one size spread evenly over [start, stop] inside a margin."""
-    length = stop - start - 2 * margin
-    count = max(1, int((length - size) // (size + space) + 1 + 1e-9))
-    pitch = size + space
-    first = start + margin + size / 2 + (length - size - (count - 1) * pitch) / 2
-    return [snap(first + index * pitch) for index in range(count)]
+    """Centres of cuts of one size spread evenly over [start, stop] inside a margin.
+
+    The centres are placed in whole grid steps, so that rounding can never
+    bring a cut closer to its neighbour or to the margin than the rules allow.
+    """
+    low = math.ceil(round((start + margin + size / 2) / GRID, 6))
+    high = math.floor(round((stop - margin - size / 2) / GRID, 6))
+    pitch = round((size + space) / GRID)
+    count = max(1, (high - low) // pitch + 1)
+    first = low + max(0, high - low - (count - 1) * pitch) // 2
+    return [snap((first + index * pitch) * GRID) for index in range(count)]
 
 
 @dataclass

@@ -2,7 +2,7 @@ import json
 from pathlib import Path
 
 from . import netlister
-from .devices import DUMMY_NAME, GROUP_KEY, NAME_KEY, Drawing
+from .devices import DUMMY_NAME, GROUP_KEY, NAME_KEY, Drawing, cut_column
 from .ring import draw_ring
 from .router import TRACK, TRACK_PITCH, VIA_END
 from .tech import RULES, snap
@@ -28,12 +28,7 @@ SPINE = 1.0            # met4 spine that joins the rows' top plates
 
 def via_grid(size, space, x0, y0, x1, y1, margin):
     """Centres of a square grid of cuts inside a box with the given margin."""
-    def line(start, stop):
-        room = stop - start - 2 * margin
-        count = max(1, int((room - size) // (size + space) + 1 + 1e-9))
-        first = start + margin + size / 2 + (room - size - (count - 1) * (size + space)) / 2
-        return [snap(first + index * (size + space)) for index in range(count)]
-    return [(x, y) for x in line(x0, x1) for y in line(y0, y1)]
+    return [(x, y) for x in cut_column(size, space, x0, x1, margin) for y in cut_column(size, space, y0, y1, margin)]
 
 
 def mim_primitive(primitive, build_dir):

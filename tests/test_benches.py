@@ -1,0 +1,329 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from vibrant_tiles import ngspice
+from vibrant_tiles.ngspice import SimulationError
+from vibrant_tiles.tech import kit
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+CASES = Path(__file__).parent / "cases" / "benches"
+
+LEVELS = (0.7, 0.9, 1.1)
+LOAD = 2e-12
+BAND = 0.4e-3
+EDGE = 0.1e-9
+
+# absolute and relative tolerance of each figure against its hand figure
+TOLERANCES = {
+    "gain_db": (0.01, 0),
+    "gbw_mhz": (0, 0.005),
+    "pm_deg": (0.2, 0),
+    "settle_ns": (0, 0.01),
+    "rise_ns": (0, 0.01),
+    "fall_ns": (0, 0.01),
+    "slew_rise_vus": (0, 0.01),
+    "slew_fall_vus": (0, 0.01),
+    "error_low_mv": (0, 0.002),
+    "error_high_mv": (0, 0.002),
+    "vos_low_mv": (0, 0.002),
+    "vos_mv": (0, 0.002),
+    "vos_high_mv": (0, 0.002),
+    "idd_ua": (0, 0.001),
+}
+
+LOOP = {"gain_db": 3, "gbw_mhz": 3, "pm_deg": 3}
+STEP = {name: 1 for name in ("settle_ns", "rise_ns", "fall_ns", "slew_rise_vus", "slew_fall_vus",
+                             "error_low_mv", "error_high_mv")}
+DC = {"vos_low_mv": 1, "vos_mv": 1, "vos_high_mv": 1, "idd_ua": 3}
+PRINTS = {"loop": LOOP, "step": STEP, "dc": DC}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class FigureError(ValueError):
+    pass
+
+
+def figures(output, counts):
+    """The values printed as 'name = number' for each name, which must appear exactly count times."""
+    found = {name: [] for name in counts}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if not match or match[1].lower() not in found:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise FigureError(f"{match[1]}: {match[2]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise FigureError(f"{match[1]}: {match[2]!r} is not a finite number")
+        found[match[1].lower()].append(value)
+    for name, count in counts.items():
+        if len(found[name]) != count:
+            raise FigureError(f"{name} is printed {len(found[name])} times, not {count}")
+    return found
+
+
+def simulate(text, folder):
+    """Runs a deck as the project's runner does, except that a figure named error_* is no ngspice error."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(ngspice.SPICEINIT)
+    (folder / "deck.spice").write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder,
+                              env=dict(os.environ, OMP_NUM_THREADS="1"), capture_output=True, text=True,
+                              timeout=ngspice.TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice ran past the {ngspice.TIMEOUT} s time-out") from None
+    output = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(output)
+    faults = [line.strip() for line in output.splitlines()
+              if not re.match(r"\s*error_\w+\s*=", line) and any(fault.search(line) for fault in ngspice.FAULTS)]
+    if done.returncode or faults:
+        raise SimulationError(f"ngspice exited with {done.returncode}: {'; '.join(faults[:3])}")
+    return output
+
+
+def deck(bench, amplifier, array, edit=None):
+    """The bench's text at 1.8 V with the kit's typical models and the reference cells after its title."""
+    text = (BENCHES / f"{bench}.spice").read_text()
+    if edit:
+        text = edit(text)
+    title, _, body = text.partition("\n")
+    return "\n".join([title, f".lib {kit().model_lib} tt", f".include {CASES / amplifier}",
+                      f".include {CASES / array}", body.replace("{vdd}", "1.8")])
+
+
+@pytest.fixture(scope="session")
+def run_bench(tmp_path_factory):
+    done = {}
+
+    def run(name, amplifier, array="array.spice"):
+        key = (name, amplifier, array)
+        if key not in done:
+            folder = tmp_path_factory.mktemp(f"{name}_{Path(amplifier).stem}_{Path(array).stem}")
+            done[key] = figures(simulate(deck(name, amplifier, array), folder), PRINTS[name])
+        return done[key]
+
+    return run
+
+
+def mismatches(found, hand):
+    """Names whose printed values are outside the tolerance of their hand figures."""
+    wrong = set()
+    for name, expected in hand.items():
+        absolute, relative = TOLERANCES[name]
+        if not all(math.isclose(value, figure, rel_tol=relative, abs_tol=absolute)
+                   for value, figure in zip(found[name], expected, strict=True)):
+            wrong.add(name)
+    return wrong
+
+
+def swap_nodes(text, element):
+    changed, count = re.subn(rf"(?m)^({element}) (\S+) (\S+)", r"\1 \3 \2", text)
+    assert count == 1, f"the deck has no single {element} line"
+    return changed
+
+
+# hand figures of the two-pole reference, whose first stage is 1 mS at 0.9 V in
+# (1 mS/V up with the input level) into 100 kOhm and 30 pF, and whose second
+# stage is 10 mS into 1 kOhm and the 2 pF load
+def two_pole(scale=1):
+    first, second = 1 / (100e3 * 30e-12), 1 / (1e3 * LOAD)
+    hand = {name: [] for name in ("gain_db", "gbw_mhz", "pm_deg", "vos_mv", "idd_ua")}
+    for level in LEVELS:
+        gain = scale * (1e-3 + 1e-3 * (level - 0.9)) * 100e3 * 10e-3 * 1e3
+        # |T(jw)| = 1 is a quadratic in w^2
+        a = 1 / (first * second) ** 2
+        b = 1 / first ** 2 + 1 / second ** 2
+        c = 1 - gain ** 2
+        unity = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+        hand["gain_db"].append(20 * math.log10(gain))
+        hand["gbw_mhz"].append(unity / (2 * math.pi) / 1e6)
+        hand["pm_deg"].append(180 - math.degrees(math.atan(unity / first) + math.atan(unity / second)))
+        hand["vos_mv"].append(-level / (1 + gain) * 1e3)
+        # 400 uA drawn by the reference and the 20 uA bias
+        hand["idd_ua"].append(420)
+    return hand
+
+
+def loop_figures(hand):
+    return {name: hand[name] for name in LOOP}
+
+
+def dc_figures(hand):
+    low, middle, high = hand["vos_mv"]
+    return {"vos_low_mv": [low], "vos_mv": [middle], "vos_high_mv": [high], "idd_ua": hand["idd_ua"]}
+
+
+# hand figures of a single-pole reference, whose input stage has a gm that
+# follows the input level, into 1 MOhm and the capacitance, and a unity buffer
+def single_pole(gm, capacitance=5e-12):
+    def stage(level):
+        conductance = gm(level) + 1 / 1e6
+        return capacitance / conductance, gm(level) / conductance
+
+    def edge(start, stop):
+        # the input ramps over the edge and the output then decays as K exp(-t / tau)
+        _, gain_before = stage(start)
+        tau, gain = stage(stop)
+        initial, final = gain_before * start, gain * stop
+        k = gain * (stop - start) * tau / EDGE * math.expm1(EDGE / tau) + gain * start - initial
+        return tau * math.log(abs(k) / BAND) * 1e9, 0.8 * abs(final - initial) / (tau * math.log(9)) / 1e6
+
+    rise, slew_rise = edge(0.7, 1.1)
+    fall, slew_fall = edge(1.1, 0.7)
+    return {
+        "settle_ns": [max(rise, fall)],
+        "rise_ns": [rise],
+        "fall_ns": [fall],
+        "slew_rise_vus": [slew_rise],
+        "slew_fall_vus": [slew_fall],
+        "error_low_mv": [(stage(0.7)[1] - 1) * 0.7e3],
+        "error_high_mv": [(stage(1.1)[1] - 1) * 1.1e3],
+    }
+
+
+def rise_slower_gm(level):
+    return 2e-3 - 2.5e-3 * (level - 0.7)
+
+
+def fall_slower_gm(level):
+    return 1e-3 + 2.5e-3 * (level - 0.7)
+
+
+# decks
+
+def test_decks_are_plain_and_instantiate_the_cells():
+    for name in PRINTS:
+        text = (BENCHES / f"{name}.spice").read_text()
+        assert text.startswith("* "), name
+        assert "{vdd}" in text, name
+        assert not re.search(r"(?im)^\s*\.(lib|include|temp)\b", text), name
+        assert re.search(r"(?im)^x\S* .* opamp$", text), name
+        assert re.search(r"(?im)^x\S* .* cdac6$", text), name
+
+
+@pytest.mark.parametrize("name", sorted(PRINTS))
+def test_array_above_the_load_stops_the_deck(tmp_path, name):
+    with pytest.raises(SimulationError, match="above the 2 pF load"):
+        simulate(deck(name, "two_pole.spice", "array_over.spice"), tmp_path)
+    log = (tmp_path / "ngspice.log").read_text()
+    assert not any(re.search(rf"(?m)^\s*{figure}\s*=", log) for figure in PRINTS[name])
+
+
+def test_array_without_capacitance_stops_the_deck(tmp_path):
+    with pytest.raises(SimulationError, match="not a capacitance"):
+        simulate(deck("loop", "two_pole.spice", "array_empty.spice"), tmp_path)
+
+
+def test_deck_printing_nothing_fails(tmp_path):
+    def silent(text):
+        return re.sub(r"(?s)\.control.*?\.endc", ".control\nop\n.endc", text)
+
+    output = simulate(deck("loop", "two_pole.spice", "array.spice", silent), tmp_path)
+    with pytest.raises(FigureError, match="printed 0 times"):
+        figures(output, LOOP)
+
+
+@pytest.mark.parametrize("output, message", [
+    ("gain_db = 6.0e+01\ngain_db = nan\ngain_db = 6.0e+01\n", "not a finite number"),
+    ("gain_db = 6.0e+01\ngain_db = failed\ngain_db = 6.0e+01\n", "not a number"),
+    ("gain_db = 6.0e+01\ngain_db = 6.0e+01\n", "printed 2 times"),
+    ("gain_db = 6.0e+01\ngain_db = 6.0e+01\ngain_db = 6.0e+01\ngain_db = 6.0e+01\n", "printed 4 times"),
+])
+def test_garbled_figures_fail(output, message):
+    with pytest.raises(FigureError, match=message):
+        figures(output, {"gain_db": 3})
+
+
+# loop
+
+def test_loop_matches_the_two_pole_reference(run_bench):
+    found = run_bench("loop", "two_pole.spice")
+    assert mismatches(found, loop_figures(two_pole())) == set()
+
+
+def test_loop_load_is_topped_up_to_2pf_just_inside_the_limit(run_bench):
+    found = run_bench("loop", "two_pole.spice", "array_under.spice")
+    assert mismatches(found, loop_figures(two_pole())) == set()
+
+
+def test_loop_catches_twice_the_gain(run_bench):
+    found = run_bench("loop", "two_pole_double.spice")
+    assert mismatches(found, loop_figures(two_pole(scale=2))) == set()
+    assert mismatches(found, loop_figures(two_pole())) == set(LOOP)
+
+
+def test_loop_with_inverted_current_injection_misses_the_margin(tmp_path):
+    text = deck("loop", "two_pole.spice", "array.spice", lambda text: swap_nodes(text, "IPROBE"))
+    found = figures(simulate(text, tmp_path), LOOP)
+    assert {"gbw_mhz", "pm_deg"} <= mismatches(found, loop_figures(two_pole()))
+
+
+def test_loop_positive_at_dc_shows_no_margin(tmp_path):
+    found = figures(simulate(deck("loop", "two_pole_inverted.spice", "array.spice"), tmp_path), LOOP)
+    hand = loop_figures(two_pole())
+    hand["pm_deg"] = [margin - 180 for margin in hand["pm_deg"]]
+    assert mismatches(found, hand) == set()
+    assert max(found["pm_deg"]) < 0
+
+
+def test_loop_with_inverted_voltage_injection_finds_no_unity_gain(tmp_path):
+    text = deck("loop", "two_pole.spice", "array.spice", lambda text: swap_nodes(text, "VPROBE"))
+    with pytest.raises(SimulationError, match="unity_hz"):
+        simulate(text, tmp_path)
+
+
+# step
+
+@pytest.mark.parametrize("amplifier, gm", [("rise_slower.spice", rise_slower_gm),
+                                           ("fall_slower.spice", fall_slower_gm)])
+def test_step_takes_the_slower_edge_in_either_order(run_bench, amplifier, gm):
+    found = run_bench("step", amplifier)
+    hand = single_pole(gm)
+    assert mismatches(found, hand) == set()
+    # about 6.91 time constants of 5 ns, and half the edge
+    assert hand["settle_ns"][0] == pytest.approx(34.6, abs=0.1)
+
+
+def test_step_catches_twice_the_time_constant(run_bench):
+    found = run_bench("step", "rise_slower_double.spice")
+    assert mismatches(found, single_pole(rise_slower_gm, capacitance=10e-12)) == set()
+    assert {"settle_ns", "rise_ns", "fall_ns", "slew_rise_vus", "slew_fall_vus"} <= mismatches(
+        found, single_pole(rise_slower_gm))
+
+
+def test_step_catches_settling_timed_from_the_wrong_edge(tmp_path):
+    starts = {"(rise_end - 10n)": "(rise_end - 210n)", "(fall_end - 210n)": "(fall_end - 10n)"}
+
+    def swapped(text):
+        return re.sub("|".join(map(re.escape, starts)), lambda match: starts[match[0]], text)
+
+    text = deck("step", "fall_slower.spice", "array.spice", swapped)
+    assert text.count("(rise_end - 210n)") == 1 and text.count("(fall_end - 10n)") == 1
+    found = figures(simulate(text, tmp_path), STEP)
+    assert {"settle_ns", "rise_ns", "fall_ns"} <= mismatches(found, single_pole(fall_slower_gm))
+
+
+def test_step_of_an_output_that_never_moves_fails(tmp_path):
+    with pytest.raises(SimulationError, match="rise_end|fall_end"):
+        simulate(deck("step", "dead.spice", "array.spice"), tmp_path)
+
+
+# dc
+
+def test_dc_matches_the_two_pole_reference(run_bench):
+    found = run_bench("dc", "two_pole.spice")
+    assert mismatches(found, dc_figures(two_pole())) == set()
+
+
+def test_dc_catches_twice_the_gain(run_bench):
+    found = run_bench("dc", "two_pole_double.spice")
+    assert mismatches(found, dc_figures(two_pole(scale=2))) == set()
+    assert {"vos_low_mv", "vos_mv", "vos_high_mv"} <= mismatches(found, dc_figures(two_pole()))

@@ -40,11 +40,11 @@ The sky130A kit must lie in `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
 | cell | primitive | ports |
 |---|---|---|
 | `pair` | common-centroid differential pair, nfet_01v8, M1 and M2 40/0.5 um each in fingers of 5 um, `ABBAABBA/BAABBAAB`, ptap ring | D1 D2 G1 G2 S VSS |
-| `bias_mirror` | ratioed mirror, nfet_01v8, MB 8/1, M0 5 x 8/1 and M12 15 x 8/1 in 2/1 fingers, two rows turned by 180 degrees, ptap ring | IBIAS OUT TAIL VSS |
-| `load_mirror` | ratioed mirror, pfet_01v8, M3 and M4 40/0.5 with M11 240/0.5 beside them in 5/0.5 fingers, ntap ring in the nwell | N1 N2 OUT VDD |
+| `bias_mirror` | ratioed mirror, nfet_01v8, MB 16/2, M0 5 x 16/2 and M12 15 x 16/2 in 4/2 fingers, two rows turned by 180 degrees, ptap ring | IBIAS OUT TAIL VSS |
+| `load_mirror` | ratioed mirror, pfet_01v8, M3 and M4 30/0.5 with M11 180/0.5 beside them in 3.75/0.5 fingers, ntap ring in the nwell | N1 N2 OUT VDD |
 | `cdac6` | unit-capacitor array, cap_mim_m3_1 units of 2.2 x 2.2 um, 128 units (64, 32, 16, 8, 4, 2 and a terminating 2) in an 8 x 16 grid, each weight point-symmetric, dummies on all edges, ptap ring | B0 to B5, BT, TOP, VSS |
-| `miller_cap` | unit-capacitor array, twelve cap_mim_m3_1 units of 3.7 x 11 um (1.03 pF), dummies on all edges, ptap ring | BOT TOP VSS |
-| `rnull` | nulling resistor, two res_high_po_0p35 segments of 0.35 x 1.04 um in parallel (999 Ohm at tt and 27 C), a dummy segment at each side, ptap ring | RA RB VSS |
+| `miller_cap` | unit-capacitor array, twelve cap_mim_m3_1 units of 3.7 x 12.1 um (1.13 pF), dummies on all edges, ptap ring | BOT TOP VSS |
+| `rnull` | nulling resistor, two res_high_po_0p35 segments of 0.35 x 1.345 um in parallel (1.15 kOhm at tt and 27 C), a dummy segment at each side, ptap ring | RA RB VSS |
 | `opamp` | two-stage Miller op-amp of the cells above (netlist only; no layout yet) | VDD VSS INP INN OUT IBIAS |
 
 Each view is generated from the built GDS and netlist: a pin list (`views/`), a LEF abstract with every pin on its own metal and all other metal, li1 to met4, as obstruction (`lef/`), and an xschem symbol (`symbols/`) that opens with the kit's xschemrc. A testbench that places a symbol includes the cell's netlist from `netlist/` itself.
