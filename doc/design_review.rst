@@ -20,8 +20,8 @@ First review
      - M11 at L = 1 um is about 690 um wide with Cgg near 3 pF, so p2 falls to 60 to 90 MHz, in the range of the unity-gain frequency.
      - critical
      - M3, M4 and M11 start at L = 0.5 um with equal current density. The sizing module prints p2, p3 and 1/(RZ C1) at every corner.
-     - sizing report at tt_27 and ff_m40; ``loop`` bench phase margin at every corner
-     - pending
+     - the sizing module's report, which prints p2, p3 and 1/(RZ C1) at every corner; the ``loop`` bench's phase margin on the schematic at every corner and level (58.1 degrees at worst, at ss_125 with res and cap low)
+     - done on the schematic
    * - O2
      - With single-unit LSB and terminating weights, the CDAC's smallest weights sit half a pitch off the array's centre.
      - major
@@ -50,14 +50,14 @@ First review
      - The kit's channel noise is about 3.4 times the long-channel value in power, so the lecture's noise expression is a factor of 2 low in density.
      - major
      - The sizing module fits each device's thermal-noise factor from a one-device noise run and prints both figures. The pair is at least 20 um2 per side.
-     - noise test of the sizing module; ``noise.vn_1mhz_nv`` at every corner
-     - pending
+     - the noise test of the sizing module (9.29 against 10.25 nV per root Hz at tt_27 with fitted factors, 6.36 with the long-channel one); ``noise.vn_1mhz_nv`` needs the noise bench, which is not built
+     - partly done
    * - B2
      - An offset sigma of 2.41 mV over 40 samples against 2.5 mV fails on some seeds, and gm3 = gm1 cannot tell the two formula forms apart.
      - major
      - The hand figure is aimed at 2.0 mV or less. The formula test runs on skewed cases with gm3/gm1 near 3 and near 0.3.
-     - offset-form test on the skewed cases; the offset_sigma row over 40 samples at every corner
-     - pending
+     - the offset-form test on the skewed cases, which sides with (gm3/gm1)^2; the offset_sigma row over 40 samples on the schematic at every corner (2.07 mV at worst). ``make mc`` is not built.
+     - partly done
    * - B3
      - A 0.14 um met1 strap at 300 uA passes at ss_125 against the 90 C figure.
      - minor
@@ -73,21 +73,21 @@ First review
    * - L1
      - The 15 corners never move RZ or CC, and ff at -40 C with res and cap high drops the phase margin to 28.6 degrees.
      - critical
-     - RZ is drawn long enough that its body dominates. The sizing module and the ``loop`` bench are run at the passive extremes at ff_m40, ss_125 and sf_125.
-     - passive-crossing runs of the ``loop`` bench. A sweep of the kit's res_high_po_0p35 from L = 0.5 um to 40 um found 963 Ohm of head per segment with no temperature coefficient, against 995 Ohm per um of body, so the head does not move RZ with temperature as the failing case assumed, and at 2 kOhm the body can be only 52% of the total (a listed miss).
-     - pending
+     - The sizing module and the ``loop`` bench are run at the passive extremes at ff_m40, ss_125 and sf_125, and the six crossings stay corners of the sign-off.
+     - the six passive crossings, kept as corners of the sign-off configuration, where every row is judged. At the first sizing the phase margin fell to 51.4 degrees with res and cap low, and RZ, CC, the load and the bias mirror were resized until it held 58.1 degrees. A sweep of the kit's res_high_po_0p35 from L = 0.5 um to 40 um found 963 Ohm of head per segment with no temperature coefficient, against 995 Ohm per um of body, so the head does not move RZ with temperature as the failing case assumed, and a segment of the 2.3 kOhm used (two in parallel for RZ of 1.15 kOhm) is only 58% body (a listed miss).
+     - done on the schematic
    * - L2
      - At cold corners the follower leaves its working range at 0.7 V and 1.1 V, while gain and bandwidth were judged at 0.9 V only.
      - critical
      - ``loop`` and ``dc`` are judged at 0.7 V, 0.9 V and 1.1 V, and ``step`` prints its static error at both ends.
-     - ``loop`` and ``dc`` rows at the three levels; the ``swing`` bench
-     - pending
+     - the ``loop`` and ``dc`` rows at the three levels on the schematic (gain 68.0 dB at sf_m40 and 1.1 V, GBW 43.6 MHz at fs_m40 and 0.7 V), and the step bench's static error at both ends; the ``swing`` bench is not built
+     - partly done
    * - L3
      - Halving the tail raised the worst settling only from 39.4 ns to 43.9 ns against 60 ns.
      - major
      - The sizing module predicts each fault's rows at every corner. A fault that the design does not catch stays an entry and a listed miss.
-     - the sizing module's fault prediction; the ``tail_half_settling`` entry
-     - pending
+     - the sizing module's fault prediction (42.9 ns with the tail halved, against 60 ns); the ``tail_half_settling`` entry, which is uncaught and listed
+     - done
 
 Second review
 -------------

@@ -5,7 +5,7 @@ from . import electromigration, netlister, router
 from .devices import DUMMY_NAME, GATE_PAD_M1, HEAD_LICON, LI_PAD, MosRow, Drawing, draw_mos_row
 from .ring import WIDTH as RING_WIDTH, draw_ring
 from .tech import RULES, kit, snap
-from .tiler import strip_nets, tile
+from .tiler import strip_nets, tile, write_grid
 
 ROW_GAP = 0.5          # diff to diff between rows that face away from each other
 # diff to ring tap: a dummy's poly contact must clear the ring's psdm-covered tap
@@ -218,26 +218,11 @@ def mos_primitive(primitive, build_dir, currents):
     drawing.write(gds_dir / f"{primitive.name}.gds")
     routes.record(gds_dir / f"{primitive.name}.routes.json")
     write_netlist(primitive, build_dir, instances)
-    grid = {
-        "cell": primitive.name,
-        "primitives": [{
-            "name": primitive.name,
-            "device": primitive.device,
-            "ring": primitive.ring,
-            "supply": supply,
-            "dummies": edge,
-            "rows": tiling.rows,
-            "cols": tiling.cols,
-            "x": [rows[0].gate_x(col) for col in range(tiling.cols)],
-            "y": [snap((rows[row].y0 + rows[row].y1) / 2) for row in range(tiling.rows)],
-            "pitch": [rows[0].pitch, width],
-            "devices": {device.name: letter for letter, device in devices.items()},
-            "centroids": {devices[letter].name: list(value) for letter, value in tiling.centroids().items()},
-        }],
-    }
-    with open(gds_dir / f"{primitive.name}.grid.json", "w") as handle:
-        json.dump(grid, handle, indent=1)
-        handle.write("\n")
+    write_grid(gds_dir, primitive,
+               [rows[0].gate_x(col) for col in range(tiling.cols)],
+               [snap((rows[row].y0 + rows[row].y1) / 2) for row in range(tiling.rows)],
+               [rows[0].pitch, width],
+               {devices[letter].name: list(value) for letter, value in tiling.centroids().items()})
     return drawing, ports(primitive, instances)
 
 

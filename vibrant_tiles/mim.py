@@ -1,4 +1,3 @@
-import json
 from pathlib import Path
 
 from . import netlister
@@ -6,7 +5,7 @@ from .devices import DUMMY_NAME, GROUP_KEY, NAME_KEY, Drawing, cut_column
 from .ring import draw_ring
 from .router import TRACK, TRACK_PITCH, VIA_END
 from .tech import RULES, snap
-from .tiler import tile
+from .tiler import tile, write_grid
 
 # met3 bottom plate around the capm: 0.14 on three sides, and a tab below the
 # capm that holds the via2 down to met2 (and, on a dummy, the via3 up to its
@@ -150,24 +149,11 @@ def mim_primitive(primitive, build_dir):
     drawing.box("boundary", *outer)
     drawing.write(gds_dir / f"{primitive.name}.gds")
     write_netlist(primitive, build_dir, instances)
-    grid = {
-        "cell": primitive.name,
-        "primitives": [{
-            "name": primitive.name,
-            "device": primitive.device,
-            "ring": primitive.ring,
-            "supply": supply,
-            "dummies": tiling.dummies,
-            "rows": tiling.rows,
-            "cols": tiling.cols,
-            "x": [snap(corner(0, col)[0] + width / 2) for col in range(tiling.cols)],
-            "y": [snap(corner(row, 0)[1] + height / 2) for row in range(tiling.rows)],
-            "pitch": [pitch_x, pitch_y],
-            "devices": {device.name: letter for letter, device in devices.items()},
-            "centroids": {devices[letter].name: list(value) for letter, value in tiling.centroids().items()},
-        }],
-    }
-    (gds_dir / f"{primitive.name}.grid.json").write_text(json.dumps(grid, indent=1) + "\n")
+    write_grid(gds_dir, primitive,
+               [snap(corner(0, col)[0] + width / 2) for col in range(tiling.cols)],
+               [snap(corner(row, 0)[1] + height / 2) for row in range(tiling.rows)],
+               [pitch_x, pitch_y],
+               {devices[letter].name: list(value) for letter, value in tiling.centroids().items()})
     return drawing
 
 

@@ -1,4 +1,3 @@
-import json
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -6,6 +5,7 @@ from . import netlister
 from .devices import DUMMY_NAME, GROUP_KEY, NAME_KEY, Drawing, cut_column
 from .ring import draw_ring
 from .tech import RULES, snap
+from .tiler import write_grid
 
 DUMMY_BASE = "DUM"
 
@@ -147,27 +147,8 @@ def resistor_primitive(primitive, build_dir):
     drawing.write(gds_dir / f"{primitive.name}.gds")
     write_netlist(primitive, build_dir)
 
-    [(letter, device)] = primitive.devices.items()
+    [device] = primitive.devices.values()
     columns = [segment.col for segment in units if segment.label != DUMMY_NAME]
-    grid = {
-        "cell": primitive.name,
-        "primitives": [{
-            "name": primitive.name,
-            "device": primitive.device,
-            "ring": primitive.ring,
-            "supply": supply,
-            "dummies": primitive.dummies,
-            "dummy_rows": 0,
-            "rows": 1,
-            "cols": len(units),
-            "x": [segment.x for segment in units],
-            "y": [snap(length / 2)],
-            "pitch": [PITCH, length],
-            "devices": {device.name: letter},
-            "centroids": {device.name: [sum(columns) / len(columns), 0.0]},
-        }],
-    }
-    with open(gds_dir / f"{primitive.name}.grid.json", "w") as handle:
-        json.dump(grid, handle, indent=1)
-        handle.write("\n")
+    write_grid(gds_dir, primitive, [segment.x for segment in units], [snap(length / 2)], [PITCH, length],
+               {device.name: [sum(columns) / len(columns), 0.0]}, dummy_rows=0)
     return drawing, ports(primitive)

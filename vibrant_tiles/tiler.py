@@ -1,4 +1,6 @@
+import json
 from dataclasses import dataclass
+from pathlib import Path
 
 from .primitive import DUMMY
 
@@ -97,3 +99,34 @@ def strip_nets(letters, devices, supply):
         nets[index] = left
         nets[index + 1] = right
     return nets
+
+
+def write_grid(gds_dir, primitive, xs, ys, pitch, centroids, dummy_rows=None):
+    """The placement sidecar CELL.grid.json that the own checks read beside the GDS.
+
+    xs and ys are the unit centres of each column and row in um; dummy_rows,
+    where given, is the count of dummy rows on the top and bottom edges when it
+    differs from the dummy columns'.
+    """
+    entry = {
+        "name": primitive.name,
+        "device": primitive.device,
+        "ring": primitive.ring,
+        "supply": primitive.supply,
+        "dummies": primitive.dummies,
+    }
+    if dummy_rows is not None:
+        entry["dummy_rows"] = dummy_rows
+    entry.update({
+        "rows": len(ys),
+        "cols": len(xs),
+        "x": list(xs),
+        "y": list(ys),
+        "pitch": list(pitch),
+        "devices": {device.name: letter for letter, device in primitive.devices.items()},
+        "centroids": centroids,
+    })
+    grid = {"cell": primitive.name, "primitives": [entry]}
+    path = Path(gds_dir) / f"{primitive.name}.grid.json"
+    path.write_text(json.dumps(grid, indent=1) + "\n")
+    return path

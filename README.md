@@ -52,3 +52,18 @@ Each view is generated from the built GDS and netlist: a pin list (`views/`), a 
 ## Current density
 
 Track, bus and via sizes follow the design currents with 25% headroom. The current-density check judges every recorded segment by its width and every via or contact group by its cut count, against the technology LEF's `DCCURRENTDENSITY` figures at 90 C, derated above 90 C by Black's law (n = 2, Ea = 0.9 eV, a factor of 0.28 at 125 C). li1 and licon have no figure in the LEF, so a contact strip may carry only the current of the fingers whose gate edges it borders, one finger's current per edge.
+
+## Op-amp
+
+The op-amp is a two-stage Miller op-amp of the cells above: the pair, the PMOS load with M11, the NMOS bias mirror, and CC with RZ from the first stage's output to OUT. It has no layout yet, so `signoff` judges its rows on the schematic only (the items ROW/schematic), with the extracted cdac6 and a top-up to 2 pF as its load. The benches in `benches/` are plain ngspice decks: `loop` (Tian's double-injection loop gain of the follower at 0.7 V, 0.9 V and 1.1 V), `step` (0.7 V to 1.1 V and back) and `dc` (offset over 40 mismatch samples, and supply current). Besides the 15 corners of the specification, the sign-off runs ff_m40, ss_125 and sf_125 with res and cap both high and both low.
+
+| row | limit | worst on the schematic | at |
+|---|---|---|---|
+| dc_gain | at least 66 dB | 68.0 dB | sf_m40, 1.1 V |
+| gbw | at least 40 MHz | 43.6 MHz | fs_m40, 0.7 V |
+| phase_margin | at least 55 degrees | 58.1 degrees | ss_125, res and cap low |
+| settling | at most 60 ns | 51.1 ns | fs_m40 |
+| offset_sigma | at most 2.5 mV | 2.07 mV | fs_125 |
+| supply_current | at most 600 uA | 427 uA | sf_125 |
+
+The figures come from `signoff run signoff/opamp.toml --only spec` on the sizes of this release. `python -m vibrant_tiles.sizing` prints the lecture's hand figures (gain, unity-gain frequency, p2, p3, the zeros, noise, offset) at every corner and input level, at the passive extremes, and for each planted fault, from ngspice operating points of the built netlist.
