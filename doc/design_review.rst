@@ -68,8 +68,8 @@ First review
      - The estimated CI time was about 50 minutes on 2 cores.
      - note
      - None in the design. The time of each whole sign-off run is recorded.
-     - the time per check group of each whole ``signoff run``
-     - open
+     - the time per check group of each whole ``signoff run``. In the clean-clone CI run of this release the whole of ``.ci/run`` took 685 s on 2 cores, with spec 148 s and faults 159 s the largest parts.
+     - done
    * - L1
      - The 15 corners never move RZ or CC, and ff at -40 C with res and cap high drops the phase margin to 28.6 degrees.
      - critical
