@@ -100,19 +100,16 @@ def mim_figure(netlist, cell, driven):
         words = line.split()
         if words[:2] == [".subckt", cell]:
             inside = True
-            continue
-        if not inside or not words or not words[0].upper().startswith("X"):
-            inside = inside and not (words and words[0].lower() == ".ends")
-            continue
-        if len(words) < 4 or words[3] != "sky130_fd_pr__cap_mim_m3_1" or words[2] not in driven:
-            continue
-        sizes = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
-        try:
-            width, length = float(sizes["w"]), float(sizes["l"])
-        except (KeyError, ValueError):
-            raise CapacitanceError(f"{path}: {words[0]} has no readable W and L") from None
-        total += MIM_PER_UM2 * (width + MIM_BIAS_UM) * (length + MIM_BIAS_UM)
-        units += 1
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and len(words) >= 4 and words[3] == "sky130_fd_pr__cap_mim_m3_1" and words[2] in driven:
+            sizes = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
+            try:
+                width, length = float(sizes["w"]), float(sizes["l"])
+            except (KeyError, ValueError):
+                raise CapacitanceError(f"{path}: {words[0]} has no readable W and L") from None
+            total += MIM_PER_UM2 * (width + MIM_BIAS_UM) * (length + MIM_BIAS_UM)
+            units += 1
     if not units:
         raise CapacitanceError(f"{path}: no MIM unit of {cell} on {', '.join(sorted(driven))}")
     return total, units

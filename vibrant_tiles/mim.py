@@ -1,6 +1,7 @@
 from pathlib import Path
 
 from . import netlister
+from .build import ports
 from .devices import DUMMY_NAME, GROUP_KEY, NAME_KEY, Drawing, cut_column
 from .ring import draw_ring
 from .router import TRACK, TRACK_PITCH, VIA_END
@@ -155,11 +156,6 @@ def mim_primitive(primitive, build_dir):
                [pitch_x, pitch_y],
                {devices[letter].name: list(value) for letter, value in tiling.centroids().items()})
     return drawing
-
-
-def ports(primitive, instances):
-    nets = {net for instance in instances.values() for net in instance.nets} - {primitive.supply}
-    return sorted(nets) + [primitive.supply]
 
 
 def unit_instances(primitive, tiling):
