@@ -1,4 +1,5 @@
 import json
+import re
 from itertools import permutations
 from pathlib import Path
 
@@ -6,9 +7,10 @@ import klayout.db as db
 import pytest
 
 from vibrant_tiles import electromigration as em
+from vibrant_tiles import router
 from vibrant_tiles.checks import current
 from vibrant_tiles.checks.common import CheckError
-from vibrant_tiles.devices import GROUP_KEY, NAME_KEY
+from vibrant_tiles.devices import DUMMY_NAME, GROUP_KEY, NAME_KEY, Drawing
 from vibrant_tiles.tech import LAYERS, kit
 
 CASES = Path(__file__).parent / "cases" / "current"
@@ -28,7 +30,7 @@ def limits(lef):
 
 
 def case(name):
-    """One case: GDS shapes and gates, the routing record and the operating points."""
+    """One case: GDS shapes, gates and dummy gates, the routing record and the operating points."""
     return json.loads((CASES / f"{name}.json").read_text())
 
 
@@ -39,9 +41,10 @@ def write(data, folder):
     cell = layout.create_cell(data["cell"])
     for layer, *box in data["shapes"]:
         cell.shapes(layout.layer(*LAYERS[layer])).insert(db.DBox(*box))
-    properties = layout.properties_id({NAME_KEY: "M1", GROUP_KEY: "group"})
-    for box in data["gates"]:
-        cell.shapes(layout.layer(*LAYERS["poly"])).insert(db.DBox(*box).to_itype(layout.dbu), properties)
+    for name, key in (("M1", "gates"), (DUMMY_NAME, "dummies")):
+        properties = layout.properties_id({NAME_KEY: name, GROUP_KEY: "group"})
+        for box in data.get(key, []):
+            cell.shapes(layout.layer(*LAYERS["poly"])).insert(db.DBox(*box).to_itype(layout.dbu), properties)
     files = {
         "gds": folder / f"{data['cell']}.gds",
         "routes": folder / f"{data['cell']}.routes.json",
@@ -144,6 +147,48 @@ def test_cuts_for(limits):
         em.width_for(1e-6, "via", [27], limits, 0.15)
 
 
+@pytest.fixture
+def sizer(limits):
+    return router.Sizer({"M1_1:d": {27.0: 100e-6, 125.0: 200e-6}, "M1_2:d": {27.0: 0.0, 125.0: 0.0}}, limits)
+
+
+def test_sizer_sizes_for_the_derated_current(sizer):
+    # 1.25 x 200 uA at 125 C needs 0.316 um of met1 and 3.05 via cuts
+    assert sizer.width("met1", ["M1_1:d"]) == 0.32
+    assert sizer.cuts("via", ["M1_1:d"]) == 4
+    assert sizer.width("met1", ["M1_2:d"]) == router.TRACK
+    assert sizer.cuts("via", ["M1_2:d"]) == 1
+
+
+@pytest.mark.parametrize("feeds", [[], ["M1_3:d"]])
+def test_sizer_without_a_design_current_fails(sizer, feeds):
+    with pytest.raises(router.RoutingError):
+        sizer.width("met1", feeds)
+    with pytest.raises(router.RoutingError):
+        sizer.cuts("via", feeds)
+
+
+def test_sizer_with_a_terminal_of_no_temperatures_fails(limits):
+    with pytest.raises(router.RoutingError, match="no design current for M1_1:d"):
+        router.Sizer({"M1_1:d": {}}, limits).width("met1", ["M1_1:d"])
+
+
+def test_recording_an_item_that_feeds_nothing_fails(sizer):
+    routes = router.Router(Drawing("case"), sizer)
+    with pytest.raises(router.RoutingError, match="met1 segment of D1 from .0.0, 0.5. to .3.0, 0.5. feeds no terminal"):
+        routes.segment("D1", "met1", 0.0, 0.5, 3.0, 0.5, 0.14, [])
+    with pytest.raises(router.RoutingError, match="via group of D1 at .0.555, 0.075. feeds no terminal"):
+        routes.group("D1", "via", 4, (0.0, 0.0, 1.11, 0.15), [])
+    with pytest.raises(router.RoutingError, match="via group of D1 at .0.555, 0.075. feeds no terminal"):
+        routes.via_row("D1", 0.555, 0.075, 4, [])
+    assert routes.segments == [] and routes.vias == []
+    assert routes.drawing.cell.is_empty()
+
+    routes.segment("D1", "met1", 0.0, 0.5, 3.0, 0.5, 0.14, ["M1_1:d"])
+    routes.group("D1", "via", 4, (0.0, 0.0, 1.11, 0.15), ["M1_1:d"])
+    assert len(routes.segments) == 1 and len(routes.vias) == 1
+
+
 # metal segments
 
 def test_strap_at_300_ua_at_ss_125_fails(tmp_path, lef):
@@ -176,6 +221,24 @@ def test_worst_corner_in_every_order(tmp_path, lef, loads, worst, passed):
         assert result.passed == passed, result.report()
         assert f" at {worst}, " in lines_with(result, "met1: worst")[0], result.report()
         assert all(f"at {worst}" in line for line in lines_with(result, "carries"))
+
+
+@pytest.mark.parametrize("width, worst, share", [
+    (0.14, "(net D2, (0.000, 1.500) to (3.000, 1.500))", "0.813"),
+    (0.28, "(net D1, (0.000, 0.500) to (3.000, 0.500))", "0.542"),
+])
+def test_worst_segment_of_a_layer_in_either_order(tmp_path, lef, width, worst, share):
+    data = case("two_straps")
+    segments = data["routes"]["segments"]
+    segments[1]["width"] = width
+    data["shapes"][1] = ["met1", 0.0, 1.5 - width / 2, 3.0, 1.5 + width / 2]
+    for order in ((0, 1), (1, 0)):
+        data["routes"]["segments"] = [segments[index] for index in order]
+        result = run(data, tmp_path, lef)
+        assert result.passed, result.report()
+        lines = lines_with(result, "met1: worst")
+        assert len(lines) == 1 and lines[0].startswith(f"met1: worst {share} of its limit at ss_125, ")
+        assert worst in lines[0], result.report()
 
 
 def test_strap_missing_from_the_gds_fails(tmp_path, lef):
@@ -261,9 +324,14 @@ def test_strip_counts_gates_within_the_gap(tmp_path, lef, gap, passed):
     assert result.passed == passed, result.report()
 
 
+def row_end(data):
+    """The strip between the last finger and the row's dummy."""
+    data["dummies"] = [data["gates"].pop(0)]
+    return data
+
+
 def test_strip_at_a_row_end_with_two_fingers_fails(tmp_path, lef):
-    data = case("strip")
-    data["gates"] = data["gates"][1:]
+    data = row_end(case("strip"))
     result = run(data, tmp_path, lef)
     assert not result.passed
     for item in ("li1 segment 0 (net S, ", "licon group 0 (net S, "):
@@ -272,13 +340,55 @@ def test_strip_at_a_row_end_with_two_fingers_fails(tmp_path, lef):
         assert lines and "carries 100.0 uA at ss_125" in lines[0]
 
 
-def test_strip_at_a_row_end_with_one_finger_passes(tmp_path, lef):
-    data = case("strip")
-    data["gates"] = data["gates"][1:]
+@pytest.mark.parametrize("amps, passed", [(0.0, True), (-0.1e-6, False)])
+def test_strip_at_a_row_end_with_one_finger(tmp_path, lef, amps, passed):
+    data = row_end(case("strip"))
     for corner in data["corners"]:
-        set_current(data, corner, "M1_2:s", 0.0)
+        set_current(data, corner, "M1_2:s", amps)
+    result = run(data, tmp_path, lef)
+    assert result.passed == passed, result.report()
+
+
+def to_dummy(data, feed, amps):
+    """Hand a strip's feed to a dummy (DUM_1) that leaks the given current at every corner."""
+    dummy = "DUM_1:" + feed.split(":")[1]
+    for kind in ("segments", "vias"):
+        for entry in data["routes"][kind]:
+            entry["feeds"] = [dummy if name == feed else name for name in entry["feeds"]]
+    for corner in data["corners"].values():
+        del corner["terminals"][feed]
+        corner["terminals"][dummy] = amps
+    return data
+
+
+def test_strip_beside_a_dummy_may_carry_its_leakage(tmp_path, lef):
+    data = to_dummy(row_end(case("strip")), "M1_1:s", -1.2e-10)
     result = run(data, tmp_path, lef)
     assert result.passed, result.report()
+    assert lines_with(result, "li1: worst 1.000 of its limit at ss_125")
+    assert lines_with(result, "(1 gate edge x 50.0 uA + 0.00012 uA through 1 dummy edge)")
+
+
+def test_dummy_leakage_without_a_dummy_gate_fails(tmp_path, lef):
+    data = to_dummy(case("strip"), "M1_1:s", -1.2e-10)
+    data["gates"] = data["gates"][1:]
+    result = run(data, tmp_path, lef)
+    assert not result.passed
+    lines = [line for line in result.lines if line.startswith("li1 segment 0 (net S, ")]
+    assert lines and lines[0].endswith("carries 40.0 uA at tt_27, above its limit of 40.0 uA (1 gate edge x 40.0 uA)")
+
+
+def test_strip_between_two_dummies_carries_only_leakage(tmp_path, lef):
+    data = to_dummy(to_dummy(case("strip"), "M1_1:s", -1.2e-10), "M1_2:s", -1.1e-10)
+    data["dummies"], data["gates"] = data["gates"], []
+    result = run(data, tmp_path, lef)
+    assert result.passed, result.report()
+
+    data = to_dummy(case("strip"), "M1_1:s", -1.2e-10)
+    data["dummies"], data["gates"] = data["gates"], []
+    result = run(data, tmp_path, lef)
+    assert not result.passed
+    assert len(lines_with(result, "borders no gate of a finger")) == 2
 
 
 def test_strip_that_borders_no_gate_fails(tmp_path, lef):
@@ -349,6 +459,18 @@ def test_garbled_operating_points_fail(tmp_path, lef, text):
     files["currents"].write_text(text)
     with pytest.raises(CheckError):
         current.check(**files, lef=lef)
+
+
+@pytest.mark.parametrize("name, kind, item", [
+    pytest.param("strap", "segments", "met1 segment 0 (net D1, (0.000, 0.500) to (3.000, 0.500))", id="strap"),
+    pytest.param("via", "vias", "via group 0 (net D1, at (0.555, 0.075), 4 cuts)", id="via"),
+    pytest.param("strip", "segments", "li1 segment 0 (net S, (0.145, 0.100) to (0.145, 1.900))", id="strip"),
+])
+def test_item_that_feeds_nothing_fails(tmp_path, lef, name, kind, item):
+    data = case(name)
+    data["routes"][kind][0]["feeds"] = []
+    with pytest.raises(CheckError, match=re.escape(f"{item} feeds no terminal")):
+        run(data, tmp_path, lef)
 
 
 def test_feed_absent_from_one_corner_fails(tmp_path, lef):

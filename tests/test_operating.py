@@ -6,6 +6,7 @@ import shutil
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
+from itertools import permutations
 from pathlib import Path
 
 import pytest
@@ -301,6 +302,25 @@ def test_largest_picks_the_greatest_magnitude_in_either_order(order):
 def test_largest_of_nothing_fails():
     with pytest.raises(OperatingError):
         operating.largest({"cell": "pair", "corners": {}})
+
+
+@pytest.mark.parametrize("order", list(permutations(("a", "b", "c"))))
+def test_design_currents_take_the_greatest_magnitude_in_either_order(order):
+    corners = {
+        "a": {"temp": 125, "terminals": {"M1_1:d": 3e-6, "M1_1:s": -3e-6}},
+        "b": {"temp": 125, "terminals": {"M1_1:d": -5e-6, "M1_1:s": 4e-6}},
+        "c": {"temp": 27, "terminals": {"M1_1:d": 7e-6, "M1_1:s": -7e-6}},
+    }
+    result = {"cell": "pair", "corners": {name: corners[name] for name in order}}
+    assert operating.design_currents(result)["terminals"] == {
+        "M1_1:d": {"125.0": 5e-6, "27.0": 7e-6},
+        "M1_1:s": {"125.0": 4e-6, "27.0": 7e-6},
+    }
+
+
+def test_design_currents_of_nothing_fail():
+    with pytest.raises(OperatingError):
+        operating.design_currents({"cell": "pair", "corners": {}})
 
 
 # against ngspice

@@ -37,9 +37,11 @@ class Sizer:
         self.limits = limits
 
     def load(self, feeds):
+        if not feeds:
+            raise RoutingError("no terminals to size for, so the design current is unknown")
         total = {}
         for feed in set(feeds):
-            if feed not in self.currents:
+            if not self.currents.get(feed):
                 raise RoutingError(f"no design current for {feed}")
             for temp, amps in self.currents[feed].items():
                 total[temp] = total.get(temp, 0.0) + abs(amps)
@@ -47,12 +49,12 @@ class Sizer:
 
     def width(self, layer, feeds, minimum=TRACK):
         need = max([MARGIN * amps / electromigration.limit(self.limits, layer, float(temp))
-                    for temp, amps in self.load(feeds).items()] or [0.0])
+                    for temp, amps in self.load(feeds).items()])
         return max(minimum, snap_up(need))
 
     def cuts(self, layer, feeds):
         need = max([MARGIN * amps / electromigration.limit(self.limits, layer, float(temp))
-                    for temp, amps in self.load(feeds).items()] or [0.0])
+                    for temp, amps in self.load(feeds).items()])
         return max(1, math.ceil(need))
 
 
@@ -117,6 +119,9 @@ class Router:
         self.vias = []
 
     def segment(self, net, layer, x0, y0, x1, y1, width, feeds, draw=True):
+        if not feeds:
+            raise RoutingError(f"{layer} segment of {net} from ({snap(x0)}, {snap(y0)}) to ({snap(x1)}, {snap(y1)}) "
+                               f"feeds no terminal")
         if draw:
             if x0 == x1:
                 self.drawing.box(layer, x0 - width / 2, min(y0, y1), x0 + width / 2, max(y0, y1))
@@ -129,6 +134,9 @@ class Router:
     def group(self, net, layer, cuts, box, feeds):
         """Record cuts drawn elsewhere."""
         x0, y0, x1, y1 = box
+        if not feeds:
+            raise RoutingError(f"{layer} group of {net} at ({snap((x0 + x1) / 2)}, {snap((y0 + y1) / 2)}) "
+                               f"feeds no terminal")
         self.vias.append({"net": net, "layer": layer, "cuts": cuts,
                           "at": [snap((x0 + x1) / 2), snap((y0 + y1) / 2)],
                           "box": [snap(x0), snap(y0), snap(x1), snap(y1)], "feeds": sorted(set(feeds))})
@@ -136,10 +144,10 @@ class Router:
     def via_row(self, net, x, y, count, feeds):
         """A row of via1 cuts along x, centred on (x, y)."""
         length = cut_row(count)
+        self.group(net, "via", count, (x - length / 2, y - VIA / 2, x + length / 2, y + VIA / 2), feeds)
         first = x - length / 2 + VIA / 2
         for index in range(count):
             self.drawing.centred("via", first + index * (VIA + RULES["via.2"]), y, VIA, VIA)
-        self.group(net, "via", count, (x - length / 2, y - VIA / 2, x + length / 2, y + VIA / 2), feeds)
 
     def bus_widths(self, channels, joins):
         """Width of each bus: its current, and room for the cuts of its widest crossing."""

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from ..devices import DUMMY_NAME
 from ..electromigration import ACTIVATION_EV, EXPONENT, REFERENCE_C, LimitError, derate, limit, read_limits
 from ..tech import LAYERS
 from .common import CheckError, Result, load, read_json, region, unit_shapes
@@ -12,6 +13,9 @@ from .common import CheckError, Result, load, read_json, region, unit_shapes
 STRIP_LAYERS = {"segments": "li1", "vias": "licon"}
 
 FEED = re.compile(r"^[^:\s]+:[dgs]$")
+
+# the netlister names every dummy DUM_1, DUM_2 and so on
+DUMMY_FEED = re.compile(r"^DUM_\d+:")
 
 # a gate borders a contact strip within this gap, in um: the widest gap that the
 # rows draw (minimum pitch, shortest gate) is 0.305, and the next gate out is
@@ -73,9 +77,12 @@ def read_items(path, dbu):
                 raise CheckError(f"{problem} has feeds that are not INSTANCE:d, g or s")
             feeds = list(dict.fromkeys(feeds))
             if kind == "segments":
-                items.append(read_segment(entry, index, feeds, problem, dbu))
+                item = read_segment(entry, index, feeds, problem, dbu)
             else:
-                items.append(read_group(entry, index, feeds, problem, dbu))
+                item = read_group(entry, index, feeds, problem, dbu)
+            if not feeds:
+                raise CheckError(f"{path}: {item.name} feeds no terminal, so its current is unknown")
+            items.append(item)
     return items
 
 
@@ -126,13 +133,23 @@ def read_corners(path, cell):
 
 
 def bordering(box, gates, gap):
-    """How many gate edges a contact strip's box borders."""
-    count = 0
-    for gate in gates:
+    """How many gate edges of fingers, and how many of dummies, a contact strip's box borders."""
+    fingers = dummies = 0
+    for gate, dummy in gates:
         overlaps = gate.bottom < box.top and box.bottom < gate.top
         if overlaps and max(gate.left - box.right, box.left - gate.right) <= gap:
-            count += 1
-    return count
+            if dummy:
+                dummies += 1
+            else:
+                fingers += 1
+    return fingers, dummies
+
+
+def split(terminals):
+    """A strip's feed currents of fingers and of dummies."""
+    fingers = {feed: amps for feed, amps in terminals.items() if not DUMMY_FEED.match(feed)}
+    dummies = {feed: amps for feed, amps in terminals.items() if DUMMY_FEED.match(feed)}
+    return fingers, dummies
 
 
 def drawn(layout, cell, items):
@@ -162,11 +179,23 @@ def drawn(layout, cell, items):
     return lines
 
 
+def plural(count, noun):
+    return f"{count} {noun}{'' if count == 1 else 's'}"
+
+
 def capacity(item, limits, temp, currents, edges):
     """What the item may carry at one corner, and how that figure is made."""
     if item.layer == STRIP_LAYERS[item.kind]:
-        finger = max(currents.values(), default=0.0)
-        return edges * finger, f"{edges} gate edge{'' if edges == 1 else 's'} x {finger * 1e6:.1f} uA"
+        fingers, dummies = edges
+        active, idle = split(currents)
+        finger = max(active.values(), default=0.0)
+        allowed = fingers * finger
+        figures = f"{plural(fingers, 'gate edge')} x {finger * 1e6:.1f} uA"
+        if dummies and idle:
+            leakage = sum(idle.values())
+            allowed += leakage
+            figures += f" + {leakage * 1e6:.2g} uA through {plural(dummies, 'dummy edge')}"
+        return allowed, figures
     per = limit(limits, item.layer, temp)
     if item.kind == "segments":
         return item.size * per, f"{item.size:.3f} um x {per * 1e3:.3f} mA/um"
@@ -194,11 +223,12 @@ def check(gds, routes, currents, lef):
         if missing:
             raise CheckError(f"{currents}: corner {name} has no current for {', '.join(missing)}")
 
-    gates = [unit.box for unit in unit_shapes(layout, cell, layers=("poly",))]
+    gates = [(unit.box, unit.name == DUMMY_NAME) for unit in unit_shapes(layout, cell, layers=("poly",))]
     gap = round(BORDER / layout.dbu)
     lines = [
         "li1 and licon have no figure in the kit's LEF: an li1 segment or licon group may carry one finger's "
-        "current (its largest single terminal) for each gate edge that it borders, and fails when it borders none",
+        "current (its largest single terminal) for each gate edge of a finger that it borders, plus the leakage "
+        "of the dummies whose gates it borders, and nothing without a gate beside it",
         f"limits are the LEF's DCCURRENTDENSITY AVERAGE at Tj = {REFERENCE_C:.0f} C, derated above it by "
         f"Black's law with n = {EXPONENT} and Ea = {ACTIVATION_EV} eV",
     ]
@@ -220,15 +250,21 @@ def check(gds, routes, currents, lef):
         for name, corner in corners.items():
             terminals = {feed: abs(corner["terminals"][feed]) for feed in item.feeds}
             allowed, figures = capacity(item, limits, corner["temp"], terminals, edges)
-            current = sum(terminals.values())
+            # dummies are added last, as capacity adds them, so that a strip at exactly its
+            # allowance is not put over it by rounding
+            active, idle = split(terminals)
+            current = sum(active.values()) + sum(idle.values())
             ratio = current / allowed if allowed > 0 else (math.inf if current > 0 else 0.0)
             reading = (current > allowed, ratio, current, name, allowed, figures)
             if heaviest is None or reading[:4] > heaviest[:4]:
                 heaviest = reading
         over, ratio, current, name, allowed, figures = heaviest
-        if over and allowed == 0:
+        if over and edges == (0, 0):
             failures.append(f"{item.name} carries {current * 1e6:.1f} uA at {name} but borders no gate "
                             f"({item.layer} used as routing)")
+        elif over and edges is not None and edges[0] == 0:
+            failures.append(f"{item.name} carries {current * 1e6:.1f} uA at {name} but borders no gate of a "
+                            f"finger, only {plural(edges[1], 'dummy edge')}")
         elif over:
             failures.append(f"{item.name} carries {current * 1e6:.1f} uA at {name}, above its limit of "
                             f"{allowed * 1e6:.1f} uA ({figures})")

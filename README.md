@@ -51,7 +51,7 @@ Each view is generated from the built GDS and netlist: a pin list (`views/`), a 
 
 ## Current density
 
-Track, bus and via sizes follow the design currents with 25% headroom. The current-density check judges every recorded segment by its width and every via or contact group by its cut count, against the technology LEF's `DCCURRENTDENSITY` figures at 90 C, derated above 90 C by Black's law (n = 2, Ea = 0.9 eV, a factor of 0.28 at 125 C). li1 and licon have no figure in the LEF, so a contact strip may carry only the current of the fingers whose gate edges it borders, one finger's current per edge.
+Track, bus and via sizes follow the design currents with 25% headroom. The current-density check judges every recorded segment by its width and every via or contact group by its cut count, against the technology LEF's `DCCURRENTDENSITY` figures at 90 C, derated above 90 C by Black's law (n = 2, Ea = 0.9 eV, a factor of 0.28 at 125 C). li1 and licon have no figure in the LEF, so a contact strip may carry only the current of the fingers whose gate edges it borders, one finger's current per edge. A dummy's gate edge allows only the dummy's own leakage (about 0.1 nA at 125 C).
 
 ## Op-amp
 
@@ -66,4 +66,4 @@ The op-amp is a two-stage Miller op-amp of the cells above: the pair, the PMOS l
 | offset_sigma | at most 2.5 mV | 2.07 mV | fs_125 |
 | supply_current | at most 600 uA | 427 uA | sf_125 |
 
-The figures come from `signoff run signoff/opamp.toml --only spec` on the sizes of this release. `python -m vibrant_tiles.sizing` prints the lecture's hand figures (gain, unity-gain frequency, p2, p3, the zeros, noise, offset) at every corner and input level, at the passive extremes, and for each planted fault, from ngspice operating points of the built netlist.
+The figures come from `signoff run signoff/opamp.toml --only spec` on the sizes of this release. `python -m vibrant_tiles.sizing` prints the lecture's hand figures (gain, unity-gain frequency, p2, p3, the zeros, noise, offset) at every corner and input level, at the passive extremes, and for each planted fault that a row of the specification must catch, from ngspice operating points of the built netlist. A fault's netlist is written by the cell sources in a private copy with the fault's patch from `signoff/opamp.toml` applied.
