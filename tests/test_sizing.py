@@ -1,4 +1,7 @@
 import math
+import shutil
+import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -15,6 +18,7 @@ from vibrant_tiles.tech import kit
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "sizing"
 LIMITS = ROOT / "signoff" / "opamp.limits.toml"
+CONFIG = ROOT / "signoff" / "opamp.toml"
 TT_27 = Corner("tt_27", "tt", 27)
 LEVEL = 0.9
 AGREEMENT = 0.30
@@ -42,7 +46,8 @@ def netlist(tmp_path_factory):
 def typical(netlist, tmp_path_factory):
     """The design and its faults at tt_27 and 0.9 V, with ngspice's own figures for the same point."""
     work = tmp_path_factory.mktemp("typical")
-    found = sizing.size(netlist, [TT_27], work / "sizing", levels=(LEVEL,), passive=())
+    found = sizing.size(netlist, [TT_27], work / "sizing", levels=(LEVEL,), faults=sizing.spec_faults(CONFIG, ROOT),
+                        root=ROOT, passive=())
     schematic = found.schematic
     variant = found.variants[0]
     tasks = {
@@ -54,7 +59,47 @@ def typical(netlist, tmp_path_factory):
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(task) for name, task in tasks.items()}
         result = {name: future.result() for name, future in futures.items()}
+    for name, roots in (("loop", "roots"), ("no_rz", "shorted_roots")):
+        frequency, response, result[roots] = result[name]
+        result[name] = (frequency, response)
     return {"sizing": found, "figures": found.at("dut", variant, LEVEL), "work": work, **result}
+
+
+@pytest.fixture(scope="session")
+def roots(typical):
+    """p2, p3, the zeros, the pole pair and RZ's pole of the typical loop in MHz, from its pole-zero analyses."""
+    found = sizing.compensation_roots(typical["roots"], typical["shorted_roots"])
+    return {name: value / 1e6 for name, value in found.items()}
+
+
+@pytest.fixture(scope="session")
+def extremes(netlist, tmp_path_factory):
+    """The design at ff_m40 and at its passive extremes, without noise runs."""
+    corner = Corner("ff_m40", "ff", -40)
+    return sizing.size(netlist, [corner], tmp_path_factory.mktemp("extremes"), levels=(LEVEL,), passive=("ff_m40",),
+                       noise=False)
+
+
+@pytest.fixture(scope="session")
+def made_faults(tmp_path_factory):
+    """Each spec fault's op-amp netlist as make netlists writes it in a patched copy of the tracked sources."""
+    listing = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, text=True, check=True)
+    made = {}
+    for name, patch in sizing.spec_faults(CONFIG, ROOT).items():
+        copy = tmp_path_factory.mktemp(f"made_{name}")
+        for file in filter(None, listing.stdout.split("\0")):
+            if (ROOT / file).is_file():
+                (copy / file).parent.mkdir(parents=True, exist_ok=True)
+                shutil.copy2(ROOT / file, copy / file)
+        (copy / ".venv").symlink_to(Path(sys.prefix), target_is_directory=True)
+        subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=copy, capture_output=True,
+                       check=True)
+        # the venv's target depends on pyproject.toml, and the copy must not reinstall into the shared venv
+        done = subprocess.run(["make", "-o", ".venv/installed", "netlists"], cwd=copy, capture_output=True, text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
+        assert "pip" not in done.stdout + done.stderr
+        made[name] = copy / "build" / "netlist" / "opamp.spice"
+    return made
 
 
 def damaged(source, tmp_path, keep):
@@ -111,6 +156,102 @@ def test_open_loop_figures_refuse_a_response_that_is_not_finite(typical):
 def test_second_pole_against_the_open_loop(typical):
     measured, _, _ = sizing.second_pole(*typical["no_rz"])
     assert within(typical["figures"].p2_mhz, measured / 1e6)
+
+
+def test_crossover_of_the_pole_zero_model_against_the_open_loop(typical):
+    loop = sizing.loop_figures(*typical["loop"])
+    assert within(typical["figures"].crossover_mhz, loop["unity_hz"] / 1e6)
+
+
+# poles and zeros
+
+def test_mirror_pole_against_the_pole_zero_run(typical, roots):
+    assert within(typical["figures"].p3_mhz, roots["p3"])
+
+
+def test_right_half_plane_zero_against_the_pole_zero_run(typical, roots):
+    assert within(typical["figures"].z1_mhz, roots["z1"])
+
+
+def test_zero_moved_by_rz_against_the_pole_zero_run(typical, roots):
+    assert within(typical["figures"].zero_mhz, roots["zero"])
+
+
+def test_pole_pair_against_the_pole_zero_run(typical, roots):
+    found = typical["figures"]
+    assert within(math.sqrt(found.p2_mhz * found.rz_pole_mhz), roots["pair"])
+
+
+@pytest.mark.xfail(strict=True, reason="1/(RZ C1) is 276 MHz against 433 MHz, the pole pair's product over p2 in "
+                                       "the pole-zero runs at tt_27 and 0.9 V; C1 (0.50 pF) is not small beside C "
+                                       "(1.14 pF) and CL (2.12 pF), and (1/C1 + 1/C + 1/CL)/RZ gives 462 MHz")
+def test_pole_added_by_rz_against_the_pole_zero_run(typical, roots):
+    assert within(typical["figures"].rz_pole_mhz, roots["rz_pole"])
+
+
+def test_pole_zero_p2_agrees_with_the_fit(typical, roots):
+    measured, _, _ = sizing.second_pole(*typical["no_rz"])
+    assert roots["p2"] == pytest.approx(measured / 1e6, rel=0.02)
+
+
+def known_roots(order):
+    """Roots in rad/s like those of the op-amp's loop with RZ and with RZ shorted, listed in the given order.
+
+    Each has the bench's roots near 0 Hz, the dominant pole and the bias
+    node's doublet below the roots that count.
+    """
+    megahertz = 2e6 * np.pi
+    with_rz = ([0, -3e-12, -0.025, -10.8, complex(-225, 144), complex(-225, -144), -550, -1262],
+               [0, -11.0, -160, -729])
+    shorted = ([0, -3e-12, -0.025, -10.8, -165, -546, -1261], [0, -11.0, 427, -737])
+    return tuple((np.array(poles[::order], dtype=complex) * megahertz,
+                  np.array(zeros[::order], dtype=complex) * megahertz) for poles, zeros in (with_rz, shorted))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_compensation_roots_of_known_roots_in_either_order(order):
+    with_rz, shorted = known_roots(order)
+    found = sizing.compensation_roots(with_rz, shorted)
+    pair = abs(complex(225, 144))
+    expected = {"p2": 165, "p3": 546, "z1": 427, "zero": -160, "pair": pair, "rz_pole": pair ** 2 / 165}
+    assert found == pytest.approx({name: value * 1e6 for name, value in expected.items()}, rel=1e-9)
+
+
+def test_significant_roots_just_past_the_floor_and_the_doublet():
+    hertz = 2 * np.pi
+    poles = np.array([-0.99, -1.01, -100.0, -1000.0]) * hertz
+    zeros = np.array([-119.9, -1201.0]) * hertz
+    kept, left = sizing.significant(poles, zeros)
+    assert kept == pytest.approx([-1.01 * hertz, -1000.0 * hertz])
+    assert left == pytest.approx([-1201.0 * hertz])
+
+
+def test_compensation_roots_refuse_a_loop_without_its_poles_or_zeros():
+    with_rz, (poles, zeros) = known_roots(1)
+    with pytest.raises(SizingError, match="not the dominant pole and two more"):
+        sizing.compensation_roots(with_rz, (poles[:5], zeros))
+    with pytest.raises(SizingError, match="no zero"):
+        sizing.compensation_roots(with_rz, (poles, zeros[:2]))
+    twisted = poles.copy()
+    twisted[5] = twisted[5] * complex(1, 0.5)
+    with pytest.raises(SizingError, match="p3 of the open loop is complex"):
+        sizing.compensation_roots(with_rz, (twisted, zeros))
+
+
+def test_pole_zero_reader_refuses_missing_and_garbled_output(typical):
+    output = (typical["work"] / "loop" / "ngspice.log").read_text()
+    poles, zeros = sizing.read_roots(output)
+    assert np.array_equal(poles, typical["roots"][0]) and np.array_equal(zeros, typical["roots"][1])
+    lines = output.splitlines()
+    second = next(line for line in lines if line.startswith("pole(2) = "))
+    first = next(line for line in lines if line.startswith("pole(1) = "))
+    for broken in ("\n".join(line for line in lines if line != second),
+                   output.replace(second, second.replace(",", " ")),
+                   output.replace(second, second.split(",")[0] + ",nan"),
+                   output.replace(second, first),
+                   "\n".join(line for line in lines if not line.startswith("pole("))):
+        with pytest.raises(SizingError):
+            sizing.read_roots(broken)
 
 
 def known_response(frequency, poles, zeros, gain=3000.0):
@@ -264,13 +405,61 @@ def test_device_sigma_refuses_a_missing_shape(netlist):
 
 # planted faults
 
+def test_spec_faults_are_the_distinct_patches_of_the_configuration():
+    assert sizing.spec_faults(CONFIG, ROOT) == {"miller_third": ROOT / "tests" / "faults" / "miller_third.patch",
+                                                "tail_half": ROOT / "tests" / "faults" / "tail_half.patch"}
+
+
+def fault_entry(fails, patch=None, name=None):
+    lines = ["[[fault]]"] + [f'{key} = "{value}"' for key, value in (("name", name), ("patch", patch),
+                                                                       ("fails", fails)) if value]
+    return "\n".join(lines) + "\n"
+
+
+def test_spec_faults_leave_out_other_faults_and_repeats(tmp_path):
+    path = tmp_path / "opamp.toml"
+    path.write_text(fault_entry("rebuilt", "tests/faults/stale_view.patch")
+                    + fault_entry("spec:gbw", "tests/faults/tail_half.patch", "tail_half_gbw")
+                    + fault_entry("spec:phase_margin", "tests/faults/miller_third.patch")
+                    + fault_entry("spec:settling", "tests/faults/tail_half.patch", "tail_half_settling"))
+    assert list(sizing.spec_faults(path, ROOT)) == ["tail_half", "miller_third"]
+
+
+@pytest.mark.parametrize("text, says", [
+    (fault_entry("rebuilt", "tests/faults/stale_view.patch"), "no \\[\\[fault\\]\\]"),
+    (fault_entry("spec:gbw"), "has no patch"),
+    (fault_entry("spec:gbw", "tests/faults/Tail-Half.patch"), "not a patch name"),
+    (fault_entry("spec:gbw", "tests/faults/tail_half.patch") + fault_entry("spec:gbw", "other/tail_half.patch"),
+     "two patches"),
+    ("[[fault]\npatch = ", "garbled"),
+    ("fault = 3\n", "not a list"),
+])
+def test_spec_faults_refuse_a_garbled_configuration(text, says, tmp_path):
+    path = tmp_path / "opamp.toml"
+    path.write_text(text)
+    with pytest.raises(SizingError, match=says):
+        sizing.spec_faults(path, ROOT)
+
+
+def test_spec_faults_refuse_a_missing_configuration(tmp_path):
+    with pytest.raises(SizingError, match="no configuration"):
+        sizing.spec_faults(tmp_path / "absent.toml", ROOT)
+
+
+@pytest.mark.parametrize("fault", ["miller_third", "tail_half"])
+def test_fault_netlist_is_what_make_writes_from_the_patched_sources(fault, typical, made_faults, netlist):
+    predicted = typical["sizing"].netlists[fault].read_text()
+    assert predicted == made_faults[fault].read_text()
+    assert predicted != Path(netlist).read_text()
+
+
 def test_faults_cut_the_miller_array_and_the_tail(typical):
     found = typical["sizing"]
     design, third, half = (found.at(circuit, found.variants[0], LEVEL) for circuit in ("dut", "miller_third",
                                                                                          "tail_half"))
-    schematic = found.schematic
-    assert len(sizing.miller_third(schematic).fingers("CC")) * 3 == len(schematic.fingers("CC"))
-    assert len(sizing.tail_half(schematic).fingers("M0")) * 2 == len(schematic.fingers("M0"))
+    schematics = {circuit: Schematic.read(path) for circuit, path in found.netlists.items()}
+    assert len(schematics["miller_third"].fingers("CC")) * 3 == len(schematics["dut"].fingers("CC"))
+    assert len(schematics["tail_half"].fingers("M0")) * 2 == len(schematics["dut"].fingers("M0"))
     assert third.values["CC"] == pytest.approx(design.values["CC"] / 3, rel=1e-9)
     assert third.values["Cgd"] == pytest.approx(design.values["Cgd"], rel=1e-6)
     assert third.values["id"]["M0"] == pytest.approx(design.values["id"]["M0"], rel=1e-6)
@@ -279,25 +468,42 @@ def test_faults_cut_the_miller_array_and_the_tail(typical):
     assert half.crossover_mhz < design.crossover_mhz
 
 
-def test_fault_copies_rename_every_subcircuit(netlist, tmp_path):
-    schematic = Schematic.read(netlist)
-    path = tmp_path / "third.spice"
-    path.write_text(sizing.miller_third(schematic).text(prefix="third_"))
-    copy = Schematic.read(path, top="third_opamp")
-    assert len(copy.fingers("CC")) * 3 == len(schematic.fingers("CC"))
-    assert all(name.startswith("third_") for name in copy.subcircuits)
+def test_fault_copies_rename_every_subcircuit(typical):
+    found = typical["sizing"]
+    copy = Schematic.read(typical["work"] / "sizing" / "netlists" / "miller_third.spice", top="miller_third_opamp")
+    assert len(copy.fingers("CC")) * 3 == len(found.schematic.fingers("CC"))
+    assert all(name.startswith("miller_third_") for name in copy.subcircuits)
 
 
-def test_faults_refuse_counts_that_do_not_divide(tmp_path):
-    text = SKEWED["mirror_strong"][0].read_text()
-    path = tmp_path / "uneven.spice"
-    path.write_text(text.replace("XCC_3 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=3.7 L=11\n", "")
-                    .replace("XM0_1 TAIL IBIAS VSS VSS", "XM0_1 TAIL IBIAS VSS VSS"))
-    schematic = Schematic.read(path)
-    with pytest.raises(SizingError):
-        sizing.miller_third(schematic)
-    with pytest.raises(SizingError):
-        sizing.tail_half(schematic)
+def test_fault_that_does_not_apply_is_refused(netlist, tmp_path):
+    with pytest.raises(SizingError, match="miller_stale.patch does not apply"):
+        sizing.fault_netlists(netlist, {"miller_stale": CASES / "miller_stale.patch"}, ROOT, tmp_path)
+
+
+def test_fault_that_leaves_the_netlist_unchanged_is_refused(netlist, tmp_path):
+    with pytest.raises(SizingError, match="spare_module.patch leaves the opamp netlist unchanged"):
+        sizing.fault_netlists(netlist, {"spare_module": CASES / "spare_module.patch"}, ROOT, tmp_path)
+    assert (tmp_path / "spare_module" / "cells" / "spare.py").is_file()
+
+
+def test_fault_that_is_not_a_patch_or_is_missing_is_refused(netlist, tmp_path):
+    garbled = tmp_path / "garbled.patch"
+    garbled.write_text("deliberate test bug\nno hunk at all\n")
+    with pytest.raises(SizingError, match="garbled.patch does not apply"):
+        sizing.fault_netlists(netlist, {"garbled": garbled}, ROOT, tmp_path / "garbled")
+    with pytest.raises(SizingError, match="no patch"):
+        sizing.fault_netlists(netlist, {"absent": tmp_path / "absent.patch"}, ROOT, tmp_path / "absent")
+
+
+def test_faults_refuse_a_design_that_the_sources_do_not_write(tmp_path):
+    with pytest.raises(SizingError, match="is not the netlist that the sources"):
+        sizing.fault_netlists(SKEWED["mirror_strong"][0], sizing.spec_faults(CONFIG, ROOT), ROOT, tmp_path)
+
+
+def test_faults_refuse_to_run_without_the_patch_tool(netlist, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(SizingError, match="patch is not on PATH"):
+        sizing.fault_netlists(netlist, sizing.spec_faults(CONFIG, ROOT), ROOT, tmp_path)
 
 
 def test_nulling_resistor_taken_out_joins_its_ends(netlist, tmp_path):
@@ -311,10 +517,8 @@ def test_nulling_resistor_taken_out_joins_its_ends(netlist, tmp_path):
 
 # passive extremes
 
-def test_passive_extremes_move_rz_and_the_miller_capacitor(netlist, tmp_path):
-    corner = Corner("ff_m40", "ff", -40)
-    found = sizing.size(netlist, [corner], tmp_path, levels=(LEVEL,), faults=(), passive=("ff_m40",), noise=False)
-    nominal, high, low = (found.figures["dut", name, LEVEL].values for name in ("ff_m40", "ff_m40_hh", "ff_m40_ll"))
+def test_passive_extremes_move_rz_and_the_miller_capacitor(extremes):
+    nominal, high, low = (extremes.figures["dut", name, LEVEL].values for name in ("ff_m40", "ff_m40_hh", "ff_m40_ll"))
     assert high["RZ"] > nominal["RZ"] > low["RZ"]
     assert high["C"] > nominal["C"] > low["C"]
     assert high["gm"]["M1"] == pytest.approx(nominal["gm"]["M1"], rel=1e-6)
@@ -486,6 +690,19 @@ def test_report_holds_every_figure_and_each_fault(typical):
     for heading in ("design at every corner", "fault miller_third", "fault tail_half", "gm1/C MHz", "PM deg",
                     "vn fit nV", "out of saturation"):
         assert heading in text
+
+
+def test_report_prints_the_passive_extremes_apart(extremes):
+    sections = {section.split("\n", 1)[0]: section.splitlines()[3:]
+                for section in sizing.report(extremes, sizing.limits(LIMITS)).split("\n\n")}
+    [title] = [title for title in sections if title.startswith("design at the passive extremes")]
+    assert [row.split()[:3] for row in sections[title]] == [["ff_m40", "hh", "0.9"], ["ff_m40", "ll", "0.9"]]
+    for row, name in zip(sections[title], ("ff_m40_hh", "ff_m40_ll")):
+        found = extremes.at("dut", name, LEVEL)
+        assert row.split()[3:3 + len(sizing.COLUMNS)] == [show(found) for _, _, show in sizing.COLUMNS]
+    assert [row.split()[:2] for row in sections["design at every corner"]] == [["ff_m40", "0.9"]]
+    predicted = "design: predicted rows (worst input level at each corner)"
+    assert [row.split()[0] for row in sections[predicted][:-len(sizing.SPEC_ROWS)]] == ["ff_m40"]
 
 
 def test_command_line_fails_on_a_garbled_limits_file(tmp_path, capsys):

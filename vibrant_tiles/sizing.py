@@ -1,6 +1,8 @@
 import argparse
 import math
 import re
+import shutil
+import subprocess
 import sys
 import time
 import tomllib
@@ -36,6 +38,9 @@ NOISE_FIT = (1e9, 1e10)
 MISMATCH_SAMPLES = 500
 RZ_TEST_VOLTAGE = 0.01
 SPEC_ROWS = ("dc_gain", "gbw", "phase_margin", "settling")
+# the block whose netlist is sized, and the packages that write it
+BLOCK = "opamp"
+SOURCES = ("cells", "vibrant_tiles")
 
 POLARITY = {MODELS["nfet_01v8"]: 1, MODELS["pfet_01v8"]: -1}
 CAPACITOR = MODELS["cap_mim_m3_1"]
@@ -58,6 +63,8 @@ FIT_ORDERS = ((1, 2), (1, 3), (2, 3), (2, 4), (3, 4), (3, 5), (4, 5), (4, 6))
 FIT_MISFIT = 1e-3
 # a real pole with a real zero this close is a doublet, not the second pole
 DOUBLET = 0.2
+# roots below this (Hz) come from the loop bench's LLOOP and CLOOP
+ROOT_FLOOR = 1.0
 FLICKER_SHARE = 0.10
 
 
@@ -146,7 +153,7 @@ class Schematic:
         self.nets = self.topology()
 
     @classmethod
-    def read(cls, path, top="opamp"):
+    def read(cls, path, top=BLOCK):
         path = Path(path)
         if not path.is_file():
             raise SizingError(f"{path}: no netlist")
@@ -277,6 +284,10 @@ class Schematic:
         }
         return Schematic(self.path, self.top, subcircuits)
 
+    def without_idle(self):
+        """A copy without the dummies that have every terminal on a supply, which carry no current or signal."""
+        return self.without([element for element in self.fingers("DUM") if set(element.nets) <= {"VDD", "VSS"}])
+
     def text(self, prefix="", without_nulling=False):
         """The netlist with every subcircuit renamed by the prefix, or with RZ shorted out of the top."""
         nets = self.nets
@@ -309,21 +320,88 @@ class Schematic:
                        for device in devices for element in self.fingers(device)})
 
 
-def miller_third(schematic):
-    units = schematic.fingers("CC")
-    if len(units) % 3:
-        raise SizingError(f"{schematic.path}: {len(units)} Miller units cannot be cut to a third")
-    return schematic.without(units[len(units) // 3:])
+# planted faults
+
+def spec_faults(config, root="."):
+    """Each distinct patch of the configuration's faults that a spec row must catch, named by the patch's stem."""
+    path = Path(config)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SizingError(f"{path}: no configuration") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizingError(f"{path}: garbled configuration ({error})") from None
+    entries = data.get("fault", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise SizingError(f"{path}: fault is not a list of [[fault]] tables")
+    found = {}
+    for entry in entries:
+        fails = entry.get("fails")
+        if not (isinstance(fails, str) and fails.startswith("spec:")):
+            continue
+        patch = entry.get("patch")
+        if not isinstance(patch, str) or not patch:
+            raise SizingError(f"{path}: the fault that {fails} must catch has no patch")
+        patch = Path(root) / patch
+        # the stem names the copy's subcircuits and ngspice's vectors, which are lower case
+        if not re.fullmatch(r"[a-z][a-z0-9_]*", patch.stem) or patch.stem == "dut":
+            raise SizingError(f"{path}: {patch.name} is not a patch name the sizing can give to a circuit")
+        if found.setdefault(patch.stem, patch) != patch:
+            raise SizingError(f"{path}: two patches are named {patch.stem}")
+    if not found:
+        raise SizingError(f"{path}: no [[fault]] with a patch fails a spec: row")
+    return found
 
 
-def tail_half(schematic):
-    fingers = schematic.fingers("M0")
-    if len(fingers) % 2:
-        raise SizingError(f"{schematic.path}: {len(fingers)} tail fingers cannot be halved")
-    return schematic.without(fingers[len(fingers) // 2:])
+def source_netlist(root, folder, patch=None):
+    """The op-amp netlist that the project's sources write in a private copy, with a patch applied if given."""
+    root, folder = Path(root), Path(folder)
+    if patch is not None:
+        patch = Path(patch).resolve()
+        if not patch.is_file():
+            raise SizingError(f"{patch}: no patch")
+    if folder.exists():
+        shutil.rmtree(folder)
+    for package in SOURCES:
+        if not (root / package).is_dir():
+            raise SizingError(f"{root}: no {package} folder to copy")
+        shutil.copytree(root / package, folder / package, ignore=shutil.ignore_patterns("__pycache__"))
+
+    commands = [["patch", "-p1", "--batch", "--forward", "-i", str(patch)]] if patch else []
+    commands.append([sys.executable, "-m", "cells", "--netlists", "build", BLOCK])
+    for command in commands:
+        try:
+            done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+        except FileNotFoundError:
+            raise SizingError(f"{command[0]} is not on PATH") from None
+        if done.returncode:
+            said = " ".join((done.stdout + done.stderr).split()[-30:])
+            if command[0] == "patch":
+                raise SizingError(f"{patch.name} does not apply to the sources in {folder}: {said}")
+            raise SizingError(f"the sources in {folder} do not write the {BLOCK} netlist: {said}")
+    netlist = folder / "build" / "netlist" / f"{BLOCK}.spice"
+    if not netlist.is_file():
+        raise SizingError(f"the sources in {folder} wrote no {netlist.name}")
+    return netlist
 
 
-FAULTS = {"miller_third": miller_third, "tail_half": tail_half}
+def fault_netlists(design, faults, root, folder):
+    """Each fault's op-amp netlist, from the project's sources with the fault's patch applied.
+
+    The design must be the netlist that the unpatched sources write, and
+    every patch must change it.
+    """
+    folder = Path(folder)
+    clean = source_netlist(root, folder / "design").read_text()
+    if Path(design).read_text() != clean:
+        raise SizingError(f"{design} is not the netlist that the sources in {root} write, so the faults would be "
+                          f"planted in another design")
+    found = {}
+    for name, patch in faults.items():
+        found[name] = source_netlist(root, folder / name, patch)
+        if found[name].read_text() == clean:
+            raise SizingError(f"{Path(patch).name} leaves the {BLOCK} netlist unchanged")
+    return found
 
 
 # model library
@@ -887,6 +965,7 @@ class Sizing:
     levels: tuple
     seconds: float
     samples: int
+    netlists: dict
 
     def at(self, circuit, variant, level):
         return self.figures[circuit, variant.name if isinstance(variant, Variant) else variant, level]
@@ -902,9 +981,13 @@ def variants_of(corner_list, passive=PASSIVE_CORNERS):
     return found + [Variant(by_name[name], section) for name in passive for section in PASSIVE_SECTIONS]
 
 
-def size(netlist, corner_list, work, jobs=2, model_lib=None, levels=LEVELS, faults=tuple(FAULTS),
+def size(netlist, corner_list, work, jobs=2, model_lib=None, levels=LEVELS, faults=(), root=".",
          passive=PASSIVE_CORNERS, noise=True, samples=MISMATCH_SAMPLES):
-    """Hand figures of the op-amp and of its planted faults at every corner and level."""
+    """Hand figures of the op-amp and of its planted faults at every corner and level.
+
+    faults maps each fault's name to its patch, which is applied to a copy of
+    the project's sources under root.
+    """
     if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
         raise SizingError(f"jobs must be a whole number of at least 1, not {jobs!r}")
     if not corner_list:
@@ -917,11 +1000,14 @@ def size(netlist, corner_list, work, jobs=2, model_lib=None, levels=LEVELS, faul
     scratch = work / "netlists"
     scratch.mkdir(parents=True, exist_ok=True)
     circuits = {"dut": (schematic, Path(netlist), "")}
-    for fault in faults:
-        changed = FAULTS[fault](schematic)
-        path = scratch / f"{fault}.spice"
-        path.write_text(changed.text(prefix=f"{fault}_"))
-        circuits[fault] = (changed, path, f"{fault}_")
+    netlists = {"dut": Path(netlist)}
+    if faults:
+        for fault, path in fault_netlists(netlist, dict(faults), root, work / "faults").items():
+            changed = Schematic.read(path)
+            renamed = scratch / f"{fault}.spice"
+            renamed.write_text(changed.text(prefix=f"{fault}_"))
+            circuits[fault] = (changed, renamed, f"{fault}_")
+            netlists[fault] = path
     variant_list = variants_of(corner_list, passive)
 
     def one(task):
@@ -944,7 +1030,7 @@ def size(netlist, corner_list, work, jobs=2, model_lib=None, levels=LEVELS, faul
         for (circuit, level), point in points.items():
             found[circuit, variant.name, level] = figures(point, device_sigma(point.schematic, finger))
     return Sizing(schematic, device_sigma(schematic, finger), found, variant_list, list(circuits), tuple(levels),
-                  time.monotonic() - started, samples)
+                  time.monotonic() - started, samples, netlists)
 
 
 # the lecture's gain partition
@@ -1050,19 +1136,25 @@ def check_deck(title, netlist_text_path, variant, model_lib, bench, control):
 
 
 def loop_response(schematic, variant, level, folder, model_lib=None, without_nulling=False):
-    """Open-loop response -v(out)/v(inn) of the follower, its loop closed at DC by a large L and opened by a large C."""
+    """Open-loop response -v(out)/v(inn) of the follower, its loop closed at DC by a large L and opened by a large C.
+
+    It returns the frequencies, the response and the (poles, zeros) in rad/s
+    of a pole-zero analysis of the same bench in the same run. The idle
+    dummies are left out to shorten the run.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "opamp.spice"
-    netlist.write_text(schematic.text(without_nulling=without_nulling))
+    netlist.write_text(schematic.without_idle().text(without_nulling=without_nulling))
     bench = [f"VDD vdd 0 {VDD}", f"VIN inp 0 {level}",
              f"Xdut {bench_nets(schematic, 'dut', follower=False)} {schematic.top}",
              f"Idut vdd ibias_dut {IBIAS:g}", f"CLOAD out_dut 0 {LOAD:g}",
              f"LLOOP out_dut inn_dut {LOOP_INDUCTANCE:g}", f"CLOOP inn_dut drive {LOOP_CAPACITANCE:g}",
              "VDRIVE drive 0 dc 0 ac 1"]
-    control = ["op", "ac dec 40 1 1e10", "write loop.raw v(out_dut) v(inn_dut)"]
-    simulate(check_deck("open loop", netlist, variant, model_lib or kit().model_lib, bench, control), folder)
-    return read_loop(folder / "loop.raw")
+    control = ["op", "ac dec 40 1 1e10", "write loop.raw v(out_dut) v(inn_dut)", "pz inn_dut 0 out_dut 0 vol pz",
+               "print all"]
+    output = simulate(check_deck("open loop", netlist, variant, model_lib or kit().model_lib, bench, control), folder)
+    return (*read_loop(folder / "loop.raw"), read_roots(output, folder))
 
 
 def read_loop(path):
@@ -1149,6 +1241,75 @@ def second_pole(frequency, response):
     return float(abs(pole) / (2 * np.pi)), pole, (zeros, poles, misfit)
 
 
+def read_roots(output, where=""):
+    """The poles and zeros (rad/s) that a pole-zero run printed, each kind numbered from 1 without a gap."""
+    found = {"pole": {}, "zero": {}}
+    for line in output.splitlines():
+        match = re.match(r"\s*(pole|zero)\((\d+)\)\s*=\s*(.*)$", line)
+        if not match:
+            continue
+        kind, index, text = match.group(1), int(match.group(2)), match.group(3)
+        try:
+            real_part, imaginary_part = (float(part) for part in text.split(","))
+        except ValueError:
+            raise SizingError(f"{where}: unreadable root {line.strip()!r}") from None
+        value = complex(real_part, imaginary_part)
+        if not np.isfinite(value):
+            raise SizingError(f"{where}: {kind}({index}) is not finite")
+        if index in found[kind]:
+            raise SizingError(f"{where}: {kind}({index}) printed twice")
+        found[kind][index] = value
+    for kind, roots in found.items():
+        if sorted(roots) != list(range(1, len(roots) + 1)):
+            raise SizingError(f"{where}: the {kind}s printed are not numbered 1 to {len(roots)}")
+    if not found["pole"]:
+        raise SizingError(f"{where}: the pole-zero run printed no poles")
+    return (np.array([found["pole"][index] for index in sorted(found["pole"])]),
+            np.array([found["zero"][index] for index in sorted(found["zero"])], dtype=complex))
+
+
+def significant(poles, zeros):
+    """Poles and zeros above ROOT_FLOOR in order of magnitude, with each real pole-zero doublet passed over."""
+    floor = 2 * np.pi * ROOT_FLOOR
+    kept, left = [], sorted((zero for zero in zeros if abs(zero) >= floor), key=abs)
+    for pole in sorted((pole for pole in poles if abs(pole) >= floor), key=abs):
+        partners = [zero for zero in left if real(pole) and real(zero) and abs(zero / pole - 1) < DOUBLET]
+        if partners:
+            left.remove(min(partners, key=lambda zero: abs(zero / pole - 1)))
+        else:
+            kept.append(pole)
+    return kept, left
+
+
+def compensation_roots(with_rz, shorted):
+    """p2, p3, z1, z(RZ), the pole pair and the pole that RZ adds, in Hz, from the open loop's roots.
+
+    with_rz and shorted are the (poles, zeros) of the loop with RZ in place
+    and with RZ shorted. After significant(), the first pole of each is the
+    dominant one. With RZ shorted the next two are p2 and p3, and the first
+    zero is z1. With RZ in place the two poles after the dominant one are
+    the pair, and the first zero is the one RZ moves z1 to. The pole that RZ
+    adds is the pair's product over p2. Zeros are signed, positive in the
+    right half-plane.
+    """
+    shorted_poles, shorted_zeros = significant(*shorted)
+    poles, zeros = significant(*with_rz)
+    if len(shorted_poles) < 3 or len(poles) < 3:
+        raise SizingError(f"the open loop has {len(shorted_poles)} poles with RZ shorted and {len(poles)} with RZ in "
+                          f"place, not the dominant pole and two more")
+    if not shorted_zeros or not zeros:
+        raise SizingError("the open loop has no zero beside its doublets")
+    named = {"p2": shorted_poles[1], "p3": shorted_poles[2], "z1": shorted_zeros[0], "z(RZ)": zeros[0]}
+    for name, root in named.items():
+        if not real(root):
+            raise SizingError(f"{name} of the open loop is complex ({root / (2 * np.pi):.4g} Hz)")
+    two_pi = 2 * math.pi
+    p2 = float(abs(named["p2"]))
+    pair = math.sqrt(abs(poles[1]) * abs(poles[2]))
+    return {"p2": p2 / two_pi, "p3": float(abs(named["p3"])) / two_pi, "z1": float(named["z1"].real) / two_pi,
+            "zero": float(named["z(RZ)"].real) / two_pi, "pair": pair / two_pi, "rz_pole": pair ** 2 / p2 / two_pi}
+
+
 def follower_noise(schematic, variant, level, folder, model_lib=None):
     """Input-referred density of the follower, with the flicker share and the closed-loop gain at each frequency."""
     folder = Path(folder)
@@ -1217,14 +1378,12 @@ def read_follower_offset(output, where=""):
 def offset_samples(schematic, corner, level, samples, seed, folder, model_lib=None):
     """The follower's OUT minus INP over mismatch samples, each a copy of the op-amp in one deck.
 
-    Dummies with every terminal on a supply carry no current, so they are
-    left out of the copies to keep the deck small.
+    The idle dummies are left out of the copies to keep the deck small.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    idle = [element for element in schematic.fingers("DUM") if set(element.nets) <= {"VDD", "VSS"}]
     netlist = folder / "opamp.spice"
-    netlist.write_text(schematic.without(idle).text())
+    netlist.write_text(schematic.without_idle().text())
     lines = [f"* sizing offset Monte Carlo, {corner.name}", *library_lines(model_lib or kit().model_lib,
                                                                           f"{corner.process}_mm"),
              f".option seed={seed}", f".include {netlist.resolve()}", f".temp {corner.temp}",
@@ -1254,23 +1413,23 @@ def read_offsets(output, samples, where=""):
 # report
 
 COLUMNS = (
-    ("gain", "dB", 6, lambda f: f"{f.gain_db:.1f}"),
-    ("gm1/C", "MHz", 6, lambda f: f"{f.ugf_mhz:.1f}"),
-    ("fc", "MHz", 6, lambda f: f"{f.crossover_mhz:.1f}"),
-    ("PM", "deg", 5, lambda f: f"{f.pm_deg:.1f}"),
-    ("p2", "MHz", 6, lambda f: f"{f.p2_mhz:.0f}"),
-    ("p3", "MHz", 6, lambda f: f"{f.p3_mhz:.0f}"),
-    ("z2", "MHz", 6, lambda f: f"{f.z2_mhz:.0f}"),
-    ("z1", "MHz", 6, lambda f: f"{f.z1_mhz:.0f}"),
-    ("z(RZ)", "MHz", 6, lambda f: f"{f.zero_mhz:.0f}"),
-    ("1/RZC1", "MHz", 6, lambda f: f"{f.rz_pole_mhz:.0f}"),
-    ("vn 2/3", "nV", 6, lambda f: f"{f.noise_long_nv:.1f}"),
-    ("vn fit", "nV", 6, lambda f: f"{f.noise_nv:.1f}"),
-    ("sigma", "mV", 5, lambda f: f"{f.offset_sigma_mv:.2f}"),
-    ("sys", "mV", 6, lambda f: f"{f.systematic_mv:.2f}"),
-    ("vos", "mV", 6, lambda f: f"{f.offset_rest_mv:.2f}"),
-    ("settle", "ns", 6, lambda f: f"{f.settle_ns:.1f}"),
-    ("slew", "V/us", 5, lambda f: f"{f.slew_vus:.0f}"),
+    ("gain", "dB", lambda f: f"{f.gain_db:.1f}"),
+    ("gm1/C", "MHz", lambda f: f"{f.ugf_mhz:.1f}"),
+    ("fc", "MHz", lambda f: f"{f.crossover_mhz:.1f}"),
+    ("PM", "deg", lambda f: f"{f.pm_deg:.1f}"),
+    ("p2", "MHz", lambda f: f"{f.p2_mhz:.0f}"),
+    ("p3", "MHz", lambda f: f"{f.p3_mhz:.0f}"),
+    ("z2", "MHz", lambda f: f"{f.z2_mhz:.0f}"),
+    ("z1", "MHz", lambda f: f"{f.z1_mhz:.0f}"),
+    ("z(RZ)", "MHz", lambda f: f"{f.zero_mhz:.0f}"),
+    ("1/RZC1", "MHz", lambda f: f"{f.rz_pole_mhz:.0f}"),
+    ("vn 2/3", "nV", lambda f: f"{f.noise_long_nv:.1f}"),
+    ("vn fit", "nV", lambda f: f"{f.noise_nv:.1f}"),
+    ("sigma", "mV", lambda f: f"{f.offset_sigma_mv:.2f}"),
+    ("sys", "mV", lambda f: f"{f.systematic_mv:.2f}"),
+    ("vos", "mV", lambda f: f"{f.offset_rest_mv:.2f}"),
+    ("settle", "ns", lambda f: f"{f.settle_ns:.1f}"),
+    ("slew", "V/us", lambda f: f"{f.slew_vus:.0f}"),
 )
 
 
@@ -1283,12 +1442,12 @@ def table(header, lines):
 
 
 def figures_table(sizing, circuit, variants):
-    header = ["corner", "in V"] + [f"{name} {unit}" for name, unit, _, _ in COLUMNS] + ["out of saturation"]
+    header = ["corner", "in V"] + [f"{name} {unit}" for name, unit, _ in COLUMNS] + ["out of saturation"]
     lines = []
     for variant in variants:
         for level in sizing.levels:
             found = sizing.at(circuit, variant, level)
-            lines.append([variant.label, f"{level:.1f}"] + [show(found) for _, _, _, show in COLUMNS]
+            lines.append([variant.label, f"{level:.1f}"] + [show(found) for _, _, show in COLUMNS]
                          + [" ".join(found.saturation) or "-"])
     return table(header, lines)
 
@@ -1363,9 +1522,12 @@ def comparison(sizing, schematic, variant, level, work, jobs=2, model_lib=None, 
         result = {name: future.result() for name, future in futures.items()}
 
     found = sizing.at("dut", variant, level)
-    loop = loop_figures(*result["loop"])
-    p2, _, _ = second_pole(*result["no_rz"])
-    pair, _, _ = second_pole(*result["loop"])
+    *response, with_rz = result["loop"]
+    *shorted_response, shorted = result["no_rz"]
+    loop = loop_figures(*response)
+    p2, _, _ = second_pole(*shorted_response)
+    pair, _, _ = second_pole(*response)
+    roots = {name: value / 1e6 for name, value in compensation_roots(with_rz, shorted).items()}
     noise = result["noise"]
     index = flattest(noise["frequency"], noise["density"], noise["flicker_share"], noise["gain"])
     offset = result["offset"] * 1e3
@@ -1379,9 +1541,14 @@ def comparison(sizing, schematic, variant, level, work, jobs=2, model_lib=None, 
         line("unity-gain frequency, gm1/C", found.ugf_mhz, loop["unity_hz"] / 1e6, "MHz"),
         line("unity-gain frequency, pole-zero model", found.crossover_mhz, loop["unity_hz"] / 1e6, "MHz"),
         line("phase margin", found.pm_deg, loop["pm_deg"], "deg"),
-        line("p2 (RZ shorted in ngspice)", found.p2_mhz, p2 / 1e6, "MHz", "fit of the .ac response"),
-        line("sqrt(p2 / (RZ C1)), RZ in place", math.sqrt(found.p2_mhz * found.rz_pole_mhz), pair / 1e6, "MHz",
-             "magnitude of the fitted pole pair"),
+        line("p2 (RZ shorted in ngspice)", found.p2_mhz, p2 / 1e6, "MHz",
+             f"fit of the .ac response, {roots['p2']:.4g} MHz from the pole-zero run"),
+        line("sqrt(p2 / (RZ C1)), RZ in place", math.sqrt(found.p2_mhz * found.rz_pole_mhz), roots["pair"], "MHz",
+             f"magnitude of the pole pair, {pair / 1e6:.4g} MHz from the .ac fit"),
+        line("1/(RZ C1)", found.rz_pole_mhz, roots["rz_pole"], "MHz", "pole pair squared over p2"),
+        line("p3, gm3/Cd3", found.p3_mhz, roots["p3"], "MHz", "third pole with RZ shorted"),
+        line("z1, gm11/C", found.z1_mhz, roots["z1"], "MHz", "zero with RZ shorted"),
+        line("z(RZ)", found.zero_mhz, roots["zero"], "MHz", "zero with RZ in place"),
         line("noise, fitted factors", found.noise_nv, noise["density"][index] * 1e9, "nV/rtHz",
              f"at {noise['frequency'][index] / 1e6:.0f} MHz, flicker {noise['flicker_share'][index]:.1%}"),
         line("noise, long-channel 2/3", found.noise_long_nv, noise["density"][index] * 1e9, "nV/rtHz"),
@@ -1400,6 +1567,9 @@ def main(argv=None):
                                      description="The op-amp's hand figures from ngspice operating points.")
     parser.add_argument("--netlist", default="build/netlist/opamp.spice", help="the op-amp's built netlist")
     parser.add_argument("--limits", default="signoff/opamp.limits.toml", help="limits file with corners and rows")
+    parser.add_argument("--config", default="signoff/opamp.toml",
+                        help="sign-off configuration whose spec faults are predicted, with its patches and the cells "
+                             "taken from the current folder")
     parser.add_argument("--work", default="build/sizing", help="run folder (default build/sizing)")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (default 2)")
     parser.add_argument("--against-ngspice", action="store_true",
@@ -1410,7 +1580,8 @@ def main(argv=None):
     try:
         corner_list = corners(arguments.limits)
         limit_rows = limits(arguments.limits)
-        sizing = size(arguments.netlist, corner_list, arguments.work, arguments.jobs)
+        faults = spec_faults(arguments.config)
+        sizing = size(arguments.netlist, corner_list, arguments.work, arguments.jobs, faults=faults)
         print(report(sizing, limit_rows))
         if arguments.against_ngspice:
             [variant] = [variant for variant in sizing.variants if variant.name == "tt_27"]
