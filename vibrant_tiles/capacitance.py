@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .ngspice import SimulationError, read_values, simulate
 from .operating import Corner, OperatingError, corners
-from .tech import kit
+from .tech import MODELS, kit
 
 FREQUENCY = 1e6
 TOP_BIAS = 0.9
@@ -14,6 +14,7 @@ TOP_BIAS = 0.9
 LOAD_LIMIT = 2e-12
 # a hand figure and the measurement agree within this
 AGREEMENT = 0.10
+NOMINAL = Corner("tt_27", "tt", 27)
 
 # hand figures: the kit's nominal MIM capacitance per um2 and its width bias,
 # and the nominal area (aF/um2) and fringe (aF/um) capacitance to substrate of
@@ -89,27 +90,56 @@ def measure(netlist, cell, driven, held, ground="VSS", process="tt", temp=27, fo
 
 
 def mim_figure(netlist, cell, driven):
-    """Hand figure of the MIM units whose bottom plate is a driven net, from their drawn W and L."""
+    """Hand figure of the MIM units whose bottom plate is a driven net, from their drawn W and L.
+
+    Every line of the subcircuit must be a unit of the kit's MIM model with W and L alone, driven or not,
+    so a line that cannot be read fails instead of dropping out of the figure.
+    """
     path = Path(netlist)
     if not path.is_file():
         raise CapacitanceError(f"{path}: no netlist")
+    model = MODELS["cap_mim_m3_1"]
     total = 0.0
     units = 0
-    inside = False
-    for line in path.read_text(errors="replace").splitlines():
+    inside = seen = False
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         words = line.split()
-        if words[:2] == [".subckt", cell]:
-            inside = True
-        elif words[:1] == [".ends"]:
+        keyword = words[0].lower() if words else ""
+        if not inside:
+            if keyword == ".subckt" and words[1:2] == [cell]:
+                if seen:
+                    raise CapacitanceError(f"{path}:{number}: a second .subckt {cell}")
+                inside = seen = True
+            continue
+        if keyword == ".ends":
             inside = False
-        elif inside and len(words) >= 4 and words[3] == "sky130_fd_pr__cap_mim_m3_1" and words[2] in driven:
-            sizes = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
-            try:
-                width, length = float(sizes["w"]), float(sizes["l"])
-            except (KeyError, ValueError):
-                raise CapacitanceError(f"{path}: {words[0]} has no readable W and L") from None
+            continue
+        if not words or keyword.startswith("*"):
+            continue
+        if not keyword.startswith("x") or len(words) < 4 or words[3] != model:
+            raise CapacitanceError(f"{path}:{number}: {cell} holds a line that is not a {model} unit: {line.strip()}")
+
+        sizes = {}
+        for word in words[4:]:
+            key, equals, value = word.partition("=")
+            key = key.lower()
+            if not equals or key not in ("w", "l") or key in sizes:
+                raise CapacitanceError(f"{path}:{number}: {words[0]} has a parameter other than one W and one L")
+            sizes[key] = value
+        try:
+            width, length = float(sizes["w"]), float(sizes["l"])
+        except (KeyError, ValueError):
+            raise CapacitanceError(f"{path}:{number}: {words[0]} has no readable W and L") from None
+        if not (0 < width < math.inf and 0 < length < math.inf):
+            raise CapacitanceError(f"{path}:{number}: {words[0]} has no readable W and L")
+        if words[2] in driven:
             total += MIM_PER_UM2 * (width + MIM_BIAS_UM) * (length + MIM_BIAS_UM)
             units += 1
+
+    if not seen:
+        raise CapacitanceError(f"{path}: no .subckt {cell}")
+    if inside:
+        raise CapacitanceError(f"{path}: .subckt {cell} has no .ends")
     if not units:
         raise CapacitanceError(f"{path}: no MIM unit of {cell} on {', '.join(sorted(driven))}")
     return total, units
@@ -150,26 +180,40 @@ def main(argv=None):
     parser.add_argument("--cell", default="cdac6")
     parser.add_argument("--held", default="TOP")
     parser.add_argument("--limits", help="a limits file whose every corner is measured, in place of tt at 27 C")
-    parser.add_argument("--schematic", help="the cell's schematic, for the hand figure of its units")
-    parser.add_argument("--gds", help="the cell's layout, for the hand figure of its wiring")
+    parser.add_argument("--schematic", help="the cell's schematic, for the hand figure of its units (needs --gds)")
+    parser.add_argument("--gds", help="the cell's layout, for the hand figure of its wiring (needs --schematic)")
+    parser.add_argument("--out", default="build/capacitance", help="folder for the ngspice runs")
     parser.add_argument("netlist")
     arguments = parser.parse_args(argv)
     try:
+        if bool(arguments.schematic) != bool(arguments.gds):
+            raise CapacitanceError("the hand figure needs both --schematic and --gds")
         ports = ports_of(arguments.netlist, arguments.cell)
         driven = [port for port in ports if port not in (arguments.held, "VSS")]
-        corner_list = [Corner("tt_27", "tt", 27)]
+        corner_list = [NOMINAL]
         if arguments.limits:
             corner_list = corners(arguments.limits)
+
+        # the hand figure is nominal, so it is held against tt_27 alone
+        nominal = None
+        if arguments.schematic:
+            nominal = next((index for index, corner in enumerate(corner_list) if corner.name == NOMINAL.name), None)
+            if nominal is None:
+                raise CapacitanceError(f"{arguments.limits}: no corner {NOMINAL.name} to hold the hand figure against")
+            if corner_list[nominal] != NOMINAL:
+                raise CapacitanceError(f"{arguments.limits}: corner {NOMINAL.name} is not {NOMINAL.process} "
+                                       f"at {NOMINAL.temp} C")
+
         with ThreadPoolExecutor(max_workers=2) as pool:
             values = list(pool.map(lambda corner: measure(arguments.netlist, arguments.cell, driven, arguments.held,
-                                                          process=corner.process, temp=corner.temp),
+                                                          process=corner.process, temp=corner.temp,
+                                                          folder=arguments.out),
                                    corner_list))
         worst = max(range(len(values)), key=lambda index: (values[index], index))
         value = values[worst]
-        hand = None
         if arguments.schematic:
             units, count = mim_figure(arguments.schematic, arguments.cell, set(driven))
-            wiring = wiring_figure(arguments.gds, set(driven)) if arguments.gds else 0.0
+            wiring = wiring_figure(arguments.gds, set(driven))
             hand = units + wiring
     except (CapacitanceError, OperatingError) as error:
         print(f"capacitance {arguments.cell}: FAIL: {error}")
@@ -179,13 +223,11 @@ def main(argv=None):
         print(f"  {corner.name}: {figure * 1e12:.4f} pF")
     print(f"capacitance {arguments.cell}: largest {value * 1e12:.4f} pF at {' '.join(driven)} "
           f"({corner_list[worst].name}), limit below {LOAD_LIMIT * 1e12:g} pF{'' if passed else ': FAIL'}")
-    if hand is not None:
-        # the hand figure is nominal, so it is held against the first corner (tt_27 when measured)
-        nominal = values[next((index for index, corner in enumerate(corner_list) if corner.name == "tt_27"), 0)]
-        agrees = abs(nominal - hand) <= AGREEMENT * hand
+    if nominal is not None:
+        agrees = abs(values[nominal] - hand) <= AGREEMENT * hand
         passed &= agrees
         print(f"  hand figure {hand * 1e12:.4f} pF: {count} units {units * 1e12:.4f} pF and wiring "
-              f"{wiring * 1e12:.4f} pF; measured at tt_27 {100 * (nominal - hand) / hand:+.1f}%, "
+              f"{wiring * 1e12:.4f} pF; measured at {NOMINAL.name} {100 * (values[nominal] - hand) / hand:+.2f}%, "
               f"within {AGREEMENT:.0%}{'' if agrees else ': FAIL'}")
     print(f"capacitance {arguments.cell}: {'PASS' if passed else 'FAIL'}")
     return 0 if passed else 1
