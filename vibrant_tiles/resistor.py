@@ -1,10 +1,14 @@
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from . import netlister
 from .devices import DUMMY_NAME, GROUP_KEY, NAME_KEY, Drawing, cut_column
+from .ngspice import SimulationError, read_values, simulate
 from .ring import draw_ring
-from .tech import RULES, snap
+from .tech import MODELS, RULES, snap
 from .tiler import write_grid
 
 DUMMY_BASE = "DUM"
@@ -152,3 +156,159 @@ def resistor_primitive(primitive, build_dir):
     write_grid(gds_dir, primitive, [segment.x for segment in units], [snap(length / 2)], [PITCH, length],
                {device.name: [sum(columns) / len(columns), 0.0]}, dummy_rows=0)
     return drawing, ports(primitive)
+
+
+# resistance measurement
+FORCED_CURRENT = 1e-6
+# a sweep point further off the fitted line than this fraction of its own
+# resistance is refused: the kit's res_high_po is a head plus a body linear in
+# L, so such a point is a bad run or a bad row
+LINE_TOLERANCE = 0.001
+SWEEP_COLUMNS = ("process", "temp", "l", "ohms")
+
+
+class SweepError(ValueError):
+    """A sweep file or a fit of resistance against L that cannot be used."""
+
+
+def resistance_deck(title, element, model_lib, process="tt", temp=27, include=None):
+    """A deck that forces FORCED_CURRENT into node ra, through the element to ground, and prints v(ra)."""
+    lines = [f"* {title}", f".lib {model_lib} {process}"]
+    if include is not None:
+        lines.append(f".include {include}")
+    lines += [element, f"IFORCE 0 ra dc {FORCED_CURRENT:g}", f".temp {temp:g}",
+              ".control", "op", "print v(ra)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def segment_deck(length, model_lib, process="tt", temp=27, device="res_high_po_0p35"):
+    """One segment of the kit's resistor from ra to ground, its substrate on ground."""
+    title = f"{device} segment of L = {length:g} um at {process} and {temp:g} C"
+    return resistance_deck(title, f"XSEG ra 0 0 {MODELS[device]} l={length:g}", model_lib, process, temp)
+
+
+def cell_deck(primitive, netlist, model_lib, process="tt", temp=27):
+    """The primitive's netlist from its first end to ground, its other end and its supply on ground."""
+    first = ports(primitive)[0]
+    nets = " ".join("ra" if port == first else "0" for port in ports(primitive))
+    title = f"{primitive.name} resistance at {process} and {temp:g} C"
+    return resistance_deck(title, f"XCELL {nets} {primitive.name}", model_lib, process, temp,
+                           include=Path(netlist).resolve())
+
+
+def read_resistance(output):
+    """Ohms from the printed v(ra) at FORCED_CURRENT."""
+    volts = read_values(output, ["v(ra)"])["v(ra)"]
+    if not volts > 0:
+        raise SimulationError(f"v(ra) = {volts} is no resistor drop")
+    return volts / FORCED_CURRENT
+
+
+def measure(deck, folder):
+    return read_resistance(simulate(deck, folder))
+
+
+# fit against L
+@dataclass(frozen=True)
+class Fit:
+    """Resistance of one segment as a head plus a body proportional to L."""
+
+    head: float
+    body_per_um: float
+
+    def resistance(self, length):
+        return self.head + self.body_per_um * length
+
+    def body_share(self, length):
+        if not length > 0:
+            raise SweepError(f"L = {length} um is no segment length")
+        body = self.body_per_um * length
+        return body / (body + self.head)
+
+    def length_for_share(self, share):
+        """The L at which the body makes up the given share of the segment."""
+        if not 0 < share < 1:
+            raise SweepError(f"a body share of {share} is not between 0 and 1")
+        return share * self.head / ((1 - share) * self.body_per_um)
+
+
+def fit(lengths, ohms):
+    """Least-squares head and body per um of points (L in um, ohms)."""
+    lengths = np.asarray(lengths, dtype=float)
+    ohms = np.asarray(ohms, dtype=float)
+    if lengths.shape != ohms.shape or lengths.ndim != 1:
+        raise SweepError(f"{lengths.size} lengths against {ohms.size} resistances")
+    distinct = np.unique(lengths).size
+    if distinct < 3:
+        # two lengths fix a line exactly and leave nothing to judge it by
+        raise SweepError(f"{distinct} distinct lengths, a fit needs at least 3")
+    body_per_um, head = np.polyfit(lengths, ohms, 1)
+    if not body_per_um > 0:
+        raise SweepError(f"resistance does not rise with L ({body_per_um:.4g} Ohm per um)")
+
+    off = [f"L = {length:g} um ({value:.7g} Ohm, {value / (head + body_per_um * length) - 1:+.2%})"
+           for length, value in zip(lengths, ohms)
+           if abs(value - head - body_per_um * length) > LINE_TOLERANCE * abs(value)]
+    if off:
+        raise SweepError(f"off the fitted line by more than {LINE_TOLERANCE:.1%}: {', '.join(off)}")
+    return Fit(float(head), float(body_per_um))
+
+
+def hand_resistance(primitive, segment_fit):
+    """End-to-end ohms of a resistor primitive: legs of series segments in parallel."""
+    legs = len(primitive.pattern) // primitive.fingers
+    return primitive.fingers * segment_fit.resistance(primitive.l) / legs
+
+
+# sweep files
+def write_sweep(path, rows, generated_by):
+    """Rows of (process, temp, L, ohms) under a first line naming the generator."""
+    lines = [f"# generated by {generated_by}", ",".join(SWEEP_COLUMNS)]
+    lines += [f"{process},{temp:g},{length:g},{ohms:.7g}" for process, temp, length, ohms in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_sweep(path):
+    """Points of the sweep file by (process, temp), each a list of (L, ohms) in file order."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError:
+        raise SweepError(f"{path}: no sweep file") from None
+
+    lines = [(number, line.strip()) for number, line in enumerate(text.splitlines(), 1)
+             if line.strip() and not line.lstrip().startswith("#")]
+    if not lines or tuple(word.strip() for word in lines[0][1].split(",")) != SWEEP_COLUMNS:
+        raise SweepError(f"{path}: the first row is not the header {','.join(SWEEP_COLUMNS)}")
+
+    points = {}
+    seen = set()
+    for number, line in lines[1:]:
+        words = [word.strip() for word in line.split(",")]
+        if len(words) != len(SWEEP_COLUMNS):
+            raise SweepError(f"{path}:{number}: {len(words)} fields, not {len(SWEEP_COLUMNS)}")
+        process = words[0]
+        try:
+            temp, length, ohms = (float(word) for word in words[1:])
+        except ValueError:
+            raise SweepError(f"{path}:{number}: {line!r} holds a field that is not a number") from None
+        if not all(math.isfinite(value) for value in (temp, length, ohms)):
+            raise SweepError(f"{path}:{number}: {line!r} holds a field that is not finite")
+        if not process or not length > 0 or not ohms > 0:
+            raise SweepError(f"{path}:{number}: {line!r} needs a process, a positive L and positive ohms")
+        if (process, temp, length) in seen:
+            raise SweepError(f"{path}:{number}: L = {length:g} um at {process} and {temp:g} C is repeated")
+        seen.add((process, temp, length))
+        points.setdefault((process, temp), []).append((length, ohms))
+    if not points:
+        raise SweepError(f"{path}: no rows")
+    return points
+
+
+def fit_sweep(path, process="tt", temp=27):
+    """The fit of one process and temperature of a sweep file."""
+    points = read_sweep(path)
+    if (process, temp) not in points:
+        raise SweepError(f"{path}: no rows at {process} and {temp:g} C")
+    lengths, ohms = zip(*points[process, temp])
+    return fit(lengths, ohms)
