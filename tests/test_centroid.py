@@ -1,3 +1,5 @@
+import math
+
 import klayout.db as db
 import pytest
 
@@ -5,6 +7,9 @@ from vibrant_tiles.checks import centroid
 from vibrant_tiles.checks.common import CheckError
 
 from conftest import grid_positions
+
+# the next float above the 5 dbu limit
+PAST = math.nextafter(5, math.inf)
 
 
 class Unit:
@@ -20,8 +25,8 @@ def test_clean_pair_passes(pair_copy):
 
 
 @pytest.mark.parametrize("axis", [0, 1])
-@pytest.mark.parametrize("offset, passes", [(5, True), (10, False)])
-def test_one_grid_step_passes_and_two_fail(axis, offset, passes):
+@pytest.mark.parametrize("offset, passes", [(5, True), (-5, True), (PAST, False), (-PAST, False), (10, False)])
+def test_offset_up_to_one_grid_step_passes(axis, offset, passes):
     moved = [offset, 0] if axis == 0 else [0, offset]
     units = [Unit("M1", 0, 0), Unit("M2", *moved)]
     lines, passed = centroid.judge("pair", units)
@@ -44,10 +49,14 @@ def test_centroid_is_area_weighted():
     assert centroid.judge("pair", units)[1]
 
 
-@pytest.mark.parametrize("dx, passes", [(0.04, True), (0.08, False), (-0.04, True), (-0.08, False)])
-def test_moved_gate_in_the_gds(pair_copy, editor, dx, passes):
-    # one of eight equal fingers moved by 8 steps moves its device's centroid by one; a gate moved
-    # along its width would leave diffusion joining drain and source, so only x is moved here
+@pytest.mark.parametrize("dx, offset, passes", [
+    (0.04, "5.00", True), (0.041, "5.12", False), (0.048, "6.00", False), (0.08, "10.00", False),
+    (-0.04, "5.00", True), (-0.041, "5.12", False), (-0.048, "6.00", False), (-0.08, "10.00", False),
+])
+def test_moved_gate_in_the_gds(pair_copy, editor, dx, offset, passes):
+    # one of eight equal fingers moved by 8 nm moves its device's centroid by 1 nm, and 41 nm is the
+    # least move past the limit. only x is moved, because a gate moved along its width would leave
+    # diffusion joining drain and source.
     # an M1 finger of the first pattern row
     xs, ys = grid_positions(pair_copy)
     gds = editor(pair_copy["gds"])
@@ -57,6 +66,9 @@ def test_moved_gate_in_the_gds(pair_copy, editor, dx, passes):
     gds.write()
     result = centroid.check(pair_copy["gds"], pair_copy["netlist"])
     assert result.passed is passes, result.report()
+    line = f"pair: worst x offset {offset} nm (M1 and M2), limit 5 nm{'' if passes else ': FAIL'}"
+    assert line in result.lines, result.report()
+    assert "pair: worst y offset 0.00 nm (all devices), limit 5 nm" in result.lines
 
 
 def test_property_that_disagrees_with_the_wiring_fails(pair_copy, editor):

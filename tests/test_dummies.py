@@ -44,12 +44,16 @@ def test_unit_missing_from_the_grid_fails(pair_copy, editor):
     assert any("row 0 column 0 holds 0 units" in line for line in result.lines)
 
 
-def test_unit_off_the_grid_fails(pair_copy):
+@pytest.mark.parametrize("axis, index", [("x", 3), ("y", 1)])
+@pytest.mark.parametrize("step, passes", [(0.005, True), (-0.005, True), (0.006, False), (-0.006, False),
+                                          (0.01, False)])
+def test_grid_position_moved(pair_copy, axis, index, step, passes):
     xs, ys = grid_positions(pair_copy)
-    edit_json(pair_copy["grid"], lambda grid: grid["primitives"][0]["x"].__setitem__(3, xs[3] + 0.01))
+    position = {"x": xs, "y": ys}[axis][index] + step
+    edit_json(pair_copy["grid"], lambda grid: grid["primitives"][0][axis].__setitem__(index, position))
     result = run(pair_copy)
-    assert not result.passed
-    assert any("at no grid position" in line for line in result.lines)
+    assert result.passed is passes, result.report()
+    assert any("at no grid position" in line for line in result.lines) is not passes
 
 
 def test_missing_grid_fails(pair_copy):

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from cells import bias_mirror, load_mirror
+from cells import load_mirror
 from vibrant_tiles import views
 from vibrant_tiles.devices import Drawing
 from vibrant_tiles.tech import LAYERS, kit
@@ -18,56 +18,16 @@ DBU = 0.001
 
 
 @pytest.fixture(scope="module")
-def mirror_builds(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("mirrors")
-    bias_mirror.build(folder)
+def load_mirror_build(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("load_mirror")
     load_mirror.build(folder)
     return folder
 
 
 @pytest.fixture
-def built(pair_build, mirror_builds):
-    """Build folder of each MOS cell."""
-    return {"pair": pair_build, "bias_mirror": mirror_builds, "load_mirror": mirror_builds}
-
-
-def read_lef(path):
-    """MACRO, ORIGIN, SIZE, PIN ports and OBS of a one-macro LEF, in um."""
-    macro = {"pins": {}, "obs": {}}
-    pin = None
-    target = None
-    layer = None
-    for line in Path(path).read_text().splitlines():
-        words = line.replace(";", " ").split()
-        if not words or words[0].startswith("#"):
-            continue
-        key = words[0]
-        if key == "MACRO":
-            macro["name"] = words[1]
-        elif key == "ORIGIN":
-            macro["origin"] = (float(words[1]), float(words[2]))
-        elif key == "SIZE":
-            macro["size"] = (float(words[1]), float(words[3]))
-        elif key == "PIN":
-            pin = {"name": words[1], "rects": []}
-            macro["pins"][words[1]] = pin
-            target = pin["rects"]
-        elif key in ("DIRECTION", "USE") and pin is not None:
-            pin[key.lower()] = words[1]
-        elif key == "OBS":
-            pin = None
-            target = "obs"
-        elif key == "LAYER":
-            layer = words[1]
-        elif key == "RECT":
-            box = tuple(float(word) for word in words[1:5])
-            if target == "obs":
-                macro["obs"].setdefault(layer, []).append(box)
-            else:
-                target.append((layer, box))
-        elif key == "POLYGON":
-            raise AssertionError(f"{path}: a POLYGON in a Manhattan cell")
-    return macro
+def built(pair_build, load_mirror_build):
+    """Build folder of each cell whose symbol is drawn here."""
+    return {"pair": pair_build, "load_mirror": load_mirror_build}
 
 
 def read_pin_list(path):
@@ -98,23 +58,6 @@ def layout_pins(gds, metal="met1"):
     return found
 
 
-def metal_region(gds, metal):
-    """Shapes of one layer as a region of their own, free of the layout they came from."""
-    layout = db.Layout()
-    layout.read(str(gds))
-    shapes = db.Region(layout.top_cell().begin_shapes_rec(layout.layer(*LAYERS[metal])))
-    return db.Region(list(shapes.each())), layout.dbu
-
-
-def boundary(gds):
-    region, dbu = metal_region(gds, "boundary")
-    return region.bbox().to_dtype(dbu)
-
-
-def to_box(rect):
-    return db.DBox(*rect).to_itype(DBU)
-
-
 # pins
 
 def reorder(pair_copy, order):
@@ -140,24 +83,11 @@ def test_pair_pins_in_netlist_order(pair_copy, order):
         assert shapes == [("met1", drawn[name])]
 
 
-@pytest.mark.parametrize("order", ["netlist", "reversed"])
-def test_pair_lef_pins_equal_pin_list(pair_copy, order):
-    ports = reorder(pair_copy, order)
-    build = pair_copy["gds"].parent.parent
-    written = write_views("pair", build)
-    macro = read_lef(written["lef"])
-    assert list(macro["pins"]) == ports
-    for name, direction, use, shapes in read_pin_list(written["views"]):
-        pin = macro["pins"][name]
-        assert (pin["direction"], pin["use"]) == (direction, use)
-        assert pin["rects"] == shapes
-
-
-def test_supply_of_load_mirror_is_power(built, tmp_path):
-    shutil.copytree(built["load_mirror"], tmp_path / "build")
-    macro = read_lef(write_views("load_mirror", tmp_path / "build")["lef"])
-    assert macro["pins"]["VDD"]["use"] == "POWER"
-    assert [macro["pins"][name]["use"] for name in ("N1", "N2", "OUT")] == ["SIGNAL"] * 3
+def test_supply_of_load_mirror_is_power(load_mirror_build, tmp_path):
+    shutil.copytree(load_mirror_build, tmp_path / "build")
+    pins = read_pin_list(write_views("load_mirror", tmp_path / "build")["views"])
+    assert [(name, use) for name, direction, use, shapes in pins] == [
+        ("N1", "SIGNAL"), ("N2", "SIGNAL"), ("OUT", "SIGNAL"), ("VDD", "POWER")]
 
 
 def test_continued_subckt_line_gives_every_port():
@@ -177,50 +107,10 @@ def test_pins_on_met3_and_met4(tmp_path):
     drawing.write(tmp_path / "gds" / "plates.gds")
     (tmp_path / "netlist" / "plates.spice").write_text(
         ".subckt plates TOP BOT\nC1 TOP BOT 1p\n.ends plates\n")
-    macro = read_lef(write_views("plates", tmp_path)["lef"])
-    assert macro["pins"]["TOP"]["rects"] == [("met4", (8.0, 8.0, 9.0, 9.0))]
-    assert macro["pins"]["BOT"]["rects"] == [("met3", (0.0, 0.0, 1.0, 1.0))]
-    assert set(macro["obs"]) == {"met2", "met3", "met4"}
-
-
-# size and cover
-
-@pytest.mark.parametrize("cell", ["pair", "bias_mirror", "load_mirror"])
-def test_lef_size_is_the_boundary(built, tmp_path, cell):
-    shutil.copytree(built[cell], tmp_path / "build")
-    macro = read_lef(write_views(cell, tmp_path / "build")["lef"])
-    box = boundary(tmp_path / "build" / "gds" / f"{cell}.gds")
-    assert macro["name"] == cell
-    assert macro["size"] == (round(box.width(), 3), round(box.height(), 3))
-    assert macro["origin"] == (round(-box.left, 3), round(-box.bottom, 3))
-
-
-@pytest.mark.parametrize("cell", ["pair", "bias_mirror", "load_mirror"])
-@pytest.mark.parametrize("metal", ["li1", "met1", "met2"])
-def test_every_metal_shape_under_pin_or_obs(built, tmp_path, cell, metal):
-    shutil.copytree(built[cell], tmp_path / "build")
-    macro = read_lef(write_views(cell, tmp_path / "build")["lef"])
-    drawn, dbu = metal_region(tmp_path / "build" / "gds" / f"{cell}.gds", metal)
-    assert dbu == DBU
-    assert not drawn.is_empty()
-    covered = db.Region()
-    for pin in macro["pins"].values():
-        for layer, rect in pin["rects"]:
-            if layer == metal:
-                covered.insert(to_box(rect))
-    for rect in macro["obs"].get(metal, []):
-        covered.insert(to_box(rect))
-    bare = drawn - covered
-    assert bare.is_empty(), f"{metal} outside every PIN and OBS: {bare.bbox().to_dtype(dbu)}"
-
-
-def test_obs_leaves_the_pins_free(pair_copy):
-    build = pair_copy["gds"].parent.parent
-    macro = read_lef(write_views("pair", build)["lef"])
-    obs = db.Region([to_box(rect) for rect in macro["obs"]["met1"]])
-    for pin in macro["pins"].values():
-        for layer, rect in pin["rects"]:
-            assert (obs & db.Region(to_box(rect))).is_empty(), pin["name"]
+    assert read_pin_list(write_views("plates", tmp_path)["views"]) == [
+        ("TOP", "INOUT", "SIGNAL", [("met4", (8.0, 8.0, 9.0, 9.0))]),
+        ("BOT", "INOUT", "SIGNAL", [("met3", (0.0, 0.0, 1.0, 1.0))]),
+    ]
 
 
 # determinism and commit
@@ -441,6 +331,24 @@ def test_symbol_text(pair_copy, order):
     assert 'format="@name ' + " ".join(f"@@{port}" for port in ports) + ' @symname"' in properties
     assert 'template="name=x1"' in properties
     assert [name for name, x, y in symbol_pins(build / "symbols" / "pair.sym")] == ports
+
+
+# pin centres from the drawing rules of views.symbol, in xschem units with y downwards. signals sit at
+# x = -80 (half width 60 and a stub of 20), 20 apart about y = 0. the ground is 20 below the outline and
+# the supply 20 above it, with a half height of 60 for the pair's five signals and 40 for the load
+# mirror's three.
+SYMBOL_PINS = {
+    "pair": [("D1", -80, -40), ("D2", -80, -20), ("G1", -80, 0), ("G2", -80, 20), ("S", -80, 40),
+             ("VSS", 0, 80)],
+    "load_mirror": [("N1", -80, -20), ("N2", -80, 0), ("OUT", -80, 20), ("VDD", 0, -60)],
+}
+
+
+@pytest.mark.parametrize("cell", ["pair", "load_mirror"])
+def test_symbol_pin_places(built, tmp_path, cell):
+    shutil.copytree(built[cell], tmp_path / "build")
+    symbol = write_views(cell, tmp_path / "build")["symbols"]
+    assert symbol_pins(symbol) == SYMBOL_PINS[cell]
 
 
 def xschem_batch(folder, symbol):
