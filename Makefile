@@ -9,7 +9,7 @@ CELLS := $(MOS_CELLS) $(PASSIVE_CELLS)
 BLOCKS := opamp
 BUILD := build
 
-.PHONY: all cells build-views views netlists currents check test signoff check-cells check-current check-load clean
+.PHONY: all cells build-views views netlists currents sweeps check test signoff check-cells check-current check-load clean
 
 all: cells build-views
 
@@ -38,6 +38,10 @@ netlists: $(VENV)/installed
 currents: netlists
 	$(PY) -m vibrant_tiles.operating --jobs 2 --design cells/currents $(MOS_CELLS)
 
+# resistance of one res_high_po_0p35 segment against L and temperature, committed under cells/sweeps
+sweeps: $(VENV)/installed
+	$(PY) -m cells.sweeps.res_high_po_0p35 --jobs 2
+
 check-cells: cells
 	$(PY) -m vibrant_tiles.checks $(BUILD) $(CELLS)
 
@@ -49,8 +53,8 @@ check-current: cells
 # the extracted CDAC's capacitance at its bottom plates, against the hand figure and the 2 pF load
 check-load: cells
 	signoff extract signoff/opamp.toml cdac6
-	$(PY) -m vibrant_tiles.capacitance --limits signoff/opamp.limits.toml --schematic $(BUILD)/netlist/cdac6.spice \
-	    --gds $(BUILD)/gds/cdac6.gds $(BUILD)/extracted/cdac6.spice
+	$(PY) -m vibrant_tiles.capacitance --limits signoff/opamp.limits.toml --out $(BUILD)/capacitance \
+	    --schematic $(BUILD)/netlist/cdac6.spice --gds $(BUILD)/gds/cdac6.gds $(BUILD)/extracted/cdac6.spice
 
 test: cells
 	$(PY) -m pytest -q

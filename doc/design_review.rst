@@ -38,7 +38,7 @@ First review
      - A dummy with both strips on the ring supply shorts the drain that it shares with its neighbour.
      - major
      - A dummy's shared strip takes its neighbour's net; its gate and outer strip go to the ring's supply. The netlister writes every dummy as a device.
-     - ``signoff`` LVS of ``pair`` (24 devices and 6 ports match); the pair netlist test; the own dummies check
+     - ``signoff`` LVS of ``pair`` (40 devices and 6 ports match in ``signoff run signoff/opamp.toml --only lvs`` at commit f584eaa); the pair netlist test; the own dummies check
      - done
    * - O5
      - li1 and licon have no current-density figure in the technology LEF.
@@ -113,4 +113,140 @@ Second review
      - major
      - Each unit is assigned to its device from the nets traced in the GDS to its gate and to the strips on both sides. A unit whose property disagrees with its traced device fails.
      - centroid test of a relabelled gate; fault ``pair_wiring_swap``
+     - done
+
+Own-check audit
+---------------
+
+A reading of every own check and test against the project's rules, with small scripts run on copies and a draw of twelve one-line mutations of the product code (seed 20261225, four survivors), found the cases below. Each is mended in product code and has its test, or stands as a listed miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The current check counted a dummy's gate as a current-carrying edge, so a strip between a row's last finger and its dummy was allowed two fingers' current.
+     - major
+     - A strip may carry one finger's current for each finger edge that it borders, plus the leakage of the dummies whose gates it borders.
+     - ``test_strip_at_a_row_end_with_two_fingers_fails``, ``test_strip_at_a_row_end_with_one_finger``, ``test_strip_between_two_dummies_carries_only_leakage``
+   * - A2
+     - A routing-record item with no feeds read as zero current and passed, and the router sized it at minimum width.
+     - major
+     - The router refuses to record or size an item that feeds no terminal, and the check fails on one.
+     - ``test_item_that_feeds_nothing_fails``, ``test_recording_an_item_that_feeds_nothing_fails``, ``test_sizer_without_a_design_current_fails``
+   * - A3
+     - The per-layer worst item of the current check and the design currents' largest value per temperature had no test with unequal values in both orders.
+     - minor
+     - None needed in the code.
+     - ``test_worst_segment_of_a_layer_in_either_order``, ``test_design_currents_take_the_greatest_magnitude_in_either_order``
+   * - A4
+     - The sizing module defined the planted faults a second time, so its prediction of ``tail_half_settling`` could drift from the patch that ``signoff`` plants.
+     - major
+     - The prediction applies each patch of a ``spec:`` fault in the sign-off configuration to a copy of the cell sources and sizes the netlist that the copy writes. A patch that does not apply or changes nothing is refused.
+     - ``test_fault_netlist_is_what_make_writes_from_the_patched_sources``, ``test_fault_that_does_not_apply_is_refused``, ``test_fault_that_leaves_the_netlist_unchanged_is_refused``
+   * - A5
+     - The report's p3, z1, z(RZ), 1/(RZ C1), pole pair and crossover were never compared with ngspice.
+     - minor
+     - Each is compared at tt_27 and 0.9 V with a pole-zero run of the open loop in the same ngspice run as its .ac sweep, within 30%. 1/(RZ C1) reads 276 MHz against 433 MHz (a listed miss), because C1 is not small beside C and CL.
+     - ``test_mirror_pole_against_the_pole_zero_run``, its four siblings and ``test_crossover_of_the_pole_zero_model_against_the_open_loop``; ``test_pole_added_by_rz_against_the_pole_zero_run`` is a strict xfail
+   * - A6
+     - The CDAC load check compared the hand figure with the first corner when tt_27 was missing, set the wiring to zero without ``--gds`` and skipped schematic lines it could not read.
+     - major
+     - Each of the three fails. ``wiring_figure`` is tested against a sum written out from areas and perimeters.
+     - ``test_hand_figure_without_a_nominal_corner_fails``, ``test_hand_figure_needs_both_schematic_and_gds``, ``test_garbled_line_in_the_schematic_fails``, ``test_wiring_figure_counts_the_driven_net_on_every_metal``
+   * - A7
+     - The centroid limit (5 nm), the dummies grid tolerance (5 nm) and the capacitance agreement (10%) were tested only at twice the limit or more.
+     - minor
+     - Cases at the smallest step past each limit: the next float above 5 nm and a gate moved by 41 nm for the centroid, 6 nm for the grid, 10.01% either side for the capacitance.
+     - ``test_offset_up_to_one_grid_step_passes``, ``test_moved_gate_in_the_gds``, ``test_grid_position_moved``, ``test_agreement_limit_either_side``
+   * - A8
+     - A sizing test replaced a line with identical text, a resistor test judged the test file's own helper, and the resistor's head and body figures were typed in with no sweep behind them.
+     - minor
+     - The count refusals went with the fault copies. The resistance measurement and its fit are product code, and the sweep is committed as a generator beside its output.
+     - ``test_fault_that_is_not_a_patch_or_is_missing_is_refused``, ``test_fit_gives_back_the_review_figures``, ``test_body_dominates_the_heads`` (a strict xfail)
+   * - A9
+     - The view tests carried their own LEF reader and judged the LEF's size, cover and pins, which ``signoff``'s ``lef`` check judges.
+     - minor
+     - Those tests and the reader are removed. The pin list and the symbol are still tested.
+     - ``signoff``'s ``lef`` check; ``test_pair_pins_in_netlist_order``, ``test_symbol_loads_under_kit_xschemrc``
+   * - A10
+     - The design review cited 24 devices for the pair's LVS where ``signoff`` prints 40.
+     - minor
+     - Corrected in the O4 row, naming the run.
+     - ``signoff``'s ``lvs`` check
+   * - A11
+     - A random mutation that swapped the arguments of the passive-extremes table of the sizing report survived, because no test reached that section.
+     - minor
+     - The report is tested on a sizing with a passive corner.
+     - ``test_report_prints_the_passive_extremes_apart``
+   * - A12
+     - A mutation that doubled the symbol's half width survived, because the tests checked pin names and order only.
+     - minor
+     - The pin places of two symbols are tested against figures worked out from the drawing rules.
+     - ``test_symbol_pin_places``
+   * - A13
+     - A mutation that changed the own checks' exit status on too few arguments from 2 to 4 survived.
+     - minor
+     - The exit statuses 0, 1 and 2 are tested.
+     - ``test_too_few_arguments`` and the rest of ``tests/test_checks_main.py``
+   * - A14
+     - The sizing report's columns carried a width field that nothing read, which no mutation can catch.
+     - note
+     - The field is deleted.
+     - none needed
+   * - A15
+     - The pending list lacked the next release's parts.
+     - minor
+     - The dynamic comparator, the bootstrapped switch, the SAR logic, the 8-bit CDAC and the linearity loop each have a row of their own.
+     - the pending list that CI prints
+
+Third review
+------------
+
+The third review read the plan and the figures measured on the schematic, and looked for faults in laying out the op-amp whole, extracting it and signing it off within CI's time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 22 6
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - T1
+     - The schematic carries no junction or wiring capacitance, so its 58.1 degrees of phase margin at ss_125 with res and cap low may fall below 55 degrees after extraction (an estimate of 2.7 to 4.9 degrees lost).
+     - critical
+     - The netlister writes each finger's junction areas and perimeters, and the sizing is checked on a schematic that also carries the wiring of each extracted cell and an allowance for the routes between cells.
+     - the ``loop`` bench on the parasitic-aware schematic and on the extracted op-amp
+     - pending
+   * - T2
+     - The extraction renumbers the devices, so its 40 fixed-seed offset samples are a fresh draw, which a true sigma of 2.07 mV fails about one time in eight.
+     - critical
+     - The offset sigma is aimed at 1.8 mV or less over 200 samples at tt_27, ss_m40 and fs_125, with the pair and mirrors netlisted finger by finger.
+     - ``make mc RUNS=200`` at the three corners
+     - pending
+   * - T3
+     - The RC-extracted transient benches and the faults' re-runs and re-extractions are not timed, so CI may run past 60 minutes.
+     - major
+     - Each bench is timed at one extracted corner and the budget is written as runs times seconds, faults included. The step's time step and window are coarsened first, only as far as they still resolve 0.4 mV.
+     - the time per check group of each whole ``signoff run``
+     - pending
+   * - T4
+     - Under the kit's binned models the schematic shows 42.8 degrees of phase margin with a gain margin of -8.7 dB at ff_m40 with res and cap high, and the time-domain benches are never run there.
+     - major
+     - ``loop``, ``step`` and ``startup`` are run under the binned models at the passive crossings and at each row's worst corner, and the block must neither ring nor oscillate.
+     - the binned-model report
+     - pending
+   * - T5
+     - The current-density rule as first written allowed one finger's current on every contact strip, which every shared strip exceeds. The check then counted a dummy's gate as a current-carrying edge, so a strip between a row's last finger and its dummy was allowed two fingers' current.
+     - minor
+     - A strip may carry one finger's current for each edge of a finger's gate that it borders. A dummy's edge allows only that dummy's own leakage (up to 0.12 nA at 125 C in the pair), because the dummies are off but not free of current.
+     - current-density cases of a shared strip at two fingers' current, which passes, and of a strip between a finger and a dummy at two fingers' current, which fails
      - done
