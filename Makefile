@@ -9,7 +9,7 @@ CELLS := $(MOS_CELLS) $(PASSIVE_CELLS)
 BLOCKS := opamp
 BUILD := build
 
-.PHONY: all cells build-views views netlists currents sweeps check test signoff check-cells check-current check-load clean
+.PHONY: all cells build-views views netlists currents sweeps aware sim-aware mc sizing check test signoff check-cells check-current check-load clean
 
 all: cells build-views
 
@@ -55,6 +55,34 @@ check-load: cells
 	signoff extract signoff/opamp.toml cdac6
 	$(PY) -m vibrant_tiles.capacitance --limits signoff/opamp.limits.toml --out $(BUILD)/capacitance \
 	    --schematic $(BUILD)/netlist/cdac6.spice --gds $(BUILD)/gds/cdac6.gds $(BUILD)/extracted/cdac6.spice
+
+# design runs outside CI: RUNS mismatch samples, JOBS simulations at a time, and
+# SCHEMATIC in place of the op-amp's netlist where it has no layout
+RUNS ?= 200
+JOBS ?= 2
+MC_CORNERS := tt_27,ss_m40,fs_125
+SCHEMATIC ?=
+
+# the op-amp netlist with every cell's extracted wiring and a route allowance lumped on its nets
+aware: build-views
+	signoff extract signoff/opamp.toml $(filter-out cdac6,$(CELLS))
+	$(PY) -m vibrant_tiles.parasitics --extracted $(BUILD)/extracted cells.opamp:OPAMP \
+	    $(BUILD)/netlist/opamp.spice $(BUILD)/netlist/opamp_aware.spice
+
+# the binding rows on the plain and on the parasitic-aware schematic, every corner and level
+sim-aware: aware
+	signoff sim signoff/opamp.toml loop step dc --schematic --samples 0 -j $(JOBS) --out $(BUILD)/sim/plain
+	signoff sim signoff/opamp.toml loop step dc --schematic --samples 0 -j $(JOBS) --out $(BUILD)/sim/aware \
+	    -D opamp_schematic=$(BUILD)/netlist/opamp_aware.spice
+
+# the sizing module's hand figures at every corner, beside ngspice's at tt_27, committed as doc/sizing.txt
+sizing: netlists
+	$(PY) -m vibrant_tiles.sizing --jobs $(JOBS) --work $(BUILD)/sizing --against-ngspice > doc/sizing.txt
+
+# offset over RUNS fixed-seed samples at three corners, for make mc SCHEMATIC=build/netlist/opamp_aware.spice too
+mc: build-views
+	signoff sim signoff/opamp.toml dc --samples $(RUNS) --corner $(MC_CORNERS) -j $(JOBS) --out $(BUILD)/mc \
+	    $(if $(SCHEMATIC),-D opamp_schematic=$(SCHEMATIC))
 
 test: cells
 	$(PY) -m pytest -q

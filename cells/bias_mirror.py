@@ -4,17 +4,19 @@ from pathlib import Path
 from vibrant_tiles.build import load_currents, mos_primitive, write_netlist
 from vibrant_tiles.primitive import Device, Primitive
 
-# MB, M0 and M12 in 4/2 unit fingers, in pairs that share a drain; the second
-# row is the first turned by 180 degrees, so every device shares the array's
-# centre. Wide units keep M0's saturation voltage low for the tail's headroom,
-# and the long ones raise M12's output resistance for the second stage's gain.
-ROW = "CCCCBBCCCCBBCCCCBBCCAACCBBCCCCBBCCCCCCCCCC"
+# MB, M0 and M12 (1:5:20) in 2.5/1.25 unit fingers, in pairs that share a
+# drain; the second row is the first turned by 180 degrees, so every device
+# shares the array's centre. A W/L of 8 keeps M0's saturation voltage low for
+# the tail's headroom. L is kept short because the gates of all three load the
+# bias node, which MB's 20 uA must recharge after every step: at L = 2 um the
+# node settled in about 25 ns and left a slow tail on the step.
+ROW = "CCBBCCCCBBCCCCCCBBCCAACCCCBBCCCCCCBBCCCCCCCCCCCCCCCC"
 
 BIAS_MIRROR = Primitive(
     name="bias_mirror",
     device="nfet_01v8",
-    w=16,
-    l=2,
+    w=10,
+    l=1.25,
     fingers=4,
     pattern=f"{ROW}/{ROW[::-1]}",
     devices={

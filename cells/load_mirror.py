@@ -5,10 +5,12 @@ from vibrant_tiles.build import load_currents, mos_primitive, write_netlist
 from vibrant_tiles.primitive import Device, Primitive
 
 # M3 and M4 with M11 beside them at the same L and current per um, in 3.75/0.5
-# unit fingers; the second row is the first turned by 180 degrees. The wide
-# load keeps N2 high enough for M2 at the top of the input range, and no wider,
-# because M11's gate capacitance sits on N2.
-ROW = "CCAACCBBCCCCCCCCCCCCCCCCBBCCAACC"
+# unit fingers. Each row is symmetric about its centre, and M3 and M4 swap the
+# outer and inner places between the rows, so that a gradient symmetric about
+# the centre cancels as well as a linear one. The wide load keeps N2 high
+# enough for M2 at the top of the input range, and no wider, because M11's
+# gate capacitance sits on N2.
+ROW = "CCCCAACCBB" + "C" * 20 + "BBCCAACCCC"
 
 LOAD_MIRROR = Primitive(
     name="load_mirror",
@@ -16,7 +18,7 @@ LOAD_MIRROR = Primitive(
     w=30,
     l=0.5,
     fingers=8,
-    pattern=f"{ROW}/{ROW[::-1]}",
+    pattern=f"{ROW}/{ROW.translate(str.maketrans('AB', 'BA'))}",
     devices={
         "A": Device("M3", {"d": "N1", "g": "N1", "s": "VDD"}),
         "B": Device("M4", {"d": "N2", "g": "N1", "s": "VDD"}),

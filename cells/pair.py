@@ -4,13 +4,15 @@ from pathlib import Path
 from vibrant_tiles.build import load_currents, mos_primitive, write_netlist
 from vibrant_tiles.primitive import Device, Primitive
 
+# 80/0.5 per side, wide for the offset and for the tail's headroom at the
+# bottom of the input range
 PAIR = Primitive(
     name="pair",
     device="nfet_01v8",
-    w=40,
+    w=80,
     l=0.5,
-    fingers=8,
-    pattern="ABBAABBA/BAABBAAB",
+    fingers=16,
+    pattern="ABBAABBAABBAABBA/BAABBAABBAABBAAB",
     devices={
         "A": Device("M1", {"d": "D1", "g": "G1", "s": "S"}),
         "B": Device("M2", {"d": "D2", "g": "G2", "s": "S"}),

@@ -50,13 +50,14 @@ def test_centroid_is_area_weighted():
 
 
 @pytest.mark.parametrize("dx, offset, passes", [
-    (0.04, "5.00", True), (0.041, "5.12", False), (0.048, "6.00", False), (0.08, "10.00", False),
-    (-0.04, "5.00", True), (-0.041, "5.12", False), (-0.048, "6.00", False), (-0.08, "10.00", False),
+    (0.08, "5.00", True), (0.081, "5.06", False), (0.096, "6.00", False), (0.12, "7.50", False),
+    (-0.08, "5.00", True), (-0.081, "5.06", False), (-0.096, "6.00", False), (-0.12, "7.50", False),
 ])
 def test_moved_gate_in_the_gds(pair_copy, editor, dx, offset, passes):
-    # one of eight equal fingers moved by 8 nm moves its device's centroid by 1 nm, and 41 nm is the
+    # one of sixteen equal fingers moved by 16 nm moves its device's centroid by 1 nm, and 81 nm is the
     # least move past the limit. only x is moved, because a gate moved along its width would leave
-    # diffusion joining drain and source.
+    # diffusion joining drain and source, and no further than 0.12 um, where it would reach the licon
+    # of the strip beside it.
     # an M1 finger of the first pattern row
     xs, ys = grid_positions(pair_copy)
     gds = editor(pair_copy["gds"])

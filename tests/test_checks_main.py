@@ -17,12 +17,12 @@ def build_dir(files):
 
 
 def move_gate(files, editor):
-    """Move one M1 finger of the pair by 80 nm in x, which moves its centroid by 10 nm."""
+    """Move one M1 finger of the pair by 120 nm in x, which moves its centroid by 7.5 nm."""
     xs, ys = grid_positions(files)
     gds = editor(files["gds"])
     shape, name, group = gds.unit_at(xs[1], ys[1])
     assert name == "M1"
-    shape.transform(db.DTrans(db.DVector(0.08, 0)))
+    shape.transform(db.DTrans(db.DVector(0.12, 0)))
     gds.write()
 
 

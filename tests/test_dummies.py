@@ -11,7 +11,7 @@ def run(files):
 def test_clean_pair_passes(pair_copy):
     result = run(pair_copy)
     assert result.passed, result.report()
-    assert "24 outer units, 1 dummy rows and 1 dummy columns" in result.report()
+    assert "40 outer units, 1 dummy rows and 1 dummy columns" in result.report()
 
 
 @pytest.mark.parametrize("row, col", [(0, 2), (1, 0), (3, 5)])

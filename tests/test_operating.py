@@ -171,9 +171,9 @@ def test_corner_with_a_text_temp_fails(tmp_path):
 
 def test_fingers_of_the_pair():
     names = [finger.name for finger in operating.fingers(netlist("pair"), "pair")]
-    assert len(names) == 40
-    assert sorted(name for name in names if not name.startswith("DUM_")) == \
-        [f"M{device}_{finger}" for device in (1, 2) for finger in range(1, 9)]
+    assert len(names) == 72
+    assert sorted(name for name in names if not name.startswith("DUM_")) == sorted(
+        [f"M{device}_{finger}" for device in (1, 2) for finger in range(1, 17)])
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -362,7 +362,7 @@ def test_pair_runs_both_corners_from_the_command_line(pair_points):
     assert data["corners"]["ff_m40"]["process"] == "ff"
     assert data["corners"]["ff_m40"]["temp"] == -40
     for entry in data["corners"].values():
-        assert len(entry["terminals"]) == 3 * 40
+        assert len(entry["terminals"]) == 3 * 72
         assert all(isinstance(current, float) for current in entry["terminals"].values())
     assert (pair_points["runs"] / "tt_27" / "deck.spice").is_file()
     assert (pair_points["runs"] / "ff_m40" / "deck.spice").is_file()
@@ -383,8 +383,8 @@ def test_bias_mirror_tail_is_five_references(mirror_points):
     assert within(device_total(mirror_points["bias_mirror"], "M0"), 5 * 20e-6, 0.05)
 
 
-def test_bias_mirror_output_is_fifteen_references(mirror_points):
-    assert within(device_total(mirror_points["bias_mirror"], "M12"), 15 * 20e-6, 0.05)
+def test_bias_mirror_output_is_twenty_references(mirror_points):
+    assert within(device_total(mirror_points["bias_mirror"], "M12"), 20 * 20e-6, 0.05)
 
 
 def test_load_mirror_copies_the_diode(mirror_points):
@@ -392,4 +392,4 @@ def test_load_mirror_copies_the_diode(mirror_points):
     diode = device_total(terminals, "M3")
     assert within(diode, -50e-6, 0.01)
     assert within(device_total(terminals, "M4"), diode, 0.05)
-    assert within(device_total(terminals, "M11"), 6 * diode, 0.05)
+    assert within(device_total(terminals, "M11"), 8 * diode, 0.05)

@@ -14,10 +14,10 @@ def instances(path):
 
 def test_netlist_holds_every_finger_and_dummy(pair_build):
     found = instances(pair_build / "netlist" / "pair.spice")
-    assert len(found) == 40
+    assert len(found) == 72
     m1 = [nets for name, nets in found.items() if name.startswith("XM1_")]
     m2 = [nets for name, nets in found.items() if name.startswith("XM2_")]
-    assert len(m1) == len(m2) == 8
+    assert len(m1) == len(m2) == 16
     assert all(nets[:4] == ["D1", "G1", "S", "VSS"] for nets in m1)
     assert all(nets[:4] == ["D2", "G2", "S", "VSS"] for nets in m2)
     dummies = [nets for name, nets in found.items() if name.startswith("XDUM_")]
@@ -40,8 +40,8 @@ def test_routing_record_names_nets_and_terminals(pair_build):
     for item in record["segments"] + record["vias"]:
         assert item["net"] and item["feeds"]
     gates = {feed for item in record["segments"] for feed in item["feeds"] if feed.endswith(":g")}
-    assert len([gate for gate in gates if gate.startswith("M")]) == 16
-    assert len(gates) == 40
+    assert len([gate for gate in gates if gate.startswith("M")]) == 32
+    assert len(gates) == 72
 
 
 def test_port_without_device_is_refused(tmp_path):

@@ -56,10 +56,10 @@ def test_block_rejects_unknown_terminal():
 
 def test_tiling_has_dummies_on_every_edge():
     tiling = tile(PAIR)
-    assert (tiling.rows, tiling.cols) == (4, 10)
+    assert (tiling.rows, tiling.cols) == (4, 18)
     outer = [unit for unit in tiling.units if tiling.outer(unit)]
     assert outer and all(unit.dummy for unit in outer)
-    assert tiling.centroids() == {"A": (4.5, 1.5), "B": (4.5, 1.5)}
+    assert tiling.centroids() == {"A": (8.5, 1.5), "B": (8.5, 1.5)}
 
 
 def test_strips_share_diffusion_with_dummies():

@@ -87,8 +87,8 @@ def test_netlist_holds_every_segment_and_dummy_in_series(built):
 def test_rnull_netlist(built):
     found = instances(built / "netlist" / "rnull.spice")
     # two legs of one segment, in parallel
-    assert found["XR_1"] == (["RA", "RB", "VSS"], MODEL, {"L": "1.345"})
-    assert found["XR_2"] == (["RA", "RB", "VSS"], MODEL, {"L": "1.345"})
+    assert found["XR_1"] == (["RA", "RB", "VSS"], MODEL, {"L": "1.04"})
+    assert found["XR_2"] == (["RA", "RB", "VSS"], MODEL, {"L": "1.04"})
     assert sorted(found) == ["XDUM_1", "XDUM_2", "XR_1", "XR_2"]
     # the kit's 0p35 subcircuit has its width in the name and takes no w or m
     assert rnull.RNULL.w == 0.35 and MODEL.endswith("_0p35")
@@ -156,7 +156,7 @@ def test_cell_resistance_against_hand_figure(built, tmp_path):
     measured = measure(deck, tmp_path / "run")
     hand = hand_resistance(rnull.RNULL, fit_sweep(sweep.OUTPUT))
     assert measured == pytest.approx(hand, rel=0.01)
-    assert measured == pytest.approx(1150, rel=0.05)
+    assert measured == pytest.approx(1000, rel=0.05)
 
 
 @pytest.mark.parametrize("case", ["op_garbled.txt", "op_missing.txt", "op_zero.txt"])
@@ -280,7 +280,7 @@ def test_body_share_edges():
             segment.length_for_share(share)
 
 
-@pytest.mark.xfail(strict=True, reason="each res_high_po_0p35 segment of rnull (L = 1.345 um) is 58.1% body at tt "
+@pytest.mark.xfail(strict=True, reason="each res_high_po_0p35 segment of rnull (L = 1.04 um) is 51.8% body at tt "
                                         "and 27 C, against the 80% aimed at, because a segment brings 963 Ohm of "
                                         "head; 80% needs L of 3.87 um")
 def test_body_dominates_the_heads():

@@ -59,16 +59,13 @@ def typical(netlist, tmp_path_factory):
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(task) for name, task in tasks.items()}
         result = {name: future.result() for name, future in futures.items()}
-    for name, roots in (("loop", "roots"), ("no_rz", "shorted_roots")):
-        frequency, response, result[roots] = result[name]
-        result[name] = (frequency, response)
     return {"sizing": found, "figures": found.at("dut", variant, LEVEL), "work": work, **result}
 
 
 @pytest.fixture(scope="session")
 def roots(typical):
-    """p2, p3, the zeros, the pole pair and RZ's pole of the typical loop in MHz, from its pole-zero analyses."""
-    found = sizing.compensation_roots(typical["roots"], typical["shorted_roots"])
+    """p2, p3, the zeros, the pole pair and RZ's pole of the typical loop in MHz, from fits of its .ac responses."""
+    found = sizing.compensation_roots(sizing.fitted_roots(*typical["loop"]), sizing.fitted_roots(*typical["no_rz"]))
     return {name: value / 1e6 for name, value in found.items()}
 
 
@@ -165,33 +162,49 @@ def test_crossover_of_the_pole_zero_model_against_the_open_loop(typical):
 
 # poles and zeros
 
-def test_mirror_pole_against_the_pole_zero_run(typical, roots):
+def test_mirror_pole_against_the_open_loop_fit(typical, roots):
     assert within(typical["figures"].p3_mhz, roots["p3"])
 
 
-def test_right_half_plane_zero_against_the_pole_zero_run(typical, roots):
+def test_right_half_plane_zero_against_the_open_loop_fit(typical, roots):
     assert within(typical["figures"].z1_mhz, roots["z1"])
 
 
-def test_zero_moved_by_rz_against_the_pole_zero_run(typical, roots):
+def test_zero_moved_by_rz_against_the_open_loop_fit(typical, roots):
     assert within(typical["figures"].zero_mhz, roots["zero"])
 
 
-def test_pole_pair_against_the_pole_zero_run(typical, roots):
+def test_pole_pair_against_the_open_loop_fit(typical, roots):
     found = typical["figures"]
     assert within(math.sqrt(found.p2_mhz * found.rz_pole_mhz), roots["pair"])
 
 
-@pytest.mark.xfail(strict=True, reason="1/(RZ C1) is 276 MHz against 433 MHz, the pole pair's product over p2 in "
-                                       "the pole-zero runs at tt_27 and 0.9 V; C1 (0.50 pF) is not small beside C "
-                                       "(1.14 pF) and CL (2.12 pF), and (1/C1 + 1/C + 1/CL)/RZ gives 462 MHz")
-def test_pole_added_by_rz_against_the_pole_zero_run(typical, roots):
+@pytest.mark.xfail(strict=True, reason="1/(RZ C1) is 228 MHz against 384 MHz, the pole pair's product over p2 in "
+                                       "the fits of the open loop at tt_27 and 0.9 V; C1 (0.70 pF) is not small beside C "
+                                       "(1.43 pF) and CL (2.17 pF), and (1/C1 + 1/C + 1/CL)/RZ gives 413 MHz")
+def test_pole_added_by_rz_against_the_open_loop_fit(typical, roots):
     assert within(typical["figures"].rz_pole_mhz, roots["rz_pole"])
 
 
-def test_pole_zero_p2_agrees_with_the_fit(typical, roots):
-    measured, _, _ = sizing.second_pole(*typical["no_rz"])
-    assert roots["p2"] == pytest.approx(measured / 1e6, rel=0.02)
+def test_fitted_roots_of_a_known_response():
+    frequency = np.logspace(0, 10, 401)
+    # dominant pole, a doublet at 20 and 21 MHz, p2, the mirror's pole, a right-half-plane zero, and a zero
+    # past twice the fitted band (4 x 90 MHz), which is left out
+    response = known_response(frequency, [3e4, 20e6, 150e6, 450e6], [-21e6, 480e6, -2000e6])
+    poles, zeros = sizing.fitted_roots(frequency, response)
+    assert sorted(abs(poles) / (2 * np.pi)) == pytest.approx([3e4, 20e6, 150e6, 450e6], rel=0.02)
+    assert sorted(zeros.real / (2 * np.pi), key=abs) == pytest.approx([-21e6, 480e6], rel=0.02)
+    found = sizing.compensation_roots((poles, zeros), (poles, zeros))
+    assert found["p2"] == pytest.approx(150e6, rel=0.02) and found["p3"] == pytest.approx(450e6, rel=0.02)
+    assert found["z1"] == pytest.approx(480e6, rel=0.02)
+
+
+def test_fitted_roots_refuse_a_response_that_is_not_finite(typical):
+    frequency, response = typical["no_rz"]
+    broken = response.copy()
+    broken[len(broken) // 3] = np.nan
+    with pytest.raises(SizingError):
+        sizing.fitted_roots(frequency, broken)
 
 
 def known_roots(order):
@@ -236,22 +249,6 @@ def test_compensation_roots_refuse_a_loop_without_its_poles_or_zeros():
     twisted[5] = twisted[5] * complex(1, 0.5)
     with pytest.raises(SizingError, match="p3 of the open loop is complex"):
         sizing.compensation_roots(with_rz, (twisted, zeros))
-
-
-def test_pole_zero_reader_refuses_missing_and_garbled_output(typical):
-    output = (typical["work"] / "loop" / "ngspice.log").read_text()
-    poles, zeros = sizing.read_roots(output)
-    assert np.array_equal(poles, typical["roots"][0]) and np.array_equal(zeros, typical["roots"][1])
-    lines = output.splitlines()
-    second = next(line for line in lines if line.startswith("pole(2) = "))
-    first = next(line for line in lines if line.startswith("pole(1) = "))
-    for broken in ("\n".join(line for line in lines if line != second),
-                   output.replace(second, second.replace(",", " ")),
-                   output.replace(second, second.split(",")[0] + ",nan"),
-                   output.replace(second, first),
-                   "\n".join(line for line in lines if not line.startswith("pole("))):
-        with pytest.raises(SizingError):
-            sizing.read_roots(broken)
 
 
 def known_response(frequency, poles, zeros, gain=3000.0):

@@ -2,7 +2,7 @@ import json
 from pathlib import Path
 
 from . import electromigration, netlister, router
-from .devices import DUMMY_NAME, GATE_PAD_M1, HEAD_LICON, LI_PAD, MosRow, Drawing, draw_mos_row
+from .devices import DUMMY_NAME, GATE_PAD_M1, HEAD_LICON, LI_PAD, MosRow, Drawing, draw_mos_row, strip_width
 from .ring import WIDTH as RING_WIDTH, draw_ring
 from .tech import RULES, kit, snap
 from .tiler import strip_nets, tile, write_grid
@@ -34,6 +34,7 @@ def wiring(primitive, tiling):
     strips = {row: strip_nets(letters[row], devices, supply) for row in letters}
     instances = {}
     counters = {}
+    junction = strip_junction(primitive, tiling.cols)
     for row in range(tiling.rows):
         for col, letter in enumerate(letters[row]):
             left, right = strips[row][col], strips[row][col + 1]
@@ -46,10 +47,28 @@ def wiring(primitive, tiling):
                 base = "DUM"
                 drain, source, gate = left, right, supply
             counters[base] = counters.get(base, 0) + 1
+            drain_side, source_side = (col, col + 1) if drain == left else (col + 1, col)
+            area = {"AD": junction[drain_side][0], "AS": junction[source_side][0],
+                    "PD": junction[drain_side][1], "PS": junction[source_side][1]}
             instances[(row, col)] = netlister.Instance(f"{base}_{counters[base]}", primitive.device,
                                                        (drain, gate, source, supply),
-                                                       {"L": primitive.l, "W": primitive.unit_w})
+                                                       {"L": primitive.l, "W": primitive.unit_w, **area})
     return strips, instances
+
+
+def strip_junction(primitive, cols):
+    """Area (um2) and perimeter (um) of each contact strip that falls to one finger beside it.
+
+    A strip between two gates is shared equally by both fingers, and a strip
+    at a row end belongs to its one finger, as Magic's extraction shares them.
+    """
+    width = strip_width(primitive.l)
+    height = primitive.unit_w
+    shares = []
+    for index in range(cols + 1):
+        fingers = 1 if index in (0, cols) else 2
+        shares.append((round(width * height / fingers, 6), round(2 * (width + height) / fingers, 6)))
+    return shares
 
 
 def ports(primitive, instances):

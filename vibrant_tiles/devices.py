@@ -123,6 +123,15 @@ class Finger:
     head: Contacts
 
 
+def gate_pitch(length):
+    return max(snap(length + STRIP), MIN_PITCH)
+
+
+def strip_width(length):
+    """Diffusion between two gates of a row, which every contact strip fills."""
+    return snap(gate_pitch(length) - length)
+
+
 @dataclass
 class MosRow:
     """A row of gates on one continuous diffusion."""
@@ -137,8 +146,8 @@ class MosRow:
     strip: float = field(init=False)
 
     def __post_init__(self):
-        self.pitch = max(snap(self.l + STRIP), MIN_PITCH)
-        self.strip = snap(self.pitch - self.l)
+        self.pitch = gate_pitch(self.l)
+        self.strip = strip_width(self.l)
 
     @property
     def x1(self):

@@ -1138,9 +1138,7 @@ def check_deck(title, netlist_text_path, variant, model_lib, bench, control):
 def loop_response(schematic, variant, level, folder, model_lib=None, without_nulling=False):
     """Open-loop response -v(out)/v(inn) of the follower, its loop closed at DC by a large L and opened by a large C.
 
-    It returns the frequencies, the response and the (poles, zeros) in rad/s
-    of a pole-zero analysis of the same bench in the same run. The idle
-    dummies are left out to shorten the run.
+    The idle dummies are left out to shorten the run.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -1151,10 +1149,9 @@ def loop_response(schematic, variant, level, folder, model_lib=None, without_nul
              f"Idut vdd ibias_dut {IBIAS:g}", f"CLOAD out_dut 0 {LOAD:g}",
              f"LLOOP out_dut inn_dut {LOOP_INDUCTANCE:g}", f"CLOOP inn_dut drive {LOOP_CAPACITANCE:g}",
              "VDRIVE drive 0 dc 0 ac 1"]
-    control = ["op", "ac dec 40 1 1e10", "write loop.raw v(out_dut) v(inn_dut)", "pz inn_dut 0 out_dut 0 vol pz",
-               "print all"]
-    output = simulate(check_deck("open loop", netlist, variant, model_lib or kit().model_lib, bench, control), folder)
-    return (*read_loop(folder / "loop.raw"), read_roots(output, folder))
+    control = ["op", "ac dec 40 1 1e10", "write loop.raw v(out_dut) v(inn_dut)"]
+    simulate(check_deck("open loop", netlist, variant, model_lib or kit().model_lib, bench, control), folder)
+    return read_loop(folder / "loop.raw")
 
 
 def read_loop(path):
@@ -1214,11 +1211,12 @@ def real(root):
     return abs(root.imag) < 1e-3 * abs(root)
 
 
-def second_pole(frequency, response):
-    """The open loop's second pole in Hz (its magnitude, if a complex pair), from a fit of the .ac response.
+def band_fit(frequency, response):
+    """The open loop's figures, and the poles and zeros (rad/s) of a rational fit of its response.
 
-    The dominant pole is divided out first. Pole-zero doublets and poles
-    outside the fitted band are passed over.
+    The dominant pole is divided out, and the rest is fitted between ten
+    times that pole and four times the unity-gain frequency (the band's top,
+    in Hz, is returned too).
     """
     loop = loop_figures(frequency, response)
     top = 4 * loop["unity_hz"]
@@ -1229,43 +1227,38 @@ def second_pole(frequency, response):
     for zeros, poles in FIT_ORDERS:
         found, zero_list, misfit = rational_fit(frequency[band], residual, zeros, poles)
         if misfit < FIT_MISFIT:
-            break
-    else:
-        raise SizingError(f"no rational fit of the open loop within {FIT_MISFIT:g}")
+            return loop, found, zero_list, top, (zeros, poles, misfit)
+    raise SizingError(f"no rational fit of the open loop within {FIT_MISFIT:g}")
+
+
+def second_pole(frequency, response):
+    """The open loop's second pole in Hz (its magnitude, if a complex pair), from a fit of the .ac response.
+
+    Pole-zero doublets and poles outside the fitted band are passed over.
+    """
+    _, found, zero_list, top, order = band_fit(frequency, response)
     real_zeros = [zero for zero in zero_list if zero.real < 0 and real(zero)]
     candidates = [pole for pole in found if pole.real < 0 and abs(pole) <= 2 * np.pi * top
                   and not (real(pole) and any(abs(zero / pole - 1) < DOUBLET for zero in real_zeros))]
     if not candidates:
         raise SizingError("the fit holds no second pole below four times the unity-gain frequency")
     pole = min(candidates, key=abs)
-    return float(abs(pole) / (2 * np.pi)), pole, (zeros, poles, misfit)
+    return float(abs(pole) / (2 * np.pi)), pole, order
 
 
-def read_roots(output, where=""):
-    """The poles and zeros (rad/s) that a pole-zero run printed, each kind numbered from 1 without a gap."""
-    found = {"pole": {}, "zero": {}}
-    for line in output.splitlines():
-        match = re.match(r"\s*(pole|zero)\((\d+)\)\s*=\s*(.*)$", line)
-        if not match:
-            continue
-        kind, index, text = match.group(1), int(match.group(2)), match.group(3)
-        try:
-            real_part, imaginary_part = (float(part) for part in text.split(","))
-        except ValueError:
-            raise SizingError(f"{where}: unreadable root {line.strip()!r}") from None
-        value = complex(real_part, imaginary_part)
-        if not np.isfinite(value):
-            raise SizingError(f"{where}: {kind}({index}) is not finite")
-        if index in found[kind]:
-            raise SizingError(f"{where}: {kind}({index}) printed twice")
-        found[kind][index] = value
-    for kind, roots in found.items():
-        if sorted(roots) != list(range(1, len(roots) + 1)):
-            raise SizingError(f"{where}: the {kind}s printed are not numbered 1 to {len(roots)}")
-    if not found["pole"]:
-        raise SizingError(f"{where}: the pole-zero run printed no poles")
-    return (np.array([found["pole"][index] for index in sorted(found["pole"])]),
-            np.array([found["zero"][index] for index in sorted(found["zero"])], dtype=complex))
+def fitted_roots(frequency, response):
+    """Poles and zeros (rad/s) of the open loop: the dominant pole and the fit's roots up to twice its band.
+
+    A root a little past the band still shapes the response inside it, so
+    the fit places it up to about twice the band's top, and no further.
+    ngspice's pole-zero analysis gave up on this loop after its iteration
+    limit, with zeros that the .ac response does not show, so it is not used.
+    """
+    loop, found, zero_list, top, _ = band_fit(frequency, response)
+    reach = 2 * np.pi * 2 * top
+    poles = [complex(-2 * np.pi * loop["dominant_hz"])] + [pole for pole in found if abs(pole) <= reach]
+    zeros = [zero for zero in zero_list if abs(zero) <= reach]
+    return np.array(poles, dtype=complex), np.array(zeros, dtype=complex)
 
 
 def significant(poles, zeros):
@@ -1476,7 +1469,7 @@ def rows_table(sizing, circuit, limit_rows):
 def report(sizing, limit_rows):
     sigma = ", ".join(f"{device} {value * 1e3:.3f} mV" for device, value in sizing.sigma.items())
     out = [
-        f"op-amp sizing of {sizing.schematic.path}",
+        f"op-amp sizing of {sizing.schematic.path}, generated by python -m vibrant_tiles.sizing",
         "",
         "Every figure follows the lecture's equations, with gm, gds and capacitances from an ngspice operating point "
         f"of the unity-gain follower ({LOAD * 1e12:g} pF load, VDD {VDD:g} V, {IBIAS * 1e6:g} uA into IBIAS).",
@@ -1522,12 +1515,11 @@ def comparison(sizing, schematic, variant, level, work, jobs=2, model_lib=None, 
         result = {name: future.result() for name, future in futures.items()}
 
     found = sizing.at("dut", variant, level)
-    *response, with_rz = result["loop"]
-    *shorted_response, shorted = result["no_rz"]
-    loop = loop_figures(*response)
-    p2, _, _ = second_pole(*shorted_response)
-    pair, _, _ = second_pole(*response)
-    roots = {name: value / 1e6 for name, value in compensation_roots(with_rz, shorted).items()}
+    loop = loop_figures(*result["loop"])
+    p2, _, _ = second_pole(*result["no_rz"])
+    pair, _, _ = second_pole(*result["loop"])
+    roots = {name: value / 1e6 for name, value in compensation_roots(fitted_roots(*result["loop"]),
+                                                                      fitted_roots(*result["no_rz"])).items()}
     noise = result["noise"]
     index = flattest(noise["frequency"], noise["density"], noise["flicker_share"], noise["gain"])
     offset = result["offset"] * 1e3
@@ -1542,9 +1534,9 @@ def comparison(sizing, schematic, variant, level, work, jobs=2, model_lib=None, 
         line("unity-gain frequency, pole-zero model", found.crossover_mhz, loop["unity_hz"] / 1e6, "MHz"),
         line("phase margin", found.pm_deg, loop["pm_deg"], "deg"),
         line("p2 (RZ shorted in ngspice)", found.p2_mhz, p2 / 1e6, "MHz",
-             f"fit of the .ac response, {roots['p2']:.4g} MHz from the pole-zero run"),
+             "fit of the .ac response"),
         line("sqrt(p2 / (RZ C1)), RZ in place", math.sqrt(found.p2_mhz * found.rz_pole_mhz), roots["pair"], "MHz",
-             f"magnitude of the pole pair, {pair / 1e6:.4g} MHz from the .ac fit"),
+             f"magnitude of the fitted pole pair"),
         line("1/(RZ C1)", found.rz_pole_mhz, roots["rz_pole"], "MHz", "pole pair squared over p2"),
         line("p3, gm3/Cd3", found.p3_mhz, roots["p3"], "MHz", "third pole with RZ shorted"),
         line("z1, gm11/C", found.z1_mhz, roots["z1"], "MHz", "zero with RZ shorted"),

@@ -22,8 +22,13 @@ On a fresh machine two commands do the whole set-up:
 | `make check-load` | the extracted cdac6's capacitance at its bottom plates at all 15 corners, against its hand figure and the 2 pF load |
 | `make signoff` | `signoff run signoff/opamp.toml` |
 | `make currents` | the design currents under `cells/currents/` that the router sizes wires and vias for; run it after a change to a cell's devices or to its operating-point bench, and commit the result |
+| `make sweeps` | the resistance of one res_high_po_0p35 segment against L and temperature, committed under `cells/sweeps/` |
+| `make aware` | the op-amp's parasitic-aware netlist, `build/netlist/opamp_aware.spice`: every cell extracted by `signoff extract`, its wiring lumped on the op-amp's nets, and an allowance for the routes between the cells |
+| `make sim-aware` | `loop`, `step` and `dc` at every corner on the plain and on the parasitic-aware netlist, under `build/sim/` |
+| `make mc` | the `dc` bench over `RUNS` fixed-seed mismatch samples (200 by default) at tt_27, ss_m40 and fs_125, under `build/mc/`; `SCHEMATIC=build/netlist/opamp_aware.spice` runs it on the parasitic-aware netlist |
+| `make sizing` | the sizing module's report, committed as `doc/sizing.txt` |
 
-The design currents are generated files. Each holds, for every terminal of every finger, the largest current at each corner temperature over the five process corners, taken from the operating-point benches in `benches/`.
+The design runs outside CI take `JOBS` (2 by default) for the simulations that run at once. The design currents are generated files. Each holds, for every terminal of every finger, the largest current at each corner temperature over the five process corners, taken from the operating-point benches in `benches/`.
 
 ## Required tools
 
@@ -39,12 +44,12 @@ The sky130A kit must lie in `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
 
 | cell | primitive | ports |
 |---|---|---|
-| `pair` | common-centroid differential pair, nfet_01v8, M1 and M2 40/0.5 um each in fingers of 5 um, `ABBAABBA/BAABBAAB`, ptap ring | D1 D2 G1 G2 S VSS |
-| `bias_mirror` | ratioed mirror, nfet_01v8, MB 16/2, M0 5 x 16/2 and M12 15 x 16/2 in 4/2 fingers, two rows turned by 180 degrees, ptap ring | IBIAS OUT TAIL VSS |
-| `load_mirror` | ratioed mirror, pfet_01v8, M3 and M4 30/0.5 with M11 180/0.5 beside them in 3.75/0.5 fingers, ntap ring in the nwell | N1 N2 OUT VDD |
+| `pair` | common-centroid differential pair, nfet_01v8, M1 and M2 80/0.5 um each in fingers of 5 um, `ABBAABBAABBAABBA/BAABBAABBAABBAAB`, ptap ring | D1 D2 G1 G2 S VSS |
+| `bias_mirror` | ratioed mirror, nfet_01v8, MB 10/1.25, M0 5 x 10/1.25 and M12 20 x 10/1.25 in 2.5/1.25 fingers, two rows turned by 180 degrees, ptap ring | IBIAS OUT TAIL VSS |
+| `load_mirror` | ratioed mirror, pfet_01v8, M3 and M4 30/0.5 with M11 240/0.5 beside them in 3.75/0.5 fingers, M3 and M4 outermost in one row and innermost in the other, ntap ring in the nwell | N1 N2 OUT VDD |
 | `cdac6` | unit-capacitor array, cap_mim_m3_1 units of 2.2 x 2.2 um, 128 units (64, 32, 16, 8, 4, 2 and a terminating 2) in an 8 x 16 grid, each weight point-symmetric, dummies on all edges, ptap ring | B0 to B5, BT, TOP, VSS |
-| `miller_cap` | unit-capacitor array, twelve cap_mim_m3_1 units of 3.7 x 12.1 um (1.13 pF), dummies on all edges, ptap ring | BOT TOP VSS |
-| `rnull` | nulling resistor, two res_high_po_0p35 segments of 0.35 x 1.345 um in parallel (1.15 kOhm at tt and 27 C), a dummy segment at each side, ptap ring | RA RB VSS |
+| `miller_cap` | unit-capacitor array, fifteen cap_mim_m3_1 units of 3.7 x 12.1 um (1.41 pF), dummies on all edges, ptap ring | BOT TOP VSS |
+| `rnull` | nulling resistor, two res_high_po_0p35 segments of 0.35 x 1.04 um in parallel (1.0 kOhm at tt and 27 C), a dummy segment at each side, ptap ring | RA RB VSS |
 | `opamp` | two-stage Miller op-amp of the cells above (netlist only; no layout yet) | VDD VSS INP INN OUT IBIAS |
 
 Each view is generated from the built GDS and netlist: a pin list (`views/`), a LEF abstract with every pin on its own metal and all other metal, li1 to met4, as obstruction (`lef/`), and an xschem symbol (`symbols/`) that opens with the kit's xschemrc. A testbench that places a symbol includes the cell's netlist from `netlist/` itself.
