@@ -67,19 +67,19 @@ SCHEMATIC ?=
 aware: build-views
 	signoff extract signoff/opamp.toml $(filter-out cdac6,$(CELLS))
 	$(PY) -m vibrant_tiles.parasitics --extracted $(BUILD)/extracted cells.opamp:OPAMP \
-	    $(BUILD)/netlist/opamp.spice $(BUILD)/netlist/opamp_aware.spice
+	    $(BUILD)/netlist/opamp.spice $(BUILD)/aware/opamp.spice
 
 # the binding rows on the plain and on the parasitic-aware schematic, every corner and level
 sim-aware: aware
 	signoff sim signoff/opamp.toml loop step dc --schematic --samples 0 -j $(JOBS) --out $(BUILD)/sim/plain
 	signoff sim signoff/opamp.toml loop step dc --schematic --samples 0 -j $(JOBS) --out $(BUILD)/sim/aware \
-	    -D opamp_schematic=$(BUILD)/netlist/opamp_aware.spice
+	    -D opamp_schematic=$(BUILD)/aware/opamp.spice
 
 # the sizing module's hand figures at every corner, beside ngspice's at tt_27, committed as doc/sizing.txt
 sizing: netlists
 	$(PY) -m vibrant_tiles.sizing --jobs $(JOBS) --work $(BUILD)/sizing --against-ngspice > doc/sizing.txt
 
-# offset over RUNS fixed-seed samples at three corners, for make mc SCHEMATIC=build/netlist/opamp_aware.spice too
+# offset over RUNS fixed-seed samples at three corners, for make mc SCHEMATIC=build/aware/opamp.spice too
 mc: build-views
 	signoff sim signoff/opamp.toml dc --samples $(RUNS) --corner $(MC_CORNERS) -j $(JOBS) --out $(BUILD)/mc \
 	    $(if $(SCHEMATIC),-D opamp_schematic=$(SCHEMATIC))

@@ -20,7 +20,7 @@ First review
      - M11 at L = 1 um is about 690 um wide with Cgg near 3 pF, so p2 falls to 60 to 90 MHz, in the range of the unity-gain frequency.
      - critical
      - M3, M4 and M11 start at L = 0.5 um with equal current density. The sizing module prints p2, p3 and 1/(RZ C1) at every corner.
-     - the sizing module's report, which prints p2, p3 and 1/(RZ C1) at every corner; the ``loop`` bench's phase margin on the schematic at every corner and level (58.1 degrees at worst, at ss_125 with res and cap low)
+     - the sizing module's report (``make sizing``), which prints p2, p3 and 1/(RZ C1) at every corner; the ``loop`` bench's phase margin on the schematic at every corner and level (64.7 degrees at worst on the plain schematic and 60.8 degrees on the parasitic-aware one, both at ss_125 with res and cap low)
      - done on the schematic
    * - O2
      - With single-unit LSB and terminating weights, the CDAC's smallest weights sit half a pitch off the array's centre.
@@ -56,7 +56,7 @@ First review
      - An offset sigma of 2.41 mV over 40 samples against 2.5 mV fails on some seeds, and gm3 = gm1 cannot tell the two formula forms apart.
      - major
      - The hand figure is aimed at 2.0 mV or less. The formula test runs on skewed cases with gm3/gm1 near 3 and near 0.3.
-     - the offset-form test on the skewed cases, which sides with (gm3/gm1)^2; the offset_sigma row over 40 samples on the schematic at every corner (2.07 mV at worst). ``make mc`` is not built.
+     - the offset-form test on the skewed cases, which sides with (gm3/gm1)^2; the offset_sigma row over 40 samples on the schematic at every corner (2.07 mV at worst at the first sizing); ``make mc RUNS=200``, which gave 1.64 mV at worst after the resize
      - partly done
    * - B3
      - A 0.14 um met1 strap at 300 uA passes at ss_125 against the 90 C figure.
@@ -74,7 +74,7 @@ First review
      - The 15 corners never move RZ or CC, and ff at -40 C with res and cap high drops the phase margin to 28.6 degrees.
      - critical
      - The sizing module and the ``loop`` bench are run at the passive extremes at ff_m40, ss_125 and sf_125, and the six crossings stay corners of the sign-off.
-     - the six passive crossings, kept as corners of the sign-off configuration, where every row is judged. At the first sizing the phase margin fell to 51.4 degrees with res and cap low, and RZ, CC, the load and the bias mirror were resized until it held 58.1 degrees. A sweep of the kit's res_high_po_0p35 from L = 0.5 um to 40 um found 963 Ohm of head per segment with no temperature coefficient, against 995 Ohm per um of body, so the head does not move RZ with temperature as the failing case assumed, and a segment of the 2.3 kOhm used (two in parallel for RZ of 1.15 kOhm) is only 58% body (a listed miss).
+     - the six passive crossings, kept as corners of the sign-off configuration, where every row is judged. At the first sizing the phase margin fell to 51.4 degrees with res and cap low, and RZ, CC, the load and the bias mirror were resized until it held 58.1 degrees. The committed sweep of the kit's res_high_po_0p35 from L = 0.5 um to 40 um (``make sweeps``) fits 963 Ohm of head per segment against 995 Ohm per um of body at 27 C. The head moves by -0.7% at -40 C and +1.6% at 125 C, a quarter of the body's rate, so the head does not move RZ with temperature as the failing case assumed. The resize for margin set RZ to 1.0 kOhm, two segments of 2.0 kOhm in parallel, which are only 52% body (a listed miss).
      - done on the schematic
    * - L2
      - At cold corners the follower leaves its working range at 0.7 V and 1.1 V, while gain and bandwidth were judged at 0.9 V only.
@@ -115,6 +115,59 @@ Second review
      - centroid test of a relabelled gate; fault ``pair_wiring_swap``
      - done
 
+Binding rows on the schematic
+-----------------------------
+
+The third review's cases T1 and T2 led to a resize before the op-amp is laid out. The pair went from 40/0.5 to 80/0.5 per side, for the offset and for the tail's headroom at 0.7 V. The bias mirror went from L = 2 um to 1.25 um at the same W/L, because its gates loaded the bias node so heavily that MB's 20 uA took about 25 ns to restore it after a step, which left a slow tail on the settling and a doublet near 21 MHz in the loop. M12 went from 300 uA to 400 uA with M11 widened to the same current density, CC from 12 to 15 units (1.41 pF), and RZ from 1.15 kOhm to 1.0 kOhm, which the cold crossing with res and cap high (ff_m40) needed once gm1 grew. The load mirror's M3 and M4 now swap outer and inner places between its two rows. The table gives each binding row's worst over the 21 corners and three input levels, with the design aims on the parasitic-aware schematic that leave room for the layout. The old sizes are those of commit f584eaa (its CI run, whose netlists carried no junction areas), and the new ones those of commit fa3f1a6 (``make sim-aware``, and ``make mc RUNS=200 SCHEMATIC=build/aware/opamp.spice`` for the offset).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Old sizes, schematic
+     - New sizes, schematic
+     - New sizes, parasitic-aware
+     - Aim
+   * - dc_gain
+     - at least 66 dB
+     - 68.0 dB (sf_m40, 1.1 V)
+     - 67.6 dB (sf_m40, 1.1 V)
+     - 67.6 dB (sf_m40, 1.1 V)
+     - 67 dB
+   * - gbw
+     - at least 40 MHz
+     - 43.6 MHz (fs_m40, 0.7 V)
+     - 51.3 MHz (fs_m40, 0.7 V)
+     - 46.2 MHz (fs_m40, 0.7 V)
+     - 42 MHz
+   * - phase_margin
+     - at least 55 degrees
+     - 58.1 (ss_125, res and cap low)
+     - 64.7 (ss_125, res and cap low)
+     - 60.8 (ss_125, res and cap low)
+     - 58 degrees
+   * - settling
+     - at most 60 ns
+     - 51.1 ns (fs_m40)
+     - 36.9 ns (ss_125, res and cap high)
+     - 43.2 ns (ss_125, res and cap high)
+     - 55 ns
+   * - supply_current
+     - at most 600 uA
+     - 427 uA (sf_125)
+     - 531 uA (sf_125)
+     - 531 uA (sf_125)
+     - 550 uA
+   * - offset_sigma
+     - at most 2.5 mV
+     - 2.07 mV (fs_125, 40 samples)
+     - 1.51 mV (ff_125, 40 samples, in ``make check``'s sign-off run)
+     - 1.47 mV at 0.9 V, 1.64 mV at 0.7 V and 1.46 mV at 1.1 V (200 samples, worst of tt_27, ss_m40 and fs_125)
+     - 1.8 mV
+
+On the plain schematic of the old sizes with junction areas, the phase margin was 56.4 degrees at ss_125 with res and cap low and the GBW 43.4 MHz at fs_m40 and 0.7 V. The sizing module's offset sigma, with the mirror's share as (gm3/gm1)^2, lies within 3% above each of the nine 200-sample figures (1.55, 1.48 and 1.47 mV by hand against 1.52, 1.44 and 1.43 mV at tt_27, from 0.7 V to 1.1 V), while the board's (gm1/gm3)^2 gives 3.9 mV at tt_27 and 0.9 V.
+
 Own-check audit
 ---------------
 
@@ -152,8 +205,8 @@ A reading of every own check and test against the project's rules, with small sc
    * - A5
      - The report's p3, z1, z(RZ), 1/(RZ C1), pole pair and crossover were never compared with ngspice.
      - minor
-     - Each is compared at tt_27 and 0.9 V with a pole-zero run of the open loop in the same ngspice run as its .ac sweep, within 30%. 1/(RZ C1) reads 276 MHz against 433 MHz (a listed miss), because C1 is not small beside C and CL.
-     - ``test_mirror_pole_against_the_pole_zero_run``, its four siblings and ``test_crossover_of_the_pole_zero_model_against_the_open_loop``; ``test_pole_added_by_rz_against_the_pole_zero_run`` is a strict xfail
+     - Each is compared at tt_27 and 0.9 V, within 30%, with the roots of rational fits of the open loop's .ac response with RZ in place and shorted. ngspice's pole-zero analysis was tried first and gave up at its iteration limit with zeros that the response does not show. 1/(RZ C1) reads 228 MHz against 384 MHz (a listed miss), because C1 is not small beside C and CL.
+     - ``test_mirror_pole_against_the_open_loop_fit``, its four siblings and ``test_crossover_of_the_pole_zero_model_against_the_open_loop``; ``test_pole_added_by_rz_against_the_open_loop_fit`` is a strict xfail
    * - A6
      - The CDAC load check compared the hand figure with the first corner when tt_27 was missing, set the wiring to zero without ``--gds`` and skipped schematic lines it could not read.
      - major
@@ -223,15 +276,15 @@ The third review read the plan and the figures measured on the schematic, and lo
    * - T1
      - The schematic carries no junction or wiring capacitance, so its 58.1 degrees of phase margin at ss_125 with res and cap low may fall below 55 degrees after extraction (an estimate of 2.7 to 4.9 degrees lost).
      - critical
-     - The netlister writes each finger's junction areas and perimeters, and the sizing is checked on a schematic that also carries the wiring of each extracted cell and an allowance for the routes between cells.
-     - the ``loop`` bench on the parasitic-aware schematic and on the extracted op-amp
-     - pending
+     - The netlister writes each finger's junction areas and perimeters, and the sizing is checked on a schematic that also carries the wiring of each extracted cell and an allowance for the routes between cells. On that schematic the old sizes gave 52.2 degrees at ss_125 with res and cap low and 39.6 MHz at fs_m40 and 0.7 V. The op-amp was resized (see the table below) to 60.8 degrees and 46.2 MHz there.
+     - the ``loop`` bench on the parasitic-aware schematic at every corner and level (``make sim-aware``); the junction areas against the drawn strips and the extracted pair (``test_every_finger_takes_its_share_of_the_drawn_strips``, ``test_drain_junction_against_the_extracted_pair``); the extracted op-amp is not built
+     - done on the schematic
    * - T2
      - The extraction renumbers the devices, so its 40 fixed-seed offset samples are a fresh draw, which a true sigma of 2.07 mV fails about one time in eight.
      - critical
-     - The offset sigma is aimed at 1.8 mV or less over 200 samples at tt_27, ss_m40 and fs_125, with the pair and mirrors netlisted finger by finger.
-     - ``make mc RUNS=200`` at the three corners
-     - pending
+     - The offset sigma is aimed at 1.8 mV or less over 200 samples at tt_27, ss_m40 and fs_125 and at each input level, with the pair and mirrors netlisted finger by finger. The pair was widened to 80/0.5 per side, and the project's own rows hold the offset at 0.7 V and 1.1 V to the same limit over the same 40 samples.
+     - ``make mc RUNS=200`` at the three corners on the parasitic-aware schematic: 1.64 mV at worst (ss_m40, 0.7 V); the extracted op-amp's draw is not built
+     - done on the schematic
    * - T3
      - The RC-extracted transient benches and the faults' re-runs and re-extractions are not timed, so CI may run past 60 minutes.
      - major

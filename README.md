@@ -23,9 +23,9 @@ On a fresh machine two commands do the whole set-up:
 | `make signoff` | `signoff run signoff/opamp.toml` |
 | `make currents` | the design currents under `cells/currents/` that the router sizes wires and vias for; run it after a change to a cell's devices or to its operating-point bench, and commit the result |
 | `make sweeps` | the resistance of one res_high_po_0p35 segment against L and temperature, committed under `cells/sweeps/` |
-| `make aware` | the op-amp's parasitic-aware netlist, `build/netlist/opamp_aware.spice`: every cell extracted by `signoff extract`, its wiring lumped on the op-amp's nets, and an allowance for the routes between the cells |
+| `make aware` | the op-amp's parasitic-aware netlist, `build/aware/opamp.spice`: every cell extracted by `signoff extract`, its wiring lumped on the op-amp's nets, and an allowance for the routes between the cells |
 | `make sim-aware` | `loop`, `step` and `dc` at every corner on the plain and on the parasitic-aware netlist, under `build/sim/` |
-| `make mc` | the `dc` bench over `RUNS` fixed-seed mismatch samples (200 by default) at tt_27, ss_m40 and fs_125, under `build/mc/`; `SCHEMATIC=build/netlist/opamp_aware.spice` runs it on the parasitic-aware netlist |
+| `make mc` | the `dc` bench over `RUNS` fixed-seed mismatch samples (200 by default) at tt_27, ss_m40 and fs_125, under `build/mc/`; `SCHEMATIC=build/aware/opamp.spice` runs it on the parasitic-aware netlist |
 | `make sizing` | the sizing module's report, committed as `doc/sizing.txt` |
 
 The design runs outside CI take `JOBS` (2 by default) for the simulations that run at once. The design currents are generated files. Each holds, for every terminal of every finger, the largest current at each corner temperature over the five process corners, taken from the operating-point benches in `benches/`.
@@ -64,11 +64,11 @@ The op-amp is a two-stage Miller op-amp of the cells above: the pair, the PMOS l
 
 | row | limit | worst on the schematic | at |
 |---|---|---|---|
-| dc_gain | at least 66 dB | 68.0 dB | sf_m40, 1.1 V |
-| gbw | at least 40 MHz | 43.6 MHz | fs_m40, 0.7 V |
-| phase_margin | at least 55 degrees | 58.1 degrees | ss_125, res and cap low |
-| settling | at most 60 ns | 51.1 ns | fs_m40 |
-| offset_sigma | at most 2.5 mV | 2.07 mV | fs_125 |
-| supply_current | at most 600 uA | 427 uA | sf_125 |
+| dc_gain | at least 66 dB | 67.6 dB | sf_m40, 1.1 V |
+| gbw | at least 40 MHz | 51.3 MHz | fs_m40, 0.7 V |
+| phase_margin | at least 55 degrees | 64.7 degrees | ss_125, res and cap low |
+| settling | at most 60 ns | 36.9 ns | ss_125, res and cap high |
+| offset_sigma | at most 2.5 mV | 1.51 mV | ff_125 |
+| supply_current | at most 600 uA | 531 uA | sf_125 |
 
-The figures come from `signoff run signoff/opamp.toml --only spec` on the sizes of this release. `python -m vibrant_tiles.sizing` prints the lecture's hand figures (gain, unity-gain frequency, p2, p3, the zeros, noise, offset) at every corner and input level, at the passive extremes, and for each planted fault that a row of the specification must catch, from ngspice operating points of the built netlist. A fault's netlist is written by the cell sources in a private copy with the fault's patch from `signoff/opamp.toml` applied.
+The figures come from the sign-off run of `make check` on the sizes of commit fa3f1a6. The project's own rows `offset_sigma_low` and `offset_sigma_high` hold the offset at 0.7 V and 1.1 V to the same limit over the same 40 samples (1.72 mV and 1.49 mV at worst). The sizes leave room for the layout: on the parasitic-aware netlist of `make aware` the phase margin is 60.8 degrees and the GBW 46.2 MHz at worst, and `make mc` gives an offset sigma of 1.64 mV at worst over 200 samples (design review, "Binding rows on the schematic"). `python -m vibrant_tiles.sizing` prints the lecture's hand figures (gain, unity-gain frequency, p2, p3, the zeros, noise, offset) at every corner and input level, at the passive extremes, and for each planted fault that a row of the specification must catch, from ngspice operating points of the built netlist. A fault's netlist is written by the cell sources in a private copy with the fault's patch from `signoff/opamp.toml` applied.
