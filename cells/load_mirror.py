@@ -31,9 +31,16 @@ LOAD_MIRROR = Primitive(
 
 CURRENTS = Path(__file__).parent / "currents" / "load_mirror.json"
 
+# N1 and N2 on mirrored buses, to meet the pair's drains below; OUT leaves at
+# the bottom for the bias mirror and the Miller capacitor and at the top for
+# the op-amp's output pin
+BUSES = {"left": ["N1"], "right": ["N2", "OUT"]}
+ORDER = (["N1", "N2", "OUT"], ["N2", "N1", "OUT"])
+EXITS = (("N1", "left", "bottom"), ("N2", "right", "bottom"), ("OUT", "right", "bottom"), ("OUT", "right", "top"))
+
 
 def build(build_dir="build"):
-    return mos_primitive(LOAD_MIRROR, build_dir, load_currents(CURRENTS))
+    return mos_primitive(LOAD_MIRROR, build_dir, load_currents(CURRENTS), BUSES, ORDER, EXITS)
 
 
 def netlist(build_dir="build"):

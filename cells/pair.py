@@ -24,9 +24,18 @@ PAIR = Primitive(
 
 CURRENTS = Path(__file__).parent / "currents" / "pair.json"
 
+# each side's wiring is the other's mirror image about the pair's centre line:
+# M1's nets on the left, M2's on the right, the tail on both, and the track
+# order reversed from one row to the next so that both drains cross the same
+# tracks. The drains leave at the top for the load and the gates at the bottom.
+BUSES = {"left": ["S", "D1", "G1"], "right": ["S", "D2", "G2"]}
+ORDER = (["G1", "D1", "S", "D2", "G2"], ["G2", "D2", "S", "D1", "G1"])
+EXITS = (("D1", "left", "top"), ("D2", "right", "top"), ("S", "left", "top"), ("S", "right", "top"),
+         ("G1", "left", "bottom"), ("G2", "right", "bottom"))
+
 
 def build(build_dir="build"):
-    return mos_primitive(PAIR, build_dir, load_currents(CURRENTS))
+    return mos_primitive(PAIR, build_dir, load_currents(CURRENTS), BUSES, ORDER, EXITS)
 
 
 def netlist(build_dir="build"):

@@ -26,12 +26,36 @@ def test_netlist_holds_every_finger_and_dummy(pair_build):
     assert shared == ["D1", "D1", "D2", "D2"]
 
 
-def test_every_port_is_labelled_on_met1(pair_build):
+def test_ports_leave_at_the_cell_edge_mirrored_about_the_centre(pair_build):
+    """The drains and the tail leave at the top and the gates at the bottom, each on met2 at the boundary, with
+    each of M1's nets at the mirror place of M2's about the vertical centre line; VSS is labelled on met1."""
     layout = db.Layout()
     layout.read(str(pair_build / "gds" / "pair.gds"))
-    labels = layout.layer(*LAYERS["met1.label"])
-    texts = {shape.text.string for shape in layout.top_cell().shapes(labels).each() if shape.is_text()}
-    assert texts == {"D1", "D2", "G1", "G2", "S", "VSS"}
+    top = layout.top_cell()
+    edge = top.bbox().to_dtype(layout.dbu)
+    centre = (edge.left + edge.right) / 2
+
+    def texts(layer):
+        found = {}
+        for shape in top.shapes(layout.layer(*LAYERS[layer])).each():
+            if shape.is_text():
+                spot = shape.dtext.trans.disp
+                found.setdefault(shape.text.string, []).append((round(spot.x, 3), round(spot.y, 3)))
+        return found
+
+    met2 = texts("met2.label")
+    assert set(met2) == {"D1", "D2", "G1", "G2", "S"}
+    assert set(texts("met1.label")) == {"VSS"}
+    assert all(abs(y - edge.top) < 0.5 for net in ("D1", "D2", "S") for _, y in met2[net])
+    assert all(abs(y - edge.bottom) < 0.5 for net in ("G1", "G2") for _, y in met2[net])
+    for left, right in (("D1", "D2"), ("G1", "G2")):
+        (x1, y1), = met2[left]
+        (x2, y2), = met2[right]
+        assert x1 < centre < x2
+        assert x1 + x2 == pytest.approx(2 * centre, abs=0.01)
+        assert y1 == y2
+    tail = sorted(x for x, _ in met2["S"])
+    assert len(tail) == 2 and tail[0] + tail[1] == pytest.approx(2 * centre, abs=0.01)
 
 
 def test_routing_record_names_nets_and_terminals(pair_build):

@@ -42,19 +42,20 @@ def read_pin_list(path):
     return pins
 
 
-def layout_pins(gds, metal="met1"):
-    """Label text and pin box of each labelled pin shape, read shape by shape."""
+def layout_pins(gds, metals=("met1", "met2")):
+    """Each label's text and the pin boxes under it, as (metal, box), read shape by shape."""
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
-    boxes = [shape.dbox for shape in top.shapes(layout.layer(*LAYERS[f"{metal}.pin"])).each()]
     found = {}
-    for shape in top.shapes(layout.layer(*LAYERS[f"{metal}.label"])).each():
-        point = shape.dtext.position()
-        for box in boxes:
-            if box.contains(point):
-                found[shape.dtext.string] = (round(box.left, 3), round(box.bottom, 3),
-                                             round(box.right, 3), round(box.top, 3))
+    for metal in metals:
+        boxes = [shape.dbox for shape in top.shapes(layout.layer(*LAYERS[f"{metal}.pin"])).each()]
+        for shape in top.shapes(layout.layer(*LAYERS[f"{metal}.label"])).each():
+            point = shape.dtext.position()
+            for box in boxes:
+                if box.contains(point):
+                    found.setdefault(shape.dtext.string, []).append(
+                        (metal, (round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3))))
     return found
 
 
@@ -80,7 +81,7 @@ def test_pair_pins_in_netlist_order(pair_copy, order):
     for name, direction, use, shapes in pins:
         assert direction == "INOUT"
         assert use == ("GROUND" if name == "VSS" else "SIGNAL")
-        assert shapes == [("met1", drawn[name])]
+        assert sorted(shapes) == sorted(drawn[name])
 
 
 def test_supply_of_load_mirror_is_power(load_mirror_build, tmp_path):
@@ -158,16 +159,16 @@ def edit(path):
 
 
 def find_text(layout, top, string):
-    for shape in top.shapes(layout.layer(*LAYERS["met1.label"])).each():
+    for shape in top.shapes(layout.layer(*LAYERS["met2.label"])).each():
         if shape.text_string == string:
             return shape
     raise LookupError(string)
 
 
 def pin_box(layout, top, string):
-    """The met1.pin shape under a port's label."""
+    """The met2.pin shape under a port's label, where the pair's signal pins leave the cell."""
     point = find_text(layout, top, string).dtext.position()
-    for shape in top.shapes(layout.layer(*LAYERS["met1.pin"])).each():
+    for shape in top.shapes(layout.layer(*LAYERS["met2.pin"])).each():
         if shape.dbox.contains(point):
             return shape
     raise LookupError(string)
@@ -195,21 +196,22 @@ def test_label_on_the_pin_edge(pair_copy, step, passes):
     if passes:
         run(pair_copy)
     else:
-        with pytest.raises(ViewError, match=r"has no met1.label text"):
+        with pytest.raises(ViewError, match=r"has no met2.label text"):
             run(pair_copy)
 
 
 @pytest.mark.parametrize("step, passes", [(0, True), (1, False)])
 def test_pin_past_its_metal(pair_copy, step, passes):
     layout, top = edit(pair_copy["gds"])
+    # G1 leaves the pair at its bottom edge, where its met2 ends
     shape = pin_box(layout, top, "G1")
     box = shape.dbox
-    shape.dbox = db.DBox(box.left, box.bottom, box.right, box.top + step * DBU)
+    shape.dbox = db.DBox(box.left, box.bottom - step * DBU, box.right, box.top)
     layout.write(str(pair_copy["gds"]))
     if passes:
         run(pair_copy)
     else:
-        with pytest.raises(ViewError, match=r"met1.pin reaches past the met1 drawing"):
+        with pytest.raises(ViewError, match=r"met2.pin reaches past the met2 drawing"):
             run(pair_copy)
 
 
@@ -224,7 +226,7 @@ def test_label_of_no_port_fails(pair_copy):
 def test_pin_with_two_labels_fails(pair_copy):
     layout, top = edit(pair_copy["gds"])
     point = find_text(layout, top, "D2").dtext.position()
-    top.shapes(layout.layer(*LAYERS["met1.label"])).insert(db.DText("D1", db.DTrans(db.DVector(point))))
+    top.shapes(layout.layer(*LAYERS["met2.label"])).insert(db.DText("D1", db.DTrans(db.DVector(point))))
     layout.write(str(pair_copy["gds"]))
     with pytest.raises(ViewError, match=r"carries labels D1, D2"):
         run(pair_copy)

@@ -14,6 +14,8 @@ RING_GAP = snap(HEAD_LICON + RULES["licon.1"] + RULES["licon.9"] + RULES["psd.5a
 TRACK_CLEAR = snap(HEAD_LICON + RULES["licon.1"] / 2 + GATE_PAD_M1[1] / 2 + RULES["m1.2"])
 CHANNEL_TAIL = 0.3     # last track to the next row's diff
 BUS_GAP = 0.45
+# length of the met2 pin at the end of a bus that leaves the cell
+EXIT_PIN = 0.5
 
 
 def load_currents(path):
@@ -86,12 +88,20 @@ def write_netlist(primitive, build_dir, instances=None):
     netlister.write(folder / f"{primitive.name}.spice", primitive.name, ports(primitive, instances), ordered)
 
 
-def mos_primitive(primitive, build_dir, currents):
+def mos_primitive(primitive, build_dir, currents, buses=None, order=(), exits=()):
     """Draw a MOS primitive as a cell of its own, with its netlist, grid and routing record.
 
     Pattern rows alternate between a channel above and a channel below, so
     that each channel is fed from one side only. Dummy rows face the ring and
     tie to it in li1. Track, bus and via sizes follow the design currents.
+
+    buses lists the nets whose bus stands on each side, as the router takes
+    them. order holds track orders, each from its row outward, which the
+    channels take in turn (nets that an order leaves out come after the
+    others). Each exit (net,
+    side, end) carries that bus on met2 through the ring to the top or
+    bottom edge of the cell, where the port is labelled in place of its
+    first track.
     """
     tiling = tile(primitive)
     drawing = Drawing(primitive.name)
@@ -195,17 +205,23 @@ def mos_primitive(primitive, build_dir, currents):
             pad = mos.head_y()
             channel.add(gate_net(row, col), mos.gate_x(col), pad - router.VIA_END, pad + router.VIA_END,
                         [f"{instances[(row, col)].name}:g"])
+        if order:
+            rank = {net: index for index, net in enumerate(order[len(channels) % len(order)])}
+            channel.nets.sort(key=lambda net: rank.get(net, len(rank)))
         channels.append(channel)
 
-    # nets in several channels get a bus on the right; the supply runs into the ring
+    # nets in several channels get a bus, on the right unless placed; the supply runs into the ring
     counts = {}
     for channel in channels:
         for net in channel.nets:
             counts[net] = counts.get(net, 0) + 1
     joins = [net for net in counts if counts[net] > 1 and net != supply]
-    bus_end = routes.route(channels, snap(array[2] + BUS_GAP), joins)
-    if joins:
-        ring_inner = (ring_inner[0], ring_inner[1], snap(max(ring_inner[2], bus_end + BUS_GAP)), ring_inner[3])
+    right, left = routes.route(channels, snap(array[2] + BUS_GAP), joins, snap(array[0] - BUS_GAP), buses)
+    placed = {side for _, side in routes.buses}
+    if "left" in placed:
+        ring_inner = (snap(min(ring_inner[0], left - BUS_GAP)), *ring_inner[1:])
+    if "right" in placed:
+        ring_inner = (*ring_inner[:2], snap(max(ring_inner[2], right + BUS_GAP)), ring_inner[3])
     for channel in channels:
         if supply in channel.nets:
             y = channel.track_y(supply)
@@ -218,8 +234,22 @@ def mos_primitive(primitive, build_dir, currents):
     drawing.box(implant, array[0] - enclosure, array[1] - enclosure, array[2] + enclosure, array[3] + enclosure)
     outer = draw_ring(drawing, ring_inner, primitive.ring, supply)
 
-    # port labels on the first track of each net
+    # exits through the ring to the cell's edge, labelled as its ports there
     labelled = set()
+    for net, side, end in exits:
+        if (net, side) not in routes.buses:
+            raise router.RoutingError(f"{primitive.name}: {net} has no {side} bus to leave the cell by")
+        if end not in ("top", "bottom"):
+            raise router.RoutingError(f"{primitive.name}: {net} leaves by the top or the bottom, not {end!r}")
+        x, bus_bottom, bus_top, bus_width, feeds = routes.buses[net, side]
+        start, stop = (bus_top, outer[3]) if end == "top" else (bus_bottom, outer[1])
+        routes.segment(net, "met2", x, start, x, stop, bus_width, feeds)
+        pin = min(EXIT_PIN, abs(stop - start))
+        drawing.label(net, "met2", x - bus_width / 2, stop - pin if end == "top" else stop,
+                      x + bus_width / 2, stop if end == "top" else stop + pin)
+        labelled.add(net)
+
+    # port labels on the first track of the other nets
     for channel in channels:
         for net in channel.nets:
             if net == supply or net in labelled:

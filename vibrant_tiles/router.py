@@ -159,17 +159,39 @@ class Router:
             widths[net] = max(self.sizer.width("met2", feeds, STRAP), room)
         return widths
 
-    def route(self, channels, bus_x0, joins):
-        """Draw every channel, then buses from bus_x0 on for the nets in several channels.
+    def route(self, channels, bus_x0, joins, left_x1=None, sides=None):
+        """Draw every channel, then buses for the nets in several channels.
 
-        Returns the right edge of the last bus.
+        sides lists the nets of each side ("left" and "right"), nearest the
+        array first; a net may stand on both, and a net that neither lists
+        goes to the right after the listed ones. Right buses stand from
+        bus_x0 on, left ones from left_x1 down. Each bus is kept in
+        self.buses by (net, side) as (x, bottom, top, width, feeds). Returns
+        the right edge of the last right bus and the left edge of the last
+        left bus.
         """
+        sides = {side: list(nets) for side, nets in (sides or {}).items()}
+        strange = sorted(set(sides) - {"left", "right"})
+        if strange:
+            raise RoutingError(f"buses stand on the left or the right side, not {', '.join(strange)}")
+        listed = [net for nets in sides.values() for net in nets]
+        unknown = sorted(set(listed) - set(joins))
+        if unknown:
+            raise RoutingError(f"{', '.join(unknown)} run in one channel only, so they have no bus to place")
+        if sides.get("left") and left_x1 is None:
+            raise RoutingError("left buses need the left edge of the array")
+        order = {"left": sides.get("left", []),
+                 "right": sides.get("right", []) + [net for net in joins if net not in listed]}
         widths = self.bus_widths(channels, joins)
         bus_x = {}
         right = bus_x0
-        for net in joins:
-            bus_x[net] = snap(right + widths[net] / 2)
+        left = left_x1
+        for net in order["right"]:
+            bus_x[net, "right"] = snap(right + widths[net] / 2)
             right = snap(right + widths[net] + BUS_SPACE)
+        for net in order["left"]:
+            bus_x[net, "left"] = snap(left - widths[net] / 2)
+            left = snap(left - widths[net] - BUS_SPACE)
         for channel in channels:
             for strap in channel.straps:
                 y = channel.track_y(strap.net)
@@ -189,20 +211,27 @@ class Router:
                 xs = [strap.x for strap in channel.straps if strap.net == net]
                 x0 = min(xs) - VIA_END
                 x1 = max(xs) + VIA_END
-                if net in bus_x:
-                    reach = cut_row(self.sizer.cuts("via", feeds)) / 2 + RULES["via.5a"]
-                    x1 = max(x1, bus_x[net] + reach)
+                reach = cut_row(self.sizer.cuts("via", feeds)) / 2 + RULES["via.5a"]
+                if (net, "right") in bus_x:
+                    x1 = max(x1, bus_x[net, "right"] + reach)
+                if (net, "left") in bus_x:
+                    x0 = min(x0, bus_x[net, "left"] - reach)
                 y = channel.track_y(net)
                 self.segment(net, "met1", x0, y, x1, y, channel.width(net), feeds)
-        for net, x in bus_x.items():
+        self.buses = {}
+        for (net, side), x in bus_x.items():
             crossings = [(channel, channel.track_y(net)) for channel in channels if net in channel.nets]
             ys = [y for _, y in crossings]
             feeds = [feed for channel, _ in crossings for feed in channel.feeds(net)]
             end = VIA / 2 + RULES["m2.5"]
-            self.segment(net, "met2", x, min(ys) - end, x, max(ys) + end, widths[net], feeds)
+            bottom, top = snap(min(ys) - end), snap(max(ys) + end)
+            self.segment(net, "met2", x, bottom, x, top, widths[net], feeds)
+            self.buses[net, side] = (x, bottom, top, widths[net], sorted(set(feeds)))
             for channel, y in crossings:
                 self.via_row(net, x, y, self.sizer.cuts("via", channel.feeds(net)), channel.feeds(net))
-        return snap(right - BUS_SPACE) if bus_x else bus_x0
+        rights = [x for (_, side), x in bus_x.items() if side == "right"]
+        lefts = [x for (_, side), x in bus_x.items() if side == "left"]
+        return (snap(right - BUS_SPACE) if rights else bus_x0), (snap(left + BUS_SPACE) if lefts else left_x1)
 
     def record(self, path):
         with open(path, "w") as handle:
