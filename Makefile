@@ -5,11 +5,11 @@ PY := $(VENV)/bin/python
 MOS_CELLS := pair bias_mirror load_mirror
 PASSIVE_CELLS := cdac6 miller_cap rnull
 CELLS := $(MOS_CELLS) $(PASSIVE_CELLS)
-# blocks of those cells, which have no layout yet
+# blocks of those cells, placed and wired
 BLOCKS := opamp
 BUILD := build
 
-.PHONY: all cells build-views views netlists currents sweeps aware sim-aware mc sizing check test signoff check-cells check-current check-load clean
+.PHONY: all cells build-views views netlists currents sweeps aware sim-aware mc sizing doc pex check test signoff check-cells check-current check-load clean
 
 all: cells build-views
 
@@ -24,31 +24,30 @@ cells: $(VENV)/installed
 
 # pin lists, LEF abstracts and symbols of the built cells, under build/
 build-views: cells
-	$(PY) -m vibrant_tiles.views $(BUILD) $(CELLS)
+	$(PY) -m vibrant_tiles.views $(BUILD) $(CELLS) $(BLOCKS)
 
 # the same with the netlists, copied into netlist/, views/, lef/ and symbols/ to be committed
 views: cells
-	$(PY) -m vibrant_tiles.views --commit $(BUILD) $(CELLS)
-	cp $(foreach block,$(BLOCKS),$(BUILD)/netlist/$(block).spice) netlist/
+	$(PY) -m vibrant_tiles.views --commit $(BUILD) $(CELLS) $(BLOCKS)
 
 netlists: $(VENV)/installed
 	$(PY) -m cells --netlists $(BUILD) $(CELLS) $(BLOCKS)
 
 # design currents for the router, committed under cells/currents; rerun after a netlist or bench change
 currents: netlists
-	$(PY) -m vibrant_tiles.operating --jobs 2 --design cells/currents $(MOS_CELLS)
+	$(PY) -m vibrant_tiles.operating --jobs 2 --design cells/currents $(MOS_CELLS) $(BLOCKS)
 
 # resistance of one res_high_po_0p35 segment against L and temperature, committed under cells/sweeps
 sweeps: $(VENV)/installed
 	$(PY) -m cells.sweeps.res_high_po_0p35 --jobs 2
 
 check-cells: cells
-	$(PY) -m vibrant_tiles.checks $(BUILD) $(CELLS)
+	$(PY) -m vibrant_tiles.checks $(BUILD) $(CELLS) $(BLOCKS)
 
 # fresh operating points of the built netlists at every corner, then the current-density check
 check-current: cells
-	$(PY) -m vibrant_tiles.operating --jobs 2 --out $(BUILD)/op $(MOS_CELLS)
-	$(PY) -m vibrant_tiles.checks --only current $(BUILD) $(MOS_CELLS)
+	$(PY) -m vibrant_tiles.operating --jobs 2 --out $(BUILD)/op $(MOS_CELLS) $(BLOCKS)
+	$(PY) -m vibrant_tiles.checks --only current $(BUILD) $(MOS_CELLS) $(BLOCKS)
 
 # the extracted CDAC's capacitance at its bottom plates, against the hand figure and the 2 pF load
 check-load: cells
@@ -79,6 +78,10 @@ sim-aware: aware
 sizing: netlists
 	$(PY) -m vibrant_tiles.sizing --jobs $(JOBS) --work $(BUILD)/sizing --against-ngspice > doc/sizing.txt
 
+# the op-amp's layout as a picture in the kit's colours, committed as doc/opamp.png
+doc: cells
+	$(PY) doc/picture.py $(BUILD)/gds/opamp.gds doc/opamp.png
+
 # offset over RUNS fixed-seed samples at three corners, for make mc SCHEMATIC=build/aware/opamp.spice too
 mc: build-views
 	signoff sim signoff/opamp.toml dc --samples $(RUNS) --corner $(MC_CORNERS) -j $(JOBS) --out $(BUILD)/mc \
@@ -87,7 +90,13 @@ mc: build-views
 test: cells
 	$(PY) -m pytest -q
 
-signoff: build-views
+# the op-amp's extraction as the benches simulate it: Magic's netlist less the dummies whose every
+# terminal lies on a supply, which would only double the devices that each run parses
+pex: build-views
+	signoff extract -D opamp_extracted= signoff/opamp.toml $(BLOCKS)
+	$(PY) -m vibrant_tiles.pex $(BUILD)/extracted/opamp.spice $(BUILD)/pex/opamp.spice
+
+signoff: pex
 	signoff run signoff/opamp.toml
 
 check: test check-cells check-current check-load signoff

@@ -274,16 +274,120 @@ XDUM_24 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625
 XDUM_25 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
 XDUM_26 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
 XDUM_27 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_28 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_29 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_30 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_31 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_32 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_33 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_34 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_35 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_36 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_37 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XDUM_28 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.725 PD=2.79 PS=5.58
+XDUM_29 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.725 AS=0.3625 PD=5.58 PS=2.79
+XM12_1 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_2 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_3 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_4 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM0_1 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM0_2 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_5 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_6 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_7 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_8 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_9 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_10 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XMB_1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XMB_2 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_11 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_12 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_13 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_14 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_15 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_16 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM0_3 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM0_4 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_17 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_18 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_19 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_20 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XDUM_30 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.725 PD=2.79 PS=5.58
+XDUM_31 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.725 AS=0.3625 PD=5.58 PS=2.79
+XM12_21 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_22 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_23 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_24 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM0_5 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM0_6 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_25 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_26 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_27 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_28 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM0_7 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM0_8 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_29 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_30 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_31 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_32 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM0_9 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM0_10 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_33 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_34 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_35 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_36 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_37 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_38 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_39 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_40 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XDUM_32 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.725 PD=2.79 PS=5.58
+XDUM_33 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.725 AS=0.3625 PD=5.58 PS=2.79
+XM12_41 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_42 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_43 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_44 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_45 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_46 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_47 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_48 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM0_11 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM0_12 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_49 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_50 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_51 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_52 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM0_13 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM0_14 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_53 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_54 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_55 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_56 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM0_15 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM0_16 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_57 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_58 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_59 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_60 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XDUM_34 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.725 PD=2.79 PS=5.58
+XDUM_35 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.725 AS=0.3625 PD=5.58 PS=2.79
+XM12_61 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_62 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_63 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_64 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM0_17 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM0_18 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_65 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_66 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_67 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_68 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_69 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_70 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XMB_3 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XMB_4 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_71 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_72 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_73 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_74 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_75 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_76 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM0_19 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM0_20 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_77 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_78 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_79 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XM12_80 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XDUM_36 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.725 PD=2.79 PS=5.58
+XDUM_37 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.725 AS=0.3625 PD=5.58 PS=2.79
 XDUM_38 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
 XDUM_39 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
 XDUM_40 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
@@ -300,169 +404,17 @@ XDUM_50 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625
 XDUM_51 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
 XDUM_52 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
 XDUM_53 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_54 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.725 PD=2.79 PS=5.58
-XDUM_55 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.725 AS=0.3625 PD=5.58 PS=2.79
-XM12_1 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_2 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM0_1 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM0_2 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_3 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_4 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_5 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_6 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM0_3 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM0_4 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_7 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_8 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_9 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_10 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_11 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_12 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM0_5 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM0_6 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_13 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_14 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XMB_1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XMB_2 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_15 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_16 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_17 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_18 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM0_7 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM0_8 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_19 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_20 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_21 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_22 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_23 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_24 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM0_9 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM0_10 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_25 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_26 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_27 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_28 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_29 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_30 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_31 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_32 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_33 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_34 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_35 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_36 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_37 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_38 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_39 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_40 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_56 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.725 PD=2.79 PS=5.58
-XDUM_57 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.725 AS=0.3625 PD=5.58 PS=2.79
-XM12_41 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_42 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_43 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_44 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_45 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_46 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_47 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_48 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_49 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_50 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_51 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_52 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_53 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_54 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_55 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_56 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM0_11 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM0_12 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_57 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_58 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_59 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_60 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_61 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_62 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM0_13 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM0_14 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_63 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_64 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_65 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_66 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XMB_3 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XMB_4 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_67 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_68 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM0_15 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM0_16 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_69 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_70 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_71 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_72 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_73 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_74 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM0_17 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM0_18 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_75 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_76 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_77 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_78 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM0_19 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM0_20 TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_79 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XM12_80 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_58 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.725 PD=2.79 PS=5.58
-XDUM_59 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.725 AS=0.3625 PD=5.58 PS=2.79
+XDUM_54 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XDUM_55 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XDUM_56 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XDUM_57 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XDUM_58 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
+XDUM_59 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
 XDUM_60 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
 XDUM_61 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
 XDUM_62 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
 XDUM_63 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_64 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_65 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_66 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_67 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_68 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_69 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_70 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_71 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_72 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_73 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_74 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_75 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_76 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_77 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_78 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_79 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_80 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_81 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_82 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_83 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_84 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_85 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_86 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_87 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_88 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_89 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_90 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_91 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_92 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_93 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_94 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_95 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_96 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_97 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_98 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_99 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_100 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_101 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_102 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_103 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_104 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_105 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_106 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_107 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_108 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_109 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_110 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_111 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.3625 PD=2.79 PS=2.79
-XDUM_112 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.725 PD=2.79 PS=5.58
+XDUM_64 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=1.25 W=2.5 AD=0.3625 AS=0.725 PD=2.79 PS=5.58
 .ends bias_mirror
 * miller_cap, written by vibrant_tiles.netlister
 .subckt miller_cap BOT TOP VSS

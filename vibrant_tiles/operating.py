@@ -16,6 +16,7 @@ TERMINALS = ("d", "g", "s")
 
 # +1 for n-channel, -1 for p-channel
 POLARITY = {MODELS["nfet_01v8"]: 1, MODELS["pfet_01v8"]: -1}
+PASSIVES = {MODELS["cap_mim_m3_1"], MODELS["res_high_po_0p35"]}
 
 CHANNEL = ("id", "isub", "vds")
 JUNCTION = ("ibd", "ibs", "igidl", "igisl")
@@ -33,8 +34,14 @@ class Corner(NamedTuple):
 
 @dataclass(frozen=True)
 class Finger:
-    name: str
+    """One MOS finger, by the instance names from the cell down to it."""
+
+    path: tuple
     model: str
+
+    @property
+    def name(self):
+        return "/".join(self.path)
 
     @property
     def polarity(self):
@@ -42,7 +49,8 @@ class Finger:
 
     def vector(self, quantity):
         # the kit's device is a subcircuit around one BSIM4 instance named after the model
-        return f"@m.xdut.x{self.name.lower()}.m{self.model}[{quantity}]"
+        hierarchy = ".".join(f"x{name.lower()}" for name in self.path)
+        return f"@m.xdut.{hierarchy}.m{self.model}[{quantity}]"
 
 
 def corners(limits_path):
@@ -78,33 +86,51 @@ def corners(limits_path):
 
 
 def fingers(netlist_path, cell):
-    """Every X instance of the cell's subcircuit, in netlist order."""
+    """Every MOS finger of the cell's subcircuit in netlist order, through the subcircuits that it instantiates.
+
+    The kit's MIM capacitors and resistors carry no current that the router
+    sizes a wire for, so they are left out; any other model fails.
+    """
     path = Path(netlist_path)
     if not path.is_file():
         raise OperatingError(f"{path}: no netlist")
 
-    found = []
-    inside = False
-    seen = False
+    subcircuits = {}
+    current = None
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if not words:
             continue
         keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
-            inside = seen = True
+        if keyword == ".subckt" and len(words) > 1:
+            current = subcircuits.setdefault(words[1], [])
         elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("x"):
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            current.append((number, words))
+    if cell not in subcircuits:
+        raise OperatingError(f"{path}: no subcircuit {cell}")
+
+    def expand(name, prefix, stack):
+        found = []
+        for number, words in subcircuits[name]:
+            positional = [word for word in words if "=" not in word]
+            if positional[-1] in subcircuits:
+                if positional[-1] in stack:
+                    raise OperatingError(f"{path}:{number}: {positional[-1]} instantiates itself")
+                found += expand(positional[-1], prefix + (words[0][1:],), stack + (positional[-1],))
+                continue
             if len(words) < 6:
                 raise OperatingError(f"{path}:{number}: instance line is too short")
-            model = words[5]
+            model = words[5] if words[5] in POLARITY else positional[-1]
+            if model in PASSIVES:
+                continue
             if model not in POLARITY:
                 raise OperatingError(f"{path}:{number}: {words[0]} is a {model}, which this runner cannot read")
-            found.append(Finger(words[0][1:], model))
+            found.append(Finger(prefix + (words[0][1:],), model))
+        return found
 
-    if not seen:
-        raise OperatingError(f"{path}: no subcircuit {cell}")
+    found = expand(cell, (), (cell,))
     if not found:
         raise OperatingError(f"{path}: subcircuit {cell} holds no instances")
     names = [finger.name.lower() for finger in found]

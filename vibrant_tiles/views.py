@@ -66,27 +66,37 @@ def read_ports(path, cell):
         elif stripped and not stripped.startswith("*"):
             lines.append((number, stripped))
 
+    # a block's netlist holds its cells' subcircuits before its own
     ports = None
     ended = False
+    current = None
+    names = []
     for number, line in lines:
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
-            if ports is not None:
-                raise ViewError(f"{path}:{number}: a second .subckt")
+            if current is not None:
+                raise ViewError(f"{path}:{number}: .subckt inside .subckt {current}")
             if len(words) < 3:
                 raise ViewError(f"{path}:{number}: .subckt without a name or ports")
-            if words[1] != cell:
-                raise ViewError(f"{path}:{number}: .subckt {words[1]}, expected {cell}")
+            current = words[1]
+            names.append(current)
+            if current != cell:
+                continue
+            if ports is not None:
+                raise ViewError(f"{path}:{number}: a second .subckt {cell}")
             ports = []
             for word in words[2:]:
                 if word.lower() == "params:" or "=" in word:
                     break
                 ports.append(word)
         elif keyword == ".ends":
-            if ports is None or ended:
+            if current is None:
                 raise ViewError(f"{path}:{number}: .ends without a .subckt")
-            ended = True
+            ended |= current == cell
+            current = None
+    if ports is None and len(names) == 1:
+        raise ViewError(f"{path}: .subckt {names[0]}, expected {cell}")
     if ports is None or not ended:
         raise ViewError(f"{path}: no complete .subckt {cell}")
     if not ports:
@@ -114,10 +124,13 @@ def read_layout(path, cell):
     return layout, tops[0]
 
 
-def region(layout, top, name):
+def region(layout, top, name, own=False):
+    """Shapes of one layer through the hierarchy, or of the top cell alone if own is set."""
     index = layout.find_layer(*LAYERS[name])
     if index is None:
         return db.Region()
+    if own:
+        return db.Region(top.shapes(index))
     return db.Region(top.begin_shapes_rec(index))
 
 
@@ -127,7 +140,9 @@ def texts(layout, top, name):
     if index is None:
         return []
     found = []
+    # a block's pins are its own; the labels of the cells placed in it name their ports, not the block's
     iterator = top.begin_shapes_rec(index)
+    iterator.max_depth = 0
     while not iterator.at_end():
         shape = iterator.shape()
         if shape.is_text():
@@ -169,7 +184,7 @@ def read_abstract(cell, gds, netlist):
     pins = {port: Pin(port, USES.get(port, "SIGNAL")) for port in ports}
     pin_regions = {}
     for metal in PIN_METALS:
-        shapes = region(layout, top, f"{metal}.pin").merged()
+        shapes = region(layout, top, f"{metal}.pin", own=True).merged()
         if shapes.is_empty():
             continue
         pin_regions[metal] = shapes
@@ -206,6 +221,11 @@ def read_abstract(cell, gds, netlist):
         parts = pieces(metal_region)
         if parts:
             obstructions[metal] = parts
+
+    # MIM units lie between met3 and met4, and met5 over them is kept clear too
+    plates = region(layout, top, "capm")
+    if not plates.is_empty():
+        obstructions["met5"] = pieces(db.Region(plates.bbox()))
 
     return Abstract(cell, units, boundary, [pins[port] for port in ports], obstructions)
 

@@ -59,52 +59,93 @@ class TracedUnit:
         return all(net == supply for net in self.nets.values())
 
 
+SUBCIRCUIT = re.compile(r"^X(?P<name>\S+)\s+(?P<nets>(?:[^\s=]+\s+)*?)(?P<cell>[^\s=]+)\s*$")
+
+
 def read_schematic(path):
-    """Device terminals from a netlister subcircuit; any line it cannot parse fails."""
+    """Device terminals of a netlister subcircuit, or of a block through the subcircuits of its cells.
+
+    The block is the one subcircuit that no other instantiates; its cells'
+    devices take the block's nets. Any line that cannot be parsed fails.
+    """
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no netlist")
-    name = None
-    ports = []
-    devices = {}
-    dummy_nets = set()
-    ended = False
+    subcircuits = {}
+    current = None
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         text = line.strip()
         if not text or text.startswith("*"):
             continue
         lower = text.lower()
         if lower.startswith(".subckt"):
-            if name is not None:
-                raise CheckError(f"{path}:{number}: a second .subckt")
             words = text.split()
             if len(words) < 2:
                 raise CheckError(f"{path}:{number}: .subckt without a name")
-            name, ports = words[1], words[2:]
+            if current is not None:
+                raise CheckError(f"{path}:{number}: .subckt inside .subckt {current}")
+            if words[1] in subcircuits:
+                raise CheckError(f"{path}:{number}: a second .subckt {words[1]}")
+            current = words[1]
+            subcircuits[current] = (words[2:], [])
             continue
         if lower.startswith(".ends"):
-            ended = True
+            if current is None:
+                raise CheckError(f"{path}:{number}: .ends without a .subckt")
+            current = None
             continue
-        match = INSTANCE.match(text)
-        if name is None or ended or not match or match["model"] not in PINS:
+        if current is None:
             raise CheckError(f"{path}:{number}: cannot read '{text}'")
-        nets = match["nets"].split()
-        pins = PINS[match["model"]]
-        if len(nets) != len(pins):
-            raise CheckError(f"{path}:{number}: {len(nets)} nets for the {len(pins)} pins of {match['model']}")
-        terminals = dict(zip(pins, nets))
-        device = match["device"]
-        if device == "DUM":
-            dummy_nets.add(terminals.get("g", terminals.get("top", terminals.get("r0"))))
-            continue
-        known = devices.setdefault(device, terminals)
-        if same(known) != same(terminals):
-            raise CheckError(f"{path}:{number}: fingers of {device} have different nets")
-    if name is None or not ended:
+        subcircuits[current][1].append((number, text))
+    if current is not None or not subcircuits:
         raise CheckError(f"{path}: no complete .subckt")
+
+    used = {match["cell"] for _, lines in subcircuits.values() for _, text in lines
+            for match in [SUBCIRCUIT.match(text)] if match and match["cell"] in subcircuits}
+    tops = [name for name in subcircuits if name not in used]
+    if len(tops) != 1:
+        raise CheckError(f"{path}: {len(tops)} subcircuits that no other instantiates, not one")
+    devices = {}
+    dummy_nets = set()
+
+    def expand(name, joined, stack):
+        ports, lines = subcircuits[name]
+        local = dict(zip(ports, joined)) if joined is not None else {}
+
+        def net_name(net):
+            # the block's own nets keep their names, a cell's inner nets take its path
+            return local.get(net, net if joined is None else f"{'/'.join(stack)}/{net}")
+
+        for number, text in lines:
+            block = SUBCIRCUIT.match(text)
+            if block and block["cell"] in subcircuits:
+                inner_ports = subcircuits[block["cell"]][0]
+                nets = block["nets"].split()
+                if len(nets) != len(inner_ports) or block["cell"] in stack:
+                    raise CheckError(f"{path}:{number}: cannot read '{text}'")
+                expand(block["cell"], [net_name(net) for net in nets], stack + (block["cell"],))
+                continue
+            match = INSTANCE.match(text)
+            if not match or match["model"] not in PINS:
+                raise CheckError(f"{path}:{number}: cannot read '{text}'")
+            nets = match["nets"].split()
+            pins = PINS[match["model"]]
+            if len(nets) != len(pins):
+                raise CheckError(f"{path}:{number}: {len(nets)} nets for the {len(pins)} pins of {match['model']}")
+            terminals = {pin: net_name(net) for pin, net in zip(pins, nets)}
+            device = match["device"]
+            if device == "DUM":
+                dummy_nets.add(terminals.get("g", terminals.get("top", terminals.get("r0"))))
+                continue
+            known = devices.setdefault(device, terminals)
+            if same(known) != same(terminals):
+                raise CheckError(f"{path}:{number}: fingers of {device} have different nets")
+
+    top = tops[0]
+    expand(top, None, (top,))
     if not devices:
         raise CheckError(f"{path}: no devices")
-    return Schematic(name, ports, devices, dummy_nets)
+    return Schematic(top, subcircuits[top][0], devices, dummy_nets)
 
 
 def same(terminals):
@@ -169,11 +210,32 @@ def net_name(l2n, region, x, y):
     return net.expanded_name() if net is not None else ""
 
 
+def flat_block(layout, cell):
+    """A flat copy of a block whose nets carry its own labels only; a cell without children as it is.
+
+    The labels inside a block's cells name the cells' ports (D1 of the pair
+    is N1 of the op-amp), so they are taken out before the block is traced.
+    """
+    if not cell.child_cells():
+        return layout, cell
+    copy = layout.dup()
+    top = copy.cell(cell.name)
+    labels = [copy.find_layer(*LAYERS[name]) for name in LABELS]
+    for child in copy.each_cell():
+        if child.cell_index() != top.cell_index():
+            for index in labels:
+                if index is not None:
+                    child.shapes(index).clear()
+    top.flatten(True)
+    return copy, top
+
+
 def trace_units(layout, cell, schematic):
     """Every gate, capm or resistor body with a device property, with the device that its traced nets belong to.
 
     A resistor body runs along y, so its heads are probed above and below it.
     """
+    layout, cell = flat_block(layout, cell)
     units = unit_shapes(layout, cell)
     others = sorted({unit.layer for unit in units if unit.layer not in ("poly", "capm")})
     if others:
