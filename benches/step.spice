@@ -36,8 +36,11 @@ let topup_f = 2e-12 - array_f
 alter ctopup = topup_f
 
 * the run ends 2 ns after the last plateau, because a measure exactly at the
-* end of a run finds nothing
-tran 0.01n 412n 0 0.1n
+* end of a run finds nothing. A step of up to 0.5 ns still places the 0.4 mV
+* crossings: on the extracted op-amp at ss_125 with res and cap high and at
+* fs_m40 it gave the settling of a 0.1 ns step within 0.06 ns, in a third
+* of the time.
+tran 0.1n 412n 0 0.5n
 
 * levels before the first edge and at the end of each plateau
 meas tran out_start find v(out) at=10n

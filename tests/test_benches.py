@@ -209,7 +209,8 @@ def test_decks_are_plain_and_instantiate_the_cells():
         assert re.search(r"(?im)^x\S* .* cdac6$", text), name
 
 
-@pytest.mark.parametrize("name", sorted(PRINTS))
+# the dc bench takes its load as it is, because no capacitance changes a DC point
+@pytest.mark.parametrize("name", ["loop", "step"])
 def test_array_above_the_load_stops_the_deck(tmp_path, name):
     with pytest.raises(SimulationError, match="above the 2 pF load"):
         simulate(deck(name, "two_pole.spice", "array_over.spice"), tmp_path)
@@ -327,3 +328,9 @@ def test_dc_catches_twice_the_gain(run_bench):
     found = run_bench("dc", "two_pole_double.spice")
     assert mismatches(found, dc_figures(two_pole(scale=2))) == set()
     assert {"vos_low_mv", "vos_mv", "vos_high_mv"} <= mismatches(found, dc_figures(two_pole()))
+
+
+def test_dc_sweep_of_other_than_three_levels_fails(tmp_path):
+    text = deck("dc", "two_pole.spice", "array.spice", lambda text: text.replace("dc vin 0.7 1.1 0.2", "dc vin 0.7 1.1 0.1"))
+    with pytest.raises(SimulationError, match="not 3"):
+        simulate(text, tmp_path)
