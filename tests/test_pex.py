@@ -22,6 +22,14 @@ def test_idle_dummies_are_dropped_and_the_rest_kept(tmp_path):
     assert "Rw0 VSS VSS__label0xt1 12.5" in text and "Cw0 D VSS 1e-15" in text
 
 
+def test_a_transistor_between_two_supplies_stays(tmp_path):
+    source = tmp_path / "in.spice"
+    source.write_text((CASES / "extracted.spice").read_text().replace("X3 VDD", "X3 VSS"))
+    target = tmp_path / "out.spice"
+    assert pex.drop_idle(source, target) == (1, 4)
+    assert devices(target) == ["X0", "X2", "X3", "X4"]
+
+
 def test_a_net_named_like_a_supply_is_no_supply():
     assert pex.on_supply("VSS__label0xt1", ("VSS",))
     assert not pex.on_supply("VSSX", ("VSS",)) and not pex.on_supply("X__VSS", ("VSS",))

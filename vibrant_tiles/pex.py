@@ -19,11 +19,12 @@ def on_supply(node, supplies):
 
 
 def drop_idle(source, target, supplies=SUPPLIES):
-    """Magic's extracted netlist less the transistors whose every terminal lies on a supply net.
+    """Magic's extracted netlist less the transistors whose every terminal lies on one supply net.
 
-    Such a dummy carries no current and joins supply to supply, so the
+    Such a dummy has no voltage across it and carries no current, so the
     simulation loses nothing, and the benches parse about half the devices.
-    Every other line is kept as it is. Returns the count of dropped devices.
+    A transistor between two supplies may leak, and stays. Every other line
+    is kept as it is. Returns the counts of dropped and of all transistors.
     """
     source, target = Path(source), Path(target)
     if not source.is_file():
@@ -42,7 +43,7 @@ def drop_idle(source, target, supplies=SUPPLIES):
                 if len(positional) != 6:
                     raise PexError(f"{source}:{number}: {len(positional) - 2} terminals on a {model}")
                 devices += 1
-                if all(on_supply(node, supplies) for node in positional[1:5]):
+                if any(all(on_supply(node, (supply,)) for node in positional[1:5]) for supply in supplies):
                     dropped += 1
                     continue
         kept.append(line)
@@ -63,7 +64,7 @@ def main(argv=None):
     except PexError as error:
         print(f"pex: FAIL: {error}", file=sys.stderr)
         return 1
-    print(f"pex: {dropped} of {devices} transistors dropped, every terminal on a supply, into {arguments.target}")
+    print(f"pex: {dropped} of {devices} transistors dropped, every terminal on one supply, into {arguments.target}")
     return 0
 
 
