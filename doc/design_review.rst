@@ -20,8 +20,8 @@ First review
      - M11 at L = 1 um is about 690 um wide with Cgg near 3 pF, so p2 falls to 60 to 90 MHz, in the range of the unity-gain frequency.
      - critical
      - M3, M4 and M11 start at L = 0.5 um with equal current density. The sizing module prints p2, p3 and 1/(RZ C1) at every corner.
-     - the sizing module's report (``make sizing``), which prints p2, p3 and 1/(RZ C1) at every corner; the ``loop`` bench's phase margin on the schematic at every corner and level (64.7 degrees at worst on the plain schematic and 60.8 degrees on the parasitic-aware one, both at ss_125 with res and cap low)
-     - done on the schematic
+     - the sizing module's report (``make sizing``), which prints p2, p3 and 1/(RZ C1) at every corner; the ``loop`` bench's phase margin at every corner and level: 64.7 degrees at worst on the plain schematic and 60.8 degrees on the parasitic-aware one, both at ss_125 with res and cap low, and 58.5 degrees after extraction at ff_m40 with res and cap high and 1.1 V
+     - done
    * - O2
      - With single-unit LSB and terminating weights, the CDAC's smallest weights sit half a pitch off the array's centre.
      - major
@@ -56,7 +56,7 @@ First review
      - An offset sigma of 2.41 mV over 40 samples against 2.5 mV fails on some seeds, and gm3 = gm1 cannot tell the two formula forms apart.
      - major
      - The hand figure is aimed at 2.0 mV or less. The formula test runs on skewed cases with gm3/gm1 near 3 and near 0.3.
-     - the offset-form test on the skewed cases, which sides with (gm3/gm1)^2; the offset_sigma row over 40 samples on the schematic at every corner (2.07 mV at worst at the first sizing); ``make mc RUNS=200``, which gave 1.64 mV at worst after the resize
+     - the offset-form test on the skewed cases, which sides with (gm3/gm1)^2; the offset_sigma row over 40 samples on the schematic at every corner (2.07 mV at worst at the first sizing); ``make mc RUNS=200``, which gave 1.64 mV at worst after the resize; 1.57 mV at worst (ff_125) over the extraction's own 40 samples
      - partly done
    * - B3
      - A 0.14 um met1 strap at 300 uA passes at ss_125 against the 90 C figure.
@@ -68,7 +68,7 @@ First review
      - The estimated CI time was about 50 minutes on 2 cores.
      - note
      - None in the design. The time of each whole sign-off run is recorded.
-     - the time per check group of each whole ``signoff run``. In the clean-clone CI run of this release the whole of ``.ci/run`` took 685 s on 2 cores, with spec 148 s and faults 159 s the largest parts.
+     - the time per check group of each whole ``signoff run``. In the clean-clone run of commit ee86243, with the op-amp judged after RC extraction, the whole of ``.ci/run`` took 45 min 7 s on 2 cores, with spec 1530 s and faults 682 s the largest parts (T3).
      - done
    * - L1
      - The 15 corners never move RZ or CC, and ff at -40 C with res and cap high drops the phase margin to 28.6 degrees.
@@ -80,13 +80,13 @@ First review
      - At cold corners the follower leaves its working range at 0.7 V and 1.1 V, while gain and bandwidth were judged at 0.9 V only.
      - critical
      - ``loop`` and ``dc`` are judged at 0.7 V, 0.9 V and 1.1 V, and ``step`` prints its static error at both ends.
-     - the ``loop`` and ``dc`` rows at the three levels on the schematic (gain 68.0 dB at sf_m40 and 1.1 V, GBW 43.6 MHz at fs_m40 and 0.7 V), and the step bench's static error at both ends; the ``swing`` bench is not built
+     - the ``loop`` and ``dc`` rows at the three levels, on the first sizing's schematic (gain 68.0 dB at sf_m40 and 1.1 V, GBW 43.6 MHz at fs_m40 and 0.7 V) and after extraction (67.1 dB and 44.4 MHz at the same places), and the step bench's static error at both ends; the ``swing`` bench is not built
      - partly done
    * - L3
      - Halving the tail raised the worst settling only from 39.4 ns to 43.9 ns against 60 ns.
      - major
      - The sizing module predicts each fault's rows at every corner. A fault that the design does not catch stays an entry and a listed miss.
-     - the sizing module's fault prediction (42.9 ns with the tail halved, against 60 ns); the ``tail_half_settling`` entry, which is uncaught and listed
+     - the sizing module's fault prediction (42.0 ns with the tail halved at the present sizes, against 60 ns); the ``tail_half_settling`` entry, which is uncaught and listed: with the tail halved the extracted op-amp settles in 54.2 ns at worst (ss_125 with res and cap high)
      - done
 
 Second review
@@ -115,10 +115,10 @@ Second review
      - centroid test of a relabelled gate; fault ``pair_wiring_swap``
      - done
 
-Binding rows on the schematic
------------------------------
+Binding rows on the schematic and after extraction
+--------------------------------------------------
 
-The third review's cases T1 and T2 led to a resize before the op-amp is laid out. The pair went from 40/0.5 to 80/0.5 per side, for the offset and for the tail's headroom at 0.7 V. The bias mirror went from L = 2 um to 1.25 um at the same W/L, because its gates loaded the bias node so heavily that MB's 20 uA took about 25 ns to restore it after a step, which left a slow tail on the settling and a doublet near 21 MHz in the loop. M12 went from 300 uA to 400 uA with M11 widened to the same current density, CC from 12 to 15 units (1.41 pF), and RZ from 1.15 kOhm to 1.0 kOhm, which the cold crossing with res and cap high (ff_m40) needed once gm1 grew. The load mirror's M3 and M4 now swap outer and inner places between its two rows. The table gives each binding row's worst over the 21 corners and three input levels, with the design aims on the parasitic-aware schematic that leave room for the layout. The old sizes are those of commit f584eaa (its CI run, whose netlists carried no junction areas), and the new ones those of commit fa3f1a6 (``make sim-aware``, and ``make mc RUNS=200 SCHEMATIC=build/aware/opamp.spice`` for the offset).
+The third review's cases T1 and T2 led to a resize before the op-amp is laid out. The pair went from 40/0.5 to 80/0.5 per side, for the offset and for the tail's headroom at 0.7 V. The bias mirror went from L = 2 um to 1.25 um at the same W/L, because its gates loaded the bias node so heavily that MB's 20 uA took about 25 ns to restore it after a step, which left a slow tail on the settling and a doublet near 21 MHz in the loop. M12 went from 300 uA to 400 uA with M11 widened to the same current density, CC from 12 to 15 units (1.41 pF), and RZ from 1.15 kOhm to 1.0 kOhm, which the cold crossing with res and cap high (ff_m40) needed once gm1 grew. The load mirror's M3 and M4 now swap outer and inner places between its two rows. The table gives each binding row's worst over the 21 corners and three input levels, with the design aims on the parasitic-aware schematic that leave room for the layout. The old sizes are those of commit f584eaa (its CI run, whose netlists carried no junction areas), and the new ones those of commit fa3f1a6 (``make sim-aware``, and ``make mc RUNS=200 SCHEMATIC=build/aware/opamp.spice`` for the offset). The last column is the RC-extracted op-amp of commit ee86243 in the sign-off run of ``.ci/run`` on a clean clone, with its own 40 fixed-seed offset samples.
 
 .. list-table::
    :header-rows: 1
@@ -129,44 +129,62 @@ The third review's cases T1 and T2 led to a resize before the op-amp is laid out
      - New sizes, schematic
      - New sizes, parasitic-aware
      - Aim
+     - RC extraction
    * - dc_gain
      - at least 66 dB
      - 68.0 dB (sf_m40, 1.1 V)
      - 67.6 dB (sf_m40, 1.1 V)
      - 67.6 dB (sf_m40, 1.1 V)
      - 67 dB
+     - 67.1 dB (sf_m40, 1.1 V)
    * - gbw
      - at least 40 MHz
      - 43.6 MHz (fs_m40, 0.7 V)
      - 51.3 MHz (fs_m40, 0.7 V)
      - 46.2 MHz (fs_m40, 0.7 V)
      - 42 MHz
+     - 44.4 MHz (fs_m40, 0.7 V)
    * - phase_margin
      - at least 55 degrees
      - 58.1 (ss_125, res and cap low)
      - 64.7 (ss_125, res and cap low)
      - 60.8 (ss_125, res and cap low)
      - 58 degrees
+     - 58.5 (ff_m40, res and cap high, 1.1 V)
    * - settling
      - at most 60 ns
      - 51.1 ns (fs_m40)
      - 36.9 ns (ss_125, res and cap high)
      - 43.2 ns (ss_125, res and cap high)
      - 55 ns
+     - 44.0 ns (ss_125, res and cap high)
    * - supply_current
      - at most 600 uA
      - 427 uA (sf_125)
      - 531 uA (sf_125)
      - 531 uA (sf_125)
      - 550 uA
+     - 532 uA (sf_125, 1.1 V)
    * - offset_sigma
      - at most 2.5 mV
      - 2.07 mV (fs_125, 40 samples)
      - 1.51 mV (ff_125, 40 samples, in ``make check``'s sign-off run)
      - 1.47 mV at 0.9 V, 1.64 mV at 0.7 V and 1.46 mV at 1.1 V (200 samples, worst of tt_27, ss_m40 and fs_125)
      - 1.8 mV
+     - 1.57 mV (ff_125, 40 samples)
 
-On the plain schematic of the old sizes with junction areas, the phase margin was 56.4 degrees at ss_125 with res and cap low and the GBW 43.4 MHz at fs_m40 and 0.7 V. The sizing module's offset sigma, with the mirror's share as (gm3/gm1)^2, lies within 3% above each of the nine 200-sample figures (1.55, 1.48 and 1.47 mV by hand against 1.52, 1.44 and 1.43 mV at tt_27, from 0.7 V to 1.1 V), while the board's (gm1/gm3)^2 gives 3.9 mV at tt_27 and 0.9 V.
+On the plain schematic of the old sizes with junction areas, the phase margin was 56.4 degrees at ss_125 with res and cap low and the GBW 43.4 MHz at fs_m40 and 0.7 V. The sizing module's offset sigma, with the mirror's share as (gm3/gm1)^2, lies within 3% above each of the nine 200-sample figures (1.55, 1.48 and 1.47 mV from the sizing module against 1.52, 1.44 and 1.43 mV at tt_27, from 0.7 V to 1.1 V), while the board's (gm1/gm3)^2 gives 3.9 mV at tt_27 and 0.9 V.
+
+After extraction the phase margin at ss_125 with res and cap low is 62.5 degrees, above the parasitic-aware schematic's 60.8 degrees, while at ff_m40 with res and cap high and 1.1 V it fell from 66.8 degrees there to 58.5 degrees, the worst of the extraction. The parasitic-aware schematic carried no wire resistance. The same extraction with capacitance only (a copy of the configuration with ``parasitics = "c"``, run by ``signoff sim`` at that corner) gives 67.4 degrees there, so the loss is the wiring's resistance. The ``loop`` bench was run again at that corner on copies of the RC extraction, each with the resistors of one net shorted: that gave back 4.0 degrees on N2, 3.4 degrees on NZ, 1.8 degrees on OUT and 0.5 degrees on INP and INN together, moved TAIL, N1, IBIAS and VSS by 0.12 degrees or less, and lost 1.3 degrees on VDD. NZ's wiring lies in series with RZ, and the res-high crossings are where RZ already weighs most on the phase margin (L1). The extracted resistors from NZ's label to the ends of the two RZ segments are 38 Ohm and 93 Ohm, so the two segments are not wired alike. The rows are met as they stand, 3.5 degrees above the limit; widening N2's and NZ's wiring and wiring both segments alike is the layout's next step, checked again at ss_125 with res and cap low.
+
+Layout of the op-amp
+--------------------
+
+The op-amp is laid out from its five cells as ``cells/opamp.py`` places them (see the README, "Op-amp"). Its area is 10,840 um2 against the 20,000 um2 stretch row. ``signoff`` found DRC on the kit's full deck, LVS with sizes, extraction and LEF clean in the sign-off run of ``.ci/run`` on a clean clone of commit ee86243, and the own centroid, dummies, ring and current-density checks pass on the op-amp's GDS as on each cell.
+
+The pair's buses now run M1's nets on its left and M2's on its right, with the order of the met2 risers reversed from one row to the next, and each drain and gate leaves by a met2 exit at the cell's edge, mirrored about the centre line. Before the change D2 ran beside G1 and saw 19.0 fF of wiring against 18.1 fF on D1, with 2.49 fF to the other gate against 1.10 fF. In ``signoff extract`` of the pair of commit ee86243, D1 carries 32.77 fF and D2 32.76 fF of wiring (now counted with the strips to the exits), and D1 to G2 and D2 to G1 are both 0.445 fF.
+
+In the extracted op-amp N1 carries 69.7 fF and N2 109.0 fF. The difference lies in the load mirror, where N2 also reaches M11's gates (34.7 fF on N1 against 72.1 fF on N2 in the cell's own extraction); the pair brings 32.8 fF to each. Beyond the two cells, N1's top-level wiring is 2.27 fF. Worked out from the routing record with Magic's capacitance figures for the kit, N1's met3 track (18.125 um by 0.33 um: 12.37 aF/um2 of area and 40.99 aF/um of edge) and its two met2 drops (5.0 um in all, 0.26 um wide: 17.5 aF/um2 and 37.76 aF/um) give 2.03 fF to the substrate, 11% below the extraction, which also counts the coupling to the neighbouring wires. N2's top-level wiring is 4.2 fF, of which 0.9 fF is the nulling resistor's own RA side: its track and drops are N1's mirror image, and its met2 drop on to the resistor is the rest.
 
 Own-check audit
 ---------------
@@ -277,20 +295,20 @@ The third review read the plan and the figures measured on the schematic, and lo
      - The schematic carries no junction or wiring capacitance, so its 58.1 degrees of phase margin at ss_125 with res and cap low may fall below 55 degrees after extraction (an estimate of 2.7 to 4.9 degrees lost).
      - critical
      - The netlister writes each finger's junction areas and perimeters, and the sizing is checked on a schematic that also carries the wiring of each extracted cell and an allowance for the routes between cells. On that schematic the old sizes gave 52.2 degrees at ss_125 with res and cap low and 39.6 MHz at fs_m40 and 0.7 V. The op-amp was resized (see the table below) to 60.8 degrees and 46.2 MHz there.
-     - the ``loop`` bench on the parasitic-aware schematic at every corner and level (``make sim-aware``); the junction areas against the drawn strips and the extracted pair (``test_every_finger_takes_its_share_of_the_drawn_strips``, ``test_drain_junction_against_the_extracted_pair``); the extracted op-amp is not built
-     - done on the schematic
+     - the ``loop`` bench on the parasitic-aware schematic at every corner and level (``make sim-aware``); the junction areas against the drawn strips and the extracted pair (``test_every_finger_takes_its_share_of_the_drawn_strips``, ``test_drain_junction_against_the_extracted_pair``); the ``loop`` row on the RC-extracted op-amp at every corner and level, 58.5 degrees at worst (ff_m40 with res and cap high, 1.1 V), where the wiring's resistance costs about 9 degrees (see "Binding rows on the schematic and after extraction")
+     - done
    * - T2
      - The extraction renumbers the devices, so its 40 fixed-seed offset samples are a fresh draw, which a true sigma of 2.07 mV fails about one time in eight.
      - critical
      - The offset sigma is aimed at 1.8 mV or less over 200 samples at tt_27, ss_m40 and fs_125 and at each input level, with the pair and mirrors netlisted finger by finger. The pair was widened to 80/0.5 per side, and the project's own rows hold the offset at 0.7 V and 1.1 V to the same limit over the same 40 samples.
-     - ``make mc RUNS=200`` at the three corners on the parasitic-aware schematic: 1.64 mV at worst (ss_m40, 0.7 V); the extracted op-amp's draw is not built
-     - done on the schematic
+     - ``make mc RUNS=200`` at the three corners on the parasitic-aware schematic: 1.64 mV at worst (ss_m40, 0.7 V); the extraction's own 40-sample draw in the sign-off run: 1.57 mV at 0.9 V (ff_125), 1.77 mV at 0.7 V (fs_m40) and 1.56 mV at 1.1 V (ff_125)
+     - done
    * - T3
      - The RC-extracted transient benches and the faults' re-runs and re-extractions are not timed, so CI may run past 60 minutes.
      - major
-     - Each bench is timed at one extracted corner and the budget is written as runs times seconds, faults included. The step's time step and window are coarsened first, only as far as they still resolve 0.4 mV.
-     - the time per check group of each whole ``signoff run``
-     - pending
+     - Each bench was timed on one core at tt_27 on the extraction of commit ee86243, as ngspice's own time within ``signoff sim``: ``loop`` 19.0 s for its three levels, ``step`` 8.0 s and ``dc`` 3.5 s a run, and ``make pex``, which rebuilds and re-extracts, 10.3 s. The budget is 21 x 19.0 + 21 x 8.0 + 621 x 3.5 = 2741 s for the spec group and 2 x (21 x 19.0 + 10.3) + (21 x 8.0 + 10.3) = 997 s for the three faults that re-extract, 1870 s for the two on 2 cores against 2212 s measured. To get there, the step's largest time step went from 0.1 ns to 0.5 ns, which placed the settling within 0.06 ns of the 0.1 ns form at ss_125 with res and cap high and at fs_m40 in a third of the time; ``dc`` sweeps its three levels in one run; ngspice solves with KLU; and the benches simulate Magic's extraction less the 188 of its 408 transistors whose every terminal lies on one supply (``make pex``), which gave the same phase margin within 0.002 degrees and the same settling within 0.005 ns as Magic's whole netlist at ff_m40 and ss_125 with res and cap high. No corner or sample was dropped.
+     - the clean-clone run of ``.ci/run`` of commit ee86243 on 2 cores of the developer's machine: 45 min 7 s in all, of which the venv 21 s, pytest 234 s, the operating points of ``make check-current`` 184 s, ``make check-load`` about 40 s and ``signoff run`` 2212 s (spec 1530 s, faults 682 s, DRC, LVS, extraction, LEF and ``rebuilt`` 31 s together)
+     - done
    * - T4
      - Under the kit's binned models the schematic shows 42.8 degrees of phase margin with a gain margin of -8.7 dB at ff_m40 with res and cap high, and the time-domain benches are never run there.
      - major

@@ -17,10 +17,12 @@ On a fresh machine two commands do the whole set-up:
 | `make views` | the views, copied into the committed folders `netlist/`, `views/`, `lef/` and `symbols/`; run it after any change to a cell and commit the result, because `signoff` compares each committed view with the one just built |
 | `make check` | `make test`, `make check-cells`, `make check-current`, `make check-load` and `make signoff` |
 | `make test` | pytest |
-| `make check-cells` | the own geometric checks (centroid, dummies, ring) on every built cell |
+| `make check-cells` | the own geometric checks (centroid, dummies, ring) on every built cell and on the op-amp |
 | `make check-current` | fresh operating points of every cell at all 15 corners, then the current-density check |
 | `make check-load` | the extracted cdac6's capacitance at its bottom plates at all 15 corners, against its hand figure and the 2 pF load |
-| `make signoff` | `signoff run signoff/opamp.toml` |
+| `make signoff` | `make pex`, then `signoff run signoff/opamp.toml` |
+| `make pex` | the op-amp's RC extraction as the benches simulate it, `build/pex/opamp.spice`: Magic's netlist from `signoff extract`, less the dummies whose every terminal lies on a supply |
+| `make doc` | the picture of the op-amp's layout in the kit's layer colours, committed as `doc/opamp.png` |
 | `make currents` | the design currents under `cells/currents/` that the router sizes wires and vias for; run it after a change to a cell's devices or to its operating-point bench, and commit the result |
 | `make sweeps` | the resistance of one res_high_po_0p35 segment against L and temperature, committed under `cells/sweeps/` |
 | `make aware` | the op-amp's parasitic-aware netlist, `build/aware/opamp.spice`: every cell extracted by `signoff extract`, its wiring lumped on the op-amp's nets, and an allowance for the routes between the cells |
@@ -50,7 +52,7 @@ The sky130A kit must lie in `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
 | `cdac6` | unit-capacitor array, cap_mim_m3_1 units of 2.2 x 2.2 um, 128 units (64, 32, 16, 8, 4, 2 and a terminating 2) in an 8 x 16 grid, each weight point-symmetric, dummies on all edges, ptap ring | B0 to B5, BT, TOP, VSS |
 | `miller_cap` | unit-capacitor array, fifteen cap_mim_m3_1 units of 3.7 x 12.1 um (1.41 pF), dummies on all edges, ptap ring | BOT TOP VSS |
 | `rnull` | nulling resistor, two res_high_po_0p35 segments of 0.35 x 1.04 um in parallel (1.0 kOhm at tt and 27 C), a dummy segment at each side, ptap ring | RA RB VSS |
-| `opamp` | two-stage Miller op-amp of the cells above (netlist only; no layout yet) | VDD VSS INP INN OUT IBIAS |
+| `opamp` | two-stage Miller op-amp laid out from the cells above, 10,840 um2 | VDD VSS INP INN OUT IBIAS |
 
 Each view is generated from the built GDS and netlist: a pin list (`views/`), a LEF abstract with every pin on its own metal and all other metal, li1 to met4, as obstruction (`lef/`), and an xschem symbol (`symbols/`) that opens with the kit's xschemrc. A testbench that places a symbol includes the cell's netlist from `netlist/` itself.
 
@@ -60,15 +62,21 @@ Track, bus and via sizes follow the design currents with 25% headroom. The curre
 
 ## Op-amp
 
-The op-amp is a two-stage Miller op-amp of the cells above: the pair, the PMOS load with M11, the NMOS bias mirror, and CC with RZ from the first stage's output to OUT. It has no layout yet, so `signoff` judges its rows on the schematic only (the items ROW/schematic), with the extracted cdac6 and a top-up to 2 pF as its load. The benches in `benches/` are plain ngspice decks: `loop` (Tian's double-injection loop gain of the follower at 0.7 V, 0.9 V and 1.1 V), `step` (0.7 V to 1.1 V and back) and `dc` (offset over 40 mismatch samples, and supply current). Besides the 15 corners of the specification, the sign-off runs ff_m40, ss_125 and sf_125 with res and cap both high and both low.
+The op-amp is a two-stage Miller op-amp of the cells above: the pair, the PMOS load with M11, the NMOS bias mirror, and CC with RZ from the first stage's output to OUT. `cells/opamp.py` places the cells as instances, each in its own ring: the pair and the bias mirror in the bottom row, the load mirror above them centred on the pair's centre line, the nulling resistor to its right, and the Miller capacitor at the right, beside M11 and M12. A 5 um channel between the rows holds one met3 track each for TAIL, OUT, and N1 with N2; met2 drops join the tracks to the cells' met2 exits. N1's track and drops are the mirror image of N2's about the pair's centre line, and N1's track is drawn as long as N2's, which runs on to the resistor. OUT reaches the capacitor's bottom plate in met2 and NZ its top plate in met4, clear of the MIM arrays. INN, INP and IBIAS leave by the bottom edge, OUT by the top edge, VSS by the bottom and VDD by the top, each labelled on the top cell. The routing record of the op-amp carries every segment and via group with its net and the terminals that it feeds, sized from the op-amp's own operating points at every corner (`benches/op_opamp.spice`). `make doc` draws the layout:
 
-| row | limit | worst on the schematic | at |
+![The op-amp's layout](doc/opamp.png)
+
+`signoff` judges the op-amp's DRC, LVS with sizes, LEF and extraction with parasitics `rc`, and its rows on the RC-extracted netlist of `make pex` at every corner, with the extracted cdac6 and a top-up to 2 pF as its load. The benches in `benches/` are plain ngspice decks: `loop` (Tian's double-injection loop gain of the follower at 0.7 V, 0.9 V and 1.1 V), `step` (0.7 V to 1.1 V and back) and `dc` (offset over 40 mismatch samples, and supply current, in one sweep of the three input levels). Besides the 15 corners of the specification, the sign-off runs ff_m40, ss_125 and sf_125 with res and cap both high and both low. ngspice solves with KLU.
+
+| row | limit | worst after extraction | at |
 |---|---|---|---|
-| dc_gain | at least 66 dB | 67.6 dB | sf_m40, 1.1 V |
-| gbw | at least 40 MHz | 51.3 MHz | fs_m40, 0.7 V |
-| phase_margin | at least 55 degrees | 64.7 degrees | ss_125, res and cap low |
-| settling | at most 60 ns | 36.9 ns | ss_125, res and cap high |
-| offset_sigma | at most 2.5 mV | 1.51 mV | ff_125 |
-| supply_current | at most 600 uA | 531 uA | sf_125 |
+| dc_gain | at least 66 dB | 67.1 dB | sf_m40, 1.1 V |
+| gbw | at least 40 MHz | 44.4 MHz | fs_m40, 0.7 V |
+| phase_margin | at least 55 degrees | 58.5 degrees | ff_m40, res and cap high, 1.1 V |
+| settling | at most 60 ns | 44.0 ns | ss_125, res and cap high |
+| offset_sigma | at most 2.5 mV | 1.57 mV | ff_125 |
+| supply_current | at most 600 uA | 532 uA | sf_125 |
 
-The figures come from the sign-off run of `make check` on the sizes of commit fa3f1a6. The project's own rows `offset_sigma_low` and `offset_sigma_high` hold the offset at 0.7 V and 1.1 V to the same limit over the same 40 samples (1.72 mV and 1.49 mV at worst). The sizes leave room for the layout: on the parasitic-aware netlist of `make aware` the phase margin is 60.8 degrees and the GBW 46.2 MHz at worst, and `make mc` gives an offset sigma of 1.64 mV at worst over 200 samples (design review, "Binding rows on the schematic"). `python -m vibrant_tiles.sizing` prints the lecture's hand figures (gain, unity-gain frequency, p2, p3, the zeros, noise, offset) at every corner and input level, at the passive extremes, and for each planted fault that a row of the specification must catch, from ngspice operating points of the built netlist. A fault's netlist is written by the cell sources in a private copy with the fault's patch from `signoff/opamp.toml` applied.
+The figures come from the sign-off run of `.ci/run` on a clean clone of commit ee86243. The project's own rows `offset_sigma_low` and `offset_sigma_high` hold the offset at 0.7 V and 1.1 V to the same limit over the same 40 samples (1.77 mV and 1.56 mV at worst). Of the stretch rows, the systematic offset is -0.155 mV at worst (sf_m40) and the area 10,840 um2 against 20,000 um2. The design review, "Binding rows on the schematic and after extraction", sets these beside the plain and the parasitic-aware schematic.
+
+`python -m vibrant_tiles.sizing` prints the lecture's hand figures (gain, unity-gain frequency, p2, p3, the zeros, noise, offset) at every corner and input level, at the passive extremes, and for each planted fault that a row of the specification must catch, from ngspice operating points of the built netlist. A fault's netlist is written by the cell sources in a private copy with the fault's patch from `signoff/opamp.toml` applied.
