@@ -1,15 +1,17 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
+# definitions that were once drawn wrong, judged beside the library's cells
+DEMO_CELLS := demo_npair demo_ppair demo_nmirror
 # cells whose wiring is sized for current, and passive ones
-MOS_CELLS := pair bias_mirror load_mirror
+MOS_CELLS := pair bias_mirror load_mirror $(DEMO_CELLS)
 PASSIVE_CELLS := cdac6 miller_cap rnull
 CELLS := $(MOS_CELLS) $(PASSIVE_CELLS)
 # blocks of those cells, placed and wired
 BLOCKS := opamp
 BUILD := build
 
-.PHONY: all cells build-views views netlists currents sweeps aware sim-aware mc sizing doc pex check test signoff check-cells check-current check-load clean
+.PHONY: all install cells build-views views netlists currents sweeps aware sim-aware mc sizing doc pex check test signoff check-cells check-current check-load clean
 
 all: cells build-views
 
@@ -17,7 +19,13 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --disable-pip-version-check \
 	    $$($(PYTHON) -c 'import tomllib; print(" ".join(tomllib.load(open("pyproject.toml", "rb"))["project"]["dependencies"]))')
+	$(MAKE) --no-print-directory install
 	touch $@
+
+# the package itself, as a path file in the venv that points at this tree, so that
+# import vibrant_tiles works from any folder; pip's editable install would need wheel
+install:
+	$(PY) -c 'import pathlib, site; pathlib.Path(site.getsitepackages()[0], "vibrant_tiles.pth").write_text("$(CURDIR)\n")'
 
 cells: $(VENV)/installed
 	$(PY) -m cells $(BUILD) $(CELLS) $(BLOCKS)

@@ -1,6 +1,8 @@
 import importlib
 import sys
 
+from cells import demos
+
 
 def main(argv):
     """python -m cells [--netlists] BUILD_DIR CELL ..."""
@@ -9,6 +11,12 @@ def main(argv):
         argv = argv[1:]
     build_dir, names = argv[0], argv[1:]
     for name in names:
+        if name in demos.DEMOS:
+            if netlists:
+                demos.netlist(name, build_dir)
+            else:
+                demos.build(name, build_dir)
+            continue
         module = importlib.import_module(f"cells.{name}")
         if netlists:
             module.netlist(build_dir)

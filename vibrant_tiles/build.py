@@ -2,7 +2,7 @@ import json
 from pathlib import Path
 
 from . import electromigration, netlister, router
-from .devices import DUMMY_NAME, GATE_PAD_M1, HEAD_LICON, LI_PAD, MosRow, Drawing, draw_mos_row, strip_width
+from .devices import DUMMY_NAME, GATE_PAD_M1, HEAD_LICON, HEAD_TOP, LI_PAD, MosRow, Drawing, draw_mos_row, strip_width
 from .ring import WIDTH as RING_WIDTH, draw_ring
 from .tech import RULES, kit, snap
 from .tiler import strip_nets, tile, write_grid
@@ -10,6 +10,12 @@ from .tiler import strip_nets, tile, write_grid
 ROW_GAP = 0.5          # diff to diff between rows that face away from each other
 # diff to ring tap: a dummy's poly contact must clear the ring's psdm-covered tap
 RING_GAP = snap(HEAD_LICON + RULES["licon.1"] + RULES["licon.9"] + RULES["psd.5a"])
+# diff to diff between two dummy rows whose heads face the same way: the inner
+# row's poly contacts must clear the outer row's diffusion (licon.14) and, in a
+# pfet, its p+ diffusion (licon.9 + psd.5a), and its heads the outer row's
+# gate endcaps (poly.2)
+DUMMY_GAP = max(snap(HEAD_LICON + RULES["licon.1"] + max(RULES["licon.14"], RULES["licon.9"] + RULES["psd.5a"])),
+                snap(HEAD_TOP + RULES["poly.8"] + RULES["poly.2"]))
 # diff edge to the first track: the gate's met1 pad, then met1 spacing
 TRACK_CLEAR = snap(HEAD_LICON + RULES["licon.1"] / 2 + GATE_PAD_M1[1] / 2 + RULES["m1.2"])
 CHANNEL_TAIL = 0.3     # last track to the next row's diff
@@ -33,7 +39,8 @@ def wiring(primitive, tiling):
     devices = primitive.devices
     supply = primitive.supply
     letters = {row: [unit.letter for unit in tiling.row(row)] for row in range(tiling.rows)}
-    strips = {row: strip_nets(letters[row], devices, supply) for row in letters}
+    strips = {row: strip_nets(letters[row], devices, supply, f"primitive {primitive.name}", row)
+              for row in letters}
     instances = {}
     counters = {}
     junction = strip_junction(primitive, tiling.cols)
@@ -164,6 +171,9 @@ def mos_primitive(primitive, build_dir, currents, buses=None, order=(), exits=()
         y = rows[row].y1
         if face == "up":
             y += channel_height[row]
+        elif row > 0 and (face == "ring_up" or faces[row - 1] == "ring_down"):
+            # dummy rows on one edge all face the ring, each into the next
+            y += max(ROW_GAP, DUMMY_GAP)
         elif row > 0:
             y += ROW_GAP
     top = rows[0]

@@ -191,12 +191,19 @@ def draw_mos_row(drawing, row, names, group, metal=True, row_index=0):
         x = row.gate_x(index)
         properties = {NAME_KEY: name, GROUP_KEY: group}
         drawing.box("poly", x - row.l / 2, row.y0, x + row.l / 2, row.y1, properties)
+        # a head wider than the gate starts poly.4 clear of the diffusion, on
+        # a neck as wide as the gate, so that the gate is drawn at its L
+        neck = RULES["poly.4"] if head_w > row.l else 0.0
         if row.heads == "up":
             drawing.box("poly", x - row.l / 2, row.y0 - endcap, x + row.l / 2, row.y0)
-            drawing.box("poly", x - head_w / 2, row.y1, x + head_w / 2, row.head_extent())
+            if neck:
+                drawing.box("poly", x - row.l / 2, row.y1, x + row.l / 2, row.y1 + neck)
+            drawing.box("poly", x - head_w / 2, row.y1 + neck, x + head_w / 2, row.head_extent())
         else:
             drawing.box("poly", x - row.l / 2, row.y1, x + row.l / 2, row.y1 + endcap)
-            drawing.box("poly", x - head_w / 2, row.head_extent(), x + head_w / 2, row.y0)
+            if neck:
+                drawing.box("poly", x - row.l / 2, row.y0 - neck, x + row.l / 2, row.y0)
+            drawing.box("poly", x - head_w / 2, row.head_extent(), x + head_w / 2, row.y0 - neck)
         head = Contacts()
         head.cuts.append(cut_group(drawing, "licon", size, [x], [head_y]))
         enclosure = RULES["npc.enc"]

@@ -1,9 +1,26 @@
+import math
+import re
 from dataclasses import dataclass, field
 
 from . import tech
 
 TERMINALS = {"nfet_01v8": {"d", "g", "s"}, "pfet_01v8": {"d", "g", "s"}, "cap_mim_m3_1": {"top", "bottom"},
              "res_high_po_0p35": {"r0", "r1"}}
+# the ring whose tap suits each transistor: an nfet sits in the p substrate, a
+# pfet in the nwell that an ntap ring draws over everything that it encloses
+MOS_RINGS = {"nfet_01v8": "ptap", "pfet_01v8": "ntap"}
+# the shortest and longest L and finger width, in um, that the kit draws and
+# models for each transistor: L from poly.1a and W from difftap.2, and the
+# bins of the kit's binned ngspice models (sky130_fd_pr__nfet_01v8__tt.pm3.spice
+# and its pfet twin), which cover L 0.15 to 100 um and W 0.36 (nfet) and
+# 0.42 um (pfet) to 100 um without a hole
+MOS_SIZES = {
+    "nfet_01v8": {"l": (0.15, 100.0), "w": (0.42, 100.0)},
+    "pfet_01v8": {"l": (0.15, 100.0), "w": (0.42, 100.0)},
+}
+MOS_RULES = {"l": "poly.1a and the kit's model bins", "w": "difftap.2 and the kit's model bins"}
+# the narrowest MIM unit that the kit draws (capm.1)
+MIM_MINIMUM = 1.0
 # body width that each fixed-width resistor device is drawn and modelled at
 RESISTORS = {"res_high_po_0p35": 0.35}
 # Magic takes this much of the marked body into the head at each end, and what
@@ -11,12 +28,28 @@ RESISTORS = {"res_high_po_0p35": 0.35}
 HEAD_OVERLAP = 0.08
 RING_TYPES = ("ptap", "ntap")
 DUMMY = "D"
+# the base name of the netlist's dummy instances (DUM_1, DUM_2 and so on)
+DUMMY_BASE = "DUM"
+# a name that SPICE, GDS and xschem all take as it is written
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 
 class DefinitionError(ValueError):
     def __init__(self, owner, field_name, message):
         super().__init__(f"{owner}: {field_name}: {message}")
         self.field = field_name
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def is_count(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def on_grid(value):
+    return abs(tech.snap(value) - value) <= 1e-9
 
 
 @dataclass(frozen=True)
@@ -44,21 +77,54 @@ class Primitive:
     kit: str = "sky130A"
 
     def __post_init__(self):
+        self._check_types()
         tech.kit(self.kit)
         self._check()
 
     def _fail(self, field_name, message):
         raise DefinitionError(f"primitive {self.name}", field_name, message)
 
+    def _check_types(self):
+        """Fields of the wrong type are refused here, before any of them is used."""
+        if not isinstance(self.name, str) or not IDENTIFIER.fullmatch(self.name):
+            self._fail("name", f"{self.name!r} is not a SPICE identifier (a letter or _, then letters, digits or _), "
+                               f"which the netlist's .subckt line and the GDS cell name need")
+        for name in ("device", "pattern", "ring", "kit"):
+            if not isinstance(getattr(self, name), str):
+                self._fail(name, f"must be a string, not {getattr(self, name)!r}")
+        for name in ("w", "l"):
+            value = getattr(self, name)
+            if not is_number(value):
+                self._fail(name, f"must be a finite number of um, not {value!r}")
+        for name in ("fingers", "dummies"):
+            value = getattr(self, name)
+            if not is_count(value):
+                self._fail(name, f"must be a whole number, not {value!r}")
+        if not isinstance(self.devices, dict) or not self.devices:
+            self._fail("devices", f"must be a dict of pattern letters to Device, not {self.devices!r}")
+        for letter, device in self.devices.items():
+            if not isinstance(letter, str) or len(letter) != 1 or letter == "/":
+                self._fail("devices", f"key {letter!r} is not one pattern letter")
+            if not isinstance(device, Device):
+                self._fail("devices", f"letter {letter} holds {device!r}, not a Device")
+            if not isinstance(device.name, str) or not IDENTIFIER.fullmatch(device.name):
+                self._fail("devices", f"device name {device.name!r} ({letter}) is not a SPICE identifier")
+            if not isinstance(device.nets, dict):
+                self._fail("devices", f"device {device.name} holds nets {device.nets!r}, not a dict")
+            for terminal, net in device.nets.items():
+                if not isinstance(net, str) or not IDENTIFIER.fullmatch(net):
+                    self._fail("devices", f"device {device.name}: net {net!r} on {terminal} is not a SPICE identifier")
+
     def _check(self):
         if self.device not in tech.MODELS:
             self._fail("device", f"unknown device {self.device!r}, known devices are {', '.join(tech.MODELS)}")
         if self.ring not in RING_TYPES:
             self._fail("ring", f"unknown ring type {self.ring!r}, use ptap or ntap")
-        if not isinstance(self.dummies, int) or self.dummies < 0:
-            self._fail("dummies", f"dummy count must be a whole number of zero or more, not {self.dummies!r}")
-        if not isinstance(self.fingers, int) or self.fingers < 1:
-            self._fail("fingers", f"finger count must be a whole number of one or more, not {self.fingers!r}")
+        if self.dummies < 1:
+            self._fail("dummies", f"dummy count must be one or more, not {self.dummies}: the dummies on each edge "
+                                  f"carry the array's outer strips and heads to the ring")
+        if self.fingers < 1:
+            self._fail("fingers", f"finger count must be one or more, not {self.fingers}")
         for name, value in (("w", self.w), ("l", self.l)):
             if not value > 0:
                 self._fail(name, f"must be positive, not {value!r}")
@@ -74,6 +140,15 @@ class Primitive:
         for letter in sorted(letters - {DUMMY}):
             if letter not in self.devices:
                 self._fail("pattern", f"letter {letter!r} has no device")
+        seen = {}
+        for letter, device in self.devices.items():
+            key = device.name.lower()
+            if key == DUMMY_BASE.lower():
+                self._fail("devices", f"device name {device.name} ({letter}) is the dummies' own")
+            if key in seen:
+                self._fail("devices", f"letters {seen[key]} and {letter} both name device {device.name}; "
+                                      f"SPICE names ignore case, and each letter needs a name of its own")
+            seen[key] = letter
         for letter, device in self.devices.items():
             count = "".join(rows).count(letter)
             if count == 0:
@@ -86,14 +161,54 @@ class Primitive:
                 missing = terminals - set(device.nets)
                 if missing:
                     self._fail("devices", f"device {device.name} lacks nets for {', '.join(sorted(missing))}")
+                extra = set(device.nets) - terminals
+                if extra:
+                    self._fail("devices", f"device {device.name} has no terminal {', '.join(sorted(extra))}")
         if self.device in RESISTORS:
             self._check_resistor(rows)
+        elif self.device in MOS_RINGS:
+            self._check_mos()
+        else:
+            self._check_mim()
+
+    def _check_mos(self):
+        ring = MOS_RINGS[self.device]
+        if self.ring != ring:
+            if ring == "ntap":
+                well = "in the nwell that an ntap ring draws"
+            else:
+                well = "in the p substrate, which an ntap ring would cover with nwell"
+            self._fail("ring", f"a {self.device} takes a {ring} ring ({well}), not {self.ring}")
+        sizes = MOS_SIZES[self.device]
+        for name, value, what in (("l", self.l, "L"), ("w", self.w / self.fingers, "finger width W/fingers")):
+            if not on_grid(value):
+                self._fail(name, f"{what} {value:.6g} um is off the {tech.GRID} um grid, and is not rounded")
+            low, high = sizes[name]
+            if not low - 1e-9 <= value <= high + 1e-9:
+                self._fail(name, f"{what} {value:.6g} um is outside {low} to {high} um for {self.device} "
+                                 f"({MOS_RULES[name]})")
+        self._check_sharing()
+
+    def _check_sharing(self):
+        from .tiler import strip_nets, tile
+
+        tiling = tile(self)
+        for row in range(tiling.rows):
+            letters = [unit.letter for unit in tiling.row(row)]
+            strip_nets(letters, self.devices, self.supply, owner=f"primitive {self.name}", row=row)
+
+    def _check_mim(self):
+        for name, value in (("w", self.w), ("l", self.l)):
+            if not on_grid(value):
+                self._fail(name, f"unit side {value!r} um is off the {tech.GRID} um grid, and is not rounded")
+            if value < MIM_MINIMUM - 1e-9:
+                self._fail(name, f"unit side {value!r} um is under the {MIM_MINIMUM} um of capm.1")
 
     def _check_resistor(self, rows):
         width = RESISTORS[self.device]
         if abs(self.w - width) > 1e-9:
             self._fail("w", f"{self.device} has the fixed width {width} um, not {self.w!r}")
-        if abs(tech.snap(self.l) - self.l) > 1e-9:
+        if not on_grid(self.l):
             self._fail("l", f"segment length {self.l!r} um is off the {tech.GRID} um grid")
         shortest = tech.snap(width + 2 * HEAD_OVERLAP)
         if self.l < shortest - 1e-9:

@@ -1,4 +1,5 @@
 import os
+import warnings
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -139,11 +140,24 @@ class Kit:
         return self.root / "libs.tech/combined/sky130.lib.spice"
 
 
+# where the kit is looked for when neither the call nor PDK_ROOT names a root
+DEFAULT_ROOT = "/opt/pdk"
+
+
+class KitWarning(UserWarning):
+    pass
+
+
 def kit(name=None, pdk_root=None):
+    """The kit by name, under pdk_root, else $PDK_ROOT, else DEFAULT_ROOT with a KitWarning that says so."""
     name = name or os.environ.get("PDK", "sky130A")
     if name not in KITS:
         raise KitError(f"kit: unknown kit {name!r}, known kits are {', '.join(KITS)}")
-    root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / name
+    base = pdk_root or os.environ.get("PDK_ROOT")
+    if not base:
+        base = DEFAULT_ROOT
+        warnings.warn(f"kit: PDK_ROOT is not set, so {name} is looked for under {base}", KitWarning, stacklevel=2)
+    root = Path(base) / name
     if not root.is_dir():
         raise KitError(f"kit: {name} is not installed under {root.parent}")
     return Kit(name, root)

@@ -2,7 +2,7 @@ import json
 from dataclasses import dataclass
 from pathlib import Path
 
-from .primitive import DUMMY
+from .primitive import DUMMY, DefinitionError
 
 
 @dataclass(frozen=True)
@@ -60,16 +60,21 @@ def tile(primitive):
     return Tiling(rows, cols, units, edge)
 
 
-class SharingError(ValueError):
-    pass
+class SharingError(DefinitionError):
+    """A row whose neighbouring fingers have no drain or source net in common."""
+
+    def __init__(self, owner, message):
+        super().__init__(owner, "pattern", message)
 
 
-def strip_nets(letters, devices, supply):
+def strip_nets(letters, devices, supply, owner="primitive", row=None):
     """Nets of the contact strips of one row of gates on shared diffusion.
 
     A strip between two gates must carry a drain or source net of both. A
     dummy takes its active neighbour's net on the strip they share, and the
-    ring's supply everywhere else. Returns len(letters) + 1 nets.
+    ring's supply everywhere else. Returns len(letters) + 1 nets. A row that
+    cannot share its diffusion raises SharingError, which names the two
+    fingers and the nets that each could put on the strip between them.
     """
     count = len(letters)
     active = [index for index, letter in enumerate(letters) if letter != DUMMY]
@@ -77,6 +82,23 @@ def strip_nets(letters, devices, supply):
     for index in active:
         device = devices[letters[index]]
         choices[index] = [(device.net("d"), device.net("s")), (device.net("s"), device.net("d"))]
+
+    # nets that the strip right of each active finger can carry, left to right
+    reachable = None
+    for position, index in enumerate(active):
+        previous = active[position - 1] if position else None
+        if previous is None or previous != index - 1:
+            reachable = {right for _, right in choices[index]}
+            continue
+        offered = reachable
+        reachable = {right for left, right in choices[index] if left in offered}
+        if not reachable:
+            where = f"row {row} ({''.join(letters)})" if row is not None else f"row {''.join(letters)}"
+            left_device, device = devices[letters[previous]], devices[letters[index]]
+            raise SharingError(owner, f"{where} cannot share its diffusion: no net fits the strip between "
+                                      f"{left_device.name} (column {previous}), which can put "
+                                      f"{' or '.join(sorted(offered))} on it, and {device.name} (column {index}), "
+                                      f"whose drain and source are {device.net('d')} and {device.net('s')}")
 
     def solve(position, left_net):
         if position == len(active):
@@ -93,7 +115,7 @@ def strip_nets(letters, devices, supply):
 
     solution = solve(0, None)
     if solution is None:
-        raise SharingError(f"row {''.join(letters)} cannot share its diffusion")
+        raise SharingError(owner, f"row {''.join(letters)} cannot share its diffusion")
     nets = [supply] * (count + 1)
     for index, (left, right) in zip(active, solution):
         nets[index] = left
