@@ -11,7 +11,7 @@ CELLS := $(MOS_CELLS) $(PASSIVE_CELLS)
 BLOCKS := opamp
 BUILD := build
 
-.PHONY: all install cells build-views views netlists currents sweeps aware sim-aware mc sizing doc pex check test signoff check-cells check-current check-load clean
+.PHONY: all install cells build-views views netlists currents sweeps aware sim-aware mc sizing doc pex check test signoff check-cells check-current check-load example clean
 
 all: cells build-views
 
@@ -107,7 +107,12 @@ pex: build-views
 signoff: pex
 	signoff run signoff/opamp.toml
 
-check: test check-cells check-current check-load signoff
+# a user's own primitive, a 1:4 pfet mirror, from its definition to signoff run
+example: $(VENV)/installed
+	$(PY) examples/pmos_mirror.py $(BUILD)/examples
+	signoff run -D example_build=$(BUILD)/examples examples/pmos_mirror.toml
+
+check: test check-cells check-current check-load signoff example
 
 clean:
 	rm -rf $(BUILD)

@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from vibrant_tiles import operating
+from vibrant_tiles.build import load_currents
 from vibrant_tiles.operating import Corner, OperatingError, device_total
 
 ROOT = Path(__file__).parent.parent
@@ -393,3 +394,121 @@ def test_load_mirror_copies_the_diode(mirror_points):
     assert within(diode, -50e-6, 0.01)
     assert within(device_total(terminals, "M4"), diode, 0.05)
     assert within(device_total(terminals, "M11"), 8 * diode, 0.05)
+
+
+# design currents of any cell
+
+CORNER_NGSPICE = """#!{python}
+import os, sys
+with open(sys.argv[-1]) as deck:
+    corner = deck.readline().rsplit(",", 1)[1].strip()
+with open(os.path.join(os.environ["FAKE_OUTPUTS"], corner + ".txt")) as handle:
+    sys.stdout.write(handle.read())
+"""
+
+# two corners at 125 C with the larger current on a different finger in each
+HOT_TT = Corner("tt_125", "tt", 125)
+HOT_SS = Corner("ss_125", "ss", 125)
+COLD_FF = Corner("ff_m40", "ff", -40)
+CORNER_CURRENTS = {
+    "tt_125": {"A_1": "3.0e-06", "C_1": "1.0e-06"},
+    "ss_125": {"A_1": "2.0e-06", "C_1": "4.0e-06"},
+    "ff_m40": {"A_1": "7.0e-06", "C_1": "5.0e-07"},
+    "tt_27": {"A_1": "6.0e-06", "C_1": "8.0e-07"},
+}
+
+
+@pytest.fixture
+def corner_ngspice(tmp_path, monkeypatch):
+    """A stand-in ngspice on PATH that prints the probe's currents of the corner in its deck."""
+    folder = tmp_path / "corner_bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text(CORNER_NGSPICE.format(python=sys.executable))
+    program.chmod(0o755)
+    outputs = tmp_path / "corner_outputs"
+    outputs.mkdir()
+    for corner, currents in CORNER_CURRENTS.items():
+        values = {}
+        for finger, current in currents.items():
+            values[(finger, "id")] = current
+            values[(finger, "vds")] = "0.5"
+        (outputs / f"{corner}.txt").write_text(probe_output(values))
+    monkeypatch.setenv("PATH", str(folder))
+    monkeypatch.setenv("FAKE_OUTPUTS", str(outputs))
+
+
+def probe_design(corner_list, work, out=None):
+    return operating.cell_design_currents("probe", netlist("probe"), PROBE_BENCH, corner_list, work, jobs=2, out=out)
+
+
+@pytest.mark.parametrize("order", list(permutations((HOT_TT, HOT_SS, COLD_FF))))
+def test_cell_design_currents_take_the_larger_magnitude_at_each_temperature(tmp_path, corner_ngspice, order):
+    currents = probe_design(list(order), tmp_path / "run")
+    assert currents["A_1:d"] == {125.0: 3e-6, -40.0: 7e-6}
+    assert currents["A_1:s"] == {125.0: 3e-6, -40.0: 7e-6}
+    assert currents["C_1:d"] == {125.0: 4e-6, -40.0: 5e-7}
+    assert currents["C_1:s"] == {125.0: 4e-6, -40.0: 5e-7}
+    assert currents["B_1:d"] == {125.0: 0.0, -40.0: 0.0}
+    assert len(currents) == 15
+    assert {corner.name for corner in order} == {folder.name for folder in (tmp_path / "run").iterdir()}
+
+
+def test_cell_design_currents_read_back_through_load_currents(tmp_path, corner_ngspice):
+    out = tmp_path / "design" / "probe.json"
+    currents = probe_design([HOT_TT, HOT_SS, COLD_FF], tmp_path / "run", out)
+    assert load_currents(out) == currents
+    written = json.loads(out.read_text())
+    assert written["cell"] == "probe"
+    assert written["generated_by"].startswith("vibrant_tiles.operating.cell_design_currents")
+
+
+def test_cell_design_currents_take_corners_from_a_file(tmp_path, corner_ngspice):
+    currents = probe_design(CASES / "two_corners.toml", tmp_path / "run")
+    assert currents["A_1:d"] == {27.0: 6e-6, -40.0: 7e-6}
+
+
+def test_cell_design_currents_without_a_netlist_fail(tmp_path):
+    with pytest.raises(OperatingError, match="no netlist"):
+        operating.cell_design_currents("probe", tmp_path / "probe.spice", PROBE_BENCH, [TT_27], tmp_path / "run")
+
+
+def test_cell_design_currents_without_a_bench_fail(tmp_path):
+    out = tmp_path / "probe.json"
+    with pytest.raises(OperatingError, match="no bench"):
+        operating.cell_design_currents("probe", netlist("probe"), tmp_path / "op_probe.spice", [TT_27],
+                                       tmp_path / "run", out=out)
+    assert not out.exists()
+
+
+def test_cell_design_currents_without_corners_fail(tmp_path):
+    with pytest.raises(OperatingError, match="no corners"):
+        probe_design([], tmp_path / "run")
+
+
+def test_cell_design_currents_from_a_file_without_corners_fail(tmp_path):
+    path = tmp_path / "corners.toml"
+    path.write_text('kind = "analog"\n')
+    with pytest.raises(OperatingError, match="no \\[\\[corner\\]\\]"):
+        probe_design(path, tmp_path / "run")
+
+
+def test_cell_design_currents_from_a_missing_file_fail(tmp_path):
+    with pytest.raises(OperatingError, match="no limits file"):
+        probe_design(tmp_path / "absent.toml", tmp_path / "run")
+
+
+def test_cell_design_currents_with_a_plain_tuple_for_a_corner_fail(tmp_path):
+    with pytest.raises(OperatingError, match="Corner entries"):
+        probe_design([TT_27, ("ss_125", "ss", 125)], tmp_path / "run")
+
+
+@pytest.mark.parametrize("garbled", [None, {"tt_27": TT_27}])
+def test_cell_design_currents_with_no_corner_list_fail(tmp_path, garbled):
+    with pytest.raises(OperatingError, match="list of Corner"):
+        probe_design(garbled, tmp_path / "run")
+
+
+def test_cell_design_currents_with_a_corner_twice_fail(tmp_path):
+    with pytest.raises(OperatingError, match="repeated: tt_27"):
+        probe_design([TT_27, COLD_FF, TT_27], tmp_path / "run")

@@ -293,6 +293,43 @@ def write_design(design, path):
     Path(path).write_text(text)
 
 
+def cell_design_currents(cell, netlist, bench, corner_list, work, jobs=2, out=None):
+    """Design currents of any cell, in the form that build.mos_primitive takes.
+
+    cell is the subcircuit's name in netlist, and bench the operating-point
+    testbench that instantiates it as XDUT. corner_list is a list of Corner
+    or the path of a TOML file with [[corner]] entries. Each corner runs in
+    its own folder under work, at most jobs at a time. The result maps every
+    finger terminal to its largest current magnitude in A at each corner
+    temperature, rounded as the design file holds it. If out is given, the
+    design file is written there, and build.load_currents reads it back to
+    the same values.
+    """
+    if isinstance(corner_list, (str, Path)):
+        corner_list = corners(corner_list)
+    if corner_list is None or isinstance(corner_list, (dict, bytes)):
+        raise OperatingError(f"{cell}: corners must be a list of Corner or a corner file, not {corner_list!r}")
+    corner_list = list(corner_list)
+    strange = [corner for corner in corner_list if not isinstance(corner, Corner)]
+    if strange:
+        raise OperatingError(f"{cell}: corners must be Corner entries, not {strange[0]!r}")
+    names = [corner.name for corner in corner_list]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise OperatingError(f"{cell}: corner names repeated: {', '.join(repeated)}")
+
+    result = run(cell, netlist, bench, corner_list, work, jobs)
+    design = design_currents(result)
+    # the file names this call as its generator, not make currents
+    design["generated_by"] = (f"vibrant_tiles.operating.cell_design_currents from {Path(netlist).name} "
+                              f"and {Path(bench).name} at {', '.join(names)}")
+    if out is not None:
+        Path(out).parent.mkdir(parents=True, exist_ok=True)
+        write_design(design, out)
+    return {terminal: {float(temp): amps for temp, amps in values.items()}
+            for terminal, values in design["terminals"].items()}
+
+
 def write(result, out):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)

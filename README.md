@@ -6,7 +6,7 @@ vibrant-tiles is a Python library of analog layout primitives for the SKY130 pro
 
 On a fresh machine two commands do the whole set-up:
 
-    make          # installs the Python dependencies into .venv, then builds every cell under build/
+    make          # installs the Python dependencies and the package into .venv, then builds every cell under build/
     make check    # pytest, then signoff run signoff/opamp.toml
 
 `make check` is the test command that CI runs (through `.ci/run`). Everything generated goes under `build/` and is not committed.
@@ -15,7 +15,7 @@ On a fresh machine two commands do the whole set-up:
 |---|---|
 | `make` | venv, then every cell's GDS, netlist, placement grid and routing record, and its views |
 | `make views` | the views, copied into the committed folders `netlist/`, `views/`, `lef/` and `symbols/`; run it after any change to a cell and commit the result, because `signoff` compares each committed view with the one just built |
-| `make check` | `make test`, `make check-cells`, `make check-current`, `make check-load` and `make signoff` |
+| `make check` | `make test`, `make check-cells`, `make check-current`, `make check-load`, `make signoff` and `make example` |
 | `make test` | pytest |
 | `make check-cells` | the own geometric checks (centroid, dummies, ring) on every built cell and on the op-amp |
 | `make check-current` | fresh operating points of every cell at all 15 corners, then the current-density check |
@@ -29,6 +29,8 @@ On a fresh machine two commands do the whole set-up:
 | `make sim-aware` | `loop`, `step` and `dc` at every corner on the plain and on the parasitic-aware netlist, under `build/sim/` |
 | `make mc` | the `dc` bench over `RUNS` fixed-seed mismatch samples (200 by default) at tt_27, ss_m40 and fs_125, under `build/mc/`; `SCHEMATIC=build/aware/opamp.spice` runs it on the parasitic-aware netlist |
 | `make sizing` | the sizing module's report, committed as `doc/sizing.txt` |
+| `make example` | the example primitive of `examples/pmos_mirror.py` under `build/examples`, then `signoff run examples/pmos_mirror.toml` |
+| `make install` | a path file in the venv that points at this tree, so that `import vibrant_tiles` works from any folder with `.venv/bin/python`; `make` runs it when it makes the venv |
 
 The design runs outside CI take `JOBS` (2 by default) for the simulations that run at once. The design currents are generated files. Each holds, for every terminal of every finger, the largest current at each corner temperature over the five process corners, taken from the operating-point benches in `benches/`.
 
@@ -40,7 +42,7 @@ The design runs outside CI take `JOBS` (2 by default) for the simulations that r
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification's rows and the planted faults |
 | make, patch, git | the build and the fault runs |
 
-The sky130A kit must lie in `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists what is not built or not met yet, one row each with its reason.
+The sky130A kit must lie in `$PDK_ROOT`. Where `PDK_ROOT` is not set, the library looks under `/opt/pdk` and says so with a `KitWarning`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists what is not built or not met yet, one row each with its reason.
 
 ## Cells
 
@@ -54,7 +56,71 @@ The sky130A kit must lie in `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
 | `rnull` | nulling resistor, two res_high_po_0p35 segments of 0.35 x 1.04 um in parallel (1.0 kOhm at tt and 27 C), a dummy segment at each side, ptap ring | RA RB VSS |
 | `opamp` | two-stage Miller op-amp laid out from the cells above, 10,840 um2 | VDD VSS INP INN OUT IBIAS |
 
+Three demonstration cells in `cells/demos.py` hold definitions that the generators once drew wrong, and are built, checked and judged by `signoff run` beside the cells above. None is used by the op-amp.
+
+| cell | definition | ports |
+|---|---|---|
+| `demo_npair` | nfet_01v8 pair, 4/0.15 um per side in 1 um fingers, `ABBA/BAAB`, two dummy rows and columns on each edge, ptap ring | D1 D2 G1 G2 S VSS |
+| `demo_ppair` | pfet_01v8 pair, 8/0.2 um per side in 2 um fingers, `ABBA/BAAB`, three dummy rows and columns on each edge, ntap ring in the nwell | D1 D2 G1 G2 S VDD |
+| `demo_nmirror` | nfet_01v8 1:2 mirror, MA 6/0.25 um and MB 2 x 6/0.25 um in 1 um fingers, `BBAABB` in three rows, two dummy rows and columns on each edge, ptap ring | IREF OUT VSS |
+
+A gate shorter than 0.27 um is narrower than its poly contact head, so the head starts poly.4 (0.075 um) clear of the diffusion on a neck of the gate's width. Dummy rows on one edge all face the ring, each into the next, so they stand 0.825 um apart (diffusion to diffusion) for licon.14, licon.9 with psd.5a, and poly.2 to the next row's gate ends.
+
 Each view is generated from the built GDS and netlist: a pin list (`views/`), a LEF abstract with every pin on its own metal and all other metal, li1 to met4, as obstruction (`lef/`), and an xschem symbol (`symbols/`) that opens with the kit's xschemrc. A testbench that places a symbol includes the cell's netlist from `netlist/` itself.
+
+## Own primitives
+
+A primitive of one's own is built through the same calls as the library's cells. `examples/pmos_mirror.py` builds one that no cell uses, a 1:4 pfet_01v8 current mirror in its ntap ring, and `make example` builds it under `build/examples` and judges it with `signoff run examples/pmos_mirror.toml`. `make check` runs `make example` too.
+
+A cell is defined as a `Primitive` (`vibrant_tiles.primitive`). For a transistor its fields are:
+
+| field | meaning |
+|---|---|
+| `name` | the cell's name in the netlist's `.subckt` and in the GDS, a SPICE identifier |
+| `device` | `nfet_01v8`, `pfet_01v8`, `cap_mim_m3_1` or `res_high_po_0p35` |
+| `w` | total width in um of one device of multiplier 1, split evenly over `fingers` gates, so the finger width is `w / fingers` |
+| `l` | gate length in um |
+| `fingers` | gates of a device of multiplier 1 |
+| `pattern` | rows separated by `/`, one letter per gate, with `D` reserved for dummies. A letter that appears k x `fingers` times is a device of multiplier k |
+| `devices` | each pattern letter's `Device(name, {"d": net, "g": net, "s": net})` |
+| `dummies` | dummy rows and columns on each edge, one or more (default 1) |
+| `ring` | `ptap` for an nfet, `ntap` for a pfet, which draws the nwell |
+| `kit` | `sky130A` (default) |
+
+A definition that cannot be drawn as stated is refused with a `DefinitionError` that names the primitive and the field. It is refused for an L or a finger width off the 5 nm grid or outside the kit's range (L 0.15 to 100 um and finger width 0.42 to 100 um for nfet_01v8 and pfet_01v8, from poly.1a, difftap.2 and the bins of the kit's binned models), a ring whose tap does not suit the device, two letters with one device name, a cell, device or net name that is not a SPICE identifier, a field of the wrong type (`w="12"`), zero dummies, and a row in which two neighbouring fingers have no drain or source net in common (a `SharingError`, which names both fingers and their nets). The last rule refuses a lone finger of MA between two of MB, which is why the example's pattern is `ABBBB/BBBBA` and not `BBABB/BBABB`.
+
+The example makes these calls in this order, each writing under the build folder that it is given:
+
+| step | call | writes |
+|---|---|---|
+| netlist | `build.write_netlist(primitive, build_dir)` | `netlist/NAME.spice`, from the definition alone |
+| design currents | `operating.cell_design_currents(NAME, netlist, bench, corners, work, jobs=2, out=None)` | one ngspice run per corner under `work`, and the design file at `out` |
+| layout | `build.mos_primitive(primitive, build_dir, currents, buses, order, exits)` | `gds/NAME.gds` with its routing record and placement grid |
+| views | `views.write_views(NAME, build_dir)`, or `python -m vibrant_tiles.views BUILD NAME` | `views/NAME.pins`, `lef/NAME.lef` and `symbols/NAME.sym` |
+
+The netlist's ports are the signal nets in sorted order, then the ring's supply. The operating-point testbench places the cell as `XDUT` with those ports and holds its sources (the example's, `examples/op_pmos_mirror.spice`, sinks 10 uA from IREF and holds OUT at 0.9 V with VDD at 1.8 V). `cell_design_currents` adds the kit's models and the temperature of each corner, given as a list of `Corner(name, process, temp)` or as a TOML file with `[[corner]]` entries. It returns each finger terminal's largest current in A at each corner temperature, which `mos_primitive` sizes tracks and vias for, and `build.load_currents` reads the file at `out` back to the same values. `buses` lists the nets whose bus stands on each side, and each exit `(net, side, end)` carries a bus on met2 to the top or bottom edge, where the port is labelled. The ring's supply is labelled on the ring.
+
+```python
+from vibrant_tiles.build import mos_primitive, write_netlist
+from vibrant_tiles.operating import Corner, cell_design_currents
+from vibrant_tiles.primitive import Device, Primitive
+from vibrant_tiles.views import write_views
+
+mirror = Primitive(name="pmos_mirror", device="pfet_01v8", w=4, l=1, fingers=2, pattern="ABBBB/BBBBA",
+                   devices={"A": Device("MA", {"d": "IREF", "g": "IREF", "s": "VDD"}),
+                            "B": Device("MB", {"d": "OUT", "g": "IREF", "s": "VDD"})},
+                   dummies=1, ring="ntap")
+write_netlist(mirror, "build/examples")
+currents = cell_design_currents("pmos_mirror", "build/examples/netlist/pmos_mirror.spice",
+                                "examples/op_pmos_mirror.spice",
+                                [Corner("tt_27", "tt", 27), Corner("ss_125", "ss", 125), Corner("ff_m40", "ff", -40)],
+                                "build/examples/op", out="build/examples/currents/pmos_mirror.json")
+mos_primitive(mirror, "build/examples", currents, {"left": ["IREF"], "right": ["OUT"]},
+              exits=(("IREF", "left", "bottom"), ("OUT", "right", "top")))
+write_views("pmos_mirror", "build/examples")
+```
+
+`examples/pmos_mirror.toml` is the example's sign-off configuration, of kind `analog` for the kit `sky130`. It names the same three corners, takes the layout, schematic and LEF from `$example_build` (`build/examples` unless `-D example_build=` gives another folder), and lists the cell's ports in the netlist's order. `signoff run` refuses an analog configuration without a `[[spec]]` row, so the example holds the mirror's ratio, the output current over the 10 uA reference with OUT at 0.9 V, to 3.9 to 4.1 on the extracted netlist (`examples/ratio_pmos_mirror.spice`). The run judges DRC, LVS, extraction, LEF and that row, and its last line must be `SIGNOFF PASS`.
 
 ## Current density
 
