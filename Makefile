@@ -11,7 +11,7 @@ CELLS := $(MOS_CELLS) $(PASSIVE_CELLS)
 BLOCKS := opamp
 BUILD := build
 
-.PHONY: all install cells build-views views netlists currents sweeps aware sim-aware mc sizing doc pex check test signoff check-cells check-current check-load example clean
+.PHONY: all install cells build-views views netlists currents sweeps aware sim-aware mc sizing doc binned crossings pex check test signoff check-cells check-current check-load example clean
 
 all: cells build-views
 
@@ -89,6 +89,27 @@ sizing: netlists
 # the op-amp's layout as a picture in the kit's colours, committed as doc/opamp.png
 doc: cells
 	$(PY) doc/picture.py $(BUILD)/gds/opamp.gds doc/opamp.png
+
+# loop and step on the extracted op-amp under the continuous models and again under the
+# kit's binned library, at the six passive crossings and the worst corners of gain and GBW
+# (the phase margin's and settling's are among the crossings), reported in doc/binned.md
+BINNED_CORNERS := ff_m40_rc_high,ff_m40_rc_low,ss_125_rc_high,ss_125_rc_low,sf_125_rc_high,sf_125_rc_low,sf_m40,fs_m40
+binned: pex
+	signoff sim signoff/opamp.toml loop step --corner $(BINNED_CORNERS) --samples 0 -j $(JOBS) --out $(BUILD)/binned/signoff
+	$(PY) -m vibrant_tiles.binned $(BUILD)/binned/signoff/spec $(BUILD)/binned/runs --jobs $(JOBS) \
+	    --run "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with uncommitted changes')" \
+	    --report doc/binned.md
+
+# loop, step and dc once at the crossings that the sign-off's corners leave out, and the
+# extracted cdac6 at every corner with res and cap high or low, reported in doc/crossings.md
+CROSSINGS := ss_m40_rc_high,ss_m40_rc_low,ff_125_rc_high,ff_125_rc_low,sf_m40_rc_high,sf_m40_rc_low,fs_m40_rc_high,fs_m40_rc_low,fs_125_rc_high,fs_125_rc_low
+RC_CORNERS := ff_m40_rc_high,ff_m40_rc_low,ss_125_rc_high,ss_125_rc_low,sf_125_rc_high,sf_125_rc_low
+crossings: pex
+	signoff sim signoff/crossings.toml loop step dc --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(BUILD)/crossings/benches
+	signoff sim signoff/crossings.toml load --corner $(CROSSINGS),$(RC_CORNERS) --samples 0 -j $(JOBS) --out $(BUILD)/crossings/load
+	$(PY) -m vibrant_tiles.crossings $(BUILD)/crossings/benches/spec $(BUILD)/crossings/load/spec \
+	    --run "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with uncommitted changes')" \
+	    --report doc/crossings.md
 
 # offset over RUNS fixed-seed samples at three corners, for make mc SCHEMATIC=build/aware/opamp.spice too
 mc: build-views

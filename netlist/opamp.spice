@@ -456,10 +456,14 @@ XDUM_20 VSS VSS sky130_fd_pr__cap_mim_m3_1 W=3.7 L=12.1
 .ends miller_cap
 * rnull, written by vibrant_tiles.netlister
 .subckt rnull RA RB VSS
-XDUM_1 VSS VSS VSS sky130_fd_pr__res_high_po_0p35 L=1.04
-XR_1 RA RB VSS sky130_fd_pr__res_high_po_0p35 L=1.04
-XR_2 RA RB VSS sky130_fd_pr__res_high_po_0p35 L=1.04
-XDUM_2 VSS VSS VSS sky130_fd_pr__res_high_po_0p35 L=1.04
+XDUM_1 VSS VSS VSS sky130_fd_pr__res_high_po_0p35 L=4
+XR_1 RA RB VSS sky130_fd_pr__res_high_po_0p35 L=4
+XR_2 RA RB VSS sky130_fd_pr__res_high_po_0p35 L=4
+XR_3 RA RB VSS sky130_fd_pr__res_high_po_0p35 L=4
+XR_4 RA RB VSS sky130_fd_pr__res_high_po_0p35 L=4
+XR_5 RA RB VSS sky130_fd_pr__res_high_po_0p35 L=4
+XR_6 RA RB VSS sky130_fd_pr__res_high_po_0p35 L=4
+XDUM_2 VSS VSS VSS sky130_fd_pr__res_high_po_0p35 L=4
 .ends rnull
 .subckt opamp VDD VSS INP INN OUT IBIAS
 Xpair N1 N2 INN INP TAIL VSS pair

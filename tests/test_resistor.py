@@ -86,16 +86,17 @@ def test_netlist_holds_every_segment_and_dummy_in_series(built):
 
 def test_rnull_netlist(built):
     found = instances(built / "netlist" / "rnull.spice")
-    # two legs of one segment, in parallel
-    assert found["XR_1"] == (["RA", "RB", "VSS"], MODEL, {"L": "1.04"})
-    assert found["XR_2"] == (["RA", "RB", "VSS"], MODEL, {"L": "1.04"})
-    assert sorted(found) == ["XDUM_1", "XDUM_2", "XR_1", "XR_2"]
+    # six segments in parallel
+    legs = [f"XR_{index}" for index in range(1, 7)]
+    for leg in legs:
+        assert found[leg] == (["RA", "RB", "VSS"], MODEL, {"L": "4"})
+    assert sorted(found) == sorted(["XDUM_1", "XDUM_2"] + legs)
     # the kit's 0p35 subcircuit has its width in the name and takes no w or m
     assert rnull.RNULL.w == 0.35 and MODEL.endswith("_0p35")
     assert all({"w", "m", "mult"}.isdisjoint(key.lower() for key in params) for _, _, params in found.values())
 
 
-@pytest.mark.parametrize("cell, count, edge", [("rnull", 2, 1), ("rfour", 4, 2)])
+@pytest.mark.parametrize("cell, count, edge", [("rnull", 6, 1), ("rfour", 4, 2)])
 def test_bodies_carry_their_properties(built, cell, count, edge):
     layout = db.Layout()
     layout.read(str(built / "gds" / f"{cell}.gds"))
@@ -124,10 +125,10 @@ def test_ports_are_labelled_on_met1(built):
 
 def test_grid_sidecar(built):
     entry = json.loads((built / "gds" / "rnull.grid.json").read_text())["primitives"][0]
-    assert (entry["rows"], entry["cols"], entry["dummies"]) == (1, 4, 1)
-    assert len(entry["x"]) == 4 and len(entry["y"]) == 1
+    assert (entry["rows"], entry["cols"], entry["dummies"]) == (1, 8, 1)
+    assert len(entry["x"]) == 8 and len(entry["y"]) == 1
     assert entry["supply"] == "VSS" and entry["ring"] == "ptap"
-    assert entry["devices"] == {"R": "R"} and entry["centroids"] == {"R": [1.5, 0.0]}
+    assert entry["devices"] == {"R": "R"} and entry["centroids"] == {"R": [3.5, 0.0]}
 
 
 @pytest.mark.parametrize("changes, field_name", [
@@ -156,7 +157,7 @@ def test_cell_resistance_against_hand_figure(built, tmp_path):
     measured = measure(deck, tmp_path / "run")
     hand = hand_resistance(rnull.RNULL, fit_sweep(sweep.OUTPUT))
     assert measured == pytest.approx(hand, rel=0.01)
-    assert measured == pytest.approx(1000, rel=0.05)
+    assert measured == pytest.approx(824, rel=0.05)
 
 
 @pytest.mark.parametrize("case", ["op_garbled.txt", "op_missing.txt", "op_zero.txt"])
@@ -280,9 +281,6 @@ def test_body_share_edges():
             segment.length_for_share(share)
 
 
-@pytest.mark.xfail(strict=True, reason="each res_high_po_0p35 segment of rnull (L = 1.04 um) is 51.8% body at tt "
-                                        "and 27 C, against the 80% aimed at, because a segment brings 963 Ohm of "
-                                        "head; 80% needs L of 3.87 um")
 def test_body_dominates_the_heads():
     segment = fit_sweep(sweep.OUTPUT, "tt", 27)
     assert segment.body_share(rnull.RNULL.l) >= BODY_SHARE_AIM

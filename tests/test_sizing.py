@@ -179,9 +179,9 @@ def test_pole_pair_against_the_open_loop_fit(typical, roots):
     assert within(math.sqrt(found.p2_mhz * found.rz_pole_mhz), roots["pair"])
 
 
-@pytest.mark.xfail(strict=True, reason="1/(RZ C1) is 228 MHz against 384 MHz, the pole pair's product over p2 in "
+@pytest.mark.xfail(strict=True, reason="1/(RZ C1) is 277 MHz against 445 MHz, the pole pair's product over p2 in "
                                        "the fits of the open loop at tt_27 and 0.9 V; C1 (0.70 pF) is not small beside C "
-                                       "(1.43 pF) and CL (2.17 pF), and (1/C1 + 1/C + 1/CL)/RZ gives 413 MHz")
+                                       "(1.43 pF) and CL (2.17 pF), and (1/C1 + 1/C + 1/CL)/RZ gives 500 MHz")
 def test_pole_added_by_rz_against_the_open_loop_fit(typical, roots):
     assert within(typical["figures"].rz_pole_mhz, roots["rz_pole"])
 
