@@ -11,7 +11,7 @@ CELLS := $(MOS_CELLS) $(PASSIVE_CELLS)
 BLOCKS := opamp
 BUILD := build
 
-.PHONY: all install cells build-views views netlists currents sweeps aware sim-aware mc sizing doc binned crossings pex check test signoff check-cells check-current check-load example clean
+.PHONY: all install cells build-views views netlists currents sweeps aware sim-aware mc sizing sizing-extracted doc binned crossings pex check test signoff check-cells check-current check-load example clean
 
 all: cells build-views
 
@@ -95,7 +95,9 @@ doc: cells
 # (the phase margin's and settling's are among the crossings), reported in doc/binned.md
 BINNED_CORNERS := ff_m40_rc_high,ff_m40_rc_low,ss_125_rc_high,ss_125_rc_low,sf_125_rc_high,sf_125_rc_low,sf_m40,fs_m40
 binned: pex
-	signoff sim signoff/opamp.toml loop step --corner $(BINNED_CORNERS) --samples 0 -j $(JOBS) --out $(BUILD)/binned/signoff
+	rm -rf $(BUILD)/binned
+	signoff sim signoff/opamp.toml loop step --corner $(BINNED_CORNERS) --samples 0 -j $(JOBS) \
+	    --out $(BUILD)/binned/signoff || test -f $(BUILD)/binned/signoff/spec/table.md
 	$(PY) -m vibrant_tiles.binned $(BUILD)/binned/signoff/spec $(BUILD)/binned/runs --jobs $(JOBS) \
 	    --run "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with uncommitted changes')" \
 	    --report doc/binned.md
@@ -104,12 +106,21 @@ binned: pex
 # extracted cdac6 at every corner with res and cap high or low, reported in doc/crossings.md
 CROSSINGS := ss_m40_rc_high,ss_m40_rc_low,ff_125_rc_high,ff_125_rc_low,sf_m40_rc_high,sf_m40_rc_low,fs_m40_rc_high,fs_m40_rc_low,fs_125_rc_high,fs_125_rc_low
 RC_CORNERS := ff_m40_rc_high,ff_m40_rc_low,ss_125_rc_high,ss_125_rc_low,sf_125_rc_high,sf_125_rc_low
+# signoff sim fails when a row misses, which the report lists, so only a missing table stops it
 crossings: pex
-	signoff sim signoff/crossings.toml loop step dc --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out $(BUILD)/crossings/benches
+	rm -rf $(BUILD)/crossings
+	signoff sim signoff/crossings.toml loop step dc --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
+	    --out $(BUILD)/crossings/benches || test -f $(BUILD)/crossings/benches/spec/table.md
 	signoff sim signoff/crossings.toml load --corner $(CROSSINGS),$(RC_CORNERS) --samples 0 -j $(JOBS) --out $(BUILD)/crossings/load
 	$(PY) -m vibrant_tiles.crossings $(BUILD)/crossings/benches/spec $(BUILD)/crossings/load/spec \
 	    --run "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with uncommitted changes')" \
 	    --report doc/crossings.md
+
+# the sizing module at tt_27 and 0.9 V with the wiring of the op-amp's extraction lumped between its
+# nets, against a fit of the extracted loop's own response
+sizing-extracted: pex
+	signoff sim signoff/opamp.toml loop --corner tt_27 --samples 0 -j 1 --out $(BUILD)/sizing/extracted_loop
+	$(PY) -m vibrant_tiles.extracted_sizing $(BUILD)/sizing/extracted_loop/spec/loop/tt_27
 
 # offset over RUNS fixed-seed samples at three corners, for make mc SCHEMATIC=build/aware/opamp.spice too
 mc: build-views

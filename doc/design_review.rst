@@ -74,7 +74,7 @@ First review
      - The 15 corners never move RZ or CC, and ff at -40 C with res and cap high drops the phase margin to 28.6 degrees.
      - critical
      - The sizing module and the ``loop`` bench are run at the passive extremes at ff_m40, ss_125 and sf_125, and the six crossings stay corners of the sign-off.
-     - the six passive crossings, kept as corners of the sign-off configuration, where every row is judged. At the first sizing the phase margin fell to 51.4 degrees with res and cap low, and RZ, CC, the load and the bias mirror were resized until it held 58.1 degrees. The committed sweep of the kit's res_high_po_0p35 from L = 0.5 um to 40 um (``make sweeps``) fits 963 Ohm of head per segment against 995 Ohm per um of body at 27 C. The head moves by -0.7% at -40 C and +1.6% at 125 C, a quarter of the body's rate, so the head does not move RZ with temperature as the failing case assumed. The resize for margin set RZ to 1.0 kOhm, two segments of 2.0 kOhm in parallel, which are only 52% body (a listed miss).
+     - the six passive crossings, kept as corners of the sign-off configuration, where every row is judged. At the first sizing the phase margin fell to 51.4 degrees with res and cap low, and RZ, CC, the load and the bias mirror were resized until it held 58.1 degrees. The committed sweep of the kit's res_high_po_0p35 from L = 0.5 um to 40 um (``make sweeps``) fits 963 Ohm of head per segment against 995 Ohm per um of body at 27 C. The head moves by -0.7% at -40 C and +1.6% at 125 C, a quarter of the body's rate, so the head does not move RZ with temperature as the failing case assumed. The resize for margin set RZ to 1.0 kOhm, two segments of 2.0 kOhm in parallel, which were only 52% body. Under the kit's binned library the head is far from steady (about 1.6 times higher at -40 C with res high), so RZ is now six segments of 4 um, four fifths body (see "Under the binned models and at the crossings").
      - done on the schematic
    * - L2
      - At cold corners the follower leaves its working range at 0.7 V and 1.1 V, while gain and bandwidth were judged at 0.9 V only.
@@ -118,7 +118,7 @@ Second review
 Binding rows on the schematic and after extraction
 --------------------------------------------------
 
-The third review's cases T1 and T2 led to a resize before the op-amp is laid out. The pair went from 40/0.5 to 80/0.5 per side, for the offset and for the tail's headroom at 0.7 V. The bias mirror went from L = 2 um to 1.25 um at the same W/L, because its gates loaded the bias node so heavily that MB's 20 uA took about 25 ns to restore it after a step, which left a slow tail on the settling and a doublet near 21 MHz in the loop. M12 went from 300 uA to 400 uA with M11 widened to the same current density, CC from 12 to 15 units (1.41 pF), and RZ from 1.15 kOhm to 1.0 kOhm, which the cold crossing with res and cap high (ff_m40) needed once gm1 grew. The load mirror's M3 and M4 now swap outer and inner places between its two rows. The table gives each binding row's worst over the 21 corners and three input levels, with the design aims on the parasitic-aware schematic that leave room for the layout. The old sizes are those of commit f584eaa (its CI run, whose netlists carried no junction areas), and the new ones those of commit fa3f1a6 (``make sim-aware``, and ``make mc RUNS=200 SCHEMATIC=build/aware/opamp.spice`` for the offset). The last column is the RC-extracted op-amp of commit ee86243 in the sign-off run of ``.ci/run`` on a clean clone, with its own 40 fixed-seed offset samples.
+The third review's cases T1 and T2 led to a resize before the op-amp is laid out. The pair went from 40/0.5 to 80/0.5 per side, for the offset and for the tail's headroom at 0.7 V. The bias mirror went from L = 2 um to 1.25 um at the same W/L, because its gates loaded the bias node so heavily that MB's 20 uA took about 25 ns to restore it after a step, which left a slow tail on the settling and a doublet near 21 MHz in the loop. M12 went from 300 uA to 400 uA with M11 widened to the same current density, CC from 12 to 15 units (1.41 pF), and RZ from 1.15 kOhm to 1.0 kOhm, which the cold crossing with res and cap high (ff_m40) needed once gm1 grew. The load mirror's M3 and M4 now swap outer and inner places between its two rows. The table gives each binding row's worst over the 21 corners and three input levels, with the design aims on the parasitic-aware schematic that leave room for the layout. The old sizes are those of commit f584eaa (its CI run, whose netlists carried no junction areas), and the new ones those of commit fa3f1a6 (``make sim-aware``, and ``make mc RUNS=200 SCHEMATIC=build/aware/opamp.spice`` for the offset). The RC extraction column is the op-amp of commit ee86243 in the sign-off run of ``.ci/run`` on a clean clone, with its own 40 fixed-seed offset samples, and the last column the op-amp with the six-segment RZ of "Under the binned models and at the crossings", in ``signoff run --only spec`` on the design of commit 9cba147 and ``make mc RUNS=200`` on its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -130,12 +130,14 @@ The third review's cases T1 and T2 led to a resize before the op-amp is laid out
      - New sizes, parasitic-aware
      - Aim
      - RC extraction
+     - RC extraction, RZ of six segments
    * - dc_gain
      - at least 66 dB
      - 68.0 dB (sf_m40, 1.1 V)
      - 67.6 dB (sf_m40, 1.1 V)
      - 67.6 dB (sf_m40, 1.1 V)
      - 67 dB
+     - 67.1 dB (sf_m40, 1.1 V)
      - 67.1 dB (sf_m40, 1.1 V)
    * - gbw
      - at least 40 MHz
@@ -144,6 +146,7 @@ The third review's cases T1 and T2 led to a resize before the op-amp is laid out
      - 46.2 MHz (fs_m40, 0.7 V)
      - 42 MHz
      - 44.4 MHz (fs_m40, 0.7 V)
+     - 43.1 MHz (fs_m40, 0.7 V)
    * - phase_margin
      - at least 55 degrees
      - 58.1 (ss_125, res and cap low)
@@ -151,6 +154,7 @@ The third review's cases T1 and T2 led to a resize before the op-amp is laid out
      - 60.8 (ss_125, res and cap low)
      - 58 degrees
      - 58.5 (ff_m40, res and cap high, 1.1 V)
+     - 59.7 (ss_125, res and cap low)
    * - settling
      - at most 60 ns
      - 51.1 ns (fs_m40)
@@ -158,6 +162,7 @@ The third review's cases T1 and T2 led to a resize before the op-amp is laid out
      - 43.2 ns (ss_125, res and cap high)
      - 55 ns
      - 44.0 ns (ss_125, res and cap high)
+     - 43.5 ns (ss_125, res and cap high)
    * - supply_current
      - at most 600 uA
      - 427 uA (sf_125)
@@ -165,6 +170,7 @@ The third review's cases T1 and T2 led to a resize before the op-amp is laid out
      - 531 uA (sf_125)
      - 550 uA
      - 532 uA (sf_125, 1.1 V)
+     - 532 uA (sf_125, res and cap low)
    * - offset_sigma
      - at most 2.5 mV
      - 2.07 mV (fs_125, 40 samples)
@@ -172,10 +178,26 @@ The third review's cases T1 and T2 led to a resize before the op-amp is laid out
      - 1.47 mV at 0.9 V, 1.64 mV at 0.7 V and 1.46 mV at 1.1 V (200 samples, worst of tt_27, ss_m40 and fs_125)
      - 1.8 mV
      - 1.57 mV (ff_125, 40 samples)
+     - 1.72 mV (ff_125, 40 samples); 1.54 mV at 0.9 V and 1.72 mV at 0.7 V (200 samples, worst of tt_27, ss_m40 and fs_125)
 
 On the plain schematic of the old sizes with junction areas, the phase margin was 56.4 degrees at ss_125 with res and cap low and the GBW 43.4 MHz at fs_m40 and 0.7 V. The sizing module's offset sigma, with the mirror's share as (gm3/gm1)^2, lies within 3% above each of the nine 200-sample figures (1.55, 1.48 and 1.47 mV from the sizing module against 1.52, 1.44 and 1.43 mV at tt_27, from 0.7 V to 1.1 V), while the board's (gm1/gm3)^2 gives 3.9 mV at tt_27 and 0.9 V.
 
-After extraction the phase margin at ss_125 with res and cap low is 62.5 degrees, above the parasitic-aware schematic's 60.8 degrees, while at ff_m40 with res and cap high and 1.1 V it fell from 66.8 degrees there to 58.5 degrees, the worst of the extraction. The parasitic-aware schematic carried no wire resistance. The same extraction with capacitance only (a copy of the configuration with ``parasitics = "c"``, run by ``signoff sim`` at that corner) gives 67.4 degrees there, so the loss is the wiring's resistance. The ``loop`` bench was run again at that corner on copies of the RC extraction, each with the resistors of one net shorted: that gave back 4.0 degrees on N2, 3.4 degrees on NZ, 1.8 degrees on OUT and 0.5 degrees on INP and INN together, moved TAIL, N1, IBIAS and VSS by 0.12 degrees or less, and lost 1.3 degrees on VDD. NZ's wiring lies in series with RZ, and the res-high crossings are where RZ already weighs most on the phase margin (L1). The extracted resistors from NZ's label to the ends of the two RZ segments are 38 Ohm and 93 Ohm, so the two segments are not wired alike. The rows are met as they stand, 3.5 degrees above the limit; widening N2's and NZ's wiring and wiring both segments alike is the layout's next step, checked again at ss_125 with res and cap low.
+After extraction the phase margin at ss_125 with res and cap low is 62.5 degrees, above the parasitic-aware schematic's 60.8 degrees, while at ff_m40 with res and cap high and 1.1 V it fell from 66.8 degrees there to 58.5 degrees, the worst of the extraction. The parasitic-aware schematic carried no wire resistance. The same extraction with capacitance only (a copy of the configuration with ``parasitics = "c"``, run by ``signoff sim`` at that corner) gives 67.4 degrees there, so the loss is the wiring's resistance. The ``loop`` bench was run again at that corner on copies of the RC extraction, each with the resistors of one net shorted: that gave back 4.0 degrees on N2, 3.4 degrees on NZ, 1.8 degrees on OUT and 0.5 degrees on INP and INN together, moved TAIL, N1, IBIAS and VSS by 0.12 degrees or less, and lost 1.3 degrees on VDD. NZ's wiring lies in series with RZ, and the res-high crossings are where RZ already weighs most on the phase margin (L1). The extracted resistors from NZ's label to the ends of the two RZ segments are 38 Ohm and 93 Ohm, so the two segments are not wired alike. The rows are met as they stand, 3.5 degrees above the limit; widening N2's and NZ's wiring and wiring both segments alike is the layout's next step, checked again at ss_125 with res and cap low. The six-segment RZ of the next section took ff_m40 with res and cap high to 73.7 degrees with the wiring as drawn, and the wiring was not widened.
+
+Under the binned models and at the crossings
+--------------------------------------------
+
+The binned ngspice library of the kit, which xschem loads by default, was run on the extracted op-amp by ``make binned``: each ``loop`` and ``step`` deck that ``signoff sim`` writes is run again by ngspice as written and with the binned library's process and res and cap files in place of the continuous models, and the rerun under the continuous models must print exactly what ``signoff`` printed. Before the change below, at commit 933213b, the binned library gave 30.5 degrees of phase margin at ff_m40 with res and cap high and 1.1 V, against 58.2 degrees with the continuous models, with the loop's crossover at 238 MHz instead of 184 MHz. The sizing module found the cause. At ff_m40 with res and cap high it reads RZ at 1.55 kOhm under the binned library and 1.15 kOhm under the continuous one, with every transconductance within 4%. One res_high_po_0p35 segment of 1.04 um reads 2.98 kOhm against 2.22 kOhm there, because the binned model's head is about 1.6 times higher at -40 C, so the zero fell to about 70 MHz, below the crossover, and lifted the loop gain up to p2 and p3.
+
+With a fixed resistor in place of RZ on copies of the extraction, run at ff_m40 with res and cap high, at ss_125 and sf_125 with res and cap low and at fs_m40, the phase margin held at 58.4 degrees or more under both model sets for RZ from 0.7 to 1.1 kOhm (60.6 degrees or more from 0.8 to 1.0 kOhm), and fell steeply above that at -40 C (47.5 to 50.3 degrees at 1.25 kOhm) and below it at 125 C (51.8 to 53.5 degrees at 0.4 kOhm). A segment of 4 um is four fifths body, and its resistance spans 4.13 to 5.91 kOhm with the continuous models and 4.24 to 6.22 kOhm with the binned ones over the process, passive and temperature extremes, so six of them in parallel stay inside that window under both. ``rnull`` is now six segments of 0.35 x 4 um in parallel, 0.82 kOhm at tt_27, which also meets the 80% body share that the listed miss ``rnull_body_share`` stood for. Five segments of 4 um gave 47.8 degrees at ff_m40 with res and cap high under the binned library.
+
+The report of ``make binned`` is ``doc/binned.md``. After the change the worst phase margin after extraction is 59.7 degrees with the continuous models (ss_125 with res and cap low) and 59.6 degrees with the binned ones (sf_125 with res and cap low), at ff_m40 with res and cap high 73.7 and 66.0 degrees, and no step overshoots by more than 4.7% under either. The GBW at fs_m40 and 0.7 V fell from 44.4 MHz to 43.1 MHz (41.3 MHz binned), because the lower RZ lifts the loop gain less below the crossover. The ``startup`` bench that T4 also asks for under the binned library belongs to the stretch benches and is not built yet.
+
+``make crossings`` ran ``loop``, ``step`` and ``dc`` without mismatch at the ten crossings of ``signoff/crossings.toml`` (res and cap both high and both low at ss, ff, sf and fs at -40 C and 125 C, less the six crossings that the sign-off already runs), and its report is ``doc/crossings.md``. Every row holds there except the GBW at fs_m40 with res and cap high, 39.07 MHz at 0.7 V. At 0.7 V the slow nfet pair at -40 C leaves the tail M0 out of saturation: on the schematic at fs_m40 it carries 37 uA of its 100 uA at 0.7 V and 90 uA at 0.9 V, so the GBW there is a third of that at 0.9 V, and high cap raises CC by its share. Cutting CC to 14 units on a copy of the extraction gave 41.4 MHz there, but 56.9 degrees at ss_125 with res and cap low (56.7 degrees binned at sf_125), so CC stays at 15 units and the crossing stands as the listed miss ``gbw_fs_m40_rc_high``. Widening the tail's headroom at 0.7 V is a change to the input stage. The extracted cdac6 alone reads 1.944 pF with cap high and 1.396 pF with cap low, the same at -40 C and 125 C and at every process, so it stays below the 2 pF load at every corner with res and cap high or low.
+
+``make mc RUNS=200`` on the extraction of the design of commit 9cba147 gives an offset sigma of 1.51, 1.52 and 1.54 mV at 0.9 V (tt_27, ss_m40 and fs_125), 1.60, 1.72 and 1.62 mV at 0.7 V and 1.50, 1.51 and 1.53 mV at 1.1 V, so 1.72 mV at worst (ss_m40, 0.7 V) against the 1.8 mV aimed at. The sign-off's own 40 samples of the same extraction read 1.72 mV at 0.9 V (ff_125), 1.96 mV at 0.7 V (fs_m40) and 1.70 mV at 1.1 V (ff_125), a fresh draw since the extraction's device list changed with ``rnull``.
+
+``make sizing-extracted`` runs the sizing module at tt_27 and 0.9 V with the wiring of the op-amp's own extraction lumped between its nets (69.7 fF on N1, 109.7 fF on N2, 93.8 fF on NZ and 292.4 fF on OUT, each the sum to every other net), and fits the extracted loop's response as the sizing tests fit the schematic's. The sizing module gives a crossover of 101.5 MHz and 74.3 degrees of phase margin, against 99.5 MHz and 70.1 degrees from the fit of the extracted loop, whose own bench reads 70.05 degrees at that level. With RZ in place the extracted loop's second pole is the pole pair, 239 MHz in the fit against 203 MHz from the sizing module's p2 (167 MHz) and 1/(RZ C1). The module carries the wiring's capacitance but not its resistance (see above), and it reads the pair low as on the schematic (the listed miss ``rz_pole``).
 
 Layout of the op-amp
 --------------------
@@ -312,9 +334,9 @@ The third review read the plan and the figures measured on the schematic, and lo
    * - T4
      - Under the kit's binned models the schematic shows 42.8 degrees of phase margin with a gain margin of -8.7 dB at ff_m40 with res and cap high, and the time-domain benches are never run there.
      - major
-     - ``loop``, ``step`` and ``startup`` are run under the binned models at the passive crossings and at each row's worst corner, and the block must neither ring nor oscillate.
-     - the binned-model report
-     - pending
+     - ``loop`` and ``step`` run on the extracted op-amp under both model sets at the six passive crossings and at the worst corners of gain and GBW (``make binned``). The binned library's res_high_po head put RZ at 1.55 kOhm at ff_m40 with res and cap high and the phase margin at 30.5 degrees. ``rnull`` is now six segments of 4 um (0.82 kOhm at tt_27), which holds RZ inside the zero's window under both model sets (see "Under the binned models and at the crossings").
+     - the report ``doc/binned.md``: 59.6 degrees at worst under the binned library and 59.7 under the continuous one, no step overshooting by more than 4.7%; the ``startup`` run waits for the stretch benches
+     - done for ``loop`` and ``step``, pending for ``startup``
    * - T5
      - The current-density rule as first written allowed one finger's current on every contact strip, which every shared strip exceeds. The check then counted a dummy's gate as a current-carrying edge, so a strip between a row's last finger and its dummy was allowed two fingers' current.
      - minor

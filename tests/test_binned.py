@@ -5,6 +5,7 @@ import pytest
 
 from vibrant_tiles import binned, tech
 from vibrant_tiles.binned import BinnedError, Run
+from vibrant_tiles.ngspice import SimulationError
 
 KIT = "/opt/pdk/sky130A"
 HEADER = f"""* run at ff, 1.8 V, -40 C, res high, cap high
@@ -188,7 +189,7 @@ def test_printed_error_figures_are_not_errors_but_a_failing_deck_is(tmp_path):
     deck = "* figures\nR1 a 0 1k\nI1 0 a 1m\n.control\nop\nlet error_low_mv = v(a)\nprint error_low_mv\n.endc\n.end\n"
     assert binned.read_figures(binned.run_deck(deck, cells, tmp_path / "good")) == {"error_low_mv": [1.0]}
     broken = deck.replace("R1 a 0 1k", "R1 a 0 1k\nX1 a nosuchcell")
-    with pytest.raises(BinnedError):
+    with pytest.raises(SimulationError):
         binned.run_deck(broken, cells, tmp_path / "bad")
 
 

@@ -2,14 +2,13 @@ import argparse
 import math
 import re
 import shutil
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .ngspice import FAULTS, SPICEINIT, TIMEOUT, SimulationError
+from .ngspice import TIMEOUT, SimulationError, simulate
 from .tech import kit
 
 # the continuous set-up that signoff writes at the top of every deck
@@ -125,32 +124,11 @@ def read_figures(output, where=""):
 
 
 def run_deck(deck, cells, folder, timeout=TIMEOUT):
-    """One ngspice run as signoff makes it: the deck and its cells in a folder, in batch mode."""
-    program = shutil.which("ngspice")
-    if program is None:
-        raise BinnedError("ngspice is not on PATH")
+    """One ngspice run as signoff makes it: the deck and its cells in a folder, in the kit's compatibility mode."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    # the kit's compatibility mode, as signoff's own runs select it
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(deck)
     shutil.copyfile(cells, folder / "cells.spice")
-    try:
-        done = subprocess.run([program, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout, env={"PATH": "/usr/bin:/bin:/usr/local/bin", "HOME": str(folder),
-                                                    "OMP_NUM_THREADS": "1"})
-    except subprocess.TimeoutExpired:
-        raise BinnedError(f"{folder}: ngspice ran past the {timeout} s time-out") from None
-    output = done.stdout + done.stderr
-    (folder / "run.log").write_text(output)
-    if done.returncode != 0:
-        raise BinnedError(f"{folder}: ngspice exited with {done.returncode}")
-    # a printed figure such as error_low_mv is not an error line
-    faults = [line.strip() for line in output.splitlines()
-              if any(fault.search(line) for fault in FAULTS) and not FIGURE.match(line)]
-    if faults:
-        raise BinnedError(f"{folder}: ngspice reported: {'; '.join(faults[:3])}")
-    return output
+    return simulate(deck, folder, timeout, name="run.sp")
 
 
 def runs_under(spec_dir):

@@ -29,11 +29,15 @@ set rndseed=1
 """
 
 
+# a printed figure such as error_low_mv = -0.5 is not an error line
+FIGURE_LINE = re.compile(r"^\s*[A-Za-z_][A-Za-z0-9_]*\s*=\s*\S+\s*$")
+
+
 class SimulationError(RuntimeError):
     """An ngspice run that could not be made or read."""
 
 
-def simulate(deck, folder, timeout=TIMEOUT):
+def simulate(deck, folder, timeout=TIMEOUT, name="deck.spice"):
     """Runs one deck in its own folder and returns what ngspice printed."""
     program = shutil.which("ngspice")
     if program is None:
@@ -42,12 +46,12 @@ def simulate(deck, folder, timeout=TIMEOUT):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "deck.spice").write_text(deck)
+    (folder / name).write_text(deck)
     log = folder / "ngspice.log"
 
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run([program, "-b", "deck.spice"], cwd=folder, env=environment,
+        done = subprocess.run([program, "-b", name], cwd=folder, env=environment,
                               capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{folder}: ngspice ran past the {timeout} s time-out") from None
@@ -56,7 +60,8 @@ def simulate(deck, folder, timeout=TIMEOUT):
     log.write_text(output)
     if done.returncode != 0:
         raise SimulationError(f"{folder}: ngspice exited with {done.returncode}: {summary(output)}")
-    faults = [line.strip() for line in output.splitlines() if any(fault.search(line) for fault in FAULTS)]
+    faults = [line.strip() for line in output.splitlines()
+              if any(fault.search(line) for fault in FAULTS) and not FIGURE_LINE.match(line)]
     if faults:
         raise SimulationError(f"{folder}: ngspice reported: {'; '.join(faults[:3])}")
     return output

@@ -816,14 +816,23 @@ def settling(numerator, denominator, omega, slew, step=STEP, band=SETTLE_BAND):
     return slewing + (times[outside[-1] + 1] if len(outside) else 0.0) / omega
 
 
-def figures(point, sigma):
-    """The lecture's figures at one operating point; sigma holds each input and load device's VT sigma in V."""
+def figures(point, sigma, wiring=None):
+    """The lecture's figures at one operating point; sigma holds each input and load device's VT sigma in V.
+
+    wiring maps pairs of the op-amp's nets to capacitance in F that the
+    netlist does not hold, such as an extraction's wiring.
+    """
     schematic = point.schematic
     nets = schematic.nets
     gm = {device: point.total(device, "gm") for device in ROLES}
     gds = {device: point.total(device, "gds") for device in ROLES}
     current = {device: abs(point.total(device, "id")) for device in ROLES}
     matrix = point.capacitances()
+    known = {net for pair in matrix for net in pair}
+    for (first, second), value in (wiring or {}).items():
+        if first not in known or second not in known:
+            raise SizingError(f"wiring between {first} and {second}, which are not both nets of the op-amp")
+        join(matrix, first, second, value)
 
     def coupling(first, second):
         return -matrix[first, second]
@@ -982,11 +991,12 @@ def variants_of(corner_list, passive=PASSIVE_CORNERS):
 
 
 def size(netlist, corner_list, work, jobs=2, model_lib=None, levels=LEVELS, faults=(), root=".",
-         passive=PASSIVE_CORNERS, noise=True, samples=MISMATCH_SAMPLES):
+         passive=PASSIVE_CORNERS, noise=True, samples=MISMATCH_SAMPLES, wiring=None):
     """Hand figures of the op-amp and of its planted faults at every corner and level.
 
     faults maps each fault's name to its patch, which is applied to a copy of
-    the project's sources under root.
+    the project's sources under root. wiring adds capacitance between nets,
+    as figures() takes it.
     """
     if isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1:
         raise SizingError(f"jobs must be a whole number of at least 1, not {jobs!r}")
@@ -996,6 +1006,10 @@ def size(netlist, corner_list, work, jobs=2, model_lib=None, levels=LEVELS, faul
     work = Path(work)
     model_lib = Path(model_lib or kit().model_lib)
     schematic = Schematic.read(netlist)
+    known = {net for element in schematic.elements for net in element.nets}
+    strange = sorted({net for pair in (wiring or {}) for net in pair} - known)
+    if strange:
+        raise SizingError(f"wiring on {', '.join(strange)}, which are no nets of {schematic.top}")
 
     scratch = work / "netlists"
     scratch.mkdir(parents=True, exist_ok=True)
@@ -1028,7 +1042,7 @@ def size(netlist, corner_list, work, jobs=2, model_lib=None, levels=LEVELS, faul
     found = {}
     for variant, (points, _) in zip(variant_list, outcomes[1:]):
         for (circuit, level), point in points.items():
-            found[circuit, variant.name, level] = figures(point, device_sigma(point.schematic, finger))
+            found[circuit, variant.name, level] = figures(point, device_sigma(point.schematic, finger), wiring)
     return Sizing(schematic, device_sigma(schematic, finger), found, variant_list, list(circuits), tuple(levels),
                   time.monotonic() - started, samples, netlists)
 

@@ -29,6 +29,9 @@ On a fresh machine two commands do the whole set-up:
 | `make sim-aware` | `loop`, `step` and `dc` at every corner on the plain and on the parasitic-aware netlist, under `build/sim/` |
 | `make mc` | the `dc` bench over `RUNS` fixed-seed mismatch samples (200 by default) at tt_27, ss_m40 and fs_125, under `build/mc/`; `SCHEMATIC=build/aware/opamp.spice` runs it on the parasitic-aware netlist |
 | `make sizing` | the sizing module's report, committed as `doc/sizing.txt` |
+| `make sizing-extracted` | the sizing module at tt_27 and 0.9 V with the wiring of the op-amp's extraction lumped between its nets, against a fit of the extracted `loop`'s response |
+| `make binned` | `loop` and `step` on the extracted op-amp at the six passive crossings and the worst corners of gain and GBW, under the continuous models and again under the kit's binned library, reported in `doc/binned.md` |
+| `make crossings` | `loop`, `step` and `dc` at the ten crossings of `signoff/crossings.toml`, and the extracted cdac6 at every corner with res and cap high or low, reported in `doc/crossings.md` |
 | `make example` | the example primitive of `examples/pmos_mirror.py` under `build/examples`, then `signoff run examples/pmos_mirror.toml` |
 | `make install` | a path file in the venv that points at this tree, so that `import vibrant_tiles` works from any folder with `.venv/bin/python`; `make` runs it when it makes the venv |
 
@@ -53,7 +56,7 @@ The sky130A kit must lie in `$PDK_ROOT`. Where `PDK_ROOT` is not set, the librar
 | `load_mirror` | ratioed mirror, pfet_01v8, M3 and M4 30/0.5 with M11 240/0.5 beside them in 3.75/0.5 fingers, M3 and M4 outermost in one row and innermost in the other, ntap ring in the nwell | N1 N2 OUT VDD |
 | `cdac6` | unit-capacitor array, cap_mim_m3_1 units of 2.2 x 2.2 um, 128 units (64, 32, 16, 8, 4, 2 and a terminating 2) in an 8 x 16 grid, each weight point-symmetric, dummies on all edges, ptap ring | B0 to B5, BT, TOP, VSS |
 | `miller_cap` | unit-capacitor array, fifteen cap_mim_m3_1 units of 3.7 x 12.1 um (1.41 pF), dummies on all edges, ptap ring | BOT TOP VSS |
-| `rnull` | nulling resistor, two res_high_po_0p35 segments of 0.35 x 1.04 um in parallel (1.0 kOhm at tt and 27 C), a dummy segment at each side, ptap ring | RA RB VSS |
+| `rnull` | nulling resistor, six res_high_po_0p35 segments of 0.35 x 4 um in parallel (0.82 kOhm at tt and 27 C), a dummy segment at each side, ptap ring | RA RB VSS |
 | `opamp` | two-stage Miller op-amp laid out from the cells above, 10,840 um2 | VDD VSS INP INN OUT IBIAS |
 
 Three demonstration cells in `cells/demos.py` hold definitions that the generators once drew wrong, and are built, checked and judged by `signoff run` beside the cells above. None is used by the op-amp.
@@ -137,12 +140,14 @@ The op-amp is a two-stage Miller op-amp of the cells above: the pair, the PMOS l
 | row | limit | worst after extraction | at |
 |---|---|---|---|
 | dc_gain | at least 66 dB | 67.1 dB | sf_m40, 1.1 V |
-| gbw | at least 40 MHz | 44.4 MHz | fs_m40, 0.7 V |
-| phase_margin | at least 55 degrees | 58.5 degrees | ff_m40, res and cap high, 1.1 V |
-| settling | at most 60 ns | 44.0 ns | ss_125, res and cap high |
-| offset_sigma | at most 2.5 mV | 1.57 mV | ff_125 |
-| supply_current | at most 600 uA | 532 uA | sf_125 |
+| gbw | at least 40 MHz | 43.1 MHz | fs_m40, 0.7 V |
+| phase_margin | at least 55 degrees | 59.7 degrees | ss_125, res and cap low |
+| settling | at most 60 ns | 43.5 ns | ss_125, res and cap high |
+| offset_sigma | at most 2.5 mV | 1.72 mV | ff_125 |
+| supply_current | at most 600 uA | 532 uA | sf_125, res and cap low |
 
-The figures come from the sign-off run of `.ci/run` on a clean clone of commit ee86243. The project's own rows `offset_sigma_low` and `offset_sigma_high` hold the offset at 0.7 V and 1.1 V to the same limit over the same 40 samples (1.77 mV and 1.56 mV at worst). Of the stretch rows, the systematic offset is -0.155 mV at worst (sf_m40) and the area 10,840 um2 against 20,000 um2. The design review, "Binding rows on the schematic and after extraction", sets these beside the plain and the parasitic-aware schematic.
+The figures come from `signoff run signoff/opamp.toml --only spec` on the design of commit 9cba147. The project's own rows `offset_sigma_low` and `offset_sigma_high` hold the offset at 0.7 V and 1.1 V to the same limit over the same 40 samples (1.96 mV at fs_m40 and 1.70 mV at ff_125 at worst). Of the stretch rows, the systematic offset is -0.155 mV at worst (sf_m40) and the area 10,840 um2 against 20,000 um2. The design review, "Binding rows on the schematic and after extraction", sets these beside the plain and the parasitic-aware schematic.
+
+The rows are also run outside CI under the kit's binned ngspice library, which xschem loads by default (`make binned`, report in `doc/binned.md`), and at the crossings of process, temperature and passives that the sign-off's corners leave out (`make crossings`, report in `doc/crossings.md`). Under the binned library the worst phase margin is 59.6 degrees (sf_125, res and cap low), and no step overshoots by more than 5%. At the crossings the GBW at fs_m40 with res and cap high reads 39.07 MHz at 0.7 V, a listed miss (see the design review, "Under the binned models and at the crossings").
 
 `python -m vibrant_tiles.sizing` prints the lecture's hand figures (gain, unity-gain frequency, p2, p3, the zeros, noise, offset) at every corner and input level, at the passive extremes, and for each planted fault that a row of the specification must catch, from ngspice operating points of the built netlist. A fault's netlist is written by the cell sources in a private copy with the fault's patch from `signoff/opamp.toml` applied.
