@@ -1,7 +1,5 @@
 import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -70,23 +68,8 @@ def figures(output, counts):
 
 
 def simulate(text, folder):
-    """Runs a deck as the project's runner does, except that a figure named error_* is no ngspice error."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(ngspice.SPICEINIT)
-    (folder / "deck.spice").write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder,
-                              env=dict(os.environ, OMP_NUM_THREADS="1"), capture_output=True, text=True,
-                              timeout=ngspice.TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice ran past the {ngspice.TIMEOUT} s time-out") from None
-    output = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(output)
-    faults = [line.strip() for line in output.splitlines()
-              if not re.match(r"\s*error_\w+\s*=", line) and any(fault.search(line) for fault in ngspice.FAULTS)]
-    if done.returncode or faults:
-        raise SimulationError(f"ngspice exited with {done.returncode}: {'; '.join(faults[:3])}")
-    return output
+    """Runs a deck as the project's runner does."""
+    return ngspice.simulate(text, folder)
 
 
 def deck(bench, amplifier, array, edit=None):
@@ -334,3 +317,85 @@ def test_dc_sweep_of_other_than_three_levels_fails(tmp_path):
     text = deck("dc", "two_pole.spice", "array.spice", lambda text: text.replace("dc vin 0.7 1.1 0.2", "dc vin 0.7 1.1 0.1"))
     with pytest.raises(SimulationError, match="not 3"):
         simulate(text, tmp_path)
+
+
+# the stretch benches, each on a reference amplifier with a known answer
+
+BOLTZMANN = 1.380649e-23
+
+
+def with_params(**values):
+    """An edit that sets the reference amplifier's parameters after the deck's title."""
+    def edit(text):
+        title, _, body = text.partition("\n")
+        return "\n".join([title, *(f".param {name}={value}" for name, value in values.items()), body])
+    return edit
+
+
+def stretch(tmp_path, name, amplifier, counts, **values):
+    return figures(simulate(deck(name, amplifier, "array.spice", with_params(**values)), tmp_path), counts)
+
+
+@pytest.mark.parametrize("resistance", [10e3, 40e3])
+def test_noise_of_a_resistor_at_the_input(tmp_path, resistance):
+    found = stretch(tmp_path, "noise", "noisy_input.spice", {"vn_1mhz_nv": 1}, rnoise=resistance)
+    expected = math.sqrt(4 * BOLTZMANN * 300.15 * resistance) * 1e9
+    assert found["vn_1mhz_nv"][0] == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("common, supply", [(0.1, 0.01), (0.01, 0.1)])
+def test_rejection_of_known_common_mode_and_supply_gains(tmp_path, common, supply):
+    found = stretch(tmp_path, "psrr", "leaky_supply.spice", {"psrr_1mhz_db": 1, "cmrr_1mhz_db": 1},
+                    adm=1000, acm=common, add=supply)
+    assert found["psrr_1mhz_db"][0] == pytest.approx(20 * math.log10(1000 / supply), abs=0.01)
+    assert found["cmrr_1mhz_db"][0] == pytest.approx(20 * math.log10(1000 / common), abs=0.01)
+
+
+def follower_error(level, gain, knee):
+    """The clipping reference's follower error at one input level, from its own equation."""
+    from scipy.optimize import brentq
+
+    effective = gain * min(1.0, math.exp((level - knee) / 0.05))
+    return brentq(lambda out: 0.9 + 0.7 * math.tanh(effective * (level - out) / 0.7) - out, -1, 3) - level
+
+
+def departure_edges(gain, knee, step=0.005):
+    levels = [index * step for index in range(int(round(1.8 / step)) + 1)]
+    middle = follower_error(0.9, gain, knee)
+    away = [abs(follower_error(level, gain, knee) - middle) > 1e-3 for level in levels]
+    low = max((level for level, out in zip(levels, away) if out and level < 0.9), default=0.0)
+    high = min((level for level, out in zip(levels, away) if out and level > 0.9), default=1.8)
+    return low, high
+
+
+@pytest.mark.parametrize("gain, knee", [(1000, 0.5), (3000, 0.3)])
+def test_swing_of_a_soft_clipping_amplifier(tmp_path, gain, knee):
+    counts = {"out_min_v": 1, "out_max_v": 1, "cm_min_v": 1, "cm_max_v": 1}
+    found = stretch(tmp_path, "swing", "clipping.spice", counts, gain=gain, knee=knee)
+    # the slope of 0.7 tanh(x) halves where tanh(x) is 1/sqrt(2)
+    edge = 0.7 / math.sqrt(2)
+    assert found["out_min_v"][0] == pytest.approx(0.9 - edge, abs=2e-3)
+    assert found["out_max_v"][0] == pytest.approx(0.9 + edge, abs=2e-3)
+    low, high = departure_edges(gain, knee)
+    assert found["cm_min_v"][0] == pytest.approx(low, abs=5e-3)
+    assert found["cm_max_v"][0] == pytest.approx(high, abs=5e-3)
+
+
+def test_swing_of_an_amplifier_that_never_clips_fails(tmp_path):
+    text = deck("swing", "two_pole.spice", "array.spice")
+    with pytest.raises(SimulationError, match="out_high|out_low"):
+        simulate(text, tmp_path)
+
+
+@pytest.mark.parametrize("tau", [100e-9, 200e-9])
+def test_start_of_a_single_pole_output(tmp_path, tau):
+    found = stretch(tmp_path, "startup", "slow_start.spice",
+                    {"start_ns": 1, "start_late_ns": 1, "final_a_mv": 1, "final_b_mv": 1}, tau=tau)
+    # OUT follows half the supply ramp (0.9 V/us for 1 us) through tau and the
+    # 2 pF load on 1 kOhm, and settles to 1 mV from the lag left at the ramp's end
+    lag = tau + 1e3 * LOAD
+    slope, ramp = 0.9e6, 1e-6
+    expected = ramp + lag * math.log(slope * lag * (1 - math.exp(-ramp / lag)) / 1e-3)
+    assert found["start_ns"][0] == pytest.approx(expected * 1e9, rel=2e-3)
+    assert found["start_late_ns"][0] == pytest.approx(expected * 1e9, rel=2e-3)
+    assert abs(found["final_a_mv"][0]) < 0.01 and abs(found["final_b_mv"][0]) < 0.01

@@ -707,3 +707,52 @@ def test_command_line_fails_on_a_garbled_limits_file(tmp_path, capsys):
     path.write_text("[[corner]\nname = ")
     assert sizing.main(["--limits", str(path), "--work", str(tmp_path / "work")]) == 1
     assert "FAIL" in capsys.readouterr().err
+
+
+# the stretch benches on the schematic at tt_27, against the sizing module and a second simulation
+
+BENCHES = ROOT / "benches"
+
+
+def bench_output(name, netlist, folder, edit=lambda text: text):
+    """A bench run on the schematic at tt_27 and 1.8 V, with the cdac6 array of the cell sources."""
+    from cells import cdac6
+    from vibrant_tiles.ngspice import simulate
+
+    cdac6.netlist(folder)
+    text = edit((BENCHES / f"{name}.spice").read_text())
+    title, _, body = text.partition("\n")
+    deck = "\n".join([title, f".lib {kit().model_lib} tt", ".temp 27", f".include {Path(netlist).resolve()}",
+                      f".include {(folder / 'netlist' / 'cdac6.spice').resolve()}", body.replace("{vdd}", "1.8")])
+    return simulate(deck, folder / name)
+
+
+def printed(output, name):
+    values = [float(line.split("=")[1]) for line in output.splitlines() if line.split("=")[0].strip() == name]
+    assert len(values) == 1, f"{name} is printed {len(values)} times"
+    return values[0]
+
+
+def test_noise_bench_against_the_thermal_floor_and_the_flicker_share(typical, netlist, tmp_path):
+    # the sizing module's thermal floor, with the flicker share that the follower's own run finds at 1 MHz
+    noise = typical["noise"]
+    index = int(np.argmin(np.abs(noise["frequency"] - 1e6)))
+    assert noise["frequency"][index] == pytest.approx(1e6, rel=0.01)
+    hand = typical["figures"].noise_nv / math.sqrt(1 - noise["flicker_share"][index])
+    found = printed(bench_output("noise", netlist, tmp_path), "vn_1mhz_nv")
+    assert within(found, hand)
+
+
+def test_psrr_bench_against_a_tone_on_the_supply(netlist, tmp_path):
+    def tone(text):
+        text = text.replace("VSUPPLY vdd 0 DC {vdd} AC 0", "VSUPPLY vdd 0 DC {vdd} SIN({vdd} 1m 1meg)")
+        control = ("tran 0.5n 6u 0 0.5n\nmeas tran top max v(out) from=4u to=6u\nmeas tran bottom min v(out) "
+                   "from=4u to=6u\nlet tone_db = db(2m/(top - bottom))\nprint tone_db\n.endc")
+        text = text.replace("LLOOP out inn 1e9\nCLOOP inn drive 1e3\nVDRIVE drive 0 DC 0 AC 0\n", "")
+        text = text.replace("XDUT vdd 0 inp inn out ibias opamp", "XDUT vdd 0 inp out out ibias opamp")
+        return text[:text.index(".control")] + ".control\nset num_threads=1\n" + control + "\n.end\n"
+
+    rejection = printed(bench_output("psrr", netlist, tmp_path), "psrr_1mhz_db")
+    follower = printed(bench_output("psrr", netlist, tmp_path / "tone", tone), "tone_db")
+    # the follower's supply gain is the open loop's over 1 + A, and A is about 40 dB at 1 MHz
+    assert rejection == pytest.approx(follower, abs=1.0)
