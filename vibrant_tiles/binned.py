@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .ngspice import TIMEOUT, SimulationError, simulate
+from .ngspice import FIGURE, TIMEOUT, SimulationError, simulate
 from .tech import kit
 
 # the continuous set-up that signoff writes at the top of every deck
@@ -17,7 +17,6 @@ PROCESS = re.compile(r"^continuous/parameters_fet_(tt|ss|ff|sf|fs)\.spice$")
 PASSIVES = re.compile(r"^rescap/res_(typical|high|low)__cap_(typical|high|low)\.spice$")
 # parameters that only the continuous models read
 CONTINUOUS_PARAMS = re.compile(r"^\.param\s+(corner_factor|process_mc_factor|mismatch_factor)\s*=", re.IGNORECASE)
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 # the step is drawn from 10 ns to 210 ns up and from 210 ns to 410 ns down;
 # the peak past each final value tells ringing apart from a clean settle
@@ -261,7 +260,7 @@ def overshoot_lines(runs):
                       key=lambda run: (run.corner, run.models)):
         rise = run.figures["overshoot_rise_pct"][0]
         fall = run.figures["overshoot_fall_pct"][0]
-        settle = worst(run.figures["settle_ns"], None, 60)
+        settle = max(run.figures["settle_ns"])
         lines.append(f"| {run.corner} | {run.models} | {rise:.1f} | {fall:.1f} | {settle:.1f} |")
     return lines
 

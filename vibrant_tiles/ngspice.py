@@ -30,7 +30,7 @@ set rndseed=1
 
 
 # a printed figure such as error_low_mv = -0.5 is not an error line
-FIGURE_LINE = re.compile(r"^\s*[A-Za-z_][A-Za-z0-9_]*\s*=\s*\S+\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 class SimulationError(RuntimeError):
@@ -61,7 +61,7 @@ def simulate(deck, folder, timeout=TIMEOUT, name="deck.spice"):
     if done.returncode != 0:
         raise SimulationError(f"{folder}: ngspice exited with {done.returncode}: {summary(output)}")
     faults = [line.strip() for line in output.splitlines()
-              if any(fault.search(line) for fault in FAULTS) and not FIGURE_LINE.match(line)]
+              if any(fault.search(line) for fault in FAULTS) and not FIGURE.match(line)]
     if faults:
         raise SimulationError(f"{folder}: ngspice reported: {'; '.join(faults[:3])}")
     return output

@@ -48,10 +48,6 @@ def is_count(value):
     return isinstance(value, int) and not isinstance(value, bool)
 
 
-def on_grid(value):
-    return abs(tech.snap(value) - value) <= 1e-9
-
-
 @dataclass(frozen=True)
 class Device:
     """One device of a primitive and the nets on its terminals."""
@@ -181,7 +177,7 @@ class Primitive:
             self._fail("ring", f"a {self.device} takes a {ring} ring ({well}), not {self.ring}")
         sizes = MOS_SIZES[self.device]
         for name, value, what in (("l", self.l, "L"), ("w", self.w / self.fingers, "finger width W/fingers")):
-            if not on_grid(value):
+            if not tech.on_grid(value):
                 self._fail(name, f"{what} {value:.6g} um is off the {tech.GRID} um grid, and is not rounded")
             low, high = sizes[name]
             if not low - 1e-9 <= value <= high + 1e-9:
@@ -199,7 +195,7 @@ class Primitive:
 
     def _check_mim(self):
         for name, value in (("w", self.w), ("l", self.l)):
-            if not on_grid(value):
+            if not tech.on_grid(value):
                 self._fail(name, f"unit side {value!r} um is off the {tech.GRID} um grid, and is not rounded")
             if value < MIM_MINIMUM - 1e-9:
                 self._fail(name, f"unit side {value!r} um is under the {MIM_MINIMUM} um of capm.1")
@@ -208,7 +204,7 @@ class Primitive:
         width = RESISTORS[self.device]
         if abs(self.w - width) > 1e-9:
             self._fail("w", f"{self.device} has the fixed width {width} um, not {self.w!r}")
-        if not on_grid(self.l):
+        if not tech.on_grid(self.l):
             self._fail("l", f"segment length {self.l!r} um is off the {tech.GRID} um grid")
         shortest = tech.snap(width + 2 * HEAD_OVERLAP)
         if self.l < shortest - 1e-9:

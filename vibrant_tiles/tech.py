@@ -163,6 +163,10 @@ def kit(name=None, pdk_root=None):
     return Kit(name, root)
 
 
+def on_grid(value):
+    return abs(snap(value) - value) <= 1e-9
+
+
 def snap(value):
     return round(round(value / GRID) * GRID, 6)
 
