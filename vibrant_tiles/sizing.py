@@ -820,7 +820,8 @@ def figures(point, sigma, wiring=None):
     """The lecture's figures at one operating point; sigma holds each input and load device's VT sigma in V.
 
     wiring maps pairs of the op-amp's nets to capacitance in F that the
-    netlist does not hold, such as an extraction's wiring.
+    netlist does not hold, such as an extraction's wiring; size() refuses
+    a pair that names no net of the op-amp.
     """
     schematic = point.schematic
     nets = schematic.nets
@@ -828,10 +829,7 @@ def figures(point, sigma, wiring=None):
     gds = {device: point.total(device, "gds") for device in ROLES}
     current = {device: abs(point.total(device, "id")) for device in ROLES}
     matrix = point.capacitances()
-    known = {net for pair in matrix for net in pair}
     for (first, second), value in (wiring or {}).items():
-        if first not in known or second not in known:
-            raise SizingError(f"wiring between {first} and {second}, which are not both nets of the op-amp")
         join(matrix, first, second, value)
 
     def coupling(first, second):
