@@ -199,6 +199,57 @@ The report of ``make binned`` is ``doc/binned.md``. After the change the worst p
 
 ``make sizing-extracted`` runs the sizing module at tt_27 and 0.9 V with the wiring of the op-amp's own extraction lumped between its nets (69.7 fF on N1, 109.7 fF on N2, 93.8 fF on NZ and 292.4 fF on OUT, each the sum to every other net), and fits the extracted loop's response as the sizing tests fit the schematic's. The sizing module gives a crossover of 101.5 MHz and 74.3 degrees of phase margin, against 99.5 MHz and 70.1 degrees from the fit of the extracted loop, whose own bench reads 70.05 degrees at that level. With RZ in place the extracted loop's second pole is the pole pair, 239 MHz in the fit against 203 MHz from the sizing module's p2 (167 MHz) and 1/(RZ C1). The module carries the wiring's capacitance but not its resistance (see above), and it reads the pair low as on the schematic (the listed miss ``rz_pole``).
 
+The stretch benches
+-------------------
+
+The ``noise``, ``psrr``, ``swing`` and ``startup`` benches run in the sign-off at every corner on the extracted op-amp, beside ``loop``, ``step`` and ``dc``. Each was first proven on a reference amplifier of known answer (``tests/test_benches.py``): a resistor's noise at the input, set supply and common-mode gains in both orders, a soft-clipping amplifier, and a single-pole output that starts from zero, with an output that never moves and an amplifier that never clips as cases that must fail. On the schematic at tt_27 the noise bench reads 13.79 nV/rtHz against 13.87 nV/rtHz from the sizing module's thermal floor with the follower's flicker share at 1 MHz, and the PSRR agrees within 1 dB with a 1 mV tone on the supply (``tests/test_sizing.py``).
+
+In the kit's compatibility mode, which the sign-off sets, every point of a DC sweep fell back on gmin stepping, and the first swing bench took over 100 s a corner on the extraction. The swing is therefore swept by slow transients. The output sweep opens the loop about the follower's own operating point (a 1 GH inductor closes it at DC and a 1 kF capacitor couples the drive to INN) and moves INN from -1 mV to +1 mV over 8 ms, slow beside the open loop's dominant pole of some 10 us; the follower's input goes from 0 V to 1.8 V over the same 8 ms. On the schematic at tt_27 a sweep four times slower moved no output edge by 2 mV and no input edge by 0.1 mV, and a test holds that. The DC sweep of the old bench, an inverting amplifier of gain one with 100 kOhm resistors, had given 0.247 V and 1.536 V there against 0.254 V and 1.526 V from the transient, a difference that the resistors' load on the output can account for. Start-up steps at up to 10 ns over 3 us, which put both start times within 1 ns of a run at 2 ns over 4 us on the extraction at tt_27. On the extraction at tt_27 one run took 17 s for ``swing``, 14 s for ``startup`` and about 4 s each for ``noise`` and ``psrr``.
+
+The figures below are the worst over the 21 corners in ``signoff run signoff/opamp.toml --only spec`` with these benches, on the op-amp of commit 9cba147. Where a row has no limit the worst is the figure least in the block's favour.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Stretch limit
+     - Worst
+     - Corner
+   * - noise_1mhz
+     - at most 20 nV/rtHz
+     - 16.16 nV/rtHz
+     - fs_125
+   * - psrr_1mhz
+     - none
+     - 36.8 dB
+     - ss_125_rc_high
+   * - cmrr_1mhz
+     - none
+     - 65.0 dB
+     - fs_m40
+   * - out_min, out_max
+     - none
+     - 0.308 V, 1.489 V
+     - ss_125_rc_low, ss_125_rc_high
+   * - cm_min, cm_max
+     - none
+     - 0.675 V, 1.194 V
+     - fs_m40, sf_m40
+   * - startup, startup_late
+     - none
+     - 1004.9 ns, 1496.7 ns
+     - ss_125_rc_high
+   * - systematic_offset_low (own)
+     - within 0.3 mV
+     - -0.898 mV, missed at 18 of 21 corners
+     - fs_m40
+   * - systematic_offset_high (own)
+     - within 0.3 mV
+     - -0.280 mV
+     - sf_m40
+
+Both start-up orders reach the operating point at every corner: the own binding row ``startup_reached`` reads 0.155 mV at worst (sf_m40) against 1 mV, which is the systematic offset at 0.9 V. With IBIAS late the output is within 1 mV of its final value 0.37 to 0.50 us after IBIAS starts to rise, before it reaches 20 uA. The systematic offset at 0.7 V misses at 18 corners and stands in the pending list as ``systematic_offset_low``. It grows as the input level falls at every corner, which fits the tail's current falling with its drain voltage while M12 fixes the second stage's current. The input swing's lower edge at fs_m40, 0.675 V, lies 25 mV below the loop bench's lowest level, the same headroom that costs the GBW at the fs_m40 crossing. Neither is mended in this release. The ``startup`` bench is not yet run under the binned library (T4).
+
 Layout of the op-amp
 --------------------
 
@@ -335,7 +386,7 @@ The third review read the plan and the figures measured on the schematic, and lo
      - Under the kit's binned models the schematic shows 42.8 degrees of phase margin with a gain margin of -8.7 dB at ff_m40 with res and cap high, and the time-domain benches are never run there.
      - major
      - ``loop`` and ``step`` run on the extracted op-amp under both model sets at the six passive crossings and at the worst corners of gain and GBW (``make binned``). The binned library's res_high_po head put RZ at 1.55 kOhm at ff_m40 with res and cap high and the phase margin at 30.5 degrees. ``rnull`` is now six segments of 4 um (0.82 kOhm at tt_27), which holds RZ inside the zero's window under both model sets (see "Under the binned models and at the crossings").
-     - the report ``doc/binned.md``: 59.6 degrees at worst under the binned library and 59.7 under the continuous one, no step overshooting by more than 4.7%; the ``startup`` run waits for the stretch benches
+     - the report ``doc/binned.md``: 59.6 degrees at worst under the binned library and 59.7 under the continuous one, no step overshooting by more than 4.7%; ``startup`` runs in the sign-off under the continuous models (see "The stretch benches") but not yet under the binned library
      - done for ``loop`` and ``step``, pending for ``startup``
    * - T5
      - The current-density rule as first written allowed one finger's current on every contact strip, which every shared strip exceeds. The check then counted a dummy's gate as a current-carrying edge, so a strip between a row's last finger and its dummy was allowed two fingers' current.

@@ -390,7 +390,7 @@ def test_swing_of_an_amplifier_that_never_clips_fails(tmp_path):
 @pytest.mark.parametrize("tau", [100e-9, 200e-9])
 def test_start_of_a_single_pole_output(tmp_path, tau):
     found = stretch(tmp_path, "startup", "slow_start.spice",
-                    {"start_ns": 1, "start_late_ns": 1, "final_a_mv": 1, "final_b_mv": 1}, tau=tau)
+                    {"start_ns": 1, "start_late_ns": 1, "final_a_mv": 1, "final_b_mv": 1, "reached_mv": 1}, tau=tau)
     # OUT follows half the supply ramp (0.9 V/us for 1 us) through tau and the
     # 2 pF load on 1 kOhm, and settles to 1 mV from the lag left at the ramp's end
     lag = tau + 1e3 * LOAD
@@ -399,3 +399,29 @@ def test_start_of_a_single_pole_output(tmp_path, tau):
     assert found["start_ns"][0] == pytest.approx(expected * 1e9, rel=2e-3)
     assert found["start_late_ns"][0] == pytest.approx(expected * 1e9, rel=2e-3)
     assert abs(found["final_a_mv"][0]) < 0.01 and abs(found["final_b_mv"][0]) < 0.01
+    assert found["reached_mv"][0] < 0.01
+
+
+def own_inputs(text, level_a, level_b):
+    """The start-up deck with each follower held at a level of its own."""
+    pairs = {"XA vdd 0 mid outa": f"VMIDA mida 0 {level_a}\nXA vdd 0 mida outa",
+             "XB vdd 0 mid outb": f"VMIDB midb 0 {level_b}\nXB vdd 0 midb outb"}
+    for old, new in pairs.items():
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    return text
+
+
+@pytest.mark.parametrize("level_a, level_b", [(0.9001, 0.9004), (0.9004, 0.9001), (0.8996, 0.9001)])
+def test_start_reached_takes_the_greater_departure_in_either_order(tmp_path, level_a, level_b):
+    text = deck("startup", "slow_follower.spice", "array.spice", lambda text: own_inputs(text, level_a, level_b))
+    text = with_params(tau=100e-9)(text)
+    found = figures(simulate(text, tmp_path), {"final_a_mv": 1, "final_b_mv": 1, "reached_mv": 1})
+    assert found["final_a_mv"][0] == pytest.approx((level_a - 0.9) * 1e3, abs=1e-3)
+    assert found["final_b_mv"][0] == pytest.approx((level_b - 0.9) * 1e3, abs=1e-3)
+    assert found["reached_mv"][0] == pytest.approx(0.4, abs=1e-3)
+
+
+def test_start_of_an_output_that_never_moves_fails(tmp_path):
+    with pytest.raises(SimulationError, match="a_end|b_end"):
+        simulate(deck("startup", "dead.spice", "array.spice"), tmp_path)

@@ -756,3 +756,27 @@ def test_psrr_bench_against_a_tone_on_the_supply(netlist, tmp_path):
     follower = printed(bench_output("psrr", netlist, tmp_path / "tone", tone), "tone_db")
     # the follower's supply gain is the open loop's over 1 + A, and A is about 40 dB at 1 MHz
     assert rejection == pytest.approx(follower, abs=1.0)
+
+
+def test_swing_bench_against_a_sweep_four_times_slower(netlist, tmp_path):
+    # the sweeps are slow transients, so a sweep four times slower at the same step
+    # shows how far the open loop's dominant pole moves the edges
+    def slower(text):
+        pairs = {"PWL(0 0 0.25m -1m 8.25m 1m)": "PWL(0 0 0.25m -1m 32.25m 1m)",
+                 "PWL(0 0.9 0.25m 0 8.25m 1.8)": "PWL(0 0.9 0.25m 0 32.25m 1.8)",
+                 "tran 16u 8.25m 0 16u": "tran 16u 32.25m 0 16u"}
+        for old, new in pairs.items():
+            assert text.count(old) == 1
+            text = text.replace(old, new)
+        return text
+
+    bench = bench_output("swing", netlist, tmp_path)
+    slow = bench_output("swing", netlist, tmp_path / "slow", slower)
+    for name in ("out_min_v", "out_max_v"):
+        assert printed(bench, name) == pytest.approx(printed(slow, name), abs=4e-3)
+    for name in ("cm_min_v", "cm_max_v"):
+        assert printed(bench, name) == pytest.approx(printed(slow, name), abs=1e-3)
+    # at tt_27 every edge lies inside the supply, so each criterion was met, not defaulted,
+    # and the output swings wider than the follower's input
+    edges = [printed(bench, name) for name in ("out_min_v", "cm_min_v", "cm_max_v", "out_max_v")]
+    assert 0.1 < edges[0] < edges[1] < edges[2] < edges[3] < 1.7

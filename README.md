@@ -135,7 +135,7 @@ The op-amp is a two-stage Miller op-amp of the cells above: the pair, the PMOS l
 
 ![The op-amp's layout](doc/opamp.png)
 
-`signoff` judges the op-amp's DRC, LVS with sizes, LEF and extraction with parasitics `rc`, and its rows on the RC-extracted netlist of `make pex` at every corner, with the extracted cdac6 and a top-up to 2 pF as its load. The benches in `benches/` are plain ngspice decks: `loop` (Tian's double-injection loop gain of the follower at 0.7 V, 0.9 V and 1.1 V), `step` (0.7 V to 1.1 V and back) and `dc` (offset over 40 mismatch samples, and supply current, in one sweep of the three input levels). Besides the 15 corners of the specification, the sign-off runs ff_m40, ss_125 and sf_125 with res and cap both high and both low. ngspice solves with KLU.
+`signoff` judges the op-amp's DRC, LVS with sizes, LEF and extraction with parasitics `rc`, and its rows on the RC-extracted netlist of `make pex` at every corner, with the extracted cdac6 and a top-up to 2 pF as its load. The benches in `benches/` are plain ngspice decks: `loop` (Tian's double-injection loop gain of the follower at 0.7 V, 0.9 V and 1.1 V), `step` (0.7 V to 1.1 V and back), `dc` (offset over 40 mismatch samples, and supply current, in one sweep of the three input levels), `noise` (the follower's input-referred noise at 1 MHz), `psrr` (supply and common-mode rejection at 1 MHz, the loop opened at AC), `swing` and `startup`. The output swing is the pair of output levels at which the open-loop gain falls 6 dB below its value at 0.9 V, and the input swing the pair of input levels at which the follower's error moves 1 mV from its value at 0.9 V. Both are swept by slow transients, because in the kit's compatibility mode every point of a DC sweep falls back on gmin stepping. Start-up ramps VDD and IBIAS from 0 V in 1 us, once together and once with IBIAS over the microsecond after VDD, and times the output's last exit from 1 mV of its final value; the project's own row `startup_reached` requires both final outputs within 1 mV of 0.9 V. Besides the 15 corners of the specification, the sign-off runs ff_m40, ss_125 and sf_125 with res and cap both high and both low. ngspice solves with KLU.
 
 | row | limit | worst after extraction | at |
 |---|---|---|---|
@@ -146,7 +146,7 @@ The op-amp is a two-stage Miller op-amp of the cells above: the pair, the PMOS l
 | offset_sigma | at most 2.5 mV | 1.72 mV | ff_125 |
 | supply_current | at most 600 uA | 532 uA | sf_125, res and cap low |
 
-The figures come from `signoff run signoff/opamp.toml --only spec` on the design of commit 9cba147. The project's own rows `offset_sigma_low` and `offset_sigma_high` hold the offset at 0.7 V and 1.1 V to the same limit over the same 40 samples (1.96 mV at fs_m40 and 1.70 mV at ff_125 at worst). Of the stretch rows, the systematic offset is -0.155 mV at worst (sf_m40) and the area 10,840 um2 against 20,000 um2. The design review, "Binding rows on the schematic and after extraction", sets these beside the plain and the parasitic-aware schematic.
+The figures come from `signoff run signoff/opamp.toml --only spec` on the design of commit 9cba147. The project's own rows `offset_sigma_low` and `offset_sigma_high` hold the offset at 0.7 V and 1.1 V to the same limit over the same 40 samples (1.96 mV at fs_m40 and 1.70 mV at ff_125 at worst). Of the stretch rows, the systematic offset is -0.155 mV at worst (sf_m40), the noise 16.2 nV/rtHz (fs_125) against 20 nV/rtHz and the area 10,840 um2 against 20,000 um2. The project's own stretch rows hold the systematic offset at 0.7 V and 1.1 V to the same 0.3 mV, and the one at 0.7 V misses (-0.90 mV at fs_m40, a listed miss); these figures are from `signoff run signoff/opamp.toml --only spec` with the stretch benches, on the op-amp of commit 9cba147, and the design review, "The stretch benches", gives the rest. The design review, "Binding rows on the schematic and after extraction", sets these beside the plain and the parasitic-aware schematic.
 
 The rows are also run outside CI under the kit's binned ngspice library, which xschem loads by default (`make binned`, report in `doc/binned.md`), and at the crossings of process, temperature and passives that the sign-off's corners leave out (`make crossings`, report in `doc/crossings.md`). Under the binned library the worst phase margin is 59.6 degrees (sf_125, res and cap low), and no step overshoots by more than 5%. At the crossings the GBW at fs_m40 with res and cap high reads 39.07 MHz at 0.7 V, a listed miss (see the design review, "Under the binned models and at the crossings").
 
