@@ -11,7 +11,7 @@ CELLS := $(MOS_CELLS) $(PASSIVE_CELLS)
 BLOCKS := opamp
 BUILD := build
 
-.PHONY: all install cells build-views views netlists currents sweeps aware sim-aware mc sizing sizing-extracted doc binned crossings pex check test signoff check-cells check-current check-load example clean
+.PHONY: all install cells build-views views netlists currents sweeps aware sim-aware mc sizing sizing-extracted doc binned crossings pex check test signoff check-cells check-current check-load example model model-fit check-model clean
 
 all: cells build-views
 
@@ -139,12 +139,43 @@ pex: build-views
 signoff: pex
 	signoff run signoff/opamp.toml
 
+# the behavioural model, compiled for ngspice; signoff/model.toml loads it
+model: $(BUILD)/models/opamp.osdi
+
+$(BUILD)/models/opamp.osdi: models/opamp.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# the model's cards, fitted to the extracted op-amp's benches at tt_27 and the two extremes (outside CI)
+MODEL_CORNERS := tt_27,ss_125_rc_high,ff_m40_rc_high
+model-fit: pex model
+	rm -rf $(BUILD)/model/extracted $(BUILD)/model/fit
+	signoff sim signoff/opamp.toml loop step dc noise swing --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) \
+	    --out $(BUILD)/model/extracted || test -f $(BUILD)/model/extracted/spec/table.md
+	$(PY) -m vibrant_tiles.opamp_model fit $(BUILD)/model/extracted/spec --corners $(MODEL_CORNERS) \
+	    --osdi $(BUILD)/models/opamp.osdi --work $(BUILD)/model/fit \
+	    --run "signoff sim of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!models' || echo ' with uncommitted changes')"
+
+# loop and step on the model at tt_27 and ss_125_rc_high, against the extraction's figures of the last
+# signoff run; signoff sim fails when a row misses, which the comparison reports, so only a missing table stops it
+COMPARED_CORNERS := tt_27,ss_125_rc_high
+comma := ,
+check-model: model
+	rm -rf $(BUILD)/model/runs
+	for corner in $(subst $(comma), ,$(COMPARED_CORNERS)); do \
+	    signoff sim signoff/model.toml loop step --schematic --corner $$corner --samples 0 -j 1 \
+	        -D opamp_schematic=models/opamp_$$corner.spice --out $(BUILD)/model/runs/$$corner \
+	        || test -f $(BUILD)/model/runs/$$corner/spec/table.md || exit 1; \
+	done
+	$(PY) -m vibrant_tiles.opamp_model compare $(BUILD)/model/runs $(BUILD)/signoff/opamp/spec/values.csv \
+	    --corners $(COMPARED_CORNERS)
+
 # a user's own primitive, a 1:4 pfet mirror, from its definition to signoff run
 example: $(VENV)/installed
 	$(PY) examples/pmos_mirror.py $(BUILD)/examples
 	signoff run -D example_build=$(BUILD)/examples examples/pmos_mirror.toml
 
-check: test check-cells check-current check-load signoff example
+check: test check-cells check-current check-load signoff check-model example
 
 clean:
 	rm -rf $(BUILD)

@@ -37,15 +37,19 @@ class SimulationError(RuntimeError):
     """An ngspice run that could not be made or read."""
 
 
-def simulate(deck, folder, timeout=TIMEOUT, name="deck.spice"):
-    """Runs one deck in its own folder and returns what ngspice printed."""
+def simulate(deck, folder, timeout=TIMEOUT, name="deck.spice", osdi=()):
+    """Runs one deck in its own folder and returns what ngspice printed, with any compiled Verilog-A loaded."""
     program = shutil.which("ngspice")
     if program is None:
         raise SimulationError("ngspice is not on PATH")
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    libraries = [Path(library).resolve() for library in osdi]
+    for library in libraries:
+        if not library.is_file():
+            raise SimulationError(f"{library}: no compiled model")
+    (folder / ".spiceinit").write_text(SPICEINIT + "".join(f"osdi {library}\n" for library in libraries))
     (folder / name).write_text(deck)
     log = folder / "ngspice.log"
 

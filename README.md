@@ -15,7 +15,7 @@ On a fresh machine two commands do the whole set-up:
 |---|---|
 | `make` | venv, then every cell's GDS, netlist, placement grid and routing record, and its views |
 | `make views` | the views, copied into the committed folders `netlist/`, `views/`, `lef/` and `symbols/`; run it after any change to a cell and commit the result, because `signoff` compares each committed view with the one just built |
-| `make check` | `make test`, `make check-cells`, `make check-current`, `make check-load`, `make signoff` and `make example` |
+| `make check` | `make test`, `make check-cells`, `make check-current`, `make check-load`, `make signoff`, `make check-model` and `make example` |
 | `make test` | pytest |
 | `make check-cells` | the own geometric checks (centroid, dummies, ring) on every built cell and on the op-amp |
 | `make check-current` | fresh operating points of every cell at all 15 corners, then the current-density check |
@@ -32,6 +32,9 @@ On a fresh machine two commands do the whole set-up:
 | `make sizing-extracted` | the sizing module at tt_27 and 0.9 V with the wiring of the op-amp's extraction lumped between its nets, against a fit of the extracted `loop`'s response |
 | `make binned` | `loop` and `step` on the extracted op-amp at the six passive crossings and the worst corners of gain and GBW, under the continuous models and again under the kit's binned library, reported in `doc/binned.md` |
 | `make crossings` | `loop`, `step` and `dc` at the ten crossings of `signoff/crossings.toml`, and the extracted cdac6 at every corner with res and cap high or low, reported in `doc/crossings.md` |
+| `make model` | `models/opamp.va` compiled by OpenVAF into `build/models/opamp.osdi` |
+| `make model-fit` | `loop`, `step`, `dc`, `noise` and `swing` on the extracted op-amp at tt_27, ss_125_rc_high and ff_m40_rc_high, and the model's cards fitted to them, committed as `models/opamp_CORNER.spice` |
+| `make check-model` | `loop` and `step` on the model at tt_27 and ss_125_rc_high, against the extracted op-amp's figures of the last `make signoff` |
 | `make example` | the example primitive of `examples/pmos_mirror.py` under `build/examples`, then `signoff run examples/pmos_mirror.toml` |
 | `make install` | a path file in the venv that points at this tree, so that `import vibrant_tiles` works from any folder with `.venv/bin/python`; `make` runs it when it makes the venv |
 
@@ -44,6 +47,7 @@ The design runs outside CI take `JOBS` (2 by default) for the simulations that r
 | Python 3.11 with venv | the library and its tests |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification's rows and the planted faults |
 | make, patch, git | the build and the fault runs |
+| OpenVAF | the op-amp's Verilog-A model |
 
 The sky130A kit must lie in `$PDK_ROOT`. Where `PDK_ROOT` is not set, the library looks under `/opt/pdk` and says so with a `KitWarning`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A last line of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which lists what is not built or not met yet, one row each with its reason.
 
@@ -151,3 +155,24 @@ The figures come from `signoff run signoff/opamp.toml --only spec` on the design
 The rows are also run outside CI under the kit's binned ngspice library, which xschem loads by default (`make binned`, report in `doc/binned.md`), and at the crossings of process, temperature and passives that the sign-off's corners leave out (`make crossings`, report in `doc/crossings.md`). Under the binned library the worst phase margin is 59.6 degrees (sf_125, res and cap low), and no step overshoots by more than 5%. At the crossings the GBW at fs_m40 with res and cap high reads 39.07 MHz at 0.7 V, a listed miss (see the design review, "Under the binned models and at the crossings").
 
 `python -m vibrant_tiles.sizing` prints the lecture's hand figures (gain, unity-gain frequency, p2, p3, the zeros, noise, offset) at every corner and input level, at the passive extremes, and for each planted fault that a row of the specification must catch, from ngspice operating points of the built netlist. A fault's netlist is written by the cell sources in a private copy with the fault's patch from `signoff/opamp.toml` applied.
+
+### Model
+
+`models/opamp.va` is a behavioural model of the op-amp with the same pins, for simulations of the SAR loop in place of the transistors. OpenVAF compiles it (`make model`), and ngspice loads it through `[spice] osdi` of `signoff/model.toml`, or with `osdi build/models/opamp.osdi` in a `.spiceinit`. A card in `models/` places it as the subckt `opamp` with the parameters fitted at one corner (tt_27, ss_125_rc_high or ff_m40_rc_high), so a testbench includes the card in place of the op-amp's netlist, and `signoff sim signoff/model.toml BENCH --schematic -D opamp_schematic=models/opamp_tt_27.spice` runs a bench on it.
+
+| parameter | meaning |
+|---|---|
+| `gain_low`, `gain_mid`, `gain_high` | DC gain at input levels `level_low`, `level_mid` and `level_high` (0.7 V, 0.9 V and 1.1 V) |
+| `pole1_*`, `pole2_*` | dominant and second pole at the three levels (Hz) |
+| `zero` | the zero (Hz) |
+| `slew_rise`, `slew_fall` | the first stage's current limits over its capacitance (V/s) |
+| `out_min`, `out_max` | output levels at which the open-loop gain falls 6 dB below its value at mid-supply |
+| `cm_low`, `cm_high`, `cm_width` | centres and width of the input's common-mode window |
+| `offset` | input offset (V) |
+| `supply` | supply current less the 20 uA of IBIAS (A) |
+| `noise` | input-referred white noise (V/rtHz) |
+
+Between the three levels each small-signal parameter is interpolated on a quadratic in its logarithm and held at the end values beyond them. `python -m vibrant_tiles.opamp_model fit` takes the gain, GBW and phase margin at each level from the extracted op-amp's `loop` figures and solves for the two poles, and it fits the zero and the two slew limits by running the model's `step` until its rise, fall, slew rates and settling match the extraction's. The fitted zero lies below the crossover, so the second pole and the zero form a doublet that gives both the phase margin and the slow tail of the extraction's settling. The model has no pole above the crossover, and its loop gain there falls at 20 dB/decade. The swing, offset, supply current and noise are the extraction's own figures. The cards in `models/` were fitted to `signoff run --only spec` of commit e8bc678.
+
+`make check-model` runs `loop` and `step` on the tt_27 and ss_125_rc_high cards and compares them with the extraction's figures in `build/signoff/opamp/spec/values.csv` at each input level: gain within 1 dB, unity-gain frequency within 10%, phase margin within 3 degrees and settling within 10%. A miss must stand in `signoff/pending` as `vibrant-tiles:model:CORNER:FIGURE`. The extraction that the check reads is the one that the cards were fitted to, so it holds the fit, not the model's behaviour at other corners. In the fitting run the model settled in 35.3 ns against 36.8 ns at tt_27 and in 41.3 ns against 43.5 ns at ss_125_rc_high, and the gain, GBW and phase margin agreed within 0.01 dB, 0.05% and 0.07 degrees.
+
