@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, fsolve, least_squares
 
-from vibrant_tiles.ngspice import FIGURE, SimulationError, simulate
+from vibrant_tiles.binned import BinnedError, read_figures as read_printed
+from vibrant_tiles.ngspice import SimulationError, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = (0.7, 0.9, 1.1)
@@ -30,20 +31,10 @@ class ModelError(RuntimeError):
 
 def read_figures(text, where=""):
     """Every 'name = number' line of a run's output, each name's values in printed order."""
-    figures = {}
-    for line in text.splitlines():
-        found = FIGURE.match(line)
-        if not found:
-            continue
-        name, value = found.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise ModelError(f"{where}: {name} = {value!r} is not a number") from None
-        if not math.isfinite(number):
-            raise ModelError(f"{where}: {name} = {value} is not finite")
-        figures.setdefault(name.lower(), []).append(number)
-    return figures
+    try:
+        return read_printed(text, where)
+    except BinnedError as error:
+        raise ModelError(str(error)) from None
 
 
 def bench_figures(spec, bench, corner, names):
