@@ -250,6 +250,11 @@ The figures below are the worst over the 21 corners in ``signoff run signoff/opa
 
 Both start-up orders reach the operating point at every corner: the own binding row ``startup_reached`` reads 0.155 mV at worst (sf_m40) against 1 mV, which is the systematic offset at 0.9 V. With IBIAS late the output is within 1 mV of its final value 0.37 to 0.50 us after IBIAS starts to rise, before it reaches 20 uA. The systematic offset at 0.7 V misses at 18 corners and stands in the pending list as ``systematic_offset_low``. It grows as the input level falls at every corner, which fits the tail's current falling with its drain voltage while M12 fixes the second stage's current. The input swing's lower edge at fs_m40, 0.675 V, lies 25 mV below the loop bench's lowest level, the same headroom that costs the GBW at the fs_m40 crossing. Neither is mended in this release. The ``startup`` bench is not yet run under the binned library (T4).
 
+The Verilog-A model
+-------------------
+
+The model takes its gain and both poles at each of the loop bench's three input levels, because the extracted loop's GBW at tt_27 is 67.4 MHz at 0.7 V and 99.5 MHz at 0.9 V, which one set cannot give. With the zero placed from the crossover up to 20 times it, the model's slower edge settled in 14.3 to 25.9 ns at ss_125_rc_high against 43.5 ns from the extraction, because no root of the model was slow enough. The fit now lets the zero fall below the crossover, where it forms a doublet with the second pole. The doublet holds the phase margin and gives the slow tail of the extraction's settling, whose cause in the circuit is not modelled. With the zero held at or above half the GBW the fit also stalled at ff_m40_rc_high, and where no poles give the phase margin for a trial zero the fit now scores that trial as far off. The loop figures are solved for, not fitted, so they agree within 0.07 degrees; settling is the comparison that the fit can miss, and it agrees within 4.3% at tt_27 and 5.2% at ss_125_rc_high (README, "Model").
+
 Layout of the op-amp
 --------------------
 
