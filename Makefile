@@ -11,7 +11,7 @@ CELLS := $(MOS_CELLS) $(PASSIVE_CELLS)
 BLOCKS := opamp
 BUILD := build
 
-.PHONY: all install cells build-views views netlists currents sweeps aware sim-aware mc sizing sizing-extracted doc binned crossings pex check test signoff check-cells check-current check-load example model model-fit check-model clean
+.PHONY: all install cells build-views views netlists currents sweeps aware sim-aware mc sizing sizing-extracted doc datasheet-data binned crossings pex check test signoff check-cells check-current check-load example model model-fit check-model clean
 
 all: cells build-views
 
@@ -86,9 +86,22 @@ sim-aware: aware
 sizing: netlists
 	$(PY) -m vibrant_tiles.sizing --jobs $(JOBS) --work $(BUILD)/sizing --against-ngspice > doc/sizing.txt
 
-# the op-amp's layout as a picture in the kit's colours, committed as doc/opamp.png
+# the op-amp's layout as a picture in the kit's colours, committed as doc/opamp.png, and the
+# datasheet doc/opamp.rst with its plots in doc/plots, from the data under doc/datasheet
 doc: cells
 	$(PY) doc/picture.py $(BUILD)/gds/opamp.gds doc/opamp.png
+	$(PY) -m vibrant_tiles.datasheet build doc/datasheet --out doc/opamp.rst --plots doc/plots
+
+# the datasheet's figures from the last whole signoff run (make signoff) and make mc, with the
+# loop and step waves of their worst corners run again, committed under doc/datasheet; name the
+# runs with SIGNOFF_RUN and MC_RUN where they came from another commit
+RUN_NAME = commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with uncommitted changes')
+SIGNOFF_RUN ?= $(RUN_NAME)
+MC_RUN ?= $(RUN_NAME)
+SIGNOFF_SPEC ?= $(BUILD)/signoff/opamp/spec
+datasheet-data:
+	$(PY) -m vibrant_tiles.datasheet collect --spec $(SIGNOFF_SPEC) --run "$(SIGNOFF_RUN)" \
+	    --mc $(BUILD)/mc/spec --mc-run "$(MC_RUN)" --jobs $(JOBS) --out doc/datasheet
 
 # loop and step on the extracted op-amp under the continuous models and again under the
 # kit's binned library, at the six passive crossings and the worst corners of gain and GBW
@@ -175,7 +188,7 @@ example: $(VENV)/installed
 	$(PY) examples/pmos_mirror.py $(BUILD)/examples
 	signoff run -D example_build=$(BUILD)/examples examples/pmos_mirror.toml
 
-check: test check-cells check-current check-load signoff check-model example
+check: test check-cells check-current check-load signoff check-model example doc
 
 clean:
 	rm -rf $(BUILD)

@@ -15,14 +15,15 @@ On a fresh machine two commands do the whole set-up:
 |---|---|
 | `make` | venv, then every cell's GDS, netlist, placement grid and routing record, and its views |
 | `make views` | the views, copied into the committed folders `netlist/`, `views/`, `lef/` and `symbols/`; run it after any change to a cell and commit the result, because `signoff` compares each committed view with the one just built |
-| `make check` | `make test`, `make check-cells`, `make check-current`, `make check-load`, `make signoff`, `make check-model` and `make example` |
+| `make check` | `make test`, `make check-cells`, `make check-current`, `make check-load`, `make signoff`, `make check-model`, `make example` and `make doc` |
 | `make test` | pytest |
 | `make check-cells` | the own geometric checks (centroid, dummies, ring) on every built cell and on the op-amp |
 | `make check-current` | fresh operating points of every cell at all 15 corners, then the current-density check |
 | `make check-load` | the extracted cdac6's capacitance at its bottom plates at all 15 corners, against its hand figure and the 2 pF load |
 | `make signoff` | `make pex`, then `signoff run signoff/opamp.toml` |
 | `make pex` | the op-amp's RC extraction as the benches simulate it, `build/pex/opamp.spice`: Magic's netlist from `signoff extract`, less the dummies whose every terminal lies on a supply |
-| `make doc` | the picture of the op-amp's layout in the kit's layer colours, committed as `doc/opamp.png` |
+| `make doc` | the picture of the op-amp's layout in the kit's layer colours, committed as `doc/opamp.png`, and the datasheet `doc/opamp.rst` with its plots in `doc/plots/`, from the committed data in `doc/datasheet/` |
+| `make datasheet-data` | the datasheet's data from the last whole `make signoff` and `make mc`, with the loop and step waves of their worst corners run again, committed under `doc/datasheet/`; `SIGNOFF_RUN` and `MC_RUN` name runs of another commit, and `SIGNOFF_SPEC` points at another run's `spec` folder |
 | `make currents` | the design currents under `cells/currents/` that the router sizes wires and vias for; run it after a change to a cell's devices or to its operating-point bench, and commit the result |
 | `make sweeps` | the resistance of one res_high_po_0p35 segment against L and temperature, committed under `cells/sweeps/` |
 | `make aware` | the op-amp's parasitic-aware netlist, `build/aware/opamp.spice`: every cell extracted by `signoff extract`, its wiring lumped on the op-amp's nets, and an allowance for the routes between the cells |
