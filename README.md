@@ -157,6 +157,8 @@ The rows are also run outside CI under the kit's binned ngspice library, which x
 
 `python -m vibrant_tiles.sizing` prints the lecture's hand figures (gain, unity-gain frequency, p2, p3, the zeros, noise, offset) at every corner and input level, at the passive extremes, and for each planted fault that a row of the specification must catch, from ngspice operating points of the built netlist. A fault's netlist is written by the cell sources in a private copy with the fault's patch from `signoff/opamp.toml` applied.
 
+The datasheet, `doc/opamp.rst`, holds the ports, every row's worst figure, corner and margin, the 200-sample offset sigmas, the binned-library and crossing results, the layout and plots of the loop gain, the step and the offset, all read from the committed data of one whole sign-off run (`make datasheet-data`, then `make doc`).
+
 ### Model
 
 `models/opamp.va` is a behavioural model of the op-amp with the same pins, for simulations of the SAR loop in place of the transistors. OpenVAF compiles it (`make model`), and ngspice loads it through `[spice] osdi` of `signoff/model.toml`, or with `osdi build/models/opamp.osdi` in a `.spiceinit`. A card in `models/` places it as the subckt `opamp` with the parameters fitted at one corner (tt_27, ss_125_rc_high or ff_m40_rc_high), so a testbench includes the card in place of the op-amp's netlist, and `signoff sim signoff/model.toml BENCH --schematic -D opamp_schematic=models/opamp_tt_27.spice` runs a bench on it.
