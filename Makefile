@@ -103,13 +103,13 @@ datasheet-data:
 	$(PY) -m vibrant_tiles.datasheet collect --spec $(SIGNOFF_SPEC) --run "$(SIGNOFF_RUN)" \
 	    --mc $(BUILD)/mc/spec --mc-run "$(MC_RUN)" --jobs $(JOBS) --out doc/datasheet
 
-# loop and step on the extracted op-amp under the continuous models and again under the
+# loop, step and startup on the extracted op-amp under the continuous models and again under the
 # kit's binned library, at the six passive crossings and the worst corners of gain and GBW
 # (the phase margin's and settling's are among the crossings), reported in doc/binned.md
 BINNED_CORNERS := ff_m40_rc_high,ff_m40_rc_low,ss_125_rc_high,ss_125_rc_low,sf_125_rc_high,sf_125_rc_low,sf_m40,fs_m40
 binned: pex
 	rm -rf $(BUILD)/binned
-	signoff sim signoff/opamp.toml loop step --corner $(BINNED_CORNERS) --samples 0 -j $(JOBS) \
+	signoff sim signoff/opamp.toml loop step startup --corner $(BINNED_CORNERS) --samples 0 -j $(JOBS) \
 	    --out $(BUILD)/binned/signoff || test -f $(BUILD)/binned/signoff/spec/table.md
 	$(PY) -m vibrant_tiles.binned $(BUILD)/binned/signoff/spec $(BUILD)/binned/runs --jobs $(JOBS) \
 	    --run "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with uncommitted changes')" \

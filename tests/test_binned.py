@@ -151,6 +151,45 @@ def test_rows_come_from_the_specification():
         binned.spec_rows("signoff/opamp.limits.toml", {"noise"})
 
 
+def test_rows_of_a_configuration_take_its_included_limits_first():
+    rows = binned.spec_rows("signoff/opamp.toml", {"loop", "step", "startup"})
+    assert [row[0] for row in rows] == ["dc_gain", "gbw", "phase_margin", "settling", "startup_reached"]
+    assert rows[-1][1:] == ("startup", "reached_mv", None, 1, "mV")
+
+
+def started(start, late, models_failing="binned"):
+    found = runs({"continuous": 60.0, "binned": 60.0}, {"continuous": 40.0, "binned": 40.0})
+    for models in binned.MODEL_SETS:
+        figures = {"start_ns": [1000.0], "start_late_ns": [1400.0], "reached_mv": [0.2]}
+        if models == models_failing:
+            figures = {"start_ns": [start], "start_late_ns": [late], "reached_mv": [0.2]}
+        found.append(Run("startup", "ff_m40", models, figures))
+    return found
+
+
+@pytest.mark.parametrize("start, late, says", [
+    (2500.0, 2500.0, []),
+    (2500.1, 1400.0, ["no settled start-up at ff_m40 (binned), together: the output left 1 mV of its final value at 2500 ns"]),
+    (1000.0, 2500.1, ["no settled start-up at ff_m40 (binned), with IBIAS late: the output left 1 mV of its final value at 2500 ns"]),
+])
+def test_start_up_just_past_its_bound_is_a_miss(start, late, says):
+    _, misses = binned.judge(started(start, late), ROWS)
+    assert misses == says
+
+
+def test_start_up_without_its_times_fails():
+    found = started(1000.0, 1400.0)
+    del found[-1].figures["start_late_ns"]
+    with pytest.raises(BinnedError, match="printed no start_late_ns"):
+        binned.judge(found, ROWS)
+
+
+def test_report_has_a_start_up_table():
+    text, misses = binned.report(started(1000.0, 1400.0), ROWS, "commit 0000000")
+    assert not misses and "| ff_m40 | binned | 1000.0 | 1400.0 | 0.200 |" in text
+    assert text.rstrip().endswith("every start-up settles.")
+
+
 # a second-order step of known damping, measured as the op-amp's step deck measures it
 SECOND_ORDER = """* series RLC step, zeta = {zeta}
 VIN inp 0 PWL(0 0.7 10n 0.7 10.1n 1.1 210n 1.1 210.1n 0.7 412n 0.7)

@@ -29,6 +29,9 @@ print overshoot_rise_pct overshoot_fall_pct
 """
 # a step that overshoots by more than this, or does not settle, rings
 RING_PCT = 10.0
+# the start-up run ends at 3 us, 1 us after the later ramp; an output that has not stayed
+# within 1 mV of its final value by this time oscillates or has not started
+START_BOUND_NS = 2500.0
 
 MODEL_SETS = ("continuous", "binned")
 
@@ -188,10 +191,15 @@ def agrees(figures, signoff_log, where="", tolerance=1e-5):
 
 
 def spec_rows(limits_path, benches):
-    """The specification's rows whose figures these benches print."""
+    """The binding rows whose figures these benches print, those of any included file first."""
     data = tomllib.loads(Path(limits_path).read_text())
+    included = data.get("include", [])
+    entries = []
+    for name in [included] if isinstance(included, str) else included:
+        entries += tomllib.loads(Path(name).read_text()).get("spec", [])
+    entries += data.get("spec", [])
     rows = []
-    for row in data.get("spec", []):
+    for row in entries:
         bench, _, name = row.get("figure", "").partition(".")
         if bench in benches and "samples" not in row and not row.get("stretch"):
             rows.append((row["name"], bench, name.lower(), row.get("min"), row.get("max"), row.get("unit", "")))
@@ -251,6 +259,16 @@ def judge(runs, rows):
                     raise BinnedError(f"step/{corner} ({models}) printed no overshoot of the {edge}")
                 if values[0] > RING_PCT:
                     misses.append(f"ringing at {corner} ({models}): the {edge} overshoots by {values[0]:.1f}%")
+            run = by_key.get(("startup", corner, models))
+            if run is None or run.error:
+                continue
+            for name, order in (("start_ns", "together"), ("start_late_ns", "with IBIAS late")):
+                values = run.figures.get(name)
+                if not values:
+                    raise BinnedError(f"startup/{corner} ({models}) printed no {name}")
+                if values[0] > START_BOUND_NS:
+                    misses.append(f"no settled start-up at {corner} ({models}), {order}: "
+                                  f"the output left 1 mV of its final value at {values[0]:.0f} ns")
     return lines, misses
 
 
@@ -262,6 +280,15 @@ def overshoot_lines(runs):
         fall = run.figures["overshoot_fall_pct"][0]
         settle = max(run.figures["settle_ns"])
         lines.append(f"| {run.corner} | {run.models} | {rise:.1f} | {fall:.1f} | {settle:.1f} |")
+    return lines
+
+
+def startup_lines(runs):
+    lines = []
+    for run in sorted((run for run in runs if run.bench == "startup" and not run.error),
+                      key=lambda run: (run.corner, run.models)):
+        figures = [run.figures[name][0] for name in ("start_ns", "start_late_ns", "reached_mv")]
+        lines.append(f"| {run.corner} | {run.models} | {figures[0]:.1f} | {figures[1]:.1f} | {figures[2]:.3f} |")
     return lines
 
 
@@ -287,10 +314,22 @@ def report(runs, rows, run_name):
         *overshoot_lines(runs),
         "",
     ]
+    started = startup_lines(runs)
+    if started:
+        text += [
+            "Start-up ramps VDD and IBIAS from 0 V over 1 us, together and with IBIAS over the microsecond "
+            f"after VDD. A start-up oscillates or fails where its output has not stayed within 1 mV of its final "
+            f"value by {START_BOUND_NS:g} ns, 0.5 us before the run ends.",
+            "",
+            "| corner | models | start (ns) | start, IBIAS late (ns) | final distance from 0.9 V (mV) |",
+            "|---|---|---|---|---|",
+            *started,
+            "",
+        ]
     if misses:
         text += ["Misses:", ""] + [f"- {miss}" for miss in misses] + [""]
     else:
-        text += ["Every row is met under both model sets, and no step rings.", ""]
+        text += ["Every row is met under both model sets, no step rings and every start-up settles.", ""]
     return "\n".join(text), misses
 
 
@@ -299,7 +338,7 @@ def main(argv=None):
                                      description="signoff's decks again under the kit's binned models.")
     parser.add_argument("spec_dir", help="the spec folder of a signoff sim run (BENCH/CORNER/run.sp)")
     parser.add_argument("out", help="run folder")
-    parser.add_argument("--limits", default="signoff/opamp.limits.toml")
+    parser.add_argument("--limits", default="signoff/opamp.toml", help="a configuration or limits file")
     parser.add_argument("--run", required=True, help="the run that the report names, such as the commit")
     parser.add_argument("--report", required=True, help="the report to write")
     parser.add_argument("--jobs", type=int, default=2)
