@@ -980,10 +980,10 @@ def rst(data, lines, sigmas, worst_margin, quotes, area, out, plots, picture, so
                    f"slowest, {data.run}. The wave comes from the step bench's own deck run again at that corner.")
 
     text += heading("Binned library and crossings", "-")
-    text += ["Two generated reports in the tree run the loop and step benches beyond the sign-off, one under "
-             "the kit's binned ngspice library as well as the continuous models, and one at the passive "
-             "crossings that the sign-off's corners leave out. Each figure below is the worst over that report's "
-             "corners and input levels, and each report names its own run.", ""]
+    text += ["Two generated reports in the tree run the benches beyond the sign-off. One runs loop, step and "
+             "startup under the kit's binned ngspice library as well as the continuous models, and the other "
+             "runs loop, step and dc at the passive crossings that the sign-off's corners leave out. Each figure "
+             "below is the worst over that report's corners and input levels, and each report names its own run.", ""]
     text += list_table("Worst figures of the binned-library and crossing reports",
                        ["Report", "Run", "Phase margin", "GBW", "Settling"],
                        [[name, run, *figures] for name, run, figures in quotes], [26, 18, 18, 18, 18])
