@@ -248,7 +248,7 @@ The figures below are the worst over the 21 corners in ``signoff run signoff/opa
      - -0.280 mV
      - sf_m40
 
-Both start-up orders reach the operating point at every corner: the own binding row ``startup_reached`` reads 0.155 mV at worst (sf_m40) against 1 mV, which is the systematic offset at 0.9 V. With IBIAS late the output is within 1 mV of its final value 0.37 to 0.50 us after IBIAS starts to rise, before it reaches 20 uA. The systematic offset at 0.7 V misses at 18 corners and stands in the pending list as ``systematic_offset_low``. It grows as the input level falls at every corner, which fits the tail's current falling with its drain voltage while M12 fixes the second stage's current. The input swing's lower edge at fs_m40, 0.675 V, lies 25 mV below the loop bench's lowest level, the same headroom that costs the GBW at the fs_m40 crossing. Neither is mended in this release. The ``startup`` bench is not yet run under the binned library (T4).
+Both start-up orders reach the operating point at every corner: the own binding row ``startup_reached`` reads 0.155 mV at worst (sf_m40) against 1 mV, which is the systematic offset at 0.9 V. With IBIAS late the output is within 1 mV of its final value 0.37 to 0.50 us after IBIAS starts to rise, before it reaches 20 uA. The systematic offset at 0.7 V misses at 18 corners and stands in the pending list as ``systematic_offset_low``. It grows as the input level falls at every corner, which fits the tail's current falling with its drain voltage while M12 fixes the second stage's current. The input swing's lower edge at fs_m40, 0.675 V, lies 25 mV below the loop bench's lowest level, the same headroom that costs the GBW at the fs_m40 crossing. Neither is mended in this release. ``make binned`` also runs ``startup`` under the binned library (T4).
 
 The Verilog-A model
 -------------------
@@ -391,8 +391,8 @@ The third review read the plan and the figures measured on the schematic, and lo
      - Under the kit's binned models the schematic shows 42.8 degrees of phase margin with a gain margin of -8.7 dB at ff_m40 with res and cap high, and the time-domain benches are never run there.
      - major
      - ``loop`` and ``step`` run on the extracted op-amp under both model sets at the six passive crossings and at the worst corners of gain and GBW (``make binned``). The binned library's res_high_po head put RZ at 1.55 kOhm at ff_m40 with res and cap high and the phase margin at 30.5 degrees. ``rnull`` is now six segments of 4 um (0.82 kOhm at tt_27), which holds RZ inside the zero's window under both model sets (see "Under the binned models and at the crossings").
-     - the report ``doc/binned.md``: 59.6 degrees at worst under the binned library and 59.7 under the continuous one, no step overshooting by more than 4.7%; ``startup`` runs in the sign-off under the continuous models (see "The stretch benches") but not yet under the binned library
-     - done for ``loop`` and ``step``, pending for ``startup``
+     - the report ``doc/binned.md``: 59.6 degrees at worst under the binned library and 59.7 under the continuous one, no step overshooting by more than 4.7%, and every start-up settled under both model sets, by 1004.9 ns with IBIAS and VDD together and by 1500.2 ns with IBIAS late (ss_125_rc_high, binned), each output within 0.155 mV of 0.9 V at the end
+     - done
    * - T5
      - The current-density rule as first written allowed one finger's current on every contact strip, which every shared strip exceeds. The check then counted a dummy's gate as a current-carrying edge, so a strip between a row's last finger and its dummy was allowed two fingers' current.
      - minor
