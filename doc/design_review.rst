@@ -191,7 +191,7 @@ The binned ngspice library of the kit, which xschem loads by default, was run on
 
 With a fixed resistor in place of RZ on copies of the extraction, run at ff_m40 with res and cap high, at ss_125 and sf_125 with res and cap low and at fs_m40, the phase margin held at 58.4 degrees or more under both model sets for RZ from 0.7 to 1.1 kOhm (60.6 degrees or more from 0.8 to 1.0 kOhm), and fell steeply above that at -40 C (47.5 to 50.3 degrees at 1.25 kOhm) and below it at 125 C (51.8 to 53.5 degrees at 0.4 kOhm). A segment of 4 um is four fifths body, and its resistance spans 4.13 to 5.91 kOhm with the continuous models and 4.24 to 6.22 kOhm with the binned ones over the process, passive and temperature extremes, so six of them in parallel stay inside that window under both. ``rnull`` is now six segments of 0.35 x 4 um in parallel, 0.82 kOhm at tt_27, which also meets the 80% body share that the listed miss ``rnull_body_share`` stood for. Five segments of 4 um gave 47.8 degrees at ff_m40 with res and cap high under the binned library.
 
-The report of ``make binned`` is ``doc/binned.md``. After the change the worst phase margin after extraction is 59.7 degrees with the continuous models (ss_125 with res and cap low) and 59.6 degrees with the binned ones (sf_125 with res and cap low), at ff_m40 with res and cap high 73.7 and 66.0 degrees, and no step overshoots by more than 4.7% under either. The GBW at fs_m40 and 0.7 V fell from 44.4 MHz to 43.1 MHz (41.3 MHz binned), because the lower RZ lifts the loop gain less below the crossover. The ``startup`` bench that T4 also asks for under the binned library belongs to the stretch benches and is not built yet.
+The report of ``make binned`` is ``doc/binned.md``. After the change the worst phase margin after extraction is 59.7 degrees with the continuous models (ss_125 with res and cap low) and 59.6 degrees with the binned ones (sf_125 with res and cap low), at ff_m40 with res and cap high 73.7 and 66.0 degrees, and no step overshoots by more than 4.7% under either. The GBW at fs_m40 and 0.7 V fell from 44.4 MHz to 43.1 MHz (41.3 MHz binned), because the lower RZ lifts the loop gain less below the crossover. The report now also runs the ``startup`` bench that T4 asks for, and every start-up settles under both model sets.
 
 ``make crossings`` ran ``loop``, ``step`` and ``dc`` without mismatch at the ten crossings of ``signoff/crossings.toml`` (res and cap both high and both low at ss, ff, sf and fs at -40 C and 125 C, less the six crossings that the sign-off already runs), and its report is ``doc/crossings.md``. Every row holds there except the GBW at fs_m40 with res and cap high, 39.07 MHz at 0.7 V. At 0.7 V the slow nfet pair at -40 C leaves the tail M0 out of saturation: on the schematic at fs_m40 it carries 37 uA of its 100 uA at 0.7 V and 90 uA at 0.9 V, so the GBW there is a third of that at 0.9 V, and high cap raises CC by its share. Cutting CC to 14 units on a copy of the extraction gave 41.4 MHz there, but 56.9 degrees at ss_125 with res and cap low (56.7 degrees binned at sf_125), so CC stays at 15 units and the crossing stands as the listed miss ``gbw_fs_m40_rc_high``. Widening the tail's headroom at 0.7 V is a change to the input stage. The extracted cdac6 alone reads 1.944 pF with cap high and 1.396 pF with cap low, the same at -40 C and 125 C and at every process, so it stays below the 2 pF load at every corner with res and cap high or low.
 
