@@ -163,21 +163,11 @@ def card(corner, parameters, run):
              f"* from the extracted op-amp's benches ({run}); load models/opamp.va compiled with OpenVAF",
              ".subckt opamp VDD VSS INP INN OUT IBIAS",
              "N1 VDD VSS INP INN OUT IBIAS opamp_fitted",
-             f".model opamp_fitted opamp_va"]
+             ".model opamp_fitted opamp_va"]
     for name in sorted(parameters):
         lines.append(f"+ {name}={parameters[name]:.6g}")
     lines.append(".ends opamp")
     return "\n".join(lines) + "\n"
-
-
-def read_card(path):
-    text = Path(path).read_text()
-    parameters = {}
-    for name, value in re.findall(r"^\+\s*(\w+)=(\S+)\s*$", text, re.MULTILINE):
-        parameters[name] = float(value)
-    if not parameters:
-        raise ModelError(f"{path}: no model parameters")
-    return parameters
 
 
 # model runs
