@@ -1,5 +1,4 @@
 import math
-import shutil
 
 import pytest
 
@@ -206,7 +205,6 @@ meas tran out_low find v(out) at=410n
 """
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 @pytest.mark.parametrize("zeta", [0.3, 0.6])
 def test_overshoot_of_a_known_second_order_step(tmp_path, zeta):
     # R = 2 zeta sqrt(L/C) for L = 100 nH and C = 1 nF: a 16 MHz tank, whose
@@ -221,7 +219,6 @@ def test_overshoot_of_a_known_second_order_step(tmp_path, zeta):
     assert figures["overshoot_fall_pct"][0] == pytest.approx(expected, rel=0.03)
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_printed_error_figures_are_not_errors_but_a_failing_deck_is(tmp_path):
     cells = tmp_path / "cells.spice"
     cells.write_text("* none\n")
