@@ -336,6 +336,9 @@ def test_build_writes_the_datasheet_and_reproducible_plots(tmp_path):
         first[name] = data
     datasheet.build(folder, out, tmp_path / "doc" / "plots", **options)
     assert all((tmp_path / "doc" / "plots" / name).read_bytes() == data for name, data in first.items())
+    # each bench's criterion is written once, in the datasheet's measurement table
+    assert text.count("falls 6 dB below its value at 0.9 V out") == 1
+    assert text.count("moves 1 mV from its value at 0.9 V") == 1
 
 
 # collect: mismatch samples

@@ -46,6 +46,25 @@ LOOP_LEVELS = re.compile(r"^\s*foreach\s+level\s+(.+?)\s*$")
 STEP_GRID_NS = 1.0
 LOOP_EVERY = 2
 
+# how each bench takes its figures, the one place where the criteria are written
+CONDITIONS = [
+    ("gain, GBW, phase margin", "loop gain of the follower by double injection at OUT, with INP at 0.7 V, "
+     "0.9 V and 1.1 V"),
+    ("settling, slew", "follower step from 0.7 V to 1.1 V and back; settling is the time from the edge to "
+     "the output's last exit from 0.4 mV of its final value, and slew is taken between 10% and 90% of each edge"),
+    ("offset, supply current", "follower at 0.7 V, 0.9 V and 1.1 V; offset is OUT less INP, and the supply "
+     "current includes the 20 uA of IBIAS"),
+    ("noise", "the follower's output noise over its gain from INP, at 1 MHz"),
+    ("PSRR, CMRR", "loop closed at DC and open at AC; the differential gain over the gain from VDD, and over "
+     "the gain from both inputs together, at 1 MHz"),
+    ("output swing", "the output levels at which the open-loop gain falls 6 dB below its value at 0.9 V out, "
+     "swept by a slow ramp with the loop closed at DC"),
+    ("input swing", "the follower's input levels at which OUT less INP moves 1 mV from its value at 0.9 V, "
+     "swept by a slow ramp"),
+    ("start-up", "VDD and IBIAS ramp from 0 over 1 us, together and with IBIAS over the next microsecond, "
+     "follower at 0.9 V; the time of OUT's last exit from 1 mV of its final value, from the start of the ramps"),
+]
+
 PORTS = [
     ("VDD", "supply", "1.8 V supply"),
     ("VSS", "supply", "ground and substrate"),
@@ -953,6 +972,12 @@ def rst(data, lines, sigmas, worst_margin, quotes, area, out, plots, picture, so
             f"``{line.row.name}``" + (" (stretch)" if line.row.stretch else "") for line in missed) + ".", ""]
     else:
         text += ["Every row with a limit is met in this run.", ""]
+
+    text += heading("Measurement", "-")
+    text += ["Each figure comes from a testbench in ``benches/`` run on the extracted op-amp, with OUT loaded by "
+             "the extracted CDAC topped up to 2 pF except in the swing bench.", ""]
+    text += list_table("How each figure is taken", ["Figure", "Testbench and criterion"],
+                       [list(condition) for condition in CONDITIONS], [20, 60])
 
     text += heading("Offset over more samples", "-")
     text += [f"The sign-off judges the offset sigma over {samples_run} fixed-seed mismatch samples at each corner, "

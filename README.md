@@ -140,7 +140,7 @@ The op-amp is a two-stage Miller op-amp of the cells above: the pair, the PMOS l
 
 ![The op-amp's layout](doc/opamp.png)
 
-`signoff` judges the op-amp's DRC, LVS with sizes, LEF and extraction with parasitics `rc`, and its rows on the RC-extracted netlist of `make pex` at every corner, with the extracted cdac6 and a top-up to 2 pF as its load. The benches in `benches/` are plain ngspice decks: `loop` (Tian's double-injection loop gain of the follower at 0.7 V, 0.9 V and 1.1 V), `step` (0.7 V to 1.1 V and back), `dc` (offset over 40 mismatch samples, and supply current, in one sweep of the three input levels), `noise` (the follower's input-referred noise at 1 MHz), `psrr` (supply and common-mode rejection at 1 MHz, the loop opened at AC), `swing` and `startup`. The output swing is the pair of output levels at which the open-loop gain falls 6 dB below its value at 0.9 V, and the input swing the pair of input levels at which the follower's error moves 1 mV from its value at 0.9 V. Both are swept by slow transients, because in the kit's compatibility mode every point of a DC sweep falls back on gmin stepping. Start-up ramps VDD and IBIAS from 0 V in 1 us, once together and once with IBIAS over the microsecond after VDD, and times the output's last exit from 1 mV of its final value; the project's own row `startup_reached` requires both final outputs within 1 mV of 0.9 V. Besides the 15 corners of the specification, the sign-off runs ff_m40, ss_125 and sf_125 with res and cap both high and both low. ngspice solves with KLU.
+`signoff` judges the op-amp's DRC, LVS with sizes, LEF and extraction with parasitics `rc`, and its rows on the RC-extracted netlist of `make pex` at every corner, with the extracted cdac6 and a top-up to 2 pF as its load. The benches in `benches/` are plain ngspice decks: `loop` (Tian's double-injection loop gain of the follower at 0.7 V, 0.9 V and 1.1 V), `step` (0.7 V to 1.1 V and back), `dc` (offset over 40 mismatch samples, and supply current, in one sweep of the three input levels), `noise` (the follower's input-referred noise at 1 MHz), `psrr` (supply and common-mode rejection at 1 MHz, the loop opened at AC), `swing` and `startup`, each with its criterion in the datasheet (`doc/opamp.rst`, "Measurement"). The swing is swept by slow transients, because in the kit's compatibility mode every point of a DC sweep falls back on gmin stepping. The project's own row `startup_reached` requires both start-up orders' final outputs within 1 mV of 0.9 V. Besides the 15 corners of the specification, the sign-off runs ff_m40, ss_125 and sf_125 with res and cap both high and both low. ngspice solves with KLU.
 
 | row | limit | worst after extraction | at |
 |---|---|---|---|
