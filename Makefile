@@ -86,6 +86,9 @@ sim-aware: aware
 sizing: netlists
 	$(PY) -m vibrant_tiles.sizing --jobs $(JOBS) --work $(BUILD)/sizing --against-ngspice > doc/sizing.txt
 
+# the name of a run made from this tree, for the generated reports
+RUN_NAME = commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with uncommitted changes')
+
 # the op-amp's layout as a picture in the kit's colours, committed as doc/opamp.png, and the
 # datasheet doc/opamp.rst with its plots in doc/plots, from the data under doc/datasheet
 doc: cells
@@ -95,7 +98,6 @@ doc: cells
 # the datasheet's figures from the last whole signoff run (make signoff) and make mc, with the
 # loop and step waves of their worst corners run again, committed under doc/datasheet; name the
 # runs with SIGNOFF_RUN and MC_RUN where they came from another commit
-RUN_NAME = commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with uncommitted changes')
 SIGNOFF_RUN ?= $(RUN_NAME)
 MC_RUN ?= $(RUN_NAME)
 SIGNOFF_SPEC ?= $(BUILD)/signoff/opamp/spec
@@ -112,7 +114,7 @@ binned: pex
 	signoff sim signoff/opamp.toml loop step startup --corner $(BINNED_CORNERS) --samples 0 -j $(JOBS) \
 	    --out $(BUILD)/binned/signoff || test -f $(BUILD)/binned/signoff/spec/table.md
 	$(PY) -m vibrant_tiles.binned $(BUILD)/binned/signoff/spec $(BUILD)/binned/runs --jobs $(JOBS) \
-	    --run "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with uncommitted changes')" \
+	    --run "$(RUN_NAME)" \
 	    --report doc/binned.md
 
 # loop, step and dc once at the crossings that the sign-off's corners leave out, and the
@@ -126,7 +128,7 @@ crossings: pex
 	    --out $(BUILD)/crossings/benches || test -f $(BUILD)/crossings/benches/spec/table.md
 	signoff sim signoff/crossings.toml load --corner $(CROSSINGS),$(RC_CORNERS) --samples 0 -j $(JOBS) --out $(BUILD)/crossings/load
 	$(PY) -m vibrant_tiles.crossings $(BUILD)/crossings/benches/spec $(BUILD)/crossings/load/spec \
-	    --run "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with uncommitted changes')" \
+	    --run "$(RUN_NAME)" \
 	    --report doc/crossings.md
 
 # the sizing module at tt_27 and 0.9 V with the wiring of the op-amp's extraction lumped between its
