@@ -220,7 +220,7 @@ def test_comparison_with_a_listed_miss_that_holds_fails(tmp_path):
     (VALUES.replace("settling,tt_27,36.8,ns,layout\n", ""), "no settling at tt_27"),
     (VALUES.replace("36.8", "x36"), "not a number"),
     (VALUES.replace("gbw,tt_27,103.2,MHz,layout\n", ""), "2 of the extraction"),
-    ("corner,figure\n", "not a signoff values table"),
+    ("corner,figure\n", "the header is not row,where,value,unit,netlist"),
 ])
 def test_comparison_refuses_garbled_values(tmp_path, values, says):
     with pytest.raises(ModelError, match=says):

@@ -8,6 +8,7 @@ import numpy as np
 from scipy.optimize import brentq, fsolve, least_squares
 
 from vibrant_tiles.binned import BinnedError, read_figures as read_printed
+from vibrant_tiles.datasheet import DatasheetError, read_values
 from vibrant_tiles.ngspice import SimulationError, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -276,22 +277,13 @@ def fit(spec, corners, osdi, work, out, run):
 
 def signoff_values(path):
     """The extraction's figures of a signoff spec/values.csv, by row and corner in printed order."""
-    import csv
-
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no values")
+    try:
+        entries = read_values(path)
+    except DatasheetError as error:
+        raise ModelError(str(error)) from None
     values = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise ModelError(f"{path}: not a signoff values table")
-        for line in reader:
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise ModelError(f"{path}: {line['row']} at {line['where']}: {line['value']!r} is not a number") from None
-            values.setdefault((line["row"], line["where"]), []).append(value)
+    for entry in entries:
+        values.setdefault((entry.row, entry.where), []).append(entry.value)
     return values
 
 
