@@ -132,6 +132,16 @@ def test_corners_of_the_limits_file():
     assert {corner.temp for corner in found} == {-40, 27, 125}
 
 
+def test_passive_crossings_of_the_limits_file_are_left_out(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "ss_125_rc_low"\nprocess = "ss"\ntemp = 125\nres = "low"\ncap = "low"\n\n'
+                    '[[corner]]\nname = "ss_125"\nprocess = "ss"\ntemp = 125\n')
+    assert operating.corners(path) == [Corner("ss_125", "ss", 125)]
+    path.write_text('[[corner]]\nname = "ss_125_rc_low"\nprocess = "ss"\ntemp = 125\nres = "low"\ncap = "low"\n')
+    with pytest.raises(OperatingError, match="every \\[\\[corner\\]\\] is a passive crossing"):
+        operating.corners(path)
+
+
 def test_missing_limits_file_fails(tmp_path):
     with pytest.raises(OperatingError, match="no limits file"):
         operating.corners(tmp_path / "absent.toml")

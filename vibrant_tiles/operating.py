@@ -54,6 +54,12 @@ class Finger:
 
 
 def corners(limits_path):
+    """The process and temperature corners of a limits file.
+
+    A corner that sets res or cap is a passive crossing of a process corner.
+    Only the process section is loaded here, and a transistor's operating
+    point does not depend on the passives, so such a crossing is left out.
+    """
     path = Path(limits_path)
     try:
         data = tomllib.loads(path.read_text())
@@ -68,6 +74,8 @@ def corners(limits_path):
 
     found = []
     for index, entry in enumerate(entries, 1):
+        if "res" in entry or "cap" in entry:
+            continue
         missing = [key for key in Corner._fields if key not in entry]
         if missing:
             raise OperatingError(f"{path}: corner {index} has no {', '.join(missing)}")
@@ -78,6 +86,8 @@ def corners(limits_path):
             raise OperatingError(f"{path}: corner {name} has a temp that is not a number")
         found.append(Corner(name, process, temp))
 
+    if not found:
+        raise OperatingError(f"{path}: every [[corner]] is a passive crossing")
     names = [corner.name for corner in found]
     repeated = sorted({name for name in names if names.count(name) > 1})
     if repeated:
