@@ -146,10 +146,11 @@ test: cells
 	$(PY) -m pytest -q
 
 # the op-amp's extraction as the benches simulate it: Magic's netlist less the dummies whose every
-# terminal lies on a supply, which would only double the devices that each run parses
+# terminal lies on a supply, with its resistor network reduced and every capacitance kept, because
+# every run parses it; one thread, as the fault builds run beside the simulations
 pex: build-views
 	signoff extract -D opamp_extracted= signoff/opamp.toml $(BLOCKS)
-	$(PY) -m vibrant_tiles.pex $(BUILD)/extracted/opamp.spice $(BUILD)/pex/opamp.spice
+	OPENBLAS_NUM_THREADS=1 $(PY) -m vibrant_tiles.pex $(BUILD)/extracted/opamp.spice $(BUILD)/pex/opamp.spice
 
 signoff: pex
 	signoff run signoff/opamp.toml
