@@ -4,8 +4,8 @@
 VSUPPLY vdd 0 {vdd}
 IBIAS vdd ibias 20u
 
-* follower, edges start at 10 ns and 210 ns
-VIN inp 0 PWL(0 0.7 10n 0.7 10.1n 1.1 210n 1.1 210.1n 0.7 412n 0.7)
+* follower, edges start at 10 ns and 150 ns
+VIN inp 0 PWL(0 0.7 10n 0.7 10.1n 1.1 150n 1.1 150.1n 0.7 292n 0.7)
 XDUT vdd 0 inp out out ibias opamp
 
 * load topped up to 2 pF
@@ -36,26 +36,27 @@ let topup_f = 2e-12 - array_f
 alter ctopup = topup_f
 
 * the run ends 2 ns after the last plateau, because a measure exactly at the
-* end of a run finds nothing. A step of up to 0.5 ns still places the 0.4 mV
-* crossings: on the extracted op-amp at ss_125 with res and cap high and at
-* fs_m40 it gave the settling of a 0.1 ns step within 0.06 ns, in a third
-* of the time.
-tran 0.1n 412n 0 0.5n
+* end of a run finds nothing. Each plateau lasts 140 ns, more than twice the
+* settling row, and a step of up to 0.75 ns still places the 0.4 mV crossings:
+* on the extracted op-amp at tt_27, fs_m40 and ss_125 with res and cap high it
+* gave each edge's settling within 0.04 ns of a run with 200 ns plateaus and
+* steps of 0.1 ns, in 422 time points against 4,143.
+tran 0.1n 292n 0 0.75n
 
 * levels before the first edge and at the end of each plateau
 meas tran out_start find v(out) at=10n
-meas tran out_high find v(out) at=210n
-meas tran out_low find v(out) at=410n
-meas tran in_high find v(inp) at=210n
-meas tran in_low find v(inp) at=410n
+meas tran out_high find v(out) at=150n
+meas tran out_low find v(out) at=290n
+meas tran in_high find v(inp) at=150n
+meas tran in_low find v(inp) at=290n
 
 * last exit from 0.4 mV of the final value, from each edge's start
 let miss_high = abs(v(out) - out_high)
 let miss_low = abs(v(out) - out_low)
-meas tran rise_end when miss_high=0.4m cross=last from=10n to=210n
-meas tran fall_end when miss_low=0.4m cross=last from=210n to=410n
+meas tran rise_end when miss_high=0.4m cross=last from=10n to=150n
+meas tran fall_end when miss_low=0.4m cross=last from=150n to=290n
 let rise_ns = (rise_end - 10n)*1e9
-let fall_ns = (fall_end - 210n)*1e9
+let fall_ns = (fall_end - 150n)*1e9
 print rise_ns fall_ns
 if rise_ns > fall_ns
   let settle_ns = rise_ns
@@ -73,8 +74,8 @@ let fall_90 = out_low + 0.9*fall_step
 let fall_10 = out_low + 0.1*fall_step
 meas tran rise_10_s when v(out)=rise_10 rise=1 from=10n
 meas tran rise_90_s when v(out)=rise_90 rise=1 from=10n
-meas tran fall_90_s when v(out)=fall_90 fall=1 from=210n
-meas tran fall_10_s when v(out)=fall_10 fall=1 from=210n
+meas tran fall_90_s when v(out)=fall_90 fall=1 from=150n
+meas tran fall_10_s when v(out)=fall_10 fall=1 from=150n
 let slew_rise_vus = 0.8*rise_step/(rise_90_s - rise_10_s)/1e6
 let slew_fall_vus = 0.8*fall_step/(fall_10_s - fall_90_s)/1e6
 print slew_rise_vus

@@ -284,13 +284,13 @@ def test_step_catches_twice_the_time_constant(run_bench):
 
 
 def test_step_catches_settling_timed_from_the_wrong_edge(tmp_path):
-    starts = {"(rise_end - 10n)": "(rise_end - 210n)", "(fall_end - 210n)": "(fall_end - 10n)"}
+    starts = {"(rise_end - 10n)": "(rise_end - 150n)", "(fall_end - 150n)": "(fall_end - 10n)"}
 
     def swapped(text):
         return re.sub("|".join(map(re.escape, starts)), lambda match: starts[match[0]], text)
 
     text = deck("step", "fall_slower.spice", "array.spice", swapped)
-    assert text.count("(rise_end - 210n)") == 1 and text.count("(fall_end - 10n)") == 1
+    assert text.count("(rise_end - 150n)") == 1 and text.count("(fall_end - 10n)") == 1
     found = figures(simulate(text, tmp_path), STEP)
     assert {"settle_ns", "rise_ns", "fall_ns"} <= mismatches(found, single_pole(fall_slower_gm))
 

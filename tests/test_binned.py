@@ -191,15 +191,15 @@ def test_report_has_a_start_up_table():
 
 # a second-order step of known damping, measured as the op-amp's step deck measures it
 SECOND_ORDER = """* series RLC step, zeta = {zeta}
-VIN inp 0 PWL(0 0.7 10n 0.7 10.1n 1.1 210n 1.1 210.1n 0.7 412n 0.7)
+VIN inp 0 PWL(0 0.7 10n 0.7 10.1n 1.1 150n 1.1 150.1n 0.7 292n 0.7)
 R1 inp mid {resistance}
 L1 mid out 100n
-C1 out 0 1n
+C1 out 0 0.25n
 .control
-tran 0.05n 412n 0 0.05n
+tran 0.05n 292n 0 0.05n
 meas tran out_start find v(out) at=10n
-meas tran out_high find v(out) at=210n
-meas tran out_low find v(out) at=410n
+meas tran out_high find v(out) at=150n
+meas tran out_low find v(out) at=290n
 .endc
 .end
 """
@@ -207,9 +207,9 @@ meas tran out_low find v(out) at=410n
 
 @pytest.mark.parametrize("zeta", [0.3, 0.6])
 def test_overshoot_of_a_known_second_order_step(tmp_path, zeta):
-    # R = 2 zeta sqrt(L/C) for L = 100 nH and C = 1 nF: a 16 MHz tank, whose
-    # ringing has died to 0.3% by the end of each 200 ns plateau
-    resistance = 2 * zeta * math.sqrt(1e-7 / 1e-9)
+    # R = 2 zeta sqrt(L/C) for L = 100 nH and C = 0.25 nF: a 32 MHz tank, whose
+    # ringing has died to 0.1% by the end of each 140 ns plateau
+    resistance = 2 * zeta * math.sqrt(1e-7 / 0.25e-9)
     deck = binned.with_step_measures(SECOND_ORDER.format(zeta=zeta, resistance=resistance))
     cells = tmp_path / "cells.spice"
     cells.write_text("* none\n")

@@ -18,11 +18,11 @@ PASSIVES = re.compile(r"^rescap/res_(typical|high|low)__cap_(typical|high|low)\.
 # parameters that only the continuous models read
 CONTINUOUS_PARAMS = re.compile(r"^\.param\s+(corner_factor|process_mc_factor|mismatch_factor)\s*=", re.IGNORECASE)
 
-# the step is drawn from 10 ns to 210 ns up and from 210 ns to 410 ns down;
+# the step is drawn from 10 ns to 150 ns up and from 150 ns to 290 ns down;
 # the peak past each final value tells ringing apart from a clean settle
 STEP_MEASURES = """\
-meas tran rise_peak max v(out) from=10n to=210n
-meas tran fall_trough min v(out) from=210n to=410n
+meas tran rise_peak max v(out) from=10n to=150n
+meas tran fall_trough min v(out) from=150n to=290n
 let overshoot_rise_pct = 100*(rise_peak - out_high)/(out_high - out_start)
 let overshoot_fall_pct = 100*(out_low - fall_trough)/(out_high - out_low)
 print overshoot_rise_pct overshoot_fall_pct

@@ -44,7 +44,6 @@ QUOTED = ("phase_margin", "gbw", "settling")
 LOOP_ANCHOR = "print pm_deg"
 LOOP_LEVELS = re.compile(r"^\s*foreach\s+level\s+(.+?)\s*$")
 STEP_GRID_NS = 1.0
-LOOP_EVERY = 2
 
 # how each bench takes its figures, the one place where the criteria are written
 CONDITIONS = [
@@ -587,7 +586,7 @@ def rerun(spec_dir, values, rows, work, jobs=2):
         if (corner, level) in [(curve[0], curve[1]) for curve in curves]:
             continue
         data = read_wave(folder / f"loop_{texts[0]}", ["frequency", "vdb(loop_gain)", "plot_phase"])
-        curves.append((corner, level, data[::LOOP_EVERY]))
+        curves.append((corner, level, data))
 
     _, folder = done[("step", settle_corner)]
     data = read_wave(folder / "step_wave", ["time", "v(inp)", "v(out)"])
