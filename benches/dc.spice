@@ -13,6 +13,13 @@ VTOP top 0 0.9
 XLOAD out out out out out out out top 0 cdac6
 CTOPUP out 0 0.35p
 
+* On the extraction Newton fails at every point of the sweep and gmin stepping
+* finds it, so the first operating point goes straight to gmin stepping and each
+* later point gives up after 10 iterations. That halves the iterations of a run
+* and moved no offset by more than 0.04 uV at tt_27, fs_m40 and ss_125 with res
+* and cap low.
+.option noopiter itl2=10
+
 .control
 set num_threads=1
 
