@@ -11,7 +11,7 @@ CELLS := $(MOS_CELLS) $(PASSIVE_CELLS)
 BLOCKS := opamp
 BUILD := build
 
-.PHONY: all install cells build-views views netlists currents sweeps aware sim-aware mc sizing sizing-extracted doc datasheet-data binned crossings pex check test signoff check-cells check-current check-load example model model-fit check-model clean
+.PHONY: all install cells build-views views netlists currents sweeps aware sim-aware mc sizing sizing-extracted doc datasheet-data binned crossings stretch pex check test signoff check-cells check-current check-load example model model-fit check-model clean
 
 all: cells build-views
 
@@ -130,6 +130,17 @@ crossings: pex
 	$(PY) -m vibrant_tiles.crossings $(BUILD)/crossings/benches/spec $(BUILD)/crossings/load/spec \
 	    --run "$(RUN_NAME)" \
 	    --report doc/crossings.md
+
+# noise, psrr, swing and startup on the extracted op-amp at every corner, against the six corners
+# at which CI judges their stretch rows, reported in doc/stretch.md; signoff sim fails when a row
+# misses, so only a missing table stops it
+stretch: pex
+	rm -rf $(BUILD)/stretch
+	signoff sim signoff/stretch.toml noise psrr swing startup --samples 0 -j $(JOBS) \
+	    --out $(BUILD)/stretch/signoff || test -f $(BUILD)/stretch/signoff/spec/table.md
+	$(PY) -m vibrant_tiles.stretch $(BUILD)/stretch/signoff/spec \
+	    --run "$(RUN_NAME)" \
+	    --report doc/stretch.md
 
 # the sizing module at tt_27 and 0.9 V with the wiring of the op-amp's extraction lumped between its
 # nets, against a fit of the extracted loop's own response
