@@ -1,3 +1,4 @@
+import functools
 import json
 import shutil
 
@@ -6,7 +7,14 @@ import pytest
 
 from cells import pair
 from vibrant_tiles.devices import GROUP_KEY, NAME_KEY
-from vibrant_tiles.tech import LAYERS
+from vibrant_tiles.ngspice import library_cards
+from vibrant_tiles.tech import LAYERS, kit
+
+
+@functools.cache
+def model_cards(section):
+    """The cards of one section of the kit's model library, which load in a fraction of the time of a .lib card."""
+    return tuple(library_cards(kit().model_lib, section))
 
 
 @pytest.fixture(scope="session")

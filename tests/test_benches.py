@@ -4,9 +4,9 @@ from pathlib import Path
 
 import pytest
 
+from conftest import model_cards
 from vibrant_tiles import ngspice
 from vibrant_tiles.ngspice import SimulationError
-from vibrant_tiles.tech import kit
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 CASES = Path(__file__).parent / "cases" / "benches"
@@ -78,7 +78,7 @@ def deck(bench, amplifier, array, edit=None):
     if edit:
         text = edit(text)
     title, _, body = text.partition("\n")
-    return "\n".join([title, f".lib {kit().model_lib} tt", f".include {CASES / amplifier}",
+    return "\n".join([title, *model_cards("tt"), f".include {CASES / amplifier}",
                       f".include {CASES / array}", body.replace("{vdd}", "1.8")])
 
 

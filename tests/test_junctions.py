@@ -7,8 +7,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from conftest import model_cards
 from vibrant_tiles.ngspice import read_values, simulate
-from vibrant_tiles.tech import LAYERS, MODELS, kit
+from vibrant_tiles.tech import LAYERS, MODELS
 
 ROOT = Path(__file__).parent.parent
 MODEL = MODELS["nfet_01v8"]
@@ -70,7 +71,7 @@ def junction_capacitance(netlist, net, folder):
             if nets["dgsb".index(terminal)] == net:
                 terminals.append(f"@m.xdut.{name.lower()}.m{MODEL}[{quantity}]")
     assert terminals
-    deck = "\n".join([f"* pair junctions on {net}", f".lib {kit().model_lib} tt", f".include {Path(netlist).resolve()}",
+    deck = "\n".join([f"* pair junctions on {net}", *model_cards("tt"), f".include {Path(netlist).resolve()}",
                       f".include {ROOT / 'benches' / 'op_pair.spice'}", ".temp 27", ".control", "op",
                       *(f"print {name}" for name in terminals), ".endc", ".end"]) + "\n"
     values = read_values(simulate(deck, folder), terminals)

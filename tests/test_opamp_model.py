@@ -6,11 +6,11 @@ from pathlib import Path
 
 import pytest
 
+from conftest import model_cards
 from tests.test_benches import figures
 from vibrant_tiles import ngspice, opamp_model
 from vibrant_tiles.ngspice import SimulationError
 from vibrant_tiles.opamp_model import ModelError
-from vibrant_tiles.tech import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 ARRAY = Path(__file__).parent / "cases" / "benches" / "array.spice"
@@ -35,7 +35,7 @@ def model_run(tmp_path, osdi, bench, counts, parameters=PARAMETERS):
     """A bench on the model card of parameters, with the reference array as load."""
     (tmp_path / "card.spice").write_text(opamp_model.card("tt_27", parameters, "a test"))
     title, _, body = (ROOT / "benches" / f"{bench}.spice").read_text().partition("\n")
-    text = "\n".join([title, f".lib {kit().model_lib} tt", f".include {tmp_path / 'card.spice'}",
+    text = "\n".join([title, *model_cards("tt"), f".include {tmp_path / 'card.spice'}",
                       f".include {ARRAY}", body.replace("{vdd}", "1.8")])
     output = ngspice.simulate(text, tmp_path / bench, osdi=[osdi])
     return figures(output, counts)

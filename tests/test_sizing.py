@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from cells import opamp
+from conftest import model_cards
 from vibrant_tiles import sizing
 from vibrant_tiles.ngspice import SimulationError
 from vibrant_tiles.operating import Corner
@@ -722,7 +723,7 @@ def bench_output(name, netlist, folder, edit=lambda text: text):
     cdac6.netlist(folder)
     text = edit((BENCHES / f"{name}.spice").read_text())
     title, _, body = text.partition("\n")
-    deck = "\n".join([title, f".lib {kit().model_lib} tt", ".temp 27", f".include {Path(netlist).resolve()}",
+    deck = "\n".join([title, *model_cards("tt"), ".temp 27", f".include {Path(netlist).resolve()}",
                       f".include {(folder / 'netlist' / 'cdac6.spice').resolve()}", body.replace("{vdd}", "1.8")])
     return simulate(deck, folder / name)
 

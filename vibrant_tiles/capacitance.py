@@ -4,7 +4,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .ngspice import SimulationError, read_values, simulate
+from .ngspice import SimulationError, library_cards, read_values, simulate
 from .operating import Corner, OperatingError, corners
 from .tech import MODELS, kit
 
@@ -52,7 +52,7 @@ def deck(netlist, cell, ports, driven, held, process, temp):
             nodes.append("0")
     return "\n".join([
         f"* {cell} capacitance at its driven node",
-        f".lib {kit().model_lib} {process}",
+        *library_cards(kit().model_lib, process),
         f".include {Path(netlist).resolve()}",
         f"XDUT {' '.join(nodes)} {cell}",
         "VDRIVE drive 0 DC 0 AC 1",

@@ -37,6 +37,53 @@ class SimulationError(RuntimeError):
     """An ngspice run that could not be made or read."""
 
 
+def library_sections(model_lib):
+    """The cards of each section of a model library file, by section name, comments left out."""
+    path = Path(model_lib)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no model library")
+    sections = {}
+    current = None
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if words[:1] == [".lib"] and len(words) == 2:
+            if current is not None:
+                raise SimulationError(f"{path}:{number}: section {words[1]} opens inside section {current}")
+            current = words[1]
+            sections[current] = []
+        elif words[:1] == [".endl"]:
+            current = None
+        elif current is not None and words and not words[0].startswith("*"):
+            sections[current].append(line.strip())
+    if current is not None:
+        raise SimulationError(f"{path}: section {current} has no .endl")
+    return sections
+
+
+def library_cards(model_lib, section):
+    """The cards of one section of a model library, each file that they name by its whole path.
+
+    ngspice reads every section of the file that a .lib card names. A deck of one
+    resistor at tt took 3.5 s with the kit's .lib card (19 sections) and 0.15 s
+    with the cards of its one section, which load the same models, so a deck that
+    loads one corner carries these cards instead.
+    """
+    path = Path(model_lib).resolve()
+    sections = library_sections(path)
+    if section not in sections:
+        raise SimulationError(f"{path}: no section {section}")
+    cards = []
+    for card in sections[section]:
+        words = card.split()
+        if words[0].lower() in (".include", ".inc", ".lib"):
+            if len(words) < 2:
+                raise SimulationError(f"{path}: section {section}: {card} names no file")
+            words[1] = str((path.parent / words[1].strip("\"'")).resolve())
+            card = " ".join(words)
+        cards.append(card)
+    return cards
+
+
 def simulate(deck, folder, timeout=TIMEOUT, name="deck.spice", osdi=()):
     """Runs one deck in its own folder and returns what ngspice printed, with any compiled Verilog-A loaded."""
     program = shutil.which("ngspice")

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import NamedTuple
 
-from .ngspice import TIMEOUT, SimulationError, read_values, simulate
+from .ngspice import TIMEOUT, SimulationError, library_cards, read_values, simulate
 from .tech import MODELS, kit
 
 TERMINALS = ("d", "g", "s")
@@ -152,7 +152,7 @@ def fingers(netlist_path, cell):
 def compose(cell, netlist, bench, model_lib, corner, members, also=()):
     lines = [
         f"* {cell} operating point, {corner.name}",
-        f".lib {Path(model_lib).resolve()} {corner.process}",
+        *library_cards(model_lib, corner.process),
         f".include {Path(netlist).resolve()}",
         f".include {Path(bench).resolve()}",
         f".temp {corner.temp}",

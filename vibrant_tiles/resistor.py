@@ -6,7 +6,7 @@ import numpy as np
 
 from . import netlister
 from .devices import DUMMY_NAME, GROUP_KEY, NAME_KEY, Drawing, cut_column
-from .ngspice import SimulationError, read_values, simulate
+from .ngspice import SimulationError, library_cards, read_values, simulate
 from .ring import draw_ring
 from .tech import MODELS, RULES, snap
 from .tiler import write_grid
@@ -173,7 +173,7 @@ class SweepError(ValueError):
 
 def resistance_deck(title, element, model_lib, process="tt", temp=27, include=None):
     """A deck that forces FORCED_CURRENT into node ra, through the element to ground, and prints v(ra)."""
-    lines = [f"* {title}", f".lib {model_lib} {process}"]
+    lines = [f"* {title}", *library_cards(model_lib, process)]
     if include is not None:
         lines.append(f".include {include}")
     lines += [element, f"IFORCE 0 ra dc {FORCED_CURRENT:g}", f".temp {temp:g}",

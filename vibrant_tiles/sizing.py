@@ -16,6 +16,7 @@ from numpy.polynomial import polynomial as poly
 from scipy import signal
 from spicelib import RawRead
 
+from . import ngspice
 from .ngspice import SimulationError, read_values, simulate
 from .operating import Corner, corners
 from .tech import MODELS, kit
@@ -407,21 +408,10 @@ def fault_netlists(design, faults, root, folder):
 # model library
 
 def library_sections(model_lib):
-    path = Path(model_lib)
-    if not path.is_file():
-        raise SizingError(f"{path}: no model library")
-    sections = {}
-    current = None
-    for line in path.read_text(errors="replace").splitlines():
-        words = line.split()
-        if words[:1] == [".lib"] and len(words) == 2:
-            current = words[1]
-            sections[current] = []
-        elif words[:1] == [".endl"]:
-            current = None
-        elif current is not None and words and not words[0].startswith("*"):
-            sections[current].append(line.strip())
-    return sections
+    try:
+        return ngspice.library_sections(model_lib)
+    except SimulationError as error:
+        raise SizingError(str(error)) from error
 
 
 def library_lines(model_lib, process, passive=None):
@@ -433,7 +423,10 @@ def library_lines(model_lib, process, passive=None):
     """
     model_lib = Path(model_lib).resolve()
     if passive is None:
-        return [f".lib {model_lib} {process}"]
+        try:
+            return ngspice.library_cards(model_lib, process)
+        except SimulationError as error:
+            raise SizingError(str(error)) from error
     sections = library_sections(model_lib)
     for name in (process, "tt", passive):
         if name not in sections:

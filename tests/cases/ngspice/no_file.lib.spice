@@ -1,0 +1,4 @@
+* a test model library whose include names no file
+.lib first
+.include
+.endl first

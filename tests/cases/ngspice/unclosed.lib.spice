@@ -1,0 +1,3 @@
+* a test model library whose section has no .endl
+.lib first
+.include models/first.spice
