@@ -4,7 +4,6 @@ import io
 import json
 import shutil
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from itertools import permutations
 from pathlib import Path
@@ -30,16 +29,22 @@ sys.exit(int(os.environ.get("FAKE_STATUS", "0")))
 """
 
 
-# the cells' own netlists, written fresh once per session
+# the cells' own netlists, written fresh once per session under its own folder
 CELLS = ("pair", "bias_mirror", "load_mirror")
 BUILT = {}
+SCRATCH = {}
+
+
+@pytest.fixture(scope="session", autouse=True)
+def netlist_folder(tmp_path_factory):
+    SCRATCH["netlists"] = tmp_path_factory.mktemp("netlists")
 
 
 def netlist(cell):
     if cell not in CELLS:
         return CASES / f"{cell}.spice"
     if cell not in BUILT:
-        folder = Path(tempfile.mkdtemp(prefix="netlist-"))
+        folder = SCRATCH["netlists"] / cell
         importlib.import_module(f"cells.{cell}").netlist(folder)
         BUILT[cell] = folder / "netlist" / f"{cell}.spice"
     return BUILT[cell]

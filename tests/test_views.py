@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 import subprocess
@@ -381,8 +382,10 @@ def xschem_batch(folder, symbol):
         f"xschem load {folder / 'top.sch'}\n"
         "xschem netlist\n"
         'puts "script done"\n')
+    # xschem keeps its list of recent files under HOME, which each run gets a folder of its own for
     result = subprocess.run(["xschem", "-x", "-q", "-r", "--pipe", "--rcfile", str(rc), "--script", str(script)],
-                            cwd=folder, capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
+                            cwd=folder, env=dict(os.environ, HOME=str(folder)), capture_output=True, text=True,
+                            timeout=120, stdin=subprocess.DEVNULL)
     assert f"Sourcing {rc} init file" in result.stderr, result.stderr
     assert "script done" in result.stdout, result.stderr
     pins = re.search(r"^pins: (.*)$", result.stdout, re.M)[1].split()
