@@ -33,7 +33,7 @@ On a fresh machine two commands do the whole set-up:
 | `make sizing-extracted` | the sizing module at tt_27 and 0.9 V with the wiring of the op-amp's extraction lumped between its nets, against a fit of the extracted `loop`'s response |
 | `make binned` | `loop`, `step` and `startup` on the extracted op-amp at the six passive crossings and the worst corners of gain and GBW, under the continuous models and again under the kit's binned library, reported in `doc/binned.md` |
 | `make crossings` | `loop`, `step` and `dc` at the ten crossings of `signoff/crossings.toml`, and the extracted cdac6 at every corner with res and cap high or low, reported in `doc/crossings.md` |
-| `make stretch` | `noise`, `psrr`, `swing` and `startup` on the extracted op-amp at all 21 corners of `signoff/stretch.toml`, each stretch figure's least and greatest value set against those at the six corners where CI judges it, reported in `doc/stretch.md` |
+| `make stretch` | `noise`, `psrr`, `swing` and `startup` on the extracted op-amp at all 21 corners of `signoff/stretch.toml`, each stretch figure's least and greatest value set against those at the six corners where CI judges it, reported in `doc/stretch.md`; it fails where the six miss a side that a row judges (the side against the row's limit, or both where the row has none) |
 | `make model` | `models/opamp.va` compiled by OpenVAF into `build/models/opamp.osdi` |
 | `make model-fit` | `loop`, `step`, `dc`, `noise` and `swing` on the extracted op-amp at tt_27, ss_125_rc_high and ff_m40_rc_high, and the model's cards fitted to them, committed as `models/opamp_CORNER.spice` |
 | `make check-model` | `loop` and `step` on the model at tt_27 and ss_125_rc_high, against the extracted op-amp's figures of the last `make signoff` |
@@ -156,7 +156,7 @@ The benches simulate Magic's extraction as `make pex` reduces it. Transistors wh
 
 The figures come from `signoff run signoff/opamp.toml --only spec` on the design of commit 9cba147. The project's own rows `offset_sigma_low` and `offset_sigma_high` hold the offset at 0.7 V and 1.1 V to the same limit over the same 40 samples (1.96 mV at fs_m40 and 1.70 mV at ff_125 at worst). Of the stretch rows, the systematic offset is -0.155 mV at worst (sf_m40), the noise 16.2 nV/rtHz (fs_125) against 20 nV/rtHz and the area 10,840 um2 against 20,000 um2. The project's own stretch rows hold the systematic offset at 0.7 V and 1.1 V to the same 0.3 mV, and the one at 0.7 V misses (-0.90 mV at fs_m40, a listed miss); these figures are from `signoff run signoff/opamp.toml --only spec` with the stretch benches, on the op-amp of commit 9cba147, and the design review, "The stretch benches", gives the rest. The design review, "Binding rows on the schematic and after extraction", sets these beside the plain and the parasitic-aware schematic.
 
-The rows are also run outside CI under the kit's binned ngspice library, which xschem loads by default (`make binned`, report in `doc/binned.md`), and at the crossings of process, temperature and passives that the sign-off's corners leave out (`make crossings`, report in `doc/crossings.md`). The stretch rows of `noise`, `psrr`, `swing` and `startup` that CI judges at tt_27 and the five corners that bound them are run at all 21 corners by `make stretch`, whose report `doc/stretch.md` says whether those six hold each figure's least and greatest value. Under the binned library the worst phase margin is 59.6 degrees (sf_125, res and cap low), no step overshoots by more than 5%, and every start-up settles. At the crossings the GBW at fs_m40 with res and cap high reads 39.07 MHz at 0.7 V, a listed miss (see the design review, "Under the binned models and at the crossings").
+The rows are also run outside CI under the kit's binned ngspice library, which xschem loads by default (`make binned`, report in `doc/binned.md`), and at the crossings of process, temperature and passives that the sign-off's corners leave out (`make crossings`, report in `doc/crossings.md`). The stretch rows of `noise`, `psrr`, `swing` and `startup` that CI judges at tt_27 and the five corners that bound them are run at all 21 corners by `make stretch`, whose report `doc/stretch.md` says whether those six hold each figure's least and greatest value. In the run of commit cd65ad4 they hold every figure's side against the block, and miss the favourable side of five figures by up to 43 mV (cm_min's least), a listed miss (`stretch_corners`). Under the binned library the worst phase margin is 59.6 degrees (sf_125, res and cap low), no step overshoots by more than 5%, and every start-up settles. At the crossings the GBW at fs_m40 with res and cap high reads 39.07 MHz at 0.7 V, a listed miss (see the design review, "Under the binned models and at the crossings").
 
 `python -m vibrant_tiles.sizing` prints the lecture's hand figures (gain, unity-gain frequency, p2, p3, the zeros, noise, offset) at every corner and input level, at the passive extremes, and for each planted fault that a row of the specification must catch, from ngspice operating points of the built netlist. A fault's netlist is written by the cell sources in a private copy with the fault's patch from `signoff/opamp.toml` applied.
 
