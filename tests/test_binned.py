@@ -58,6 +58,16 @@ def test_binned_library_takes_the_place_of_the_continuous_models():
     assert ".param MC_MM_SWITCH=0" in lines
 
 
+@pytest.mark.parametrize("res, cap", [("high", "low"), ("low", "high")])
+def test_mixed_passives_keep_res_and_cap_apart_in_every_include(res, cap):
+    root = tech.kit().root
+    deck = HEADER.replace("res_high__cap_high", f"res_{res}__cap_{cap}")
+    assert binned.corner_of(deck) == ("ff", (res, cap))
+    includes = [line for line in binned.rebind(deck, root).splitlines() if "/r+c/" in line]
+    assert includes == [f".include {root}/libs.tech/ngspice/r+c/res_{res}__cap_{cap}.spice",
+                        f".include {root}/libs.tech/ngspice/r+c/res_{res}__cap_{cap}__lin.spice"]
+
+
 def test_kit_without_the_binned_files_is_refused(tmp_path):
     with pytest.raises(BinnedError, match="lacks"):
         binned.rebind(HEADER, tmp_path)

@@ -6,6 +6,7 @@ import pytest
 
 from cells import opamp
 from vibrant_tiles import operating
+from vibrant_tiles.assembly import CUTS
 from vibrant_tiles.checks import centroid, dummies, ring
 from vibrant_tiles.checks.common import CheckError, load
 from vibrant_tiles.checks.trace import flat_block, read_schematic
@@ -108,3 +109,50 @@ def test_routes_record_the_op_amp_currents(built):
     assert nets == {"N1", "N2", "TAIL", "OUT", "NZ", "INP", "INN", "IBIAS", "VDD", "VSS"}
     out = [item for item in record["segments"] if item["net"] == "OUT"]
     assert out and all(all(feed.startswith("bias_mirror/M12_") for feed in item["feeds"]) for item in out)
+
+
+def test_every_feed_in_the_routing_record_lies_on_its_item_net(built):
+    """Each wire and cut is sized for terminals on its own net; NZ, which no transistor touches, for the tail's."""
+    record = json.loads((built / "gds" / "opamp.routes.json").read_text())
+    devices = read_schematic(built / "netlist" / "opamp.spice").devices
+    items = record["segments"] + record["vias"]
+    assert items
+    for item in items:
+        assert item["feeds"], item
+        for feed in item["feeds"]:
+            finger, terminal = feed.split(":")
+            device = finger.split("/")[-1].rsplit("_", 1)[0]
+            net = devices[device][terminal]
+            if item["net"] == "NZ":
+                # while slewing, the tail's current flows through CC and so through NZ
+                assert (device, terminal, net) == ("M0", "d", "TAIL"), feed
+            else:
+                assert net == item["net"], (item["net"], item["layer"], feed)
+
+
+def test_every_cut_row_is_enclosed_by_both_metals(built):
+    """The metal below and above each recorded cut row covers it with the end and side enclosures."""
+    layout = db.Layout()
+    layout.read(str(built / "gds" / "opamp.gds"))
+    top = layout.top_cell()
+    metals = {}
+    record = json.loads((built / "gds" / "opamp.routes.json").read_text())
+    assert record["vias"]
+    for group in record["vias"]:
+        rule = CUTS[group["layer"]]
+        x0, y0, x1, y1 = group["box"]
+        for metal, (side, end) in ((rule["below"], rule["enclose_below"]), (rule["above"], rule["enclose_above"])):
+            if metal not in metals:
+                metals[metal] = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[metal]))).merged()
+            # a row runs along its longer side, and a single cut may run either way
+            along_x = db.DBox(x0 - end, y0 - side, x1 + end, y1 + side)
+            along_y = db.DBox(x0 - side, y0 - end, x1 + side, y1 + end)
+            width, height = round(x1 - x0, 3), round(y1 - y0, 3)
+            if width > height:
+                shapes = [along_x]
+            elif height > width:
+                shapes = [along_y]
+            else:
+                shapes = [along_x, along_y]
+            covered = [(db.Region(box.to_itype(layout.dbu)) - metals[metal]).is_empty() for box in shapes]
+            assert any(covered), (group["net"], group["layer"], group["at"], metal)

@@ -9,7 +9,7 @@ from cells.sweeps import res_high_po_0p35 as sweep
 from vibrant_tiles.devices import DUMMY_NAME, GROUP_KEY, NAME_KEY
 from vibrant_tiles.ngspice import SimulationError
 from vibrant_tiles.primitive import DefinitionError, Device, Primitive
-from vibrant_tiles.resistor import (LINE_TOLERANCE, SweepError, cell_deck, fit, fit_sweep, hand_resistance, measure,
+from vibrant_tiles.resistor import (SweepError, cell_deck, fit, fit_sweep, hand_resistance, measure,
                                     read_resistance, read_sweep, resistor_primitive)
 from vibrant_tiles.tech import LAYERS, MODELS, kit
 
@@ -252,12 +252,13 @@ def test_fit_needs_resistance_rising_with_length():
     assert fit([1, 2, 3], line(HEAD, 0.01, [1, 2, 3])).body_per_um == pytest.approx(0.01)
 
 
-@pytest.mark.parametrize("fraction, passes", [(0.99, True), (1.01, False)])
-def test_line_tolerance_edge(fraction, passes):
+@pytest.mark.parametrize("off, passes", [(0.00099, True), (0.00101, False)])
+def test_line_tolerance_edge(off, passes):
+    """A point 0.099% off the line passes and one 0.101% off fails, whatever the constant says."""
     # the pattern + - - + is orthogonal to a line over 1 to 4 um, so the fit
     # keeps the line and each residual is the offset itself
     lengths = [1, 2, 3, 4]
-    offset = fraction * LINE_TOLERANCE * line(HEAD, BODY_PER_UM, [1])[0]
+    offset = off * line(HEAD, BODY_PER_UM, [1])[0]
     ohms = [value + sign * offset for value, sign in zip(line(HEAD, BODY_PER_UM, lengths), [1, -1, -1, 1])]
     if passes:
         assert fit(lengths, ohms).body_per_um == pytest.approx(BODY_PER_UM)

@@ -14,6 +14,7 @@ from vibrant_tiles.tech import LAYERS, kit
 from vibrant_tiles.views import ViewError, read_ports, write_views
 
 CASES = Path(__file__).parent / "cases" / "views"
+REPO = Path(__file__).resolve().parent.parent
 PAIR_PORTS = ["D1", "D2", "G1", "G2", "S", "VSS"]
 DBU = 0.001
 
@@ -141,6 +142,25 @@ def test_commit_copies_netlist_and_views(pair_copy, tmp_path):
         "netlist/pair.spice", "views/pair.pins", "lef/pair.lef", "symbols/pair.sym"]
     assert (root / "lef" / "pair.lef").read_bytes() == (build / "lef" / "pair.lef").read_bytes()
     assert (root / "netlist" / "pair.spice").read_bytes() == pair_copy["netlist"].read_bytes()
+
+
+def test_command_line_commits_the_views(pair_copy, tmp_path, monkeypatch):
+    build = pair_copy["gds"].parent.parent
+    checkout = tmp_path / "checkout"
+    checkout.mkdir()
+    monkeypatch.chdir(checkout)
+    assert views.main(["--commit", str(build), "pair"]) == 0
+    for folder, suffix in views.COMMITTED:
+        assert (checkout / folder / f"pair{suffix}").read_bytes() == (build / folder / f"pair{suffix}").read_bytes()
+
+
+@pytest.mark.parametrize("cell", ["pair", "load_mirror"])
+def test_built_views_equal_the_committed_ones(built, tmp_path, cell):
+    shutil.copytree(built[cell], tmp_path / "build")
+    write_views(cell, tmp_path / "build")
+    for folder, suffix in views.COMMITTED:
+        committed = REPO / folder / f"{cell}{suffix}"
+        assert (tmp_path / "build" / folder / f"{cell}{suffix}").read_text() == committed.read_text(), committed
 
 
 def test_command_line_fails_on_a_broken_cell(pair_copy, capsys):
