@@ -399,3 +399,182 @@ The third review read the plan and the figures measured on the schematic, and lo
      - A strip may carry one finger's current for each edge of a finger's gate that it borders. A dummy's edge allows only that dummy's own leakage (up to 0.12 nA at 125 C in the pair), because the dummies are off but not free of current.
      - current-density cases of a shared strip at two fingers' current, which passes, and of a strip between a finger and a dummy at two fingers' current, which fails
      - done
+
+SAR round
+---------
+
+The review of the second release's plan read the requirements of the SAR ADC, its plan and the locked limits of its blocks, and worked its cases by hand and on schematic-level proxies. S2 concerns the op-amp and is mended here. The other cases wait for the blocks that carry their fixes, and each stands in the sign-off pending list under its block's key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 22 6
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - S1
+     - Top-plate sampling puts a pedestal and a gain error on every code. A 16/0.15 nfet switch turned off onto 1.9 pF lowers TOP by 6.6 to 9.0 mV (4 to 6 LSB), and with about 3.3% of parasitic capacitance on TOP an input 96 LSB from mid-scale reads 3.2 LSB off.
+     - critical
+     - Bottom-plate sampling. TOP is held at VCM while the input is sampled and is released first, so its charge injection is an offset that does not depend on the signal, and the parasitic scales the input and every DAC step alike. The ``convert`` bench removes the offset and gain fitted to its nine levels before it judges the code error.
+     - the ``convert`` bench's code error, offset and gain at five corners, and a fit case of known offset and gain (rows ``sar_adc:spec:*``)
+     - pending
+   * - S2
+     - The op-amp's whole CI run took 49 minutes on 2 cores, and running the stretch benches at six corners instead of 21 would leave it 8 to 13 minutes above its 25-minute share.
+     - critical
+     - ``make pex`` reduces the extracted resistor network with every capacitance kept, the ``step`` and ``loop`` benches take fewer points, and the dc and loop operating points go straight to gmin stepping (see "The reduced extraction and CI time"). No corner or mismatch sample was dropped.
+     - the full against the reduced netlist at tt_27, ss_125_rc_low and fs_m40, and the clean-clone run of ``.ci/run`` on 2 cores in the section below
+     - done
+   * - S3
+     - A transistor-level conversion bench on the extracted op-amp took 123 s of CPU for 2 us at tt_27, and a gate-level logic adds thousands of transistors, while the logic through ``d_cosim`` draws no current.
+     - major
+     - The logic runs as RTL through ``d_cosim``, and the bench adds the logic's current from the power figure of the SAR logic's own sign-off run.
+     - the ADC's measured CI time, and a gate-level simulation of one conversion outside CI (rows ``sar_adc:spec:*`` and ``sar_logic:*``)
+     - pending
+   * - S4
+     - Every ntap ring is tied to VDD, so a pfet that carries the boosted node (up to 2.9 V) forward-biases its junctions, and the boosted gate sags from 2.70 V to 2.29 V within 80 ns at ff_125.
+     - major
+     - A primitive's ring may name its net, so such pfets sit in a well on the boosted node, and the ``stress`` check holds every source and drain junction to at most 0.3 V of forward bias.
+     - the switch's ``ron`` and ``forward`` rows at every corner, and a test of the named ring (rows ``bootstrap:spec:*``, ``vibrant-tiles:primitive:named_ring`` and ``vibrant-tiles:check:stress``)
+     - pending
+   * - S5
+     - A StrongARM with an 8/0.5 nfet pair decides 0.4 mV in 0.36 ns at 0.9 V common mode but in 3.45 ns at 0.7 V at fs_m40.
+     - major
+     - The small-input delay is judged about 0.9 V, where the two inputs of this ADC come close, and the 0.7 V and 1.1 V cases at 200 mV.
+     - the ``decide`` bench in all three cases at every corner (row ``comparator:spec:delay``)
+     - pending
+
+The reduced extraction and CI time
+----------------------------------
+
+Magic's RC netlist of the op-amp holds 18,194 resistors on 1,858 nodes, most of them short pieces of wire in series or in dense meshes, and every bench parses and solves all of them. ``make pex`` now drops, net by net, the resistors that stand beside much stronger paths, as long as the dropped conductance of a net stays within 10% of what remains for every pattern of node voltages (the largest eigenvalue of the dropped part against the kept part), and it always keeps the net's spanning tree of greatest conductance. It then eliminates exactly the nodes that carry no capacitance, terminal or port. The op-amp keeps 5,057 resistors on 1,465 nodes, and all 140 capacitors stay where Magic put them. A ratio of 1% kept 8,114 resistors.
+
+Each figure below was run by ``signoff sim`` on both netlists of the same extraction at tt_27, ss_125_rc_low and fs_m40 (``loop`` at its three levels, ``step``, and ``dc`` with eight mismatch samples at tt_27), with the benches of commit 58daab5 for the 10% ratio and of commit 7b307e3 for 1%. The limits of the comparison are those of the plan.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Allowed difference
+     - Largest difference, 10%
+     - Largest difference, 1%
+     - Full netlist
+   * - phase margin
+     - 0.2 deg
+     - 0.0012 deg
+     - 0.0004 deg
+     - 59.746 deg (ss_125_rc_low, 1.1 V)
+   * - GBW
+     - 0.5%
+     - 0.031%
+     - 0.003%
+     - 43.117 MHz (fs_m40, 0.7 V)
+   * - settling
+     - 0.5 ns
+     - 0.0068 ns
+     - 0.0013 ns
+     - 39.833 ns (fs_m40)
+   * - systematic offset
+     -
+     - 1.9 uV
+     - 0.19 uV
+     -
+   * - supply current
+     -
+     - 0.0015%
+     -
+     -
+   * - offset sigma, 8 samples at tt_27
+     -
+     - 0.006%
+     -
+     -
+
+The ``step`` bench now holds each plateau for 140 ns with edges at 10 ns and 150 ns and a largest time step of 0.75 ns, 422 points against 4,143, and its settling lies within 0.04 ns of the fine form at tt_27, fs_m40 and ss_125_rc_high. The ``loop`` bench takes 25 points a decade, within 0.1% of GBW and 0.06 degrees of the run at 100 points a decade at tt_27, fs_m40 and ss_125_rc_low. On the extraction ngspice's first Newton solve of the operating point failed at every point of the dc sweep, which then fell back on gmin stepping, so ``dc`` and ``loop`` now skip that solve (``.option noopiter``). That halved the dc run's iterations and moved no figure by more than 0.04 uV or 0.0001 MHz.
+
+The table gives each bench's runs in the spec group and the mean time of one run in the clean-clone CI run below (commit c784ec2, two runs at a time on 2 cores), beside one run at tt_27 on the full netlist with the benches of commit 7b307e3, measured on 2 cores of the same machine under other load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Reduced, CI run
+     - Full netlist, old benches
+   * - ``loop`` (three levels)
+     - 21
+     - 5.1 s
+     - about 36 s
+   * - ``step``
+     - 21
+     - 2.8 s
+     - about 19 s
+   * - ``dc`` (three levels)
+     - 21
+     - 1.3 s
+     - about 4.2 s
+   * - ``dc``, mismatch sample
+     - 600
+     - 1.5 s
+     - not timed
+   * - ``noise``
+     - 6
+     - 2.0 s
+     - not timed
+   * - ``psrr``
+     - 6
+     - 1.6 s
+     - not timed
+   * - ``swing``
+     - 6
+     - 5.7 s
+     - about 24 s
+   * - ``startup``
+     - 21
+     - 4.5 s
+     - about 22 s
+
+The 600 mismatch samples set the floor: 879 s of the spec group's 1,221 s of run time, so 7.3 of its 10.7 minutes. Almost all of a sample is set-up that the wiring does not touch. On one core the sample's deck took 1.61 s to load and stop before its sweep and 1.68 s in all, and a deck of the kit's models with 220 nfets of its own and no wiring took 1.17 s, so the kit's transistor subcircuits, about 5 ms each, are most of the cost.
+
+The project's own steps had loaded the kit's library with a ``.lib`` card, and ngspice reads all 19 sections of that file for one, 3.5 s a run. The operating points, the capacitance and resistance decks, the sizing module and the tests now load the cards of the one section. ``make check-current`` wrote the same operating points byte for byte in 41 s against 227 s on 2 cores (commit 663cb28 against its parent), and a deck of one transistor at ss and 125 C prints the same drain current to every digit under both forms (``test_cards_give_the_same_operating_point_as_the_kit_lib_card``).
+
+The whole ``.ci/run`` of commit c784ec2 on a clean clone, with an empty HOME and pinned to 2 cores of the developer's machine, passed in 17 min 34 s, against 49 min 19 s in the run that opened this round. The sign-off ended SIGNOFF OPEN, with only the listed ``tail_half_settling`` fault open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Time
+     - Share
+   * - venv and cells
+     - 20 s
+     -
+   * - pytest
+     - 119 s
+     -
+   * - own checks (``check-cells``, ``check-current``, ``check-load``)
+     - 46 s
+     -
+   * - pytest and the own checks
+     - 2 min 45 s
+     - 6 min
+   * - views, extraction and ``make pex``
+     - 7 s
+     -
+   * - ``signoff run``: lock, rebuilt, LEF, DRC, extraction, LVS
+     - 9 s
+     -
+   * - ``signoff run``: spec
+     - 639 s
+     -
+   * - ``signoff run``: faults
+     - 213 s
+     -
+   * - op-amp sign-off with its faults
+     - 14 min 12 s
+     - 25 min
+   * - ``check-model``, ``example`` and ``doc``
+     - 9 s
+     -
