@@ -173,29 +173,42 @@ $(BUILD)/models/opamp.osdi: models/opamp.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# the model's cards, fitted to the extracted op-amp's benches at tt_27 and the two extremes (outside CI)
+# the model's cards, fitted to the extracted op-amp's benches at tt_27 and the two extremes, and to its
+# step into a plain 1 pF and 3 pF there (outside CI)
 MODEL_CORNERS := tt_27,ss_125_rc_high,ff_m40_rc_high
+FITTED_LOADS := 1p,3p
 model-fit: pex model
-	rm -rf $(BUILD)/model/extracted $(BUILD)/model/fit
+	rm -rf $(BUILD)/model/extracted $(BUILD)/model/extracted_loads $(BUILD)/model/fit
 	signoff sim signoff/opamp.toml loop step dc noise swing --corner $(MODEL_CORNERS) --samples 0 -j $(JOBS) \
 	    --out $(BUILD)/model/extracted || test -f $(BUILD)/model/extracted/spec/table.md
+	signoff sim signoff/loads.toml step_load --corner $(MODEL_CORNERS) --at cload=$(FITTED_LOADS) --samples 0 -j $(JOBS) \
+	    --out $(BUILD)/model/extracted_loads
 	$(PY) -m vibrant_tiles.opamp_model fit $(BUILD)/model/extracted/spec --corners $(MODEL_CORNERS) \
+	    --loads $(FITTED_LOADS) --loads-spec $(BUILD)/model/extracted_loads/spec \
 	    --osdi $(BUILD)/models/opamp.osdi --work $(BUILD)/model/fit \
 	    --run "signoff sim of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!models' || echo ' with uncommitted changes')"
 
-# loop and step on the model at tt_27 and ss_125_rc_high, against the extraction's figures of the last
-# signoff run; signoff sim fails when a row misses, which the comparison reports, so only a missing table stops it
+# loop and step on the model at tt_27 and ss_125_rc_high against the extraction's figures of the last
+# signoff run, and the step into a plain 1 pF and 3 pF at tt_27 on both; signoff sim fails when a row
+# misses, which the comparison reports, so only a missing table stops it
 COMPARED_CORNERS := tt_27,ss_125_rc_high
+COMPARED_LOADS := 1p,3p
+LOAD_CORNER := tt_27
+EXTRACTED_SPEC ?= $(BUILD)/signoff/opamp/spec
 comma := ,
 check-model: model
-	rm -rf $(BUILD)/model/runs
+	rm -rf $(BUILD)/model/runs $(BUILD)/model/loads
 	for corner in $(subst $(comma), ,$(COMPARED_CORNERS)); do \
-	    signoff sim signoff/model.toml loop step --schematic --corner $$corner --samples 0 -j 1 \
+	    signoff sim signoff/model.toml loop step --schematic --corner $$corner --samples 0 -j 2 \
 	        -D opamp_schematic=models/opamp_$$corner.spice --out $(BUILD)/model/runs/$$corner \
 	        || test -f $(BUILD)/model/runs/$$corner/spec/table.md || exit 1; \
 	done
-	$(PY) -m vibrant_tiles.opamp_model compare $(BUILD)/model/runs $(BUILD)/signoff/opamp/spec/values.csv \
-	    --corners $(COMPARED_CORNERS)
+	signoff sim signoff/model.toml step_load --schematic --corner $(LOAD_CORNER) --at cload=$(COMPARED_LOADS) \
+	    --samples 0 -j 2 -D opamp_schematic=models/opamp_$(LOAD_CORNER).spice --out $(BUILD)/model/runs/loads
+	signoff sim signoff/loads.toml step_load --corner $(LOAD_CORNER) --at cload=$(COMPARED_LOADS) --samples 0 -j 2 \
+	    --out $(BUILD)/model/loads
+	$(PY) -m vibrant_tiles.opamp_model compare $(BUILD)/model/runs $(EXTRACTED_SPEC) --corners $(COMPARED_CORNERS) \
+	    --loads $(COMPARED_LOADS) --load-corner $(LOAD_CORNER) --extracted-loads $(BUILD)/model/loads/spec
 
 # a user's own primitive, a 1:4 pfet mirror, from its definition to signoff run
 example: $(VENV)/installed

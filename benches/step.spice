@@ -86,5 +86,14 @@ let error_low_mv = (out_low - in_low)*1e3
 let error_high_mv = (out_high - in_high)*1e3
 print error_low_mv
 print error_high_mv
+
+* overshoot past each edge's final value, under names apart from the binned
+* report's own peak measures
+meas tran rise_top max v(out) from=10n to=150n
+meas tran fall_bottom min v(out) from=150n to=290n
+let overshoot_rise_mv = (rise_top - out_high)*1e3
+let overshoot_fall_mv = (out_low - fall_bottom)*1e3
+print overshoot_rise_mv
+print overshoot_fall_mv
 .endc
 .end

@@ -6,32 +6,49 @@
 module opamp_va(VDD, VSS, INP, INN, OUT, IBIAS);
     inout VDD, VSS, INP, INN, OUT, IBIAS;
     electrical VDD, VSS, INP, INN, OUT, IBIAS;
-    electrical first, second, noisy;
+    electrical first, nulled, recovery, noisy;
 
-    // small signal with the 2 pF load, at three input levels and between them
-    // quadratic in the logarithm, held at the end values beyond
+    // levels of the interpolated parameters, quadratic in the logarithm
+    // between them and held at the end values beyond
     parameter real level_low = 0.7;
     parameter real level_mid = 0.9;
     parameter real level_high = 1.1;
-    parameter real gain_low = 2000 from (1:inf);
-    parameter real gain_mid = 2000 from (1:inf);
-    parameter real gain_high = 2000 from (1:inf);
-    parameter real pole1_low = 20e3 from (0:inf);
-    parameter real pole1_mid = 20e3 from (0:inf);
-    parameter real pole1_high = 20e3 from (0:inf);
-    parameter real pole2_low = 100e6 from (0:inf);
-    parameter real pole2_mid = 100e6 from (0:inf);
-    parameter real pole2_high = 100e6 from (0:inf);
-    parameter real zero = 1e9 exclude 0;
 
-    // large signal
-    parameter real slew_rise = 60e6 from (0:inf);
-    parameter real slew_fall = 40e6 from (0:inf);
+    // first stage
+    parameter real gm1_low = 1e-3 from (0:inf);
+    parameter real gm1_mid = 1e-3 from (0:inf);
+    parameter real gm1_high = 1e-3 from (0:inf);
+    parameter real r1_low = 100e3 from (0:inf);
+    parameter real r1_mid = 100e3 from (0:inf);
+    parameter real r1_high = 100e3 from (0:inf);
+    parameter real c1 = 0.7e-12 from (0:inf);
+    parameter real rise_current = 90e-6 from (0:inf);
+    parameter real fall_current = 60e-6 from (0:inf);
+
+    // Miller network from the first stage's node to OUT
+    parameter real cc = 1.41e-12 from (0:inf);
+    parameter real rz = 820 from (0:inf);
+
+    // second stage
+    parameter real gm2_low = 4.5e-3 from (0:inf);
+    parameter real gm2_mid = 4.5e-3 from (0:inf);
+    parameter real gm2_high = 4.5e-3 from (0:inf);
+    parameter real r2 = 10e3 from (0:inf);
+    parameter real source = 1.6e-3 from (0:inf);
+    parameter real sink = 400e-6 from (0:inf);
     parameter real out_min = 0.25 from (0:inf);
     parameter real out_max = 1.5 from (0:inf);
+
+    // common-mode window of the input pair
     parameter real cm_low = 0.55;
     parameter real cm_high = 1.4;
     parameter real cm_width = 0.02 from (0:inf);
+
+    // offset left by the bias line after OUT moves, per volt of OUT
+    parameter real bias_kick_low = 0.01 from (0:inf);
+    parameter real bias_kick_mid = 0.01 from (0:inf);
+    parameter real bias_kick_high = 0.01 from (0:inf);
+    parameter real bias_tau = 8e-9 from (0:inf);
 
     // dc and noise
     parameter real offset = 0;
@@ -39,12 +56,8 @@ module opamp_va(VDD, VSS, INP, INN, OUT, IBIAS);
     parameter real bias_resistance = 30e3 from (0:inf);
     parameter real noise = 14e-9 from [0:inf);
 
-    // the first node's capacitance only scales its resistance and current
-    localparam real c1 = 1e-12;
-    localparam real rout = 1;
-
-    real level, weight_low, weight_mid, weight_high, gain, pole1, pole2;
-    real r1, gm, rise, fall, drive, common, window, middle, x, target, hi, lo;
+    real level, weight_low, weight_mid, weight_high, gm1, r1, gm2, bias_kick;
+    real common, window, x, drive, middle, hi, lo, height, ratio, brink, held, pull, limit;
 
     analog begin
         common = (V(INP, VSS) + V(INN, VSS)) / 2;
@@ -52,43 +65,51 @@ module opamp_va(VDD, VSS, INP, INN, OUT, IBIAS);
         weight_low = (level - level_mid) * (level - level_high) / ((level_low - level_mid) * (level_low - level_high));
         weight_mid = (level - level_low) * (level - level_high) / ((level_mid - level_low) * (level_mid - level_high));
         weight_high = (level - level_low) * (level - level_mid) / ((level_high - level_low) * (level_high - level_mid));
-        gain = exp(weight_low * ln(gain_low) + weight_mid * ln(gain_mid) + weight_high * ln(gain_high));
-        pole1 = exp(weight_low * ln(pole1_low) + weight_mid * ln(pole1_mid) + weight_high * ln(pole1_high));
-        pole2 = exp(weight_low * ln(pole2_low) + weight_mid * ln(pole2_mid) + weight_high * ln(pole2_high));
+        gm1 = exp(weight_low * ln(gm1_low) + weight_mid * ln(gm1_mid) + weight_high * ln(gm1_high));
+        r1 = exp(weight_low * ln(r1_low) + weight_mid * ln(r1_mid) + weight_high * ln(r1_high));
+        gm2 = exp(weight_low * ln(gm2_low) + weight_mid * ln(gm2_mid) + weight_high * ln(gm2_high));
+        bias_kick = exp(weight_low * ln(bias_kick_low) + weight_mid * ln(bias_kick_mid)
+                        + weight_high * ln(bias_kick_high));
 
-        r1 = 1 / (2 * `M_PI * pole1 * c1);
-        gm = gain / r1;
-        rise = slew_rise * c1;
-        fall = slew_fall * c1;
+        // OUT's movement, high-passed at the bias line's recovery time
+        I(recovery, VSS) <+ V(recovery, VSS) + bias_tau * ddt(V(recovery, VSS)) - bias_tau * ddt(V(OUT, VSS));
 
         // input pair, its common-mode window and its noise
         I(noisy, VSS) <+ V(noisy, VSS);
         I(noisy, VSS) <+ white_noise(noise * noise, "input");
         window = 1 / (1 + exp(-(common - cm_low) / cm_width)) / (1 + exp((common - cm_high) / cm_width));
-        x = gm * window * (V(INP, INN) + V(noisy, VSS) + offset);
+        x = gm1 * window * (V(INP, INN) + V(noisy, VSS) + offset + bias_kick * V(recovery, VSS));
 
-        // slew limits, rising and falling apart
+        // first stage, inverting, its current limited apart for each direction of OUT
         if (x >= 0)
-            drive = rise * tanh(x / rise);
+            drive = rise_current * tanh(x / rise_current);
         else
-            drive = fall * tanh(x / fall);
+            drive = fall_current * tanh(x / fall_current);
+        I(first, VSS) <+ V(first, VSS) / r1 + c1 * ddt(V(first, VSS)) + drive;
 
-        // dominant pole
-        I(first, VSS) <+ V(first, VSS) / r1 + c1 * ddt(V(first, VSS)) - drive;
+        // Miller capacitance and nulling resistance
+        I(first, nulled) <+ V(first, nulled) / rz;
+        I(nulled, OUT) <+ cc * ddt(V(nulled, OUT));
 
-        // second pole and zero
-        I(second, VSS) <+ V(second, VSS) + ddt(V(second, VSS)) / (2 * `M_PI * pole2)
-                          - V(first, VSS) - ddt(V(first, VSS)) / (2 * `M_PI * zero);
-
-        // output swing, whose slope halves at out_min and out_max
+        // second stage, inverting, its transconductance within its own current limits. The
+        // output conductance rises towards the rails so that the open-loop gain halves at
+        // out_min and out_max. Past 99% of the way to the rail it stays at that value, because
+        // the steeper rise stalled the operating point from 0 V in one trial of the fit.
         middle = V(VDD, VSS) / 2;
         hi = max(sqrt(2) * (out_max - middle), 1e-3);
         lo = max(sqrt(2) * (middle - out_min), 1e-3);
-        if (V(second, VSS) >= 0)
-            target = middle + hi * tanh(V(second, VSS) / hi);
+        height = V(OUT, VSS) >= middle ? hi : lo;
+        ratio = (V(OUT, VSS) - middle) / height;
+        brink = ratio >= 0 ? 0.99 : -0.99;
+        if (abs(ratio) < 0.99)
+            held = height * atanh(ratio);
         else
-            target = middle + lo * tanh(V(second, VSS) / lo);
-        I(OUT, VSS) <+ (V(OUT, VSS) - target) / rout;
+            held = height * (atanh(brink) + (ratio - brink) / (1 - brink * brink));
+        // the limit is a sharp knee rather than a tanh, so that the current that holds OUT
+        // off the middle leaves the gain where the swing bench measures it
+        pull = -gm2 * V(first, VSS);
+        limit = pull >= 0 ? source : sink;
+        I(OUT, VSS) <+ held / r2 - pull / pow(1 + pow(pull / limit, 4), 0.25);
 
         // supply and bias
         I(VDD, VSS) <+ supply * tanh(V(VDD, VSS) / 0.1);
