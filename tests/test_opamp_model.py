@@ -84,6 +84,46 @@ def test_missing_compiled_model_fails(tmp_path):
         ngspice.simulate("* empty\n.end\n", tmp_path, osdi=[tmp_path / "absent.osdi"])
 
 
+# the step benches' overshoot, on stand-ins of known response
+
+SECOND_ORDER = """* follower of a series RLC, zeta = {zeta}
+.subckt opamp VDD VSS INP INN OUT IBIAS
+E1 drive VSS INP VSS 1
+R1 drive mid {resistance}
+L1 mid OUT 100n
+C1 OUT VSS 0.25n
+IQ VDD VSS 400u
+VB IBIAS VSS 0.6
+.ends opamp
+"""
+
+
+def stand_in_step(tmp_path, bench, amplifier):
+    (tmp_path / "amplifier.spice").write_text(amplifier)
+    title, _, body = (ROOT / "benches" / f"{bench}.spice").read_text().partition("\n")
+    text = "\n".join([title, f".include {tmp_path / 'amplifier.spice'}", f".include {ARRAY}",
+                      body.replace("{vdd}", "1.8").replace("{cload}", "2p")])
+    return figures(ngspice.simulate(text, tmp_path / "run"), {"overshoot_rise_mv": 1, "overshoot_fall_mv": 1})
+
+
+@pytest.mark.parametrize("bench", ["step", "step_load"])
+@pytest.mark.parametrize("zeta", [0.3, 0.6])
+def test_overshoot_of_a_known_second_order_step(tmp_path, bench, zeta):
+    # a 32 MHz tank whose ringing has died to 0.1% by the end of each 140 ns plateau; the load
+    # adds under 1% to its 0.25 nF
+    resistance = 2 * zeta * math.sqrt(1e-7 / 0.25e-9)
+    found = stand_in_step(tmp_path, bench, SECOND_ORDER.format(zeta=zeta, resistance=resistance))
+    expected = 400 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    assert found["overshoot_rise_mv"][0] == pytest.approx(expected, rel=0.05)
+    assert found["overshoot_fall_mv"][0] == pytest.approx(expected, rel=0.05)
+
+
+@pytest.mark.parametrize("bench", ["step", "step_load"])
+def test_first_order_step_does_not_overshoot(tmp_path, bench):
+    found = stand_in_step(tmp_path, bench, (ARRAY.parent / "rise_slower.spice").read_text())
+    assert 0 <= found["overshoot_rise_mv"][0] < 0.01 and 0 <= found["overshoot_fall_mv"][0] < 0.01
+
+
 # the fit's small-signal solution
 
 @pytest.mark.parametrize("gain, gbw, margin, kick", [(73, 100, 70, 0.01), (71, 45, 58, 0.02), (75, 140, 80, 0.0)])
@@ -175,6 +215,28 @@ def test_fit_finds_the_parameters_that_made_its_figures(tmp_path, osdi):
         assert parameters[name] == pytest.approx(known[name], rel=0.03), name
     for name in ("gm1_mid", "r1_mid", "gm2_mid"):
         assert parameters[name] == pytest.approx(known[name], rel=0.03), name
+
+
+def test_fit_refuses_loads_without_the_extraction_at_them(tmp_path):
+    with pytest.raises(ModelError, match="no runs of the extraction"):
+        opamp_model.fit_corner(tmp_path, "tt_27", tmp_path / "absent.osdi", tmp_path, "a test", loads=["1p"])
+
+
+@pytest.mark.parametrize("text, says", [
+    ("settle_ns = 36.8\novershoot_rise_mv = 2.0\n", "no overshoot_fall_mv"),
+    ("settle_ns = 36.8\novershoot_rise_mv = 2.0\novershoot_fall_mv = 2.7\nsettle_ns = 36.9\n", "printed 2 times"),
+    ("settle_ns = 36.8\novershoot_rise_mv = 2.0\novershoot_fall_mv = -\n", "not a number"),
+])
+def test_load_figures_refuse_garbled_logs(tmp_path, text, says):
+    write_loads(tmp_path, {"1p": text})
+    with pytest.raises(ModelError, match=says):
+        opamp_model.load_figures(tmp_path, "tt_27", "1p")
+
+
+def test_load_figures_read_one_load(tmp_path):
+    write_loads(tmp_path, {"1p": "settle_ns = 36.8\novershoot_rise_mv = 2.0\novershoot_fall_mv = 2.7\n"})
+    assert opamp_model.load_figures(tmp_path, "tt_27", "1p") == {"settle_ns": 36.8, "overshoot_rise_mv": 2.0,
+                                                                 "overshoot_fall_mv": 2.7}
 
 
 # reading the extraction's figures

@@ -356,14 +356,15 @@ def load_figures(spec, corner, load):
 
 def fit_corner(spec, corner, osdi, work, run, evaluations=60, start=None, loads=(), loads_spec=None):
     """The model card at one corner, fitted to the step by simulation, and to the steps at other loads."""
+    if loads and loads_spec is None:
+        raise ModelError("loads to fit, but no runs of the extraction at them")
     spec = Path(spec)
     figures = corner_figures(spec, corner)
     fixed = static_parameters(figures)
     # each bench run of a trial: its deck, its cells beside the model, and its targets
-    benches = [(spec / "step" / corner / "run.sp", subckt((spec / "step" / corner / "cells.spice").read_text(), "cdac6"),
-                STEP_FIGURES, [figures[name][0] for name in STEP_FIGURES], STEP_WEIGHTS)]
-    if loads and loads_spec is None:
-        raise ModelError("loads to fit, but no runs of the extraction at them")
+    step = spec / "step" / corner
+    benches = [(step / "run.sp", subckt((step / "cells.spice").read_text(), "cdac6"), STEP_FIGURES,
+                [figures[name][0] for name in STEP_FIGURES], STEP_WEIGHTS)]
     for load in loads:
         found = load_figures(loads_spec, corner, load)
         benches.append((Path(loads_spec) / LOAD_BENCH / load_folder(corner, load) / "run.sp", "",
