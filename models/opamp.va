@@ -56,6 +56,11 @@ module opamp_va(VDD, VSS, INP, INN, OUT, IBIAS);
     parameter real bias_resistance = 30e3 from (0:inf);
     parameter real noise = 14e-9 from [0:inf);
 
+    // A thousandth of each stage's drive bypasses its current limit, so that Newton still
+    // sees the loop where a limit has cut it. Without it the operating point failed for
+    // some trials of the fit, with the input window still closed at the first guess.
+    localparam real leak = 1e-3;
+
     real level, weight_low, weight_mid, weight_high, gm1, r1, gm2, bias_kick;
     real common, window, x, drive, middle, hi, lo, height, ratio, brink, held, pull, limit;
 
@@ -82,9 +87,9 @@ module opamp_va(VDD, VSS, INP, INN, OUT, IBIAS);
 
         // first stage, inverting, its current limited apart for each direction of OUT
         if (x >= 0)
-            drive = rise_current * tanh(x / rise_current);
+            drive = rise_current * tanh(x / rise_current) + leak * x;
         else
-            drive = fall_current * tanh(x / fall_current);
+            drive = fall_current * tanh(x / fall_current) + leak * x;
         I(first, VSS) <+ V(first, VSS) / r1 + c1 * ddt(V(first, VSS)) + drive;
 
         // Miller capacitance and nulling resistance
@@ -93,15 +98,15 @@ module opamp_va(VDD, VSS, INP, INN, OUT, IBIAS);
 
         // second stage, inverting, its transconductance within its own current limits. The
         // output conductance rises towards the rails so that the open-loop gain halves at
-        // out_min and out_max. Past 99% of the way to the rail it stays at that value, because
-        // the steeper rise stalled the operating point from 0 V in one trial of the fit.
+        // out_min and out_max, and past 99.9% of the way to the rail it stays at that value to
+        // keep Newton off the infinite slope.
         middle = V(VDD, VSS) / 2;
         hi = max(sqrt(2) * (out_max - middle), 1e-3);
         lo = max(sqrt(2) * (middle - out_min), 1e-3);
         height = V(OUT, VSS) >= middle ? hi : lo;
         ratio = (V(OUT, VSS) - middle) / height;
-        brink = ratio >= 0 ? 0.99 : -0.99;
-        if (abs(ratio) < 0.99)
+        brink = ratio >= 0 ? 0.999 : -0.999;
+        if (abs(ratio) < 0.999)
             held = height * atanh(ratio);
         else
             held = height * (atanh(brink) + (ratio - brink) / (1 - brink * brink));
@@ -109,7 +114,7 @@ module opamp_va(VDD, VSS, INP, INN, OUT, IBIAS);
         // off the middle leaves the gain where the swing bench measures it
         pull = -gm2 * V(first, VSS);
         limit = pull >= 0 ? source : sink;
-        I(OUT, VSS) <+ held / r2 - pull / pow(1 + pow(pull / limit, 4), 0.25);
+        I(OUT, VSS) <+ held / r2 - pull / pow(1 + pow(pull / limit, 4), 0.25) - leak * pull;
 
         // supply and bias
         I(VDD, VSS) <+ supply * tanh(V(VDD, VSS) / 0.1);

@@ -53,7 +53,8 @@ def test_loop_of_the_model_against_its_equations(tmp_path, osdi):
     for index, (level, name) in enumerate(zip((0.7, 0.9, 1.1), ("low", "mid", "high"))):
         resting = dict(design, r2=1e4 * opamp_model.clip_slope(level, 0.25, 1.5))
         gm2 = 3e-3 * opamp_model.drive_slope(level, 0.25, 1.5, 1e4, 1.6e-3, 400e-6)
-        gain, unity, margin = opamp_model.loop_figures(1e-3 * opamp_model.window(level, 0.55, 1.4), 1e5, gm2,
+        gm1 = 1e-3 * opamp_model.window(level, 0.55, 1.4) * (1 + opamp_model.LEAK)
+        gain, unity, margin = opamp_model.loop_figures(gm1, 1e5, gm2,
                                                        resting, PARAMETERS[f"bias_kick_{name}"])
         assert found["gain_db"][index] == pytest.approx(gain, abs=0.01)
         assert found["gbw_mhz"][index] == pytest.approx(unity, rel=0.005)

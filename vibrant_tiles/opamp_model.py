@@ -20,6 +20,8 @@ CM_WIDTH = 0.02
 DEPARTURE = 1e-3
 # the loop and step benches' load
 LOAD = 2e-12
+# the share of each stage's drive that bypasses its current limit in the model
+LEAK = 1e-3
 
 # the design's own values, where the fit starts: CC of 15 units, and C1, RZ and the gm of M11 at tt_27 from
 # the sizing report, with the second stage's 400 uA bias as its sink limit. r2 only splits the gain between
@@ -110,8 +112,8 @@ def held(level, out_min, out_max, middle=0.9):
     high, low = clip_heights(out_min, out_max, middle)
     height = high if level >= middle else low
     ratio = (level - middle) / height
-    brink = math.copysign(0.99, ratio)
-    if abs(ratio) < 0.99:
+    brink = math.copysign(0.999, ratio)
+    if abs(ratio) < 0.999:
         return height * math.atanh(ratio)
     return height * (math.atanh(brink) + (ratio - brink) / (1 - brink * brink))
 
@@ -121,7 +123,7 @@ def drive_slope(level, out_min, out_max, r2, source, sink, middle=0.9):
     limits bend it there already, because it carries the current that holds OUT off the middle."""
     pull = held(level, out_min, out_max, middle) / r2
     limit = source if pull >= 0 else sink
-    return (1 + (pull / limit) ** 4) ** -1.25
+    return (1 + (pull / limit) ** 4) ** -1.25 + LEAK
 
 
 def loop_response(frequency, gm1, r1, gm2, design, kick=0.0, load=LOAD):
@@ -270,7 +272,7 @@ def level_parameters(figures, design, kicks, cm_low, cm_high, out_min, out_max):
         resting = dict(design, r2=design["r2"] * clip_slope(level, out_min, out_max))
         gm1, r1, gm2 = solve_level(figures["gain_db"][index], figures["gbw_mhz"][index], figures["pm_deg"][index],
                                    resting, kicks[index])
-        parameters[f"gm1_{name}"] = gm1 / window(level, cm_low, cm_high)
+        parameters[f"gm1_{name}"] = gm1 / (window(level, cm_low, cm_high) * (1 + LEAK))
         parameters[f"r1_{name}"] = r1
         parameters[f"gm2_{name}"] = gm2 / drive_slope(level, out_min, out_max, design["r2"], design["source"],
                                                       design["sink"])
@@ -290,11 +292,13 @@ def static_parameters(figures):
             "supply": (figures["idd_ua"][1] - BIAS_UA) * 1e-6, "noise": figures["vn_1mhz_nv"][0] * 1e-9}
 
 
-# the step figures that the fit matches, with their weights; settling counts twice, because the
-# comparison holds it to 10%, and the overshoots are taken in mV where the others are taken as ratios
+# the step figures that the fit matches, with their weights. The overshoots are taken in mV where the
+# others are taken as ratios, settling counts twice because the comparison holds it to 10%, and the slew
+# rates count four times, because the overshoots at 1 pF and 3 pF otherwise bought their match with
+# slew rates up to 30% off
 STEP_FIGURES = ("rise_ns", "fall_ns", "slew_rise_vus", "slew_fall_vus", "settle_ns",
                 "overshoot_rise_mv", "overshoot_fall_mv")
-STEP_WEIGHTS = (1, 1, 1, 1, 2, 0.5, 0.5)
+STEP_WEIGHTS = (1, 1, 4, 4, 2, 0.5, 0.5)
 LOAD_FIGURES = ("settle_ns", "overshoot_rise_mv", "overshoot_fall_mv")
 LOAD_WEIGHTS = (1, 0.5, 0.5)
 # the fitted values: the first stage's current limits, the bias line's recovery time and its kick at
