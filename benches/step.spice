@@ -37,11 +37,12 @@ alter ctopup = topup_f
 
 * the run ends 2 ns after the last plateau, because a measure exactly at the
 * end of a run finds nothing. Each plateau lasts 140 ns, more than twice the
-* settling row, and a step of up to 0.75 ns still places the 0.4 mV crossings:
-* on the extracted op-amp at tt_27, fs_m40 and ss_125 with res and cap high it
-* gave each edge's settling within 0.04 ns of a run with 200 ns plateaus and
-* steps of 0.1 ns, in 422 time points against 4,143.
-tran 0.1n 292n 0 0.75n
+* settling row. Steps of up to 0.75 ns placed each edge's settling within
+* 0.04 ns of steps of 0.1 ns on the extracted op-amp, but read the rising
+* overshoot at tt_27 as 3.99 mV against 2.41 mV. Steps of up to 0.2 ns put
+* every overshoot within 0.04 mV of steps of 0.1 ns at tt_27, ss_125 and
+* ff_m40 with res and cap high, in about 60% of the time.
+tran 0.1n 292n 0 0.2n
 
 * levels before the first edge and at the end of each plateau
 meas tran out_start find v(out) at=10n

@@ -15,7 +15,7 @@ CLOAD out 0 {cload}
 set num_threads=1
 
 * time grid and plateaus as the step bench
-tran 0.1n 292n 0 0.75n
+tran 0.1n 292n 0 0.2n
 
 meas tran out_start find v(out) at=10n
 meas tran out_high find v(out) at=150n
