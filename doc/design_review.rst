@@ -253,7 +253,9 @@ Both start-up orders reach the operating point at every corner: the own binding 
 The Verilog-A model
 -------------------
 
-The model takes its gain and both poles at each of the loop bench's three input levels, because the extracted loop's GBW at tt_27 is 67.4 MHz at 0.7 V and 99.5 MHz at 0.9 V, which one set cannot give. With the zero placed from the crossover up to 20 times it, the model's slower edge settled in 14.3 to 25.9 ns at ss_125_rc_high against 43.5 ns from the extraction, because no root of the model was slow enough. The fit now lets the zero fall below the crossover, where it forms a doublet with the second pole. The doublet holds the phase margin and gives the slow tail of the extraction's settling, whose cause in the circuit is not modelled. With the zero held at or above half the GBW the fit also stalled at ff_m40_rc_high, and where no poles give the phase margin for a trial zero the fit now scores that trial as far off. The loop figures are solved for, not fitted, so they agree within 0.07 degrees; settling is the comparison that the fit can miss, and it agrees within 4.3% at tt_27 and 5.2% at ss_125_rc_high (README, "Model").
+The first model took its gain and both poles at each of the loop bench's three input levels and drove OUT from a 1 Ohm source, with the 2 pF load inside its fit. Its loop and settling matched the extraction, but a follower deck of its own, 0.7 V to 1.1 V into 2 pF, overshot by 49 to 109 mV where the extraction overshoots by 1 to 4 mV, and loads of 0.5, 2 and 10 pF gave the same settling. The model now has the design's two stages: the first stage's transconductance and node, the Miller capacitance in series with the nulling resistance, and a second stage of its own transconductance, output resistance and current limits that drives the user's load, so the second pole and the zero move with the load. The extraction's slow settling tail comes from the bias line, which each step of OUT kicks and which recovers in about 8 ns, and the model carries it as a decaying input offset. At each level the gain, GBW and phase margin are solved for, and the current limits, the bias kick, its decay, RZ and C1 are fitted by simulation to the step with the cdac6 load and to the step into a plain 1 pF and 3 pF.
+
+The overshoot that ``make check-model`` now compares needed a finer step bench. At steps of up to 0.75 ns the extraction's rising overshoot at tt_27 read 3.99 mV, against 2.41 mV at 0.1 ns and 0.05 ns, while the settling moved by 0.03 ns. At 0.2 ns every overshoot at tt_27, ss_125_rc_high and ff_m40_rc_high lies within 0.04 mV of the 0.1 ns run, so both step benches now take steps of up to 0.2 ns. The comparison holds at every compared corner and load, with overshoot within 0.5 mV and settling within 6.4% (README, "Model", for the cards of commit d848197). Outside the fitted loads the model holds at 0.5 pF, and at 10 pF it settles in 94.6 ns against 59.0 ns, so it serves loads from 0.5 pF to 3 pF.
 
 Layout of the op-amp
 --------------------
@@ -492,7 +494,7 @@ Each figure below was run by ``signoff sim`` on both netlists of the same extrac
      -
      -
 
-The ``step`` bench now holds each plateau for 140 ns with edges at 10 ns and 150 ns and a largest time step of 0.75 ns, 422 points against 4,143, and its settling lies within 0.04 ns of the fine form at tt_27, fs_m40 and ss_125_rc_high. The ``loop`` bench takes 25 points a decade, within 0.1% of GBW and 0.06 degrees of the run at 100 points a decade at tt_27, fs_m40 and ss_125_rc_low. On the extraction ngspice's first Newton solve of the operating point failed at every point of the dc sweep, which then fell back on gmin stepping, so ``dc`` and ``loop`` now skip that solve (``.option noopiter``). That halved the dc run's iterations and moved no figure by more than 0.04 uV or 0.0001 MHz.
+The ``step`` bench now holds each plateau for 140 ns with edges at 10 ns and 150 ns. A largest time step of 0.75 ns, 422 points against 4,143, put its settling within 0.04 ns of the fine form at tt_27, fs_m40 and ss_125_rc_high, and the CI run below used it. The bench has since gone to 0.2 ns for its overshoot (see "The Verilog-A model"), which roughly doubles a step run. The ``loop`` bench takes 25 points a decade, within 0.1% of GBW and 0.06 degrees of the run at 100 points a decade at tt_27, fs_m40 and ss_125_rc_low. On the extraction ngspice's first Newton solve of the operating point failed at every point of the dc sweep, which then fell back on gmin stepping, so ``dc`` and ``loop`` now skip that solve (``.option noopiter``). That halved the dc run's iterations and moved no figure by more than 0.04 uV or 0.0001 MHz.
 
 The table gives each bench's runs in the spec group and the mean time of one run in the clean-clone CI run below (commit c784ec2, two runs at a time on 2 cores), beside one run at tt_27 on the full netlist with the benches of commit 7b307e3, measured on 2 cores of the same machine under other load.
 

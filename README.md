@@ -183,20 +183,20 @@ The model has the design's two stages. The first stage is a transconductance int
 | `supply` | supply current less the 20 uA of IBIAS (A) |
 | `noise` | input-referred white noise (V/rtHz) |
 
-Between the three levels each level-dependent parameter is interpolated on a quadratic in its logarithm and held at the end values beyond them. The DC gain is `gm1 r1 gm2 r2` with the window and the output's slope applied. `python -m vibrant_tiles.opamp_model fit` starts from the design's values (`cc` of 15 units, and `c1`, `rz` and the gm of M11 at tt_27 from the sizing report, with the second stage's 400 uA bias as `sink`). At each level it solves `gm1`, `r1` and `gm2` so that the loop with 2 pF gives the extraction's gain, GBW and phase margin. It then fits the current limits, the bias kicks at 0.7 V and 1.1 V, `bias_tau`, `rz` and `c1` by running the model's `step` with the cdac6 load and the `step_load` bench with a plain 1 pF and 3 pF, until their rise, fall, slew, settling and overshoot match the extraction's at the same loads. `r2` only splits the gain between the stages and no bench reaches `source`, so both keep round values. The fitted `c1` (1.2 pF to 1.5 pF) exceeds the node's own capacitance, because it also stands for the extraction's poles above the crossover. The slew rates weigh four times as much as the other figures in the fit, since the overshoots at 1 pF and 3 pF would otherwise be matched at the cost of slew rates up to 30% off. The swing, offset, supply current and noise are the extraction's own figures. The cards in `models/` were fitted to `signoff sim` of commit f9bb753 (`make model-fit`).
+Between the three levels each level-dependent parameter is interpolated on a quadratic in its logarithm and held at the end values beyond them. The DC gain is `gm1 r1 gm2 r2` with the window and the output's slope applied. `python -m vibrant_tiles.opamp_model fit` starts from the design's values (`cc` of 15 units, and `c1`, `rz` and the gm of M11 at tt_27 from the sizing report, with the second stage's 400 uA bias as `sink`). At each level it solves `gm1`, `r1` and `gm2` so that the loop with 2 pF gives the extraction's gain, GBW and phase margin. It then fits the current limits, the bias kicks at 0.7 V and 1.1 V, `bias_tau`, `rz` and `c1` by running the model's `step` with the cdac6 load and the `step_load` bench with a plain 1 pF and 3 pF, until their rise, fall, slew, settling and overshoot match the extraction's at the same loads. `r2` only splits the gain between the stages and no bench reaches `source`, so both keep round values. The fitted `c1` (1.2 pF to 1.5 pF) exceeds the node's own capacitance, because it also stands for the extraction's poles above the crossover. The slew rates weigh four times as much as the other figures in the fit, since the overshoots at 1 pF and 3 pF would otherwise be matched at the cost of slew rates up to 30% off. The swing, offset, supply current and noise are the extraction's own figures. The cards in `models/` were fitted to `signoff sim` of commit c305143 (`make model-fit`).
 
 `make check-model` runs `loop` and `step` on the tt_27 and ss_125_rc_high cards and compares them with the extraction's figures of the last sign-off run (`build/signoff/opamp/spec`, or `EXTRACTED_SPEC`) at each input level: gain within 1 dB, unity-gain frequency within 10%, phase margin within 3 degrees, settling within 10% and the overshoot of each edge within 2 mV. It also runs `step_load` (`signoff/loads.toml`) at tt_27 with 1 pF and 3 pF on the tt_27 card and on the extraction, and holds the settling to 10%. A miss must stand in `signoff/pending` as `vibrant-tiles:model:CORNER:FIGURE`, with the corner written `tt_27_cload_1p` for a load. The extraction that the check reads is the one that the cards were fitted to, so it holds the fit, not the model's behaviour at other corners. Against the fitting run every compared figure holds at all three corners:
 
 | corner, load | settling, model | settling, extraction | overshoot rise / fall, model | overshoot rise / fall, extraction |
 |---|---|---|---|---|
-| tt_27, cdac6 and 2 pF | 36.7 ns | 36.8 ns | 3.8 / 4.5 mV | 4.0 / 3.9 mV |
-| ss_125_rc_high, cdac6 and 2 pF | 43.0 ns | 43.6 ns | 1.8 / 3.3 mV | 1.8 / 3.0 mV |
-| ff_m40_rc_high, cdac6 and 2 pF | 36.6 ns | 36.9 ns | 1.5 / 2.1 mV | 1.6 / 2.1 mV |
-| tt_27, 0.5 pF | 36.7 ns | 36.7 ns | 1.4 / 2.6 mV | 1.8 / 2.4 mV |
-| tt_27, 1 pF | 36.7 ns | 36.8 ns | 1.6 / 3.0 mV | 2.0 / 2.8 mV |
-| tt_27, 2 pF | 36.7 ns | 36.8 ns | 3.8 / 4.5 mV | 4.0 / 3.9 mV |
-| tt_27, 3 pF | 36.7 ns | 36.8 ns | 12.2 / 12.2 mV | 11.0 / 13.1 mV |
-| tt_27, 10 pF | 74.6 ns | 59.1 ns | 64 / 177 mV | 46 / 152 mV |
+| tt_27, cdac6 and 2 pF | 36.8 ns | 36.8 ns | 2.5 / 4.1 mV | 2.4 / 3.9 mV |
+| ss_125_rc_high, cdac6 and 2 pF | 40.7 ns | 43.5 ns | 1.8 / 3.4 mV | 1.8 / 2.9 mV |
+| ff_m40_rc_high, cdac6 and 2 pF | 36.7 ns | 36.9 ns | 1.1 / 2.1 mV | 1.1 / 2.0 mV |
+| tt_27, 0.5 pF | 37.1 ns | 36.9 ns | 1.3 / 2.1 mV | 1.6 / 2.4 mV |
+| tt_27, 1 pF | 37.1 ns | 36.9 ns | 1.6 / 2.5 mV | 1.8 / 2.7 mV |
+| tt_27, 2 pF | 36.8 ns | 36.8 ns | 2.5 / 4.1 mV | 2.4 / 3.9 mV |
+| tt_27, 3 pF | 36.3 ns | 36.8 ns | 10.3 / 12.7 mV | 10.2 / 12.8 mV |
+| tt_27, 10 pF | 94.6 ns | 59.0 ns | 84 / 120 mV | 45 / 152 mV |
 
-The figures are from the cards of commit ccc6166 against `signoff sim` of the extraction of commit f9bb753. The 0.5 pF and 10 pF runs lie outside the fit. At 10 pF, five times the fitted range, the model rings longer than the extraction after each edge. The gain, GBW and phase margin agree within 0.01 dB, 0.1% and 0.06 degrees. The slew rates between 10% and 90% are not compared. They agree within 0.3% at ss_125_rc_high and ff_m40_rc_high, and at tt_27 the model slews at 57.7 V/us rising and 51.5 V/us falling against 64.2 V/us and 42.8 V/us.
+The figures are from the cards of commit d848197 against `signoff sim` of the extraction of commit c305143, with steps of up to 0.2 ns in both benches. The plain 2 pF and the cdac6 array topped up to 2 pF give the extraction the same figures within 0.01 ns and 0.01 mV. The 0.5 pF, 2 pF and 10 pF runs of `step_load` lie outside the fit. The model holds from 0.5 pF to 3 pF, and at 10 pF, five times the fitted range, it rings longer than the extraction after each edge and settles 60% later, so it does not serve a load of that size. At tt_27 and ss_125_rc_high the gain, GBW and phase margin agree within 0.01 dB, 0.2% and 0.06 degrees. The slew rates between 10% and 90% are not compared, and they agree within 1% at all three corners (64.6 V/us rising and 43.1 V/us falling against 64.8 V/us and 42.7 V/us at tt_27).
 
