@@ -1,7 +1,9 @@
 import sys
 from pathlib import Path
 
+from vibrant_tiles import checks
 from vibrant_tiles.build import mos_primitive, write_netlist
+from vibrant_tiles.checks.common import CheckError
 from vibrant_tiles.operating import Corner, OperatingError, cell_design_currents
 from vibrant_tiles.primitive import Device, Primitive
 from vibrant_tiles.router import RoutingError
@@ -32,21 +34,31 @@ BENCH = HERE / "op_pmos_mirror.spice"
 CORNERS = [Corner("tt_27", "tt", 27), Corner("ss_125", "ss", 125), Corner("ff_m40", "ff", -40)]
 
 BUSES = {"left": ["IREF"], "right": ["OUT"]}
+OWN_CHECKS = ("centroid", "dummies", "ring", "current")
 EXITS = (("IREF", "left", "bottom"), ("OUT", "right", "top"))
 
 
-def build(build_dir):
+def build(build_dir, primitive=PMOS_MIRROR, bench=BENCH, buses=BUSES, exits=EXITS):
     build_dir = Path(build_dir)
-    name = PMOS_MIRROR.name
+    name = primitive.name
 
     # netlist, then the currents that size its wiring
-    write_netlist(PMOS_MIRROR, build_dir)
-    currents = cell_design_currents(name, build_dir / "netlist" / f"{name}.spice", BENCH, CORNERS,
-                                    build_dir / "op", jobs=2, out=build_dir / "currents" / f"{name}.json")
+    write_netlist(primitive, build_dir)
+    currents = cell_design_currents(name, build_dir / "netlist" / f"{name}.spice", bench, CORNERS,
+                                    build_dir / "op" / "run", jobs=2, out=build_dir / "currents" / f"{name}.json",
+                                    op_out=build_dir / "op")
 
     # layout and views
-    mos_primitive(PMOS_MIRROR, build_dir, currents, BUSES, exits=EXITS)
+    mos_primitive(primitive, build_dir, currents, buses, exits=exits)
     return write_views(name, build_dir)
+
+
+def check(build_dir, name=PMOS_MIRROR.name):
+    """The own checks that signoff does not make, as the library's cells get them."""
+    results = checks.run(build_dir, name, OWN_CHECKS)
+    for result in results:
+        print(result.report())
+    return all(result.passed for result in results)
 
 
 def main(argv):
@@ -55,11 +67,13 @@ def main(argv):
         return 2
     try:
         written = build(argv[0])
-    except (OperatingError, RoutingError, ViewError) as error:
+        print(f"pmos_mirror: built under {argv[0]}, LEF {written['lef']}")
+        passed = check(argv[0])
+    except (OperatingError, RoutingError, ViewError, CheckError) as error:
         print(f"pmos_mirror: FAIL: {error}", file=sys.stderr)
         return 1
-    print(f"pmos_mirror: built under {argv[0]}, LEF {written['lef']}")
-    return 0
+    print(f"pmos_mirror: own checks {'PASS' if passed else 'FAIL'}")
+    return 0 if passed else 1
 
 
 if __name__ == "__main__":

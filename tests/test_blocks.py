@@ -156,3 +156,30 @@ def test_every_cut_row_is_enclosed_by_both_metals(built):
                 shapes = [along_x, along_y]
             covered = [(db.Region(box.to_itype(layout.dbu)) - metals[metal]).is_empty() for box in shapes]
             assert any(covered), (group["net"], group["layer"], group["at"], metal)
+
+
+# resistors of segments in series
+
+def test_series_resistor_is_read_by_its_ends():
+    schematic = read_schematic(CASES / "series_resistor.spice")
+    assert schematic.series == {"R1": frozenset({"RA", "RB"})}
+    assert schematic.devices["R1"] == {"r0": "RA", "r1": "RB", "b": "VSS"}
+
+
+def test_resistor_whose_fingers_reach_three_outer_nets_fails():
+    with pytest.raises(CheckError, match="fingers of R1 have different nets"):
+        read_schematic(CASES / "split_resistor.spice")
+
+
+@pytest.mark.parametrize("fingers, pattern", [(2, "RRRR"), (3, "RRRRRR")])
+def test_own_checks_pass_a_series_resistor(tmp_path, fingers, pattern):
+    from vibrant_tiles.checks import run
+    from vibrant_tiles.primitive import Device, Primitive
+    from vibrant_tiles.resistor import resistor_primitive, write_netlist
+
+    series = Primitive(name="rseries", device="res_high_po_0p35", w=0.35, l=4, fingers=fingers, pattern=pattern,
+                       devices={"R": Device("R1", {"r0": "RA", "r1": "RB"})}, dummies=1, ring="ptap")
+    resistor_primitive(series, tmp_path)
+    write_netlist(series, tmp_path)
+    for result in run(tmp_path, "rseries", ["centroid", "dummies", "ring"]):
+        assert result.passed, result.report()

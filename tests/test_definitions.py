@@ -252,3 +252,27 @@ def test_gate_shapes_carry_the_device_names(tmp_path):
     names = {dict(layout.properties(shape.prop_id)).get(NAME_KEY)
              for shape in cell.shapes(layout.layer(*tech.LAYERS["poly"])).each() if shape.prop_id}
     assert names == {"M1", "M2", "dummy"}
+
+
+# definitions that a new user may write
+
+def test_l_just_under_the_shortest_is_reported_as_too_short_not_off_the_grid():
+    message = refused("l", "0.149", "outside 0.15 to 100", l=0.149)
+    assert "grid" not in message
+
+
+def test_drain_and_source_on_one_net_are_refused():
+    shorted = dict(PAIR, A=Device("M1", {"d": "S", "g": "G1", "s": "S"}))
+    refused("devices", "M1", "drain and source on one net (S)", devices=shorted)
+
+
+@pytest.mark.parametrize("net", ["GND", "gnd", "0"])
+def test_a_net_that_ngspice_takes_as_ground_is_refused(net):
+    grounded = dict(PAIR, B=Device("M2", {"d": "D2", "g": "G2", "s": net}))
+    refused("devices", "M2", "ngspice's ground node", devices=grounded)
+
+
+@pytest.mark.parametrize("pattern, position", [("ABBA/ BAAB", 5), ("ABBA /BAAB", 4), ("ABBA/BAAB ", 9)])
+def test_white_space_in_a_pattern_is_named(pattern, position):
+    message = refused("pattern", f"white space at position {position}", pattern=pattern)
+    assert "differ in length" not in message

@@ -71,3 +71,31 @@ def test_testbench_and_signoff_take_the_netlist_ports(netlist):
 def test_script_without_a_build_folder_fails(example, capsys):
     assert example.main([]) == 2
     assert "usage" in capsys.readouterr().err
+
+
+# an own pair whose pattern cannot share one centroid, as a new user might draw it
+CASES = Path(__file__).parent / "cases" / "example"
+PAIR_BUSES = {"left": ["S", "D1", "G1"], "right": ["S", "D2", "G2"]}
+PAIR_EXITS = (("D1", "left", "top"), ("D2", "right", "top"), ("G1", "left", "bottom"), ("G2", "right", "bottom"))
+
+
+def odd_pair(pattern):
+    from vibrant_tiles.primitive import Device, Primitive
+    return Primitive(name="odd_pair", device="nfet_01v8", w=3, l=0.5, fingers=3, pattern=pattern,
+                     devices={"A": Device("M1", {"d": "D1", "g": "G1", "s": "S"}),
+                              "B": Device("M2", {"d": "D2", "g": "G2", "s": "S"})},
+                     dummies=1, ring="ptap")
+
+
+def test_own_checks_fail_a_pair_whose_centroids_differ(example, tmp_path, capsys):
+    example.build(tmp_path, odd_pair("ABB/BAA"), CASES / "op_odd_pair.spice", PAIR_BUSES, PAIR_EXITS)
+    assert not example.check(tmp_path, "odd_pair")
+    report = capsys.readouterr().out
+    assert "centroid odd_pair: FAIL" in report
+    assert "pattern as drawn ABB/BAA (A = M1, B = M2, rows from the top)" in report
+    assert "only with dummies inside its pattern, as BDA/DAB/ABD does" in report
+
+
+def test_own_checks_pass_the_same_pair_with_dummies_inside(example, tmp_path, capsys):
+    example.build(tmp_path, odd_pair("BDA/DAB/ABD"), CASES / "op_odd_pair.spice", PAIR_BUSES, PAIR_EXITS)
+    assert example.check(tmp_path, "odd_pair"), capsys.readouterr().out

@@ -391,6 +391,23 @@ def test_command_line_fails_for_a_cell_without_netlist(tmp_path, monkeypatch, ca
     assert "pair: FAIL" in capsys.readouterr().err
 
 
+def test_command_line_runs_an_own_cell_from_its_own_folders(tmp_path, monkeypatch, capsys):
+    (tmp_path / "mine").mkdir()
+    shutil.copy(netlist("pair"), tmp_path / "mine" / "pair.spice")
+    shutil.copy(bench("pair"), tmp_path / "mine" / "op_pair.spice")
+    monkeypatch.chdir(tmp_path)
+    assert operating.main(["--corners", str(CASES / "two_corners.toml"), "--netlists", "mine", "--benches", "mine",
+                           "--out", "op", "pair"]) == 0
+    assert set(json.loads((tmp_path / "op" / "pair.json").read_text())["corners"]) == {"tt_27", "ff_m40"}
+
+
+def test_command_line_without_its_corners_file_says_what_to_pass(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert operating.main(["pair"]) == 1
+    error = capsys.readouterr().err
+    assert "signoff/opamp.limits.toml: no limits file" in error and "pass --corners" in error
+
+
 def test_bias_reference_reaches_the_diode(mirror_points):
     assert within(device_total(mirror_points["bias_mirror"], "MB"), 20e-6, 0.01)
 

@@ -303,7 +303,7 @@ def write_design(design, path):
     Path(path).write_text(text)
 
 
-def cell_design_currents(cell, netlist, bench, corner_list, work, jobs=2, out=None):
+def cell_design_currents(cell, netlist, bench, corner_list, work, jobs=2, out=None, op_out=None):
     """Design currents of any cell, in the form that build.mos_primitive takes.
 
     cell is the subcircuit's name in netlist, and bench the operating-point
@@ -313,7 +313,8 @@ def cell_design_currents(cell, netlist, bench, corner_list, work, jobs=2, out=No
     finger terminal to its largest current magnitude in A at each corner
     temperature, rounded as the design file holds it. If out is given, the
     design file is written there, and build.load_currents reads it back to
-    the same values.
+    the same values. If op_out is given, the operating points are written
+    there as OP_OUT/CELL.json, which the current-density check reads.
     """
     if isinstance(corner_list, (str, Path)):
         corner_list = corners(corner_list)
@@ -329,6 +330,8 @@ def cell_design_currents(cell, netlist, bench, corner_list, work, jobs=2, out=No
         raise OperatingError(f"{cell}: corner names repeated: {', '.join(repeated)}")
 
     result = run(cell, netlist, bench, corner_list, work, jobs)
+    if op_out is not None:
+        write(result, op_out)
     design = design_currents(result)
     # the file names this call as its generator, not make currents
     design["generated_by"] = (f"vibrant_tiles.operating.cell_design_currents from {Path(netlist).name} "
@@ -353,23 +356,29 @@ def main(argv=None):
                                      description="Terminal currents of every finger of a cell at every corner.")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (default 2)")
     parser.add_argument("--out", default="build/op", help="output folder (default build/op)")
-    parser.add_argument("--limits", default="signoff/opamp.limits.toml", help="limits file with the corners")
+    parser.add_argument("--corners", "--limits", dest="corners", default="signoff/opamp.limits.toml",
+                        help="a TOML file whose [[corner]] entries name the corners, such as a cell's own signoff "
+                             "configuration (default signoff/opamp.limits.toml, the op-amp's locked limits)")
+    parser.add_argument("--netlists", default="build/netlist", help="folder of the cells' netlists CELL.spice")
+    parser.add_argument("--benches", default="benches",
+                        help="folder of the operating-point testbenches op_CELL.spice, each placing the cell as XDUT")
     parser.add_argument("--design", help="also write each cell's design currents for the router to this folder")
     parser.add_argument("cells", nargs="+", metavar="CELL")
     arguments = parser.parse_args(argv)
 
     try:
-        corner_list = corners(arguments.limits)
+        corner_list = corners(arguments.corners)
     except OperatingError as error:
-        print(f"operating points: FAIL: {error}", file=sys.stderr)
+        print(f"operating points: FAIL: {error}; pass --corners with a TOML file of [[corner]] entries "
+              "(name, process, temp), such as the cell's own signoff configuration", file=sys.stderr)
         return 1
 
     out = Path(arguments.out)
     failed = 0
     for cell in arguments.cells:
         try:
-            result = run(cell, Path("build/netlist") / f"{cell}.spice", Path("benches") / f"op_{cell}.spice",
-                         corner_list, out / "run" / cell, arguments.jobs)
+            result = run(cell, Path(arguments.netlists) / f"{cell}.spice",
+                         Path(arguments.benches) / f"op_{cell}.spice", corner_list, out / "run" / cell, arguments.jobs)
             path = write(result, out)
             corner, terminal, current = largest(result)
             if arguments.design:

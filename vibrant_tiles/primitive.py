@@ -32,6 +32,8 @@ DUMMY = "D"
 DUMMY_BASE = "DUM"
 # a name that SPICE, GDS and xschem all take as it is written
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+# net names that ngspice takes as its ground node, whatever the netlist means by them
+GROUND_NAMES = {"0", "gnd", "gnd!"}
 
 
 class DefinitionError(ValueError):
@@ -108,6 +110,9 @@ class Primitive:
             if not isinstance(device.nets, dict):
                 self._fail("devices", f"device {device.name} holds nets {device.nets!r}, not a dict")
             for terminal, net in device.nets.items():
+                if isinstance(net, str) and net.lower() in GROUND_NAMES:
+                    self._fail("devices", f"device {device.name}: net {net!r} on {terminal} is ngspice's ground "
+                                          f"node, so a testbench could not hold it apart; name it VSS or another net")
                 if not isinstance(net, str) or not IDENTIFIER.fullmatch(net):
                     self._fail("devices", f"device {device.name}: net {net!r} on {terminal} is not a SPICE identifier")
 
@@ -124,6 +129,10 @@ class Primitive:
         for name, value in (("w", self.w), ("l", self.l)):
             if not value > 0:
                 self._fail(name, f"must be positive, not {value!r}")
+        spaces = [index for index, character in enumerate(self.pattern) if character.isspace()]
+        if spaces:
+            self._fail("pattern", f"{self.pattern!r} holds white space at position {spaces[0]}; "
+                                  f"rows are letters only, separated by /")
         rows = self.rows
         if not rows or not all(rows):
             self._fail("pattern", f"empty row in {self.pattern!r}")
@@ -177,12 +186,16 @@ class Primitive:
             self._fail("ring", f"a {self.device} takes a {ring} ring ({well}), not {self.ring}")
         sizes = MOS_SIZES[self.device]
         for name, value, what in (("l", self.l, "L"), ("w", self.w / self.fingers, "finger width W/fingers")):
-            if not tech.on_grid(value):
-                self._fail(name, f"{what} {value:.6g} um is off the {tech.GRID} um grid, and is not rounded")
             low, high = sizes[name]
             if not low - 1e-9 <= value <= high + 1e-9:
                 self._fail(name, f"{what} {value:.6g} um is outside {low} to {high} um for {self.device} "
                                  f"({MOS_RULES[name]})")
+            if not tech.on_grid(value):
+                self._fail(name, f"{what} {value:.6g} um is off the {tech.GRID} um grid, and is not rounded")
+        for device in self.devices.values():
+            if device.net("d") == device.net("s"):
+                self._fail("devices", f"device {device.name} has its drain and source on one net "
+                                      f"({device.net('d')}), so it carries no current")
         self._check_sharing()
 
     def _check_sharing(self):

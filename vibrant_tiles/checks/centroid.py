@@ -46,6 +46,39 @@ def judge(group, units, limit=GRID_DBU):
     return lines, passed
 
 
+def traced_pattern(units):
+    """The group's rows from the top as pattern letters, A for the first device by name, D for a dummy."""
+    devices = sorted({unit.device for unit in units if unit.device and unit.device != DUMMY_NAME})
+    letters = {device: chr(ord("A") + index) for index, device in enumerate(devices)}
+    inside = [unit for unit in units if unit.device in letters]
+    left = min(unit.box.left for unit in inside)
+    right = max(unit.box.right for unit in inside)
+    bottom = min(unit.box.bottom for unit in inside)
+    top = max(unit.box.top for unit in inside)
+    rows = {}
+    for unit in units:
+        x, y = unit.centre
+        if not (left <= x <= right and bottom <= y <= top):
+            continue
+        letter = letters.get(unit.device, "D" if unit.device == DUMMY_NAME else "?")
+        rows.setdefault(y, []).append((x, letter))
+    pattern = "/".join("".join(letter for _, letter in sorted(rows[y])) for y in sorted(rows, reverse=True))
+    key = ", ".join(f"{letter} = {device}" for device, letter in letters.items())
+    return pattern, key
+
+
+def odd_pair_hint(units):
+    """Why a pair of an odd number of fingers a side cannot share one centroid as drawn."""
+    counts = {}
+    for unit in units:
+        if unit.device and unit.device != DUMMY_NAME:
+            counts[unit.device] = counts.get(unit.device, 0) + 1
+    if len(counts) == 2 and all(count % 2 for count in counts.values()):
+        return ("a pair of an odd number of fingers a side shares one centroid only with dummies inside "
+                "its pattern, as BDA/DAB/ABD does")
+    return None
+
+
 def check(gds, netlist):
     layout, cell = load(gds)
     schematic = read_schematic(netlist)
@@ -73,4 +106,11 @@ def check(gds, netlist):
         group_lines, group_passed = judge(group, groups[group])
         lines += group_lines
         passed &= group_passed
+        if not group_passed:
+            members = [unit for unit in units if unit.group == group]
+            pattern, key = traced_pattern(members)
+            lines.append(f"{group}: pattern as drawn {pattern} ({key}, rows from the top)")
+            hint = odd_pair_hint(members)
+            if hint:
+                lines.append(f"{group}: {hint}")
     return Result("centroid", cell.name, passed, lines)

@@ -1,5 +1,5 @@
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
@@ -33,6 +33,8 @@ class Schematic:
     ports: list
     devices: dict       # device name -> {terminal: net}
     dummy_nets: set     # nets on a dummy's gate or plates
+    # a resistor of segments in series -> its end nets, each segment reaching one of them or an inner net
+    series: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -137,15 +139,46 @@ def read_schematic(path):
             if device == "DUM":
                 dummy_nets.add(terminals.get("g", terminals.get("top", terminals.get("r0"))))
                 continue
+            for net in terminals.values():
+                reach.setdefault(net, set()).add(device)
+            if "r0" in terminals:
+                segments.setdefault(device, []).append((number, terminals))
             known = devices.setdefault(device, terminals)
-            if same(known) != same(terminals):
+            if same(known) != same(terminals) and "r0" not in terminals:
                 raise CheckError(f"{path}:{number}: fingers of {device} have different nets")
 
     top = tops[0]
+    segments, reach = {}, {}
     expand(top, None, (top,))
     if not devices:
         raise CheckError(f"{path}: no devices")
-    return Schematic(top, subcircuits[top][0], devices, dummy_nets)
+    series = series_ends(path, segments, reach, set(subcircuits[top][0]))
+    for device, ends in series.items():
+        devices[device] = dict(zip(("r0", "r1"), sorted(ends)), b=devices[device]["b"])
+    return Schematic(top, subcircuits[top][0], devices, dummy_nets, series)
+
+
+def series_ends(path, segments, reach, ports):
+    """The two end nets of each resistor whose segments stand in series.
+
+    A net that is no port, that no other device reaches and that two of the
+    device's segments end on joins them inside it. The rest must be two nets,
+    the device's ends.
+    """
+    series = {}
+    for device, entries in segments.items():
+        if len({same(terminals) for _, terminals in entries}) == 1:
+            continue
+        counts = {}
+        for _, terminals in entries:
+            for net in (terminals["r0"], terminals["r1"]):
+                counts[net] = counts.get(net, 0) + 1
+        inner = {net for net, count in counts.items() if count == 2 and reach[net] == {device} and net not in ports}
+        ends = set(counts) - inner
+        if len(ends) != 2:
+            raise CheckError(f"{path}:{entries[0][0]}: fingers of {device} have different nets")
+        series[device] = frozenset(ends)
+    return series
 
 
 def same(terminals):
@@ -272,6 +305,10 @@ def trace_units(layout, cell, schematic):
             key = nets["top"], nets["bottom"]
             dummy = nets["top"] if nets["top"] == nets["bottom"] else None
         matches = [name for name, terms in schematic.devices.items() if key == same(terms)]
+        if not matches and "low" in nets:
+            # a segment inside a series leg reaches an end of its device or an unlabelled inner net
+            matches = [name for name, ends in schematic.series.items()
+                       if all(net in ends or net.startswith("$") for net in key) and key - {""} == key]
         device = matches[0] if matches else DUMMY_NAME if dummy in schematic.dummy_nets else ""
         traced.append(TracedUnit(unit.name, unit.group, device, nets, unit.area, unit.centre, box))
     return traced
