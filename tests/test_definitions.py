@@ -276,3 +276,12 @@ def test_a_net_that_ngspice_takes_as_ground_is_refused(net):
 def test_white_space_in_a_pattern_is_named(pattern, position):
     message = refused("pattern", f"white space at position {position}", pattern=pattern)
     assert "differ in length" not in message
+
+
+def test_help_names_every_field_and_terminal():
+    from dataclasses import fields
+
+    from vibrant_tiles.primitive import TERMINALS
+    assert all(re.search(rf"^\s+{item.name}\s", Primitive.__doc__, re.M) for item in fields(Primitive))
+    assert all(terminal in Device.__doc__ for terminals in TERMINALS.values() for terminal in terminals)
+    assert all(device in Primitive.__doc__ for device in TERMINALS)

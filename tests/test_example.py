@@ -99,3 +99,23 @@ def test_own_checks_fail_a_pair_whose_centroids_differ(example, tmp_path, capsys
 def test_own_checks_pass_the_same_pair_with_dummies_inside(example, tmp_path, capsys):
     example.build(tmp_path, odd_pair("BDA/DAB/ABD"), CASES / "op_odd_pair.spice", PAIR_BUSES, PAIR_EXITS)
     assert example.check(tmp_path, "odd_pair"), capsys.readouterr().out
+
+
+# the README's capacitor and resistor example
+
+def readme_block(word):
+    blocks = re.findall(r"^```python\n(.*?)^```", (EXAMPLES.parent / "README.md").read_text(), re.S | re.M)
+    [block] = [block for block in blocks if word in block]
+    return block
+
+
+def test_readme_capacitor_and_resistor_example_builds_cells_that_pass_the_own_checks(tmp_path, monkeypatch):
+    from vibrant_tiles.checks import run
+    from vibrant_tiles.views import write_views
+
+    monkeypatch.chdir(tmp_path)
+    exec(compile(readme_block("mim_primitive"), "README.md", "exec"), {})
+    for name in ("my_cap", "my_res"):
+        write_views(name, "build/mine")
+        for result in run("build/mine", name, ["centroid", "dummies", "ring"]):
+            assert result.passed, result.report()

@@ -52,7 +52,13 @@ def is_count(value):
 
 @dataclass(frozen=True)
 class Device:
-    """One device of a primitive and the nets on its terminals."""
+    """One device of a primitive and the nets on its terminals.
+
+    name is the device's SPICE name (M1, C1, R1). nets maps each terminal to
+    its net: d, g and s for nfet_01v8 and pfet_01v8, top and bottom for
+    cap_mim_m3_1, r0 and r1 for res_high_po_0p35. Drain and source must
+    differ, and no net may be named GND or 0, which ngspice takes as ground.
+    """
 
     name: str
     nets: dict
@@ -63,6 +69,27 @@ class Device:
 
 @dataclass
 class Primitive:
+    """A cell of one device type: its devices, their pattern, its dummies and its ring.
+
+    name      the cell's name in the netlist and the GDS, a SPICE identifier
+    device    nfet_01v8, pfet_01v8, cap_mim_m3_1 or res_high_po_0p35
+    w         total width in um of one device of multiplier 1, split over its fingers;
+              a MIM unit's side, or the resistor's fixed 0.35 um
+    l         gate length, the other side of a MIM unit, or one resistor segment's length, in um
+    fingers   gates of a device of multiplier 1, or segments in series in each resistor leg
+    pattern   rows from the top separated by /, one letter a unit, D for a dummy inside
+              the pattern; a letter that appears k x fingers times is a device of multiplier k
+    devices   each pattern letter's Device
+    dummies   dummy rows and columns on each edge, one or more
+    ring      ptap (tied to VSS) for an nfet, a MIM array or a resistor, ntap (tied to VDD)
+              for a pfet
+    kit       sky130A
+
+    A definition that cannot be drawn as stated raises DefinitionError, which
+    names the primitive and the field. The README, "Own primitives", gives
+    the calls that build it.
+    """
+
     name: str
     device: str
     w: float

@@ -79,7 +79,9 @@ Each view is generated from the built GDS and netlist: a pin list (`views/`), a 
 
 ## Own primitives
 
-A primitive of one's own is built through the same calls as the library's cells. `examples/pmos_mirror.py` builds one that no cell uses, a 1:4 pfet_01v8 current mirror in its ntap ring, and `make example` builds it under `build/examples` and judges it with `signoff run examples/pmos_mirror.toml`. `make check` runs `make example` too.
+A primitive of one's own is built through the same calls as the library's cells. `examples/pmos_mirror.py` builds one that no cell uses, a 1:4 pfet_01v8 current mirror in its ntap ring, and runs the own checks on it (centroid, dummies, ring and current density, as `make check-cells` and `make check-current` run them on the library's cells). `make example` runs that script under `build/examples` and then judges the cell with `signoff run examples/pmos_mirror.toml`, and `make check` runs `make example` too.
+
+A primitive is signed off only when both pass: the own checks, and `signoff run` with `SIGNOFF PASS` as its last line. `signoff` judges DRC, LVS, extraction, the views and the specification's rows, and it does not judge centroids, dummies, rings or current density, so a pair drawn `ABB/BAA`, whose centroids lie apart, passes `signoff` and fails the own centroid check. That check prints the pattern as drawn when a group fails.
 
 A cell is defined as a `Primitive` (`vibrant_tiles.primitive`). For a transistor its fields are:
 
@@ -90,10 +92,10 @@ A cell is defined as a `Primitive` (`vibrant_tiles.primitive`). For a transistor
 | `w` | total width in um of one device of multiplier 1, split evenly over `fingers` gates, so the finger width is `w / fingers` |
 | `l` | gate length in um |
 | `fingers` | gates of a device of multiplier 1 |
-| `pattern` | rows separated by `/`, one letter per gate, with `D` reserved for dummies. A letter that appears k x `fingers` times is a device of multiplier k |
-| `devices` | each pattern letter's `Device(name, {"d": net, "g": net, "s": net})` |
+| `pattern` | rows separated by `/` and listed from the top, one letter per gate, with `D` reserved for dummies. A letter that appears k x `fingers` times is a device of multiplier k. A `D` may stand inside the pattern: a pair of an odd number of fingers a side shares one centroid only with such dummies, as `BDA/DAB/ABD` does for three a side |
+| `devices` | each pattern letter's `Device(name, {"d": net, "g": net, "s": net})`. Drain and source must differ, and no net may be named `GND` or `0`, which ngspice takes as its ground node |
 | `dummies` | dummy rows and columns on each edge, one or more (default 1) |
-| `ring` | `ptap` for an nfet, `ntap` for a pfet, which draws the nwell |
+| `ring` | `ptap` for an nfet, tied to `VSS`, or `ntap` for a pfet, tied to `VDD`, which draws the nwell. The ring's net is a port of the cell, and a device terminal on it runs to the ring rather than to a bus |
 | `kit` | `sky130A` (default) |
 
 A definition that cannot be drawn as stated is refused with a `DefinitionError` that names the primitive and the field. It is refused for an L or a finger width off the 5 nm grid or outside the kit's range (L 0.15 to 100 um and finger width 0.42 to 100 um for nfet_01v8 and pfet_01v8, from poly.1a, difftap.2 and the bins of the kit's binned models), a ring whose tap does not suit the device, two letters with one device name, a cell, device or net name that is not a SPICE identifier, a field of the wrong type (`w="12"`), zero dummies, and a row in which two neighbouring fingers have no drain or source net in common (a `SharingError`, which names both fingers and their nets). The last rule refuses a lone finger of MA between two of MB, which is why the example's pattern is `ABBBB/BBBBA` and not `BBABB/BBABB`.
@@ -106,6 +108,8 @@ The example makes these calls in this order, each writing under the build folder
 | design currents | `operating.cell_design_currents(NAME, netlist, bench, corners, work, jobs=2, out=None)` | one ngspice run per corner under `work`, and the design file at `out` |
 | layout | `build.mos_primitive(primitive, build_dir, currents, buses, order, exits)` | `gds/NAME.gds` with its routing record and placement grid |
 | views | `views.write_views(NAME, build_dir)`, or `python -m vibrant_tiles.views BUILD NAME` | `views/NAME.pins`, `lef/NAME.lef` and `symbols/NAME.sym` |
+
+`buses` maps `"left"` and `"right"` to the nets whose vertical met2 bus stands on that side, nearest the array first. A net needs a bus when its strips lie in more than one channel between the rows, and a net that neither side lists gets one on the right. A net that runs in one channel only has no bus, and listing it fails. `order` gives the track order of the channels in turn, each from its row outward (a net that an order leaves out comes after the others), and the pair uses it to mirror its two sides. Each exit `(net, side, end)` needs that net's bus on that side.
 
 The netlist's ports are the signal nets in sorted order, then the ring's supply. The operating-point testbench places the cell as `XDUT` with those ports and holds its sources (the example's, `examples/op_pmos_mirror.spice`, sinks 10 uA from IREF and holds OUT at 0.9 V with VDD at 1.8 V). `cell_design_currents` adds the kit's models and the temperature of each corner, given as a list of `Corner(name, process, temp)` or as a TOML file with `[[corner]]` entries. It returns each finger terminal's largest current in A at each corner temperature, which `mos_primitive` sizes tracks and vias for, and `build.load_currents` reads the file at `out` back to the same values. `buses` lists the nets whose bus stands on each side, and each exit `(net, side, end)` carries a bus on met2 to the top or bottom edge, where the port is labelled. The ring's supply is labelled on the ring.
 
@@ -128,6 +132,39 @@ mos_primitive(mirror, "build/examples", currents, {"left": ["IREF"], "right": ["
               exits=(("IREF", "left", "bottom"), ("OUT", "right", "top")))
 write_views("pmos_mirror", "build/examples")
 ```
+
+`python -m vibrant_tiles.operating` runs the same operating points from the command line. For an own cell it takes the corners from any TOML file with `[[corner]]` entries, such as the cell's own sign-off configuration, and the netlist and the testbench `op_NAME.spice` from folders of one's own:
+
+    python -m vibrant_tiles.operating --corners examples/pmos_mirror.toml --netlists build/examples/netlist \
+        --benches examples --out build/examples/op pmos_mirror
+
+Its default corners are the op-amp's locked limits, `signoff/opamp.limits.toml`, relative to the folder that it runs in.
+
+Capacitor arrays and resistors are defined with the same fields and drawn by their own calls. A MIM array takes `cap_mim_m3_1` with `w` and `l` as the sides of one unit in um (at least 1 um, and no plate wider than 4 um), `fingers=1`, and a device of terminals `top` and `bottom`. A resistor takes `res_high_po_0p35` at its fixed width of 0.35 um, `l` as the length of one segment, a single row of one letter, and a device of terminals `r0` and `r1`. Its `fingers` segments stand in series in each leg, and the legs stand side by side in parallel, so `fingers=2, pattern="RRRR"` is two legs of two segments. Both are drawn in a ptap ring.
+
+```python
+from vibrant_tiles import mim, resistor
+from vibrant_tiles.primitive import Device, Primitive
+
+cap = Primitive(name="my_cap", device="cap_mim_m3_1", w=3.7, l=3.7, fingers=1, pattern="AAAA/AAAA",
+                devices={"A": Device("C1", {"top": "TOP", "bottom": "BOT"})}, dummies=1, ring="ptap")
+mim.write_netlist(cap, "build/mine")
+mim.mim_primitive(cap, "build/mine")
+
+res = Primitive(name="my_res", device="res_high_po_0p35", w=0.35, l=4, fingers=2, pattern="RRRR",
+                devices={"R": Device("R1", {"r0": "RA", "r1": "RB"})}, dummies=1, ring="ptap")
+resistor.write_netlist(res, "build/mine")
+resistor.resistor_primitive(res, "build/mine")
+```
+
+| step | call | writes |
+|---|---|---|
+| MIM netlist | `mim.write_netlist(primitive, build_dir)` | `netlist/NAME.spice` |
+| MIM layout | `mim.mim_primitive(primitive, build_dir)` | `gds/NAME.gds` and its placement grid |
+| resistor netlist | `resistor.write_netlist(primitive, build_dir)` | `netlist/NAME.spice`, each segment an instance, the series joins as inner nets |
+| resistor layout | `resistor.resistor_primitive(primitive, build_dir)` | `gds/NAME.gds` and its placement grid |
+
+`views.write_views` then writes their views as for a transistor primitive. Neither call takes design currents, so the current-density check does not run on them.
 
 `examples/pmos_mirror.toml` is the example's sign-off configuration, of kind `analog` for the kit `sky130`. It names the same three corners, takes the layout, schematic and LEF from `$example_build` (`build/examples` unless `-D example_build=` gives another folder), and lists the cell's ports in the netlist's order. `signoff run` refuses an analog configuration without a `[[spec]]` row, so the example holds the mirror's ratio, the output current over the 10 uA reference with OUT at 0.9 V, to 3.9 to 4.1 on the extracted netlist (`examples/ratio_pmos_mirror.spice`). The run judges DRC, LVS, extraction, LEF and that row, and its last line must be `SIGNOFF PASS`.
 
