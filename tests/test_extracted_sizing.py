@@ -55,3 +55,18 @@ def test_wiring_on_no_net_of_the_op_amp_fails(tmp_path):
     netlist = opamp.netlist(tmp_path)
     with pytest.raises(sizing.SizingError, match="wiring on N3"):
         sizing.size(netlist, [Corner("tt_27", "tt", 27)], tmp_path / "work", passive=(), wiring={("N2", "N3"): 1e-15})
+
+
+def test_block_nets_are_the_op_amp_definition_nets(tmp_path):
+    from cells import opamp
+    from vibrant_tiles.extracted_sizing import block_nets
+
+    opamp.netlist(tmp_path)
+    assert block_nets(tmp_path / "netlist" / "opamp.spice") == set(opamp.OPAMP.nets.values()) | set(opamp.OPAMP.ports)
+
+
+def test_block_nets_of_a_missing_schematic_fail(tmp_path):
+    from vibrant_tiles.extracted_sizing import block_nets
+
+    with pytest.raises(ParasiticError, match="no netlist"):
+        block_nets(tmp_path / "absent.spice")

@@ -74,3 +74,47 @@ def test_row_that_cannot_share_diffusion():
     }
     with pytest.raises(SharingError):
         strip_nets(list("DABAD"), mirror, "VSS")
+
+
+def library_imports():
+    """Each module of the library and the modules of the library that it imports, anywhere in its text."""
+    import ast
+    from pathlib import Path
+
+    package = Path(__file__).resolve().parent.parent / "vibrant_tiles"
+    graph = {}
+    for path in sorted(package.rglob("*.py")):
+        parts = list(path.relative_to(package.parent).with_suffix("").parts)
+        here = parts[:-1]
+        if parts[-1] == "__init__":
+            parts = here
+        found = set()
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.ImportFrom) and node.level:
+                base = here[:len(here) - node.level + 1]
+                names = [node.module] if node.module else [alias.name for alias in node.names]
+                found |= {".".join(base + [name]) for name in names}
+            elif isinstance(node, ast.ImportFrom):
+                found.add(node.module)
+            elif isinstance(node, ast.Import):
+                found |= {alias.name for alias in node.names}
+        graph[".".join(parts)] = found
+    return graph
+
+
+def test_the_library_imports_no_cell_and_no_module_imports_itself_round_a_cycle():
+    graph = library_imports()
+    assert not [module for module, found in graph.items() if any(name.split(".")[0] == "cells" for name in found)]
+    edges = {module: {name for name in found if name in graph and name != module} for module, found in graph.items()}
+    assert "vibrant_tiles.tiler" in edges["vibrant_tiles.primitive"]
+
+    def reaches(start):
+        seen, todo = set(), list(edges[start])
+        while todo:
+            module = todo.pop()
+            if module not in seen:
+                seen.add(module)
+                todo += edges[module]
+        return seen
+
+    assert [module for module in edges if module in reaches(module)] == []

@@ -6,6 +6,8 @@ from pathlib import Path
 
 from . import sizing
 from .binned import BinnedError, run_deck
+from .checks.common import CheckError
+from .checks.trace import read_schematic
 from .ngspice import SimulationError
 from .operating import Corner
 from .parasitics import ParasiticError, block_capacitors
@@ -35,10 +37,19 @@ def extracted_loop(run_folder, work, level=LEVEL):
     return waves["frequency"].real, waves["loop_gain"]
 
 
-def compare(block, schematic, whole, loop_run, work, level=LEVEL):
+def block_nets(schematic):
+    """The block's own nets: its ports and every net that a device of its cells reaches."""
+    try:
+        found = read_schematic(schematic)
+    except CheckError as error:
+        raise ParasiticError(str(error)) from None
+    return set(found.ports) | {net for terminals in found.devices.values() for net in terminals.values()}
+
+
+def compare(schematic, whole, loop_run, work, level=LEVEL):
     """p2, crossover and phase margin of the sizing module with the extraction's wiring, and of the extracted loop."""
     work = Path(work)
-    wiring = block_capacitors(whole, set(block.nets.values()) | set(block.ports))
+    wiring = block_capacitors(whole, block_nets(schematic))
     found = sizing.size(schematic, [CORNER], work / "sizing", levels=(level,), passive=(), noise=False, wiring=wiring)
     hand = found.at("dut", found.variants[0], level)
     frequency, response = extracted_loop(loop_run, work / "loop", level)
@@ -59,9 +70,8 @@ def main(argv=None):
     parser.add_argument("--work", default="build/sizing/extracted")
     parser.add_argument("loop_run", help="signoff's loop run folder at tt_27 (BENCH/CORNER with run.sp)")
     arguments = parser.parse_args(argv)
-    from cells.opamp import OPAMP
     try:
-        found = compare(OPAMP, arguments.schematic, arguments.whole, arguments.loop_run, arguments.work)
+        found = compare(arguments.schematic, arguments.whole, arguments.loop_run, arguments.work)
     except (SimulationError, ParasiticError, ValueError) as error:
         print(f"extracted sizing: FAIL: {error}", file=sys.stderr)
         return 1

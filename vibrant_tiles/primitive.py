@@ -3,6 +3,8 @@ import re
 from dataclasses import dataclass, field
 
 from . import tech
+from .definition import DUMMY, DefinitionError
+from .tiler import strip_nets, tile
 
 TERMINALS = {"nfet_01v8": {"d", "g", "s"}, "pfet_01v8": {"d", "g", "s"}, "cap_mim_m3_1": {"top", "bottom"},
              "res_high_po_0p35": {"r0", "r1"}}
@@ -27,19 +29,12 @@ RESISTORS = {"res_high_po_0p35": 0.35}
 # is left must be no narrower than the body is wide (P+ poly.1a)
 HEAD_OVERLAP = 0.08
 RING_TYPES = ("ptap", "ntap")
-DUMMY = "D"
 # the base name of the netlist's dummy instances (DUM_1, DUM_2 and so on)
 DUMMY_BASE = "DUM"
 # a name that SPICE, GDS and xschem all take as it is written
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 # net names that ngspice takes as its ground node, whatever the netlist means by them
 GROUND_NAMES = {"0", "gnd", "gnd!"}
-
-
-class DefinitionError(ValueError):
-    def __init__(self, owner, field_name, message):
-        super().__init__(f"{owner}: {field_name}: {message}")
-        self.field = field_name
 
 
 def is_number(value):
@@ -226,8 +221,6 @@ class Primitive:
         self._check_sharing()
 
     def _check_sharing(self):
-        from .tiler import strip_nets, tile
-
         tiling = tile(self)
         for row in range(tiling.rows):
             letters = [unit.letter for unit in tiling.row(row)]

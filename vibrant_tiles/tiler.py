@@ -2,7 +2,7 @@ import json
 from dataclasses import dataclass
 from pathlib import Path
 
-from .primitive import DUMMY, DefinitionError
+from .definition import DUMMY, DefinitionError
 
 
 @dataclass(frozen=True)
