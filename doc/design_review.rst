@@ -405,7 +405,7 @@ The third review read the plan and the figures measured on the schematic, and lo
 SAR round
 ---------
 
-The review of the second release's plan read the requirements of the SAR ADC, its plan and the locked limits of its blocks, and worked its cases by hand and on schematic-level proxies. S2 concerns the op-amp and is mended here. The other cases wait for the blocks that carry their fixes, and each stands in the sign-off pending list under its block's key.
+The review of the second release's plan read the requirements of the SAR ADC, its plan and the locked limits of its blocks, and tested its cases against hand calculations and schematic-level proxies. S2 concerns the op-amp and is mended here. The other cases wait for the blocks that carry their fixes, and each stands in the sign-off pending list under its block's key.
 
 .. list-table::
    :header-rows: 1
