@@ -90,10 +90,11 @@ sizing: netlists
 RUN_NAME = commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with uncommitted changes')
 
 # the op-amp's layout as a picture in the kit's colours, committed as doc/opamp.png, and the
-# datasheet doc/opamp.rst with its plots in doc/plots, from the data under doc/datasheet
+# datasheet doc/opamp.rst with its plots in doc/plots and the README's op-amp figures, from the
+# data under doc/datasheet
 doc: cells
 	$(PY) doc/picture.py $(BUILD)/gds/opamp.gds doc/opamp.png
-	$(PY) -m vibrant_tiles.datasheet build doc/datasheet --out doc/opamp.rst --plots doc/plots
+	$(PY) -m vibrant_tiles.datasheet build doc/datasheet --out doc/opamp.rst --plots doc/plots --readme README.md
 
 # the datasheet's figures from the last whole signoff run (make signoff) and make mc, with the
 # loop and step waves of their worst corners run again, committed under doc/datasheet; name the

@@ -1,9 +1,11 @@
 import csv
 import json
+import math
 import re
 import shutil
 import statistics
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -19,6 +21,8 @@ CONFIG = CASES / "opamp.toml"
 RUN = "signoff run of commit abc1234"
 MC_RUN = "mismatch run of commit def5678"
 SAMPLES = {"tt_27": [-1.2, 0.4, 1.9], "ss_125": [-2.1, 0.3, 1.4]}
+RUNS = (f'[signoff]\nrun = "{RUN}"\nverdict = "OPEN"\n[mismatch]\nrun = "{MC_RUN}"\n'
+        f'[levels]\nloop = [0.7, 0.9, 1.1]\ndc = [0.7, 0.9, 1.1]\n[conditions]\nbias_ua = 20\nload_pf = 2\n')
 
 BINNED = """\
 # The op-amp under the kit's binned models
@@ -58,8 +62,7 @@ def data_folder(tmp_path):
     folder.mkdir()
     for name in ("values.csv", "table.md", "mc_values.csv"):
         shutil.copyfile(CASES / name, folder / name)
-    (folder / "runs.toml").write_text(f'[signoff]\nrun = "{RUN}"\nverdict = "OPEN"\n'
-                                      f'[mismatch]\nrun = "{MC_RUN}"\n[loop]\nlevels = [0.7, 0.9, 1.1]\n')
+    (folder / "runs.toml").write_text(RUNS)
 
     lines = [f"{datasheet.note(MC_RUN)}, a test case", "corner,sample,vos_mv"]
     lines += [f"{corner},{number},{value}" for corner, values in SAMPLES.items()
@@ -72,21 +75,40 @@ def data_folder(tmp_path):
                   for frequency, gain, phase in ((1, 70, 0), (1e6, 20, -95), (1e8, -3, -120), (1e9, -30, -170))]
     (folder / "loop_gain.csv").write_text("\n".join(lines) + "\n")
 
-    lines = [f"{datasheet.note(RUN)}, a test case", "corner,time_ns,in_v,out_v"]
-    lines += [f"tt_27,{time},{vin},{vout}" for time, vin, vout in
-              ((0, 0.7, 0.7), (10, 0.7, 0.7), (11, 1.1, 0.75), (60, 1.1, 1.1), (211, 0.7, 1.05), (260, 0.7, 0.7))]
-    (folder / "step.csv").write_text("\n".join(lines) + "\n")
+    (folder / "step.csv").write_text(step_csv(44.2938, 30.0))
 
     (tmp_path / "binned.md").write_text(BINNED)
     (tmp_path / "crossings.md").write_text(CROSSINGS)
     return folder
 
 
+def step_wave(rise_ns, fall_ns, corner="tt_27"):
+    """A step of 0.4 V with edges at 10 ns and 150 ns whose error leaves 0.4 mV at the given times."""
+    lines = []
+    for time in range(293):
+        if time <= 10:
+            vin, vout = 0.7, 0.7
+        elif time <= 150:
+            vin, vout = 1.1, 1.1 - 0.4 * math.exp(-(time - 10) * math.log(1000) / rise_ns)
+        else:
+            vin, vout = 0.7, 0.7 + 0.4 * math.exp(-(time - 150) * math.log(1000) / fall_ns)
+        lines.append(f"{corner},{time},{vin},{vout!r},{abs(vout - 1.1)!r},{abs(vout - 0.7)!r}")
+    return lines
+
+
+def step_csv(rise_ns, fall_ns, corner="tt_27"):
+    lines = [f"{datasheet.note(RUN)}, a test case", ",".join(datasheet.STEP_HEADER)]
+    return "\n".join(lines + step_wave(rise_ns, fall_ns, corner)) + "\n"
+
+
+def compose_sheet(tmp_path, folder):
+    return datasheet.compose(folder, tmp_path / "doc" / "opamp.rst", tmp_path / "doc" / "plots",
+                             config=CONFIG, root=REPO, binned=tmp_path / "binned.md",
+                             crossings=tmp_path / "crossings.md", picture=REPO / "doc" / "opamp.png")
+
+
 def compose(tmp_path, folder):
-    text, _, _ = datasheet.compose(folder, tmp_path / "doc" / "opamp.rst", tmp_path / "doc" / "plots",
-                                   config=CONFIG, root=REPO, binned=tmp_path / "binned.md",
-                                   crossings=tmp_path / "crossings.md", picture=REPO / "doc" / "opamp.png")
-    return text
+    return compose_sheet(tmp_path, folder).text
 
 
 def edit(path, old, new):
@@ -107,9 +129,9 @@ def table_rows(text):
 
 
 def spec_row(text, name):
-    found = [row for row in table_rows(text) if row[0] == f"``{name}``" and len(row) == 8]
+    found = [row for row in table_rows(text) if row[0] == f"``{name}``" and len(row) == 9]
     assert len(found) == 1, name
-    return dict(zip(["row", "about", "limit", "worst", "unit", "corner", "margin", "status"], found[0]))
+    return dict(zip(["row", "about", "limit", "typical", "worst", "unit", "corner", "margin", "status"], found[0]))
 
 
 # build
@@ -120,7 +142,8 @@ def test_worst_figures_corners_and_margins_come_from_the_data(tmp_path):
 
     assert spec_row(text, "dc_gain") == {
         "row": "``dc_gain``", "about": "open-loop DC gain, by the loop-gain probe", "limit": "at least 66",
-        "worst": "67.147", "unit": "dB", "corner": "ss_125", "margin": "1.147", "status": "met"}
+        "typical": "71.522", "worst": "67.147", "unit": "dB", "corner": "ss_125, 1.1 V", "margin": "1.147",
+        "status": "met"}
     settling = spec_row(text, "settling")
     assert (settling["worst"], settling["corner"], settling["margin"]) == ("44.294", "tt_27", "15.706")
     offset = spec_row(text, "systematic_offset")
@@ -136,6 +159,115 @@ def test_worst_figures_corners_and_margins_come_from_the_data(tmp_path):
     assert "Project rows, signoff run of commit abc1234" in text
     assert spec_row(text, "offset_sigma_low")["worst"] == "1.959"
     assert "Every row with a limit is met in this run." in text
+
+
+def test_typical_figures_are_at_tt_27_and_0_9_v(tmp_path):
+    text = compose(tmp_path, data_folder(tmp_path))
+    typical = {name: spec_row(text, name)["typical"] for name in
+               ("dc_gain", "gbw", "phase_margin", "settling", "offset_sigma", "systematic_offset", "slew_rise", "area")}
+    assert typical == {"dc_gain": "71.522", "gbw": "95.218", "phase_margin": "64.805", "settling": "44.294",
+                       "offset_sigma": "1.6767", "systematic_offset": "-0.13608", "slew_rise": "64.523",
+                       "area": "10840"}
+
+
+def reverse_levels(folder, names):
+    """values.csv with each corner's levels of the named rows in the opposite order, and runs.toml's loop too."""
+    header, *lines = (folder / "values.csv").read_text().splitlines()
+    blocks = {}
+    for line in lines:
+        row, where = next(csv.reader([line]))[:2]
+        blocks.setdefault((row, where), []).append(line)
+    body = [line for (row, _), block in blocks.items() for line in (block[::-1] if row in names else block)]
+    (folder / "values.csv").write_text("\n".join([header] + body) + "\n")
+    edit(folder / "runs.toml", "loop = [0.7, 0.9, 1.1]", "loop = [1.1, 0.9, 0.7]")
+
+
+def test_reversed_levels_give_the_same_typical_worst_and_corner(tmp_path):
+    names = ["dc_gain", "gbw", "phase_margin"]
+    forward = compose(tmp_path, data_folder(tmp_path))
+    other = tmp_path / "reversed"
+    other.mkdir()
+    folder = data_folder(other)
+    reverse_levels(folder, names)
+    backward = compose(other, folder)
+    for name in names:
+        assert spec_row(backward, name) == spec_row(forward, name)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_typical_figure_follows_the_levels_in_either_order(order):
+    entries = value_list([("dc_gain", "ss_125", 69.4), ("dc_gain", "tt_27", 72.1), ("dc_gain", "tt_27", 71.5),
+                          ("dc_gain", "tt_27", 70.2)][::order])
+    levels = {"loop": [0.7, 0.9, 1.1][::order]}
+    assert datasheet.typical_of(ROWS["dc_gain"], entries, levels).value == 71.5
+    levels = {"loop": [0.9, 0.7, 1.1][::order]}
+    assert datasheet.typical_of(ROWS["dc_gain"], entries, levels).value == 72.1
+
+
+@pytest.mark.parametrize("entries, levels, words", [
+    ([("dc_gain", "ss_125", 69.4)], {"loop": [0.7, 0.9, 1.1]}, "no value of row dc_gain at tt_27"),
+    ([("dc_gain", "tt_27", 72.1), ("dc_gain", "tt_27", 71.5)], {}, "gives no levels of the loop bench"),
+    ([("dc_gain", "tt_27", 72.1), ("dc_gain", "tt_27", 71.5)], {"loop": [0.7, 0.9, 1.1]}, "not one for each"),
+    ([("dc_gain", "tt_27", 72.1), ("dc_gain", "tt_27", 71.5)], {"loop": [0.7, 1.1]}, "0 values at tt_27 and 0.9 V"),
+    ([("area", "the bounding box of opamp", 1.0), ("area", "the bounding box of opamp", 2.0)], {},
+     "not the layout's one"),
+])
+def test_a_missing_typical_figure_fails(entries, levels, words):
+    row = ROWS[entries[0][0]]
+    with pytest.raises(DatasheetError, match=re.escape(words)):
+        datasheet.typical_of(row, value_list(entries), levels)
+
+
+def test_a_line_without_its_typical_figure_is_never_shown():
+    line = datasheet.Line(ROWS["settling"], *value_list([("settling", "tt_27", 44.3)]) * 3, 15.7, "met")
+    with pytest.raises(DatasheetError, match="row settling has no typical figure"):
+        datasheet.spec_lines([line], value_list([("settling", "tt_27", 44.3)]), {})
+
+
+def conditions(text):
+    rows = [row for row in table_rows(text) if len(row) == 3]
+    return {row[0]: row[1:] for row in rows[1:rows.index(["Port", "Direction", "Description"])]}
+
+
+def test_operating_conditions_come_from_the_corners_and_levels(tmp_path):
+    text = compose(tmp_path, data_folder(tmp_path))
+    assert text.index("Operating conditions") < text.index("Ports")
+    assert conditions(text) == {
+        "Supply (VDD)": ["1.8 V", "1.8 V"], "Temperature": ["27 °C", "27 to 125 °C"],
+        "Process": ["tt", "tt, ss (2 corners)"], "Input level (INP)": ["0.9 V", "0.7 to 1.1 V"],
+        "Load on OUT": ["2 pF", "2 pF"], "Bias current (IBIAS)": ["20 uA", "20 uA"]}
+    other = tmp_path / "reversed"
+    other.mkdir()
+    folder = data_folder(other)
+    reverse_corners(folder / "values.csv")
+    assert conditions(compose(other, folder)) == conditions(text)
+
+
+def test_the_supply_range_spans_unequal_corners(tmp_path):
+    config = tmp_path / "opamp.toml"
+    config.write_text(CONFIG.read_text() + '\n[[corner]]\nname = "ss_125"\nprocess = "ss"\nvdd = 1.8\ntemp = 125\n')
+    corners = datasheet.load_corners(config, REPO)
+    data = SimpleNamespace(values=value_list([("gbw", "tt_27", 60.0), ("gbw", "ss_125", 50.0)]),
+                           levels={"loop": [0.7, 0.9, 1.1]}, bias_ua=20.0, load_pf=2.0)
+    rows = datasheet.operating_conditions(data, list(ROWS.values()), corners)
+    assert rows[0] == ["Supply (VDD)", "1.8 V", "1.8 V"]
+    for low, high in ((1.62, 1.98), (1.98, 1.62)):
+        corners = {"tt_27": ("tt", low, 27), "ss_125": ("ss", high, -40)}
+        rows = datasheet.operating_conditions(data, list(ROWS.values()), corners)
+        assert rows[0] == ["Supply (VDD)", f"{low:g} V", "1.62 to 1.98 V"]
+        assert rows[1] == ["Temperature", "27 °C", "-40 to 27 °C"]
+
+
+@pytest.mark.parametrize("corner, words", [
+    ('[[corner]]\nname = "ff_27"\nprocess = "ff"\nvdd = 1.8\n', "a [[corner]] has no temp"),
+    ('[[corner]]\nname = "tt_27"\nprocess = "tt"\nvdd = 1.8\ntemp = 25\n', "corner tt_27 is given twice"),
+    ('[[corner]]\nname = "ff_27"\nprocess = "ff"\nvdd = "1.8"\ntemp = 27\n', "no numeric vdd and temp"),
+])
+def test_a_garbled_corner_fails(tmp_path, corner, words):
+    config = tmp_path / "opamp.toml"
+    config.write_text(CONFIG.read_text() + "\n" + corner)
+    with pytest.raises(DatasheetError, match=re.escape(words)):
+        datasheet.load_corners(config, REPO)
 
 
 def test_sigmas_of_both_runs_stand_side_by_side(tmp_path):
@@ -202,6 +334,8 @@ def test_a_row_just_past_its_limit_is_missed_with_a_negative_margin(tmp_path, na
     folder = data_folder(tmp_path)
     edit(folder / "values.csv", value, past)
     edit(folder / "table.md", line, past_line)
+    if name == "settling":
+        (folder / "step.csv").write_text(step_csv(60.001, 30.0))
     text = compose(tmp_path, folder)
     row = spec_row(text, name)
     assert (row["worst"], row["margin"], row["status"]) == (worst, margin, status)
@@ -280,7 +414,27 @@ def drop_row(name):
     ("table.md", lambda text: text.replace("| dB | ss_125 | 67.147", "| dB | 67.147"), "garbled line"),
     ("table.md", lambda text: text.replace("| Status |", "| State |"), "not signoff's table"),
     ("runs.toml", lambda text: text.replace(f'run = "{RUN}"', 'run = ""'), "no name"),
-    ("runs.toml", lambda text: text.replace("levels = [0.7, 0.9, 1.1]", "levels = [0.7, 0.9]"), "not one for each"),
+    ("runs.toml", lambda text: text.replace("loop = [0.7, 0.9, 1.1]", "loop = [0.7, 0.9]"), "not one for each"),
+    ("runs.toml", lambda text: text.replace("loop = [0.7, 0.9, 1.1]\n", ""), "runs.toml: no 'loop'"),
+    ("runs.toml", lambda text: text.replace("[levels]", "[level]"), "runs.toml: no 'levels'"),
+    ("runs.toml", lambda text: text.replace("load_pf = 2\n", ""), "runs.toml: no 'load_pf'"),
+    ("runs.toml", lambda text: text.replace("bias_ua = 20", 'bias_ua = "20u"'), "runs.toml: no could not convert"),
+    ("runs.toml", lambda text: text.replace("loop = [0.7, 0.9, 1.1]", "loop = [0.7, 0.8, 1.1]"),
+     "0 values at tt_27 and 0.9 V"),
+    ("runs.toml", lambda text: text.replace("loop = [0.7, 0.9, 1.1]", "loop = [0.9, 0.9, 1.1]"),
+     "2 values at tt_27 and 0.9 V"),
+    ("values.csv", lambda text: text.replace("dc_gain,tt_27,", "dc_gain,ff_27,"),
+     "no value of row dc_gain at tt_27, so no typical figure"),
+    ("values.csv", lambda text: text.replace('offset_sigma,"tt_27,', 'offset_sigma,"ff_27,'),
+     "no value of row offset_sigma at tt_27"),
+    ("values.csv", lambda text: text.replace("settling,ss_125,", "settling,ff_27,"),
+     "'ff_27' is not a [[corner]] of the specification"),
+    ("values.csv", lambda text: text.replace("dc_gain,tt_27,70.20637,dB,layout\n", ""), "not one for each"),
+    ("step.csv", lambda text: text.replace(",miss_high_v,miss_low_v", ""), "the header"),
+    ("step.csv", lambda text: "\n".join(text.splitlines()[:2] + step_wave(46, 30)) + "\n",
+     "leaves the 0.4 mV band last at"),
+    ("step.csv", lambda text: "\n".join(text.splitlines()[:2] + step_wave(44.29, 160)) + "\n",
+     "outside the 0.4 mV band at the end of its plateau"),
     ("offset_samples.csv", lambda text: text.replace("commit def5678", "commit 0000000"), "first line"),
     ("step.csv", lambda text: text.replace("commit abc1234,", "commit abc12345,"), "first line"),
     ("offset_samples.csv", lambda text: text.replace("ss_125,3,1.4", "ss_125,4,1.4"), "not numbered"),
@@ -327,7 +481,7 @@ def test_build_writes_the_datasheet_and_reproducible_plots(tmp_path):
     text = datasheet.build(folder, out, tmp_path / "doc" / "plots", **options)
     assert out.read_text() == text
     first = {}
-    for name in ("loop_gain.png", "step.png", "offset.png"):
+    for name in ("loop_gain.png", "step.png", "settling.png", "offset.png"):
         path = tmp_path / "doc" / "plots" / name
         assert matplotlib.image.imread(path).shape[:2] == (400, 600), name
         data = path.read_bytes()
@@ -339,6 +493,140 @@ def test_build_writes_the_datasheet_and_reproducible_plots(tmp_path):
     # each bench's criterion is written once, in the datasheet's measurement table
     assert text.count("falls 6 dB below its value at 0.9 V out") == 1
     assert text.count("moves 1 mV from its value at 0.9 V") == 1
+
+
+# settling error
+
+def wave_of(rise_ns, fall_ns):
+    return np.array([[float(cell) for cell in line.split(",")[1:]] for line in step_wave(rise_ns, fall_ns)])
+
+
+@pytest.mark.parametrize("rise, fall", [(44.2938, 30.0), (30.0, 44.2938)])
+def test_the_slowest_edge_is_held_against_the_settling_row(rise, fall):
+    edges = datasheet.settling_edges(wave_of(rise, fall))
+    assert [name for name, _, _, _ in edges] == ["rising", "falling"]
+    assert [settle for _, _, _, settle in edges] == [pytest.approx(rise, abs=0.5), pytest.approx(fall, abs=0.5)]
+    data = SimpleNamespace(values=value_list([("settling", "tt_27", 44.2938), ("settling", "ss_125", 40.9)]),
+                           step_corner="tt_27", wave=wave_of(rise, fall))
+    _, slowest = datasheet.check_settling(data, list(ROWS.values()))
+    assert slowest == 44.2938
+
+
+@pytest.mark.parametrize("shift, passes", [(0.99, True), (-0.99, True), (1.01, False), (-1.01, False)])
+def test_the_wave_must_settle_within_a_grid_step_of_the_row(shift, passes):
+    wave = wave_of(44.2938, 30.0)
+    settle = max(edge[3] for edge in datasheet.settling_edges(wave))
+    data = SimpleNamespace(values=value_list([("settling", "tt_27", settle + shift)]), step_corner="tt_27", wave=wave)
+    if passes:
+        datasheet.check_settling(data, list(ROWS.values()))
+    else:
+        with pytest.raises(DatasheetError, match="leaves the 0.4 mV band last at"):
+            datasheet.check_settling(data, list(ROWS.values()))
+
+
+def test_a_wave_that_never_steps_or_never_leaves_the_band_fails():
+    wave = wave_of(44.2938, 30.0)
+    flat = wave.copy()
+    flat[:, 1] = 0.7
+    with pytest.raises(DatasheetError, match="never steps"):
+        datasheet.settling_edges(flat)
+    quiet = wave.copy()
+    quiet[:, 3:] = 1e-5
+    with pytest.raises(DatasheetError, match="never leaves the 0.4 mV band"):
+        datasheet.settling_edges(quiet)
+    data = SimpleNamespace(values=value_list([("settling", "ss_125", 44.3)]), step_corner="tt_27", wave=wave)
+    with pytest.raises(DatasheetError, match="0 values of row settling at tt_27"):
+        datasheet.check_settling(data, list(ROWS.values()))
+
+
+# readme
+
+README = """\
+# Title
+
+## Op-amp
+
+Text before.
+
+<!-- generated by python -m vibrant_tiles.datasheet build from old, do not edit -->
+| row | old |
+<!-- end of the generated figures -->
+
+Text after.
+
+### Model
+
+More.
+"""
+
+
+def test_the_readme_block_is_replaced_and_nothing_else():
+    block = ["<!-- generated by python -m vibrant_tiles.datasheet build from new, do not edit -->", "| new |",
+             datasheet.README_END]
+    text = datasheet.with_readme_block(README, block)
+    assert text == README.replace("<!-- generated by python -m vibrant_tiles.datasheet build from old, do not edit "
+                                  "-->\n| row | old |", "\n".join(block[:2]))
+    assert datasheet.with_readme_block(text, block) == text
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text.replace("<!-- end of the generated figures -->\n", ""), "no one pair"),
+    (lambda text: text.replace("<!-- generated by", "<!-- made by"), "no one pair"),
+    (lambda text: text.replace("Text after.", "<!-- end of the generated figures -->"), "no one pair"),
+    (lambda text: text.replace("### Model\n", "### Model\n<!-- end of the generated figures -->\n").replace(
+        "<!-- end of the generated figures -->\n\nText", "\nText"), "no one pair"),
+    (lambda text: text.replace("## Op-amp", "## Opamp"), "0 '## Op-amp' headings"),
+])
+def test_a_readme_without_its_markers_fails(change, words):
+    with pytest.raises(DatasheetError, match=re.escape(words)):
+        datasheet.with_readme_block(change(README), ["x"])
+
+
+def test_build_writes_the_readme_block_from_the_same_data(tmp_path):
+    folder = data_folder(tmp_path)
+    readme = tmp_path / "README.md"
+    readme.write_text(README)
+    out = tmp_path / "doc" / "opamp.rst"
+    out.parent.mkdir()
+    text = datasheet.build(folder, out, tmp_path / "doc" / "plots", readme=readme, config=CONFIG, root=REPO,
+                           binned=tmp_path / "binned.md", crossings=tmp_path / "crossings.md",
+                           picture=REPO / "doc" / "opamp.png")
+    written = readme.read_text()
+    assert written.startswith("# Title\n\n## Op-amp\n\nText before.\n\n<!-- generated by ")
+    assert written.endswith("\n<!-- end of the generated figures -->\n\nText after.\n\n### Model\n\nMore.\n")
+    rows = [line for line in written.splitlines() if line.startswith("| `")]
+    assert [line.split(" | ")[0] for line in rows] == [
+        "| `dc_gain`", "| `gbw`", "| `phase_margin`", "| `settling`", "| `offset_sigma`", "| `offset_sigma_low`"]
+    assert "| `dc_gain` | at least 66 dB | 71.522 dB | 67.147 dB | ss_125, 1.1 V |" in rows
+    for name in ("dc_gain", "gbw", "phase_margin", "settling", "offset_sigma", "offset_sigma_low"):
+        row = spec_row(text, name)
+        assert f"| {row['typical']} {row['unit']} | {row['worst']} {row['unit']} | {row['corner']} |" in written
+    assert f"from the {RUN} (verdict OPEN)" in written and f"The {MC_RUN} gives" in written
+    assert "Every row with a limit is met in this run." in written
+
+
+def test_the_readme_names_the_misses(tmp_path):
+    folder = data_folder(tmp_path)
+    edit(folder / "values.csv", "phase_margin,ss_125,58.4377,", "phase_margin,ss_125,54.999,")
+    edit(folder / "table.md", "| 58.438 | deg | ss_125 | 58.438 | 70.214 | met |",
+         "| 54.999 | deg | ss_125 | 54.999 | 70.214 | missed |")
+    block = "\n".join(compose_sheet(tmp_path, folder).readme)
+    assert "Missed in this run: `phase_margin` at 54.999 deg (ss_125, 0.7 V)." in block
+
+
+def test_a_missing_readme_fails(tmp_path):
+    folder = data_folder(tmp_path)
+    with pytest.raises(DatasheetError, match="README.md: no such file"):
+        datasheet.build(folder, tmp_path / "opamp.rst", tmp_path / "plots", readme=tmp_path / "README.md",
+                        config=CONFIG, root=REPO, binned=tmp_path / "binned.md", crossings=tmp_path / "crossings.md",
+                        picture=REPO / "doc" / "opamp.png")
+    assert not (tmp_path / "opamp.rst").exists()
+
+
+def test_the_committed_readme_holds_the_figures_of_the_committed_data():
+    block = datasheet.readme_figures("doc/datasheet", REPO / "signoff" / "opamp.toml", REPO)
+    text = (REPO / "README.md").read_text()
+    assert datasheet.with_readme_block(text, block) == text
 
 
 # collect: mismatch samples
@@ -425,7 +713,8 @@ def test_plot_output_is_placed_in_the_decks():
     assert "print pm_deg\nlet plot_phase" in text and "wrdata loop_$level" in text
     assert text.index("set numdgt=10") < text.index("foreach")
     step = "* t\n.control\ntran 1n 10n\nprint settle_ns\n.endc\n.end\n"
-    assert "print settle_ns\nwrdata step_wave v(inp) v(out)\n.endc" in datasheet.with_step_output(step, "step")
+    assert "print settle_ns\nwrdata step_wave v(inp) v(out) miss_high miss_low\n.endc" in \
+        datasheet.with_step_output(step, "step")
     assert datasheet.loop_levels(loop, "loop") == ["0.7", "1.1"]
 
 
@@ -469,6 +758,51 @@ def test_only_a_whole_signoff_run_is_collected(tmp_path, report, words):
         datasheet.whole_run(tmp_path / "spec")
 
 
+@pytest.mark.parametrize("run, mc_run", [("signoff run of commit abc1234", "commit def5678"),
+                                         ("commit abc1234", "Mismatch run of commit def5678")])
+def test_a_run_name_that_repeats_its_kind_fails(tmp_path, run, mc_run):
+    with pytest.raises(DatasheetError, match="give its commit alone"):
+        datasheet.collect(tmp_path / "spec", run, tmp_path / "mc", mc_run, tmp_path / "out", CONFIG, REPO)
+
+
+def test_the_levels_of_a_dc_sweep_and_a_loop():
+    assert datasheet.deck_levels("* t\n.control\ndc vin 0.7 1.1 0.2\n.endc\n") == [0.7, 0.9, 1.1]
+    assert datasheet.deck_levels("* t\n.control\nDC VIN 1.1 0.7 -0.2\n.endc\n") == [1.1, 0.9, 0.7]
+    assert datasheet.deck_levels("* t\n.control\nforeach level 0.7 0.9 1.1\nend\n.endc\n") == [0.7, 0.9, 1.1]
+
+
+@pytest.mark.parametrize("deck, words", [
+    ("* t\ndc vin 0.7 1.1 0.3\n", "not whole steps"),
+    ("* t\ndc vin 0.7 1.1 0\n", "not whole steps"),
+    ("* t\ndc vin 0.7 1.1 0.2\ndc vin 0.7 1.1 0.2\n", "2 'dc vin' lines"),
+    ("* t\ndc vin 0.7 1.1 0.2\nforeach level 0.7\n", "1 'foreach level' and 1 'dc vin' lines"),
+    ("* t\nop\n", "0 'foreach level' and 0 'dc vin' lines"),
+    ("* t\ndc vin 0.7 1.1x 0.2\n", "not a number"),
+])
+def test_a_deck_without_one_sweep_of_levels_fails(deck, words):
+    with pytest.raises(DatasheetError, match=re.escape(words)):
+        datasheet.deck_levels(deck, "dc/tt_27")
+
+
+def test_the_bias_and_load_of_the_benches():
+    for bench in ("loop", "step"):
+        deck = (REPO / "benches" / f"{bench}.spice").read_text()
+        assert datasheet.deck_conditions(deck, bench) == (20, 2)
+    deck = "IBIAS vdd ibias 0.02m\nlet topup_f = 3p - array_f\n"
+    assert datasheet.deck_conditions(deck) == (20, 3)
+
+
+@pytest.mark.parametrize("deck, words", [
+    ("IBIAS vdd ibias 20u\nIBIAS vdd ibias 20u\nlet topup_f = 2e-12 - array_f\n", "2 'IBIAS' lines"),
+    ("IBIAS vdd ibias 20x\nlet topup_f = 2e-12 - array_f\n", "'20x' is not a number"),
+    ("IBIAS vdd ibias 20u\n", "0 'let topup_f' lines"),
+    ("let topup_f = 2e-12 - array_f\n", "0 'IBIAS' lines"),
+])
+def test_a_deck_without_its_bias_or_load_fails(deck, words):
+    with pytest.raises(DatasheetError, match=re.escape(words)):
+        datasheet.deck_conditions(deck, "step/tt_27")
+
+
 def test_a_whole_run_gives_its_verdict(tmp_path):
     (tmp_path / "report.json").write_text(json.dumps({"verdict": "OPEN", "not_run": []}))
     assert datasheet.whole_run(tmp_path / "spec") == "OPEN"
@@ -509,7 +843,8 @@ def reference_run(tmp_path_factory):
 
 def test_the_rerun_gives_the_worst_corners_curves_and_wave(reference_run, tmp_path):
     spec, values = reference_run
-    curves, (settle_corner, wave), levels = datasheet.rerun(spec, values, list(ROWS.values()), tmp_path)
+    curves, (settle_corner, wave), levels, conditions = datasheet.rerun(spec, values, list(ROWS.values()), tmp_path)
+    assert conditions == (20, 2)
     margin_corner, margin_index, _ = datasheet.worst_place(values, ROWS["phase_margin"])
     margin_level = float(levels[margin_index])
     assert [(corner, level) for corner, level, _ in curves] == [("tt_27", 0.9), (margin_corner, margin_level)]
@@ -531,6 +866,11 @@ def test_the_rerun_gives_the_worst_corners_curves_and_wave(reference_run, tmp_pa
     assert wave[0, 0] == 0 and wave[1, 0] - wave[0, 0] == datasheet.STEP_GRID_NS
     assert wave[5, 1] == pytest.approx(0.7) and wave[100, 1] == pytest.approx(1.1)
     assert wave[100, 2] == pytest.approx(1.1, abs=0.01)
+    assert wave[150, 3] == pytest.approx(0, abs=1e-6) and wave[290, 4] == pytest.approx(0, abs=1e-6)
+    data = SimpleNamespace(values=values, step_corner=settle_corner, wave=wave)
+    edges, slowest = datasheet.check_settling(data, list(ROWS.values()))
+    assert max(settle for _, _, _, settle in edges) == pytest.approx(slowest, abs=datasheet.STEP_GRID_NS)
+    assert datasheet.run_levels(spec, values, list(ROWS.values())) == {"loop": [0.7, 0.9, 1.1]}
 
 
 def test_a_rerun_that_reads_otherwise_than_values_fails(reference_run, tmp_path):
@@ -540,6 +880,15 @@ def test_a_rerun_that_reads_otherwise_than_values_fails(reference_run, tmp_path)
                for value in values]
     with pytest.raises(DatasheetError, match="gbw_mhz number 1 reads"):
         datasheet.rerun(spec, changed, list(ROWS.values()), tmp_path)
+
+
+def test_rerun_decks_with_another_bias_fail(reference_run, tmp_path):
+    spec, values = reference_run
+    shutil.copytree(spec, tmp_path / "spec")
+    for corner in ("tt_27", "ss_125"):
+        edit(tmp_path / "spec" / "step" / corner / "run.sp", "IBIAS vdd ibias 20u", "IBIAS vdd ibias 10u")
+    with pytest.raises(DatasheetError, match="2 different bias currents and loads"):
+        datasheet.rerun(tmp_path / "spec", values, list(ROWS.values()), tmp_path / "work")
 
 
 def test_a_run_folder_without_its_deck_or_cells_fails(reference_run, tmp_path):

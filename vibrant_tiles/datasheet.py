@@ -43,16 +43,28 @@ QUOTED = ("phase_margin", "gbw", "settling")
 # the signoff deck's own lines that the plot output is placed after
 LOOP_ANCHOR = "print pm_deg"
 LOOP_LEVELS = re.compile(r"^\s*foreach\s+level\s+(.+?)\s*$")
+DC_LEVELS = re.compile(r"^\s*dc\s+vin\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
 STEP_GRID_NS = 1.0
+
+# the bias and load lines of the loop and step decks, which the operating conditions quote
+BIAS_LINE = re.compile(r"^\s*IBIAS\s+\S+\s+\S+\s+(\S+)\s*$", re.IGNORECASE)
+TOPUP_LINE = re.compile(r"^\s*let\s+topup_f\s*=\s*(\S+)\s*-\s*array_f\s*$", re.IGNORECASE)
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", re.IGNORECASE)
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+# the step bench's settling band, and the least error that the settling plot shows
+SETTLING_BAND_MV = 0.4
+ERROR_FLOOR_MV = 1e-3
 
 # how each bench takes its figures, the one place where the criteria are written
 CONDITIONS = [
     ("gain, GBW, phase margin", "loop gain of the follower by double injection at OUT, with INP at 0.7 V, "
      "0.9 V and 1.1 V"),
     ("settling, slew", "follower step from 0.7 V to 1.1 V and back; settling is the time from the edge to "
-     "the output's last exit from 0.4 mV of its final value, and slew is taken between 10% and 90% of each edge"),
+     f"the output's last exit from {SETTLING_BAND_MV:g} mV of its final value, and slew is taken between 10% "
+     "and 90% of each edge"),
     ("offset, supply current", "follower at 0.7 V, 0.9 V and 1.1 V; offset is OUT less INP, and the supply "
-     "current includes the 20 uA of IBIAS"),
+     "current includes the bias current"),
     ("noise", "the follower's output noise over its gain from INP, at 1 MHz"),
     ("PSRR, CMRR", "loop closed at DC and open at AC; the differential gain over the gain from VDD, and over "
      "the gain from both inputs together, at 1 MHz"),
@@ -65,12 +77,12 @@ CONDITIONS = [
 ]
 
 PORTS = [
-    ("VDD", "supply", "1.8 V supply"),
+    ("VDD", "supply", "supply"),
     ("VSS", "supply", "ground and substrate"),
     ("INP", "input", "non-inverting input"),
     ("INN", "input", "inverting input, tied to OUT in the follower"),
-    ("OUT", "output", "output, drives the CDAC (2 pF in all)"),
-    ("IBIAS", "input", "bias current, 20 uA sunk into the bias diode"),
+    ("OUT", "output", "output, drives the CDAC"),
+    ("IBIAS", "input", "bias current, sunk into the bias diode"),
 ]
 
 DESCRIPTION = """\
@@ -78,13 +90,12 @@ The op-amp is a two-stage Miller-compensated amplifier. The first stage is an
 nfet input pair (common-centroid) with a pfet current-mirror load, and the
 second stage is a common-source pfet with an nfet current source. A Miller
 capacitor in series with a nulling resistor (RZ) joins the first stage's output
-to OUT. The bias current of 20 uA flows into IBIAS and a diode-connected nfet,
-which is mirrored to the tail and to the second stage's current source. The
-supply is 1.8 V.
+to OUT. The bias current flows into IBIAS and a diode-connected nfet, which is
+mirrored to the tail and to the second stage's current source.
 
 The op-amp drives the 6-bit capacitor DAC of a SAR ADC as a unity-gain buffer,
 with INN tied to OUT. The benches load OUT with the extracted CDAC array topped
-up to 2 pF."""
+up to the load below."""
 
 
 class DatasheetError(Exception):
@@ -134,21 +145,26 @@ class Line:
     greatest: Value
     margin: float | None
     status: str
+    typical: Value | None = None
 
 
 # specification
 
-def load_rows(config, root=None):
-    """Every row of the specification: the included limits first, then the configuration's own."""
+def parts_of(config, root=None):
+    """(data, path, own) of the included files first, then of the configuration itself."""
     config = Path(config)
     root = Path(root) if root is not None else Path.cwd()
     data = read_toml(config)
     included = data.get("include", [])
     included = [included] if isinstance(included, str) else included
+    return [(read_toml(root / name), root / name, False) for name in included] + [(data, config, True)]
+
+
+def load_rows(config, root=None):
+    """Every row of the specification: the included limits first, then the configuration's own."""
     rows = []
-    for name in included:
-        rows += rows_of(read_toml(root / name), root / name, own=False)
-    rows += rows_of(data, config, own=True)
+    for data, path, own in parts_of(config, root):
+        rows += rows_of(data, path, own=own)
     if not rows:
         raise DatasheetError(f"{config}: no [[spec]] rows")
 
@@ -184,6 +200,23 @@ def rows_of(data, path, own):
                         entry.get("min"), entry.get("max"), bool(entry.get("stretch", False)),
                         int(entry.get("samples", 0)), own))
     return rows
+
+
+def load_corners(config, root=None):
+    """Each [[corner]] of the specification by its name, with its process, vdd and temp."""
+    corners = {}
+    for data, path, _ in parts_of(config, root):
+        for entry in data.get("corner", []):
+            try:
+                name, process, vdd, temp = entry["name"], entry["process"], entry["vdd"], entry["temp"]
+            except KeyError as error:
+                raise DatasheetError(f"{path}: a [[corner]] has no {error.args[0]}") from None
+            if not all(isinstance(number, (int, float)) for number in (vdd, temp)):
+                raise DatasheetError(f"{path}: corner {name} has no numeric vdd and temp")
+            if name in corners and corners[name] != (process, vdd, temp):
+                raise DatasheetError(f"{path}: corner {name} is given twice, differently")
+            corners[name] = (process, vdd, temp)
+    return corners
 
 
 def limit_text(row):
@@ -358,6 +391,92 @@ def agrees_with_table(line, entries, entry, source):
         differ("Status", repr(line.status))
 
 
+# typical figures, input levels and operating conditions
+
+def corner_of(value):
+    match = SIGMA_WHERE.match(value.where)
+    return match[1] if match else value.where
+
+
+def layout_row(row):
+    return row.figure.endswith(".area_um2")
+
+
+def level_at(entry, entries, levels, row):
+    """The input level of a value among its corner's values, None where the corner has one value."""
+    same_corner = [item for item in entries if item.where == entry.where]
+    if len(same_corner) == 1:
+        return None
+    bench = levels.get(row.bench)
+    if bench is None:
+        raise DatasheetError(f"row {row.name} has {len(same_corner)} values at {entry.where}, and runs.toml "
+                             f"gives no levels of the {row.bench} bench")
+    if len(bench) != len(same_corner):
+        raise DatasheetError(f"row {row.name} has {len(same_corner)} values at {entry.where}, not one for each of "
+                             f"the {row.bench} bench's levels {', '.join(f'{level:g}' for level in bench)}")
+    return bench[next(number for number, item in enumerate(same_corner) if item is entry)]
+
+
+def place_text(entry, entries, levels, row):
+    level = level_at(entry, entries, levels, row)
+    return entry.where if level is None else f"{entry.where}, {level:g} V"
+
+
+def typical_of(row, entries, levels):
+    """The row's figure at tt_27, at 0.9 V where its bench runs at several input levels."""
+    if layout_row(row):
+        if len(entries) != 1:
+            raise DatasheetError(f"row {row.name} has {len(entries)} values, not the layout's one")
+        return entries[0]
+    at_corner = [entry for entry in entries if corner_of(entry) == TYPICAL_CORNER]
+    if not at_corner:
+        raise DatasheetError(f"values.csv has no value of row {row.name} at {TYPICAL_CORNER}, so no typical figure")
+    if len(at_corner) == 1:
+        return at_corner[0]
+    found = [entry for entry in at_corner if level_at(entry, entries, levels, row) == TYPICAL_LEVEL]
+    if len(found) != 1:
+        raise DatasheetError(f"row {row.name} has {len(found)} values at {TYPICAL_CORNER} and "
+                             f"{TYPICAL_LEVEL:g} V, not one")
+    return found[0]
+
+
+def with_typicals(lines, values, levels):
+    grouped = by_row(values)
+    for line in lines:
+        line.typical = typical_of(line.row, grouped[line.row.name], levels)
+    return lines
+
+
+def span(numbers, unit):
+    if min(numbers) == max(numbers):
+        return f"{numbers[0]:g} {unit}"
+    return f"{min(numbers):g} to {max(numbers):g} {unit}"
+
+
+def operating_conditions(data, rows, corners):
+    """[condition, typical, range] over the corners that the run covers, the input levels, the load and bias."""
+    layout = {row.name for row in rows if layout_row(row)}
+    used = list(dict.fromkeys(corner_of(value) for value in data.values if value.row not in layout))
+    unknown = [name for name in used if name not in corners]
+    if unknown:
+        raise DatasheetError(f"values.csv: {unknown[0]!r} is not a [[corner]] of the specification")
+    if TYPICAL_CORNER not in used:
+        raise DatasheetError(f"values.csv has no value at {TYPICAL_CORNER}")
+    every = sorted({level for bench in data.levels.values() for level in bench})
+    if not every:
+        raise DatasheetError("runs.toml gives no input levels")
+    process, vdd, temp = corners[TYPICAL_CORNER]
+    processes = list(dict.fromkeys(corners[name][0] for name in corners if name in used))
+    return [
+        ["Supply (VDD)", f"{vdd:g} V", span([corners[name][1] for name in used], "V")],
+        ["Temperature", f"{temp:g} °C", span([corners[name][2] for name in used], "°C")],
+        ["Process", process, f"{', '.join(processes)} ({len(used)} corners)"],
+        ["Input level (INP)", f"{TYPICAL_LEVEL:g} V", span(every, "V")],
+        ["Load on OUT", f"{data.load_pf:g} pF", f"{data.load_pf:g} pF"],
+        ["Bias current (IBIAS)", f"{data.bias_ua:g} uA", f"{data.bias_ua:g} uA"],
+    ]
+
+
 # mismatch samples
 
 def read_samples(dc_folder, mc_values, figure=OFFSET_FIGURE):
@@ -455,6 +574,54 @@ def loop_levels(deck, where=""):
     return texts
 
 
+def deck_levels(deck, where=""):
+    """The input levels of a deck, from its one 'foreach level' line or its one 'dc vin' sweep."""
+    loops = [match for match in map(LOOP_LEVELS.match, deck.splitlines()) if match]
+    sweeps = [match for match in map(DC_LEVELS.match, deck.splitlines()) if match]
+    if len(loops) + len(sweeps) != 1:
+        raise DatasheetError(f"{where}: {len(loops)} 'foreach level' and {len(sweeps)} 'dc vin' lines, not one")
+    if loops:
+        return [float(text) for text in loop_levels(deck, where)]
+    start, stop, step = (number_of(text, f"{where}: dc vin") for text in sweeps[0].groups())
+    count = round((stop - start) / step) + 1 if step else 0
+    if count < 2 or not math.isclose(start + (count - 1) * step, stop, abs_tol=1e-9):
+        raise DatasheetError(f"{where}: the dc sweep {start:g} to {stop:g} by {step:g} is not whole steps")
+    return [round(start + number * step, 9) for number in range(count)]
+
+
+def spice_number(text, where=""):
+    match = SPICE_NUMBER.fullmatch(text.strip())
+    if not match:
+        raise DatasheetError(f"{where}: {text!r} is not a number")
+    return float(match[1]) * SCALES.get((match[2] or "").lower(), 1)
+
+
+def deck_conditions(deck, where=""):
+    """(bias current in uA, load in pF) that a loop or step deck sets."""
+    found = []
+    for pattern, name, scale in ((BIAS_LINE, "IBIAS", 1e6), (TOPUP_LINE, "let topup_f", 1e12)):
+        matches = [match for match in map(pattern.match, deck.splitlines()) if match]
+        if len(matches) != 1:
+            raise DatasheetError(f"{where}: {len(matches)} '{name}' lines, not one")
+        found.append(round(spice_number(matches[0][1], f"{where}: {name}") * scale, 9))
+    return tuple(found)
+
+
+def run_levels(spec_dir, values, rows):
+    """The input levels of each bench whose rows have several values at tt_27, from its deck there."""
+    grouped = by_row(values)
+    benches = []
+    for row in rows:
+        count = sum(1 for entry in grouped.get(row.name, []) if entry.where == TYPICAL_CORNER)
+        if count > 1 and row.bench not in benches:
+            benches.append(row.bench)
+    found = {}
+    for bench in benches:
+        folder = rerun_folder(spec_dir, bench, TYPICAL_CORNER)
+        found[bench] = deck_levels((folder / "run.sp").read_text(), f"{bench}/{TYPICAL_CORNER}")
+    return found
+
+
 def level_of(values, row, corner, index, levels):
     count = sum(1 for entry in values if entry.row == row.name and entry.where == corner)
     if count != len(levels):
@@ -490,10 +657,13 @@ def with_loop_output(deck, where=""):
     return "\n".join(lines[:start + 1] + WAVE_SETUP + lines[start + 1:]) + "\n"
 
 
+STEP_VECTORS = ["v(inp)", "v(out)", "miss_high", "miss_low"]
+
+
 def with_step_output(deck, where=""):
-    """The step deck, writing the input and output waves to step_wave beside it."""
+    """The step deck, writing the input and output waves and its distances from each final value to step_wave."""
     lines, start, end = control_lines(deck, where)
-    lines = lines[:end] + ["wrdata step_wave v(inp) v(out)"] + lines[end:]
+    lines = lines[:end] + [f"wrdata step_wave {' '.join(STEP_VECTORS)}"] + lines[end:]
     return "\n".join(lines[:start + 1] + WAVE_SETUP + lines[start + 1:]) + "\n"
 
 
@@ -560,6 +730,10 @@ def rerun(spec_dir, values, rows, work, jobs=2):
     if margin_corner != TYPICAL_CORNER:
         tasks.append(("loop", margin_corner))
     tasks.append(("step", settle_corner))
+    conditions = {deck_conditions(rerun_folder(spec_dir, bench, corner).joinpath("run.sp").read_text(),
+                                  f"{bench}/{corner}") for bench, corner in tasks}
+    if len(conditions) != 1:
+        raise DatasheetError(f"the rerun decks set {len(conditions)} different bias currents and loads")
 
     def one(task):
         bench, corner = task
@@ -589,12 +763,12 @@ def rerun(spec_dir, values, rows, work, jobs=2):
         curves.append((corner, level, data))
 
     _, folder = done[("step", settle_corner)]
-    data = read_wave(folder / "step_wave", ["time", "v(inp)", "v(out)"])
+    data = read_wave(folder / "step_wave", ["time"] + STEP_VECTORS)
     grid = np.arange(0.0, data[-1, 0] * 1e9 + STEP_GRID_NS / 2, STEP_GRID_NS)
-    wave = np.column_stack([grid, np.interp(grid, data[:, 0] * 1e9, data[:, 1]),
-                            np.interp(grid, data[:, 0] * 1e9, data[:, 2])])
+    wave = np.column_stack([grid] + [np.interp(grid, data[:, 0] * 1e9, data[:, column])
+                                     for column in range(1, data.shape[1])])
     typical_deck, _ = done[("loop", TYPICAL_CORNER)]
-    return curves, (settle_corner, wave), loop_levels(typical_deck, f"loop/{TYPICAL_CORNER}")
+    return curves, (settle_corner, wave), loop_levels(typical_deck, f"loop/{TYPICAL_CORNER}"), conditions.pop()
 
 
 # collect
@@ -621,6 +795,9 @@ def note(run):
 
 def collect(spec_dir, run, mc_dir, mc_run, out, config="signoff/opamp.toml", root=None, work=None, jobs=2):
     spec_dir, mc_dir, out = Path(spec_dir), Path(mc_dir), Path(out)
+    for name, kind in ((run, "signoff"), (mc_run, "mismatch")):
+        if name.lower().startswith(f"{kind} run of"):
+            raise DatasheetError(f"the run name {name!r} would read '{kind} run of {name}'; give its commit alone")
     rows = load_rows(config, root)
     verdict = whole_run(spec_dir)
     values = read_values(spec_dir / "values.csv")
@@ -628,8 +805,11 @@ def collect(spec_dir, run, mc_dir, mc_run, out, config="signoff/opamp.toml", roo
     mc_values = read_values(mc_dir / "values.csv")
     samples = read_samples(mc_dir / "dc", mc_values)
 
+    levels = run_levels(spec_dir, values, rows)
     with tempfile.TemporaryDirectory(prefix="datasheet_") as scratch:
-        curves, (settle_corner, wave), levels = rerun(spec_dir, values, rows, work or scratch, jobs)
+        curves, (settle_corner, wave), loop, (bias, load) = rerun(spec_dir, values, rows, work or scratch, jobs)
+    if levels.get("loop") != [float(text) for text in loop]:
+        raise DatasheetError(f"the loop deck's levels differ between {TYPICAL_CORNER} and the rerun")
 
     out.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(spec_dir / "values.csv", out / "values.csv")
@@ -643,8 +823,12 @@ def collect(spec_dir, run, mc_dir, mc_run, out, config="signoff/opamp.toml", roo
         f"verdict = {json.dumps(verdict)}",
         "[mismatch]",
         f"run = {json.dumps(f'mismatch run of {mc_run}')}",
-        "[loop]",
-        f"levels = [{', '.join(levels)}]",
+        "[levels]",
+        *(f"{bench} = [{', '.join(f'{level:g}' for level in bench_levels)}]"
+          for bench, bench_levels in levels.items()),
+        "[conditions]",
+        f"bias_ua = {bias:g}",
+        f"load_pf = {load:g}",
         "",
     ]))
 
@@ -662,21 +846,28 @@ def collect(spec_dir, run, mc_dir, mc_run, out, config="signoff/opamp.toml", roo
         lines += [f"{corner},{level:g},{frequency:.7g},{gain:.6g},{phase:.6g}" for frequency, gain, phase in data]
     (out / "loop_gain.csv").write_text("\n".join(lines) + "\n")
 
-    lines = [f"{note(f'signoff run of {run}')}, step bench rerun with wrdata",
-             "corner,time_ns,in_v,out_v"]
-    lines += [f"{settle_corner},{time:.6g},{vin:.7g},{vout:.7g}" for time, vin, vout in wave]
+    lines = [f"{note(f'signoff run of {run}')}, step bench rerun with wrdata, its miss_high and miss_low "
+             "the distances from the final values that the bench measures",
+             ",".join(STEP_HEADER)]
+    lines += [f"{settle_corner},{time:.6g},{vin:.7g},{vout:.7g},{high:.7g},{low:.7g}"
+              for time, vin, vout, high, low in wave]
     (out / "step.csv").write_text("\n".join(lines) + "\n")
     return out
 
 
 # build
 
+STEP_HEADER = ["corner", "time_ns", "in_v", "out_v", "miss_high_v", "miss_low_v"]
+
+
 @dataclass
 class Data:
     run: str
     mc_run: str
     verdict: str
-    levels: list
+    levels: dict
+    bias_ua: float
+    load_pf: float
     values: list
     table: dict
     mc_values: list
@@ -720,9 +911,12 @@ def read_data(folder):
     runs = read_toml(folder / "runs.toml")
     try:
         run, mc_run, verdict = runs["signoff"]["run"], runs["mismatch"]["run"], runs["signoff"]["verdict"]
-        levels = [float(level) for level in runs["loop"]["levels"]]
-    except (KeyError, TypeError, ValueError) as error:
+        levels = {bench: [float(level) for level in texts] for bench, texts in runs["levels"].items()}
+        bias, load = float(runs["conditions"]["bias_ua"]), float(runs["conditions"]["load_pf"])
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise DatasheetError(f"{folder / 'runs.toml'}: no {error}") from None
+    if "loop" not in levels:
+        raise DatasheetError(f"{folder / 'runs.toml'}: no 'loop' levels")
     if not all(isinstance(text, str) and text.strip() for text in (run, mc_run, verdict)):
         raise DatasheetError(f"{folder / 'runs.toml'}: a run has no name or no verdict")
 
@@ -740,13 +934,13 @@ def read_data(folder):
             folder / "loop_gain.csv", run, ["corner", "level_v", "frequency_hz", "gain_db", "phase_deg"],
             [str, float, float, float, float]):
         curves.setdefault((corner, level), []).append((frequency, gain, phase))
-    wave = read_columns(folder / "step.csv", run, ["corner", "time_ns", "in_v", "out_v"], [str, float, float, float])
+    wave = read_columns(folder / "step.csv", run, STEP_HEADER, [str] + [float] * (len(STEP_HEADER) - 1))
     corners = sorted({line[0] for line in wave})
     if len(corners) != 1:
         raise DatasheetError(f"step.csv: the wave is at {len(corners)} corners, not one")
 
-    return Data(run, mc_run, verdict, levels, read_values(folder / "values.csv"), read_table(folder / "table.md"),
-                read_values(folder / "mc_values.csv"), samples,
+    return Data(run, mc_run, verdict, levels, bias, load, read_values(folder / "values.csv"),
+                read_table(folder / "table.md"), read_values(folder / "mc_values.csv"), samples,
                 [(corner, level, np.array(points)) for (corner, level), points in curves.items()],
                 corners[0], np.array([line[1:] for line in wave]))
 
@@ -755,7 +949,7 @@ def check_plots(data, rows):
     """The plotted corners and levels must be the worst ones that values.csv names."""
     margin_row, settle_row = row_named(rows, PHASE_MARGIN), row_named(rows, SETTLING)
     corner, index, _ = worst_place(data.values, margin_row)
-    level = level_of(data.values, margin_row, corner, index, data.levels)
+    level = level_of(data.values, margin_row, corner, index, data.levels["loop"])
     wanted = {(TYPICAL_CORNER, TYPICAL_LEVEL), (corner, level)}
     held = {(curve[0], curve[1]) for curve in data.curves}
     if held != wanted:
@@ -771,6 +965,50 @@ def check_plots(data, rows):
     if len(data.wave) < 2 or np.any(np.diff(data.wave[:, 0]) <= 0):
         raise DatasheetError("step.csv: the times do not rise")
     return corner, level
+
+
+def settling_edges(wave, band_mv=SETTLING_BAND_MV):
+    """(edge, time from the edge, distance from the final value in mV, settling) of each edge of the wave."""
+    times, inputs = wave[:, 0], wave[:, 1]
+    moving = np.flatnonzero(np.diff(inputs) != 0)
+    starts = [int(index) for index in moving if index - 1 not in moving]
+    if not starts:
+        raise DatasheetError("step.csv: the input never steps")
+    edges = []
+    for number, start in enumerate(starts):
+        end = starts[number + 1] if number + 1 < len(starts) else len(times) - 1
+        rising = inputs[end] > inputs[start]
+        name = "rising" if rising else "falling"
+        # miss_high is the distance from the level at the end of the high plateau, miss_low from the low one
+        errors = wave[start:end + 1, 3 if rising else 4] * 1e3
+        span_ns = times[start:end + 1] - times[start]
+        outside = np.flatnonzero(errors > band_mv)
+        if not len(outside):
+            raise DatasheetError(f"step.csv: the {name} edge at {times[start]:g} ns never leaves the "
+                                 f"{band_mv:g} mV band")
+        last = int(outside[-1])
+        if last == len(errors) - 1:
+            raise DatasheetError(f"step.csv: the {name} edge at {times[start]:g} ns is outside the "
+                                 f"{band_mv:g} mV band at the end of its plateau")
+        fraction = (errors[last] - band_mv) / (errors[last] - errors[last + 1])
+        settle = span_ns[last] + fraction * (span_ns[last + 1] - span_ns[last])
+        edges.append((name, span_ns, errors, settle))
+    return edges
+
+
+def check_settling(data, rows):
+    """The edges of the plotted wave, the slowest of which must settle as the row's figure at that corner does."""
+    row = row_named(rows, SETTLING)
+    entries = [entry for entry in data.values if entry.row == row.name and entry.where == data.step_corner]
+    if len(entries) != 1:
+        raise DatasheetError(f"values.csv has {len(entries)} values of row {row.name} at {data.step_corner}, not one")
+    edges = settling_edges(data.wave)
+    slowest = max(settle for _, _, _, settle in edges)
+    # the wave is on a 1 ns grid, so its last exit from the band can be read up to a grid step off
+    if abs(slowest - entries[0].value) > STEP_GRID_NS:
+        raise DatasheetError(f"step.csv: the wave leaves the {SETTLING_BAND_MV:g} mV band last at {slowest:.2f} ns, "
+                             f"against {row.name} of {entries[0].text} ns at {data.step_corner}")
+    return edges, entries[0].value
 
 
 def sigma_table(rows, values, mc_values, samples):
@@ -907,17 +1145,21 @@ def margin_text(line):
     return f"{line.margin:.{places}f}"
 
 
-def spec_lines(lines):
+def spec_lines(lines, values, levels):
+    grouped = by_row(values)
     table = []
     for line in lines:
-        row = line.row
+        row, entries = line.row, grouped[line.row.name]
+        if line.typical is None:
+            raise DatasheetError(f"row {row.name} has no typical figure")
         if line.worst is None:
             figure = f"{shown(line.least.value)} to {shown(line.greatest.value)}"
-            where = f"{line.least.where} to {line.greatest.where}"
+            where = (f"{place_text(line.least, entries, levels, row)} to "
+                     f"{place_text(line.greatest, entries, levels, row)}")
         else:
-            figure, where = shown(line.worst.value), line.worst.where
-        table.append([f"``{row.name}``", row.about, limit_text(row), figure, row.unit or "none", where,
-                      margin_text(line), line.status])
+            figure, where = shown(line.worst.value), place_text(line.worst, entries, levels, row)
+        table.append([f"``{row.name}``", row.about, limit_text(row), shown(line.typical.value), figure,
+                      row.unit or "none", where, margin_text(line), line.status])
     return table
 
 
@@ -934,20 +1176,25 @@ def relative(target, base):
     return Path(os.path.relpath(target, base)).as_posix()
 
 
-def rst(data, lines, sigmas, worst_margin, quotes, area, out, plots, picture, source):
+def rst(data, lines, conditions, sigmas, worst_margin, settling, quotes, area, out, plots, picture, source):
     base = Path(out).parent
     corners = list(dict.fromkeys(value.where for value in data.values if value.row == PHASE_MARGIN))
     netlists = sorted({value.netlist for value in data.values})
     binding = [line for line in lines if not line.row.stretch]
     missed = [line for line in lines if line.status.startswith("missed")]
-    header = ["Row", "About", "Limit", "Worst", "Unit", "Corner", "Margin", "Status"]
-    widths = [14, 26, 12, 10, 6, 16, 8, 10]
+    header = ["Row", "About", "Limit", "Typical", "Worst", "Unit", "Corner", "Margin", "Status"]
+    widths = [14, 24, 12, 9, 9, 6, 16, 8, 10]
     margin_corner, margin_level = worst_margin
     samples_run, samples_wide = sigmas[0][2], sigmas[0][4]
 
     text = [f".. generated by {BUILD} from {source}, do not edit", ""]
     text += heading("Op-amp (opamp)", "=")
     text += DESCRIPTION.splitlines() + [""]
+
+    text += heading("Operating conditions", "-")
+    text += ["The sign-off runs the op-amp over the ranges below, and the typical column of the specification is "
+             "taken at the typical conditions.", ""]
+    text += list_table("Operating conditions", ["Condition", "Typical", "Range"], conditions, [20, 14, 30])
 
     text += heading("Ports", "-")
     text += list_table("Ports of opamp", ["Port", "Direction", "Description"],
@@ -958,14 +1205,16 @@ def rst(data, lines, sigmas, worst_margin, quotes, area, out, plots, picture, so
              f"{netlist_words(netlists)}. "
              f"The loop bench ran at {len(corners)} corners ({', '.join(corners)}). "
              f"Of the {len(lines)} rows, {len(binding)} are binding and {len(lines) - len(binding)} are stretch rows, "
-             f"which gate nothing. The margin is the worst figure's distance inside its limit, negative for a "
+             f"which gate nothing. The typical figure is the one at {TYPICAL_CORNER}, and at {TYPICAL_LEVEL:g} V "
+             f"where the bench runs at several input levels, in which case the corner column gives the level of "
+             f"the worst figure too. The margin is the worst figure's distance inside its limit, negative for a "
              f"row that is missed. A row with no limit shows its range over the corners, least first.", ""]
     own = [line for line in lines if not line.row.own]
     extra = [line for line in lines if line.row.own]
-    text += list_table(f"Specification rows, {data.run}", header, spec_lines(own), widths)
+    text += list_table(f"Specification rows, {data.run}", header, spec_lines(own, data.values, data.levels), widths)
     if extra:
         text += ["The project adds rows of its own to the specification.", ""]
-        text += list_table(f"Project rows, {data.run}", header, spec_lines(extra), widths)
+        text += list_table(f"Project rows, {data.run}", header, spec_lines(extra, data.values, data.levels), widths)
     if missed:
         text += ["Rows missed in this run: " + ", ".join(
             f"``{line.row.name}``" + (" (stretch)" if line.row.stretch else "") for line in missed) + ".", ""]
@@ -974,7 +1223,7 @@ def rst(data, lines, sigmas, worst_margin, quotes, area, out, plots, picture, so
 
     text += heading("Measurement", "-")
     text += ["Each figure comes from a testbench in ``benches/`` run on the extracted op-amp, with OUT loaded by "
-             "the extracted CDAC topped up to 2 pF except in the swing bench.", ""]
+             f"the extracted CDAC topped up to {data.load_pf:g} pF except in the swing bench.", ""]
     text += list_table("How each figure is taken", ["Figure", "Testbench and criterion"],
                        [list(condition) for condition in CONDITIONS], [20, 60])
 
@@ -1002,6 +1251,12 @@ def rst(data, lines, sigmas, worst_margin, quotes, area, out, plots, picture, so
     text += figure(relative(Path(plots) / "step.png", base),
                    f"Follower step from 0.7 V to 1.1 V and back at {data.step_corner}, where settling is "
                    f"slowest, {data.run}. The wave comes from the step bench's own deck run again at that corner.")
+    edges, slowest = settling
+    exits = " and ".join(f"{settle:.1f} ns after the {name} edge" for name, _, _, settle in edges)
+    text += figure(relative(Path(plots) / "settling.png", base),
+                   f"Settling error at {data.step_corner}, the distance of OUT from each edge's final value "
+                   f"against the {SETTLING_BAND_MV:g} mV band, {data.run}. On the plotted wave OUT last leaves the "
+                   f"band {exits}, against the settling row's {shown(slowest)} ns.")
 
     text += heading("Binned library and crossings", "-")
     text += ["Two generated reports in the tree run the benches beyond the sign-off. One runs loop, step and "
@@ -1029,6 +1284,58 @@ def figure(path, caption):
     return [f".. figure:: {path}", "   :alt: " + caption.split(",")[0], "", f"   {caption}", ""]
 
 
+# readme
+
+README_START = f"<!-- generated by {BUILD} from "
+README_END = "<!-- end of the generated figures -->"
+README_SECTION = "## Op-amp"
+
+
+def readme_block(data, lines, sigmas, source):
+    """The binding rows' figures in Markdown, with the runs that they come from and the misses."""
+    cells = dict(zip((line.row.name for line in lines), spec_lines(lines, data.values, data.levels)))
+    text = [f"{README_START}{source}, do not edit -->", "",
+            "| row | limit | typical | worst | at |", "|---|---|---|---|---|"]
+    for line in lines:
+        if line.row.stretch:
+            continue
+        _, _, limit, typical, worst, _, where, _, _ = cells[line.row.name]
+        unit = f" {line.row.unit}" if line.row.unit else ""
+        limit = f"{limit}{unit}" if line.row.limited else limit
+        text.append(f"| `{line.row.name}` | {limit} | {typical}{unit} | {worst}{unit} | {where} |")
+    text += ["", f"The figures come from the {data.run} (verdict {data.verdict}) on the extracted layout, as do "
+             f"those of the datasheet, \"Op-amp (opamp)\", under \"Specification\", which gives every row. The "
+             f"typical figure is at {TYPICAL_CORNER}, and at {TYPICAL_LEVEL:g} V where a bench runs at several "
+             f"input levels."]
+    missed = [line for line in lines if line.status.startswith("missed")]
+    if missed:
+        text[-1] += " Missed in this run: " + ", ".join(
+            f"`{line.row.name}`{' (stretch)' if line.row.stretch else ''} at {cells[line.row.name][4]} "
+            f"{line.row.unit} ({cells[line.row.name][6]})" for line in missed) + "."
+    else:
+        text[-1] += " Every row with a limit is met in this run."
+    row, corner, _, _, count, sigma = max(sigmas, key=lambda item: item[5])
+    text[-1] += (f" The {data.mc_run} gives an offset sigma of {sigma:.3f} mV at worst over {count} samples "
+                 f"(`{row.name}`, {corner}).")
+    return text + ["", README_END]
+
+
+def with_readme_block(text, block, where="README"):
+    """The README with the lines between its markers in the op-amp section replaced by the block."""
+    lines = text.splitlines()
+    headings = [number for number, line in enumerate(lines) if line.startswith("#")]
+    section = [number for number in headings if lines[number] == README_SECTION]
+    if len(section) != 1:
+        raise DatasheetError(f"{where}: {len(section)} '{README_SECTION}' headings, not one")
+    end = next((number for number in headings if number > section[0]), len(lines))
+    starts = [number for number, line in enumerate(lines) if line.startswith(README_START)]
+    ends = [number for number, line in enumerate(lines) if line == README_END]
+    if len(starts) != 1 or len(ends) != 1 or not section[0] < starts[0] < ends[0] < end:
+        raise DatasheetError(f"{where}: no one pair of generated-figure markers in the '{README_SECTION}' "
+                             f"section, in order")
+    return "\n".join(lines[:starts[0]] + block + lines[ends[0] + 1:]) + "\n"
+
+
 # plots
 
 def plot_note(data_folder, run):
@@ -1039,7 +1346,7 @@ def save(figure_object, path, description):
     figure_object.savefig(path, dpi=100, metadata={"Software": None, "Description": description})
 
 
-def plots(data, worst_margin, folder, source):
+def plots(data, worst_margin, settling, folder, source):
     from matplotlib.backends.backend_agg import FigureCanvasAgg
     from matplotlib.figure import Figure
 
@@ -1083,6 +1390,27 @@ def plots(data, worst_margin, folder, source):
     figure_object.tight_layout()
     save(figure_object, folder / "step.png", plot_note(source, data.run))
 
+    edges, slowest = settling
+    figure_object = Figure(figsize=(6, 4))
+    FigureCanvasAgg(figure_object)
+    axes = figure_object.subplots()
+    for name, times, errors, settle in edges:
+        visible = np.where(errors >= ERROR_FLOOR_MV, errors, np.nan)
+        axes.semilogy(times, visible, label=f"{name} edge, {settle:.1f} ns")
+    axes.axhline(SETTLING_BAND_MV, color="grey", linestyle="--", linewidth=0.8,
+                 label=f"{SETTLING_BAND_MV:g} mV band")
+    axes.axvline(slowest, color="grey", linestyle=":", linewidth=0.8, label=f"settling row, {shown(slowest)} ns")
+    axes.set_ylim(bottom=ERROR_FLOOR_MV)
+    axes.set_xlim(0, min(times[-1] for _, times, _, _ in edges))
+    axes.set_xlabel("time from the edge (ns)")
+    axes.set_ylabel("|OUT - final value| (mV)")
+    axes.set_title(f"Settling error at {data.step_corner} (slowest settling)\n{data.run}", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(True, which="major", linewidth=0.3)
+    axes.tick_params(labelsize=7)
+    figure_object.tight_layout()
+    save(figure_object, folder / "settling.png", plot_note(source, data.run))
+
     figure_object = Figure(figsize=(6, 4))
     FigureCanvasAgg(figure_object)
     axes = figure_object.subplots()
@@ -1103,14 +1431,36 @@ def plots(data, worst_margin, folder, source):
     save(figure_object, folder / "offset.png", plot_note(source, data.mc_run))
 
 
+def figures(data_folder, config="signoff/opamp.toml", root=None):
+    """The rows, the data and each row's line, with its typical figure, and the sigmas of both runs."""
+    rows = load_rows(config, root)
+    data = read_data(data_folder)
+    lines = with_typicals(judge(rows, data.values, data.table), data.values, data.levels)
+    sigmas = sigma_table(rows, data.values, data.mc_values, data.samples)
+    return rows, data, lines, sigmas
+
+
+def readme_figures(data_folder, config="signoff/opamp.toml", root=None):
+    _, data, lines, sigmas = figures(data_folder, config, root)
+    return readme_block(data, lines, sigmas, data_folder)
+
+
+@dataclass
+class Datasheet:
+    text: str
+    data: Data
+    worst_margin: tuple
+    settling: tuple
+    readme: list
+
+
 def compose(data_folder, out, plot_folder, config="signoff/opamp.toml", root=None, binned="doc/binned.md",
             crossings="doc/crossings.md", picture="doc/opamp.png"):
     """The datasheet's text and the data of its plots, every figure read and held against the others."""
-    rows = load_rows(config, root)
-    data = read_data(data_folder)
-    lines = judge(rows, data.values, data.table)
-    sigmas = sigma_table(rows, data.values, data.mc_values, data.samples)
+    rows, data, lines, sigmas = figures(data_folder, config, root)
+    conditions = operating_conditions(data, rows, load_corners(config, root))
     worst_margin = check_plots(data, rows)
+    settling = check_settling(data, rows)
     quotes = binned_quotes(binned, rows) + crossing_quotes(crossings, rows)
     area = next((line for line in lines if line.row.figure.endswith(".area_um2")), None)
     if area is None or area.worst is None:
@@ -1119,15 +1469,23 @@ def compose(data_folder, out, plot_folder, config="signoff/opamp.toml", root=Non
     if not picture.is_file() or picture.read_bytes()[:8] != b"\x89PNG\r\n\x1a\n":
         raise DatasheetError(f"{picture}: no PNG picture of the layout")
 
-    text = rst(data, lines, sigmas, worst_margin, quotes, area, out, plot_folder, picture, data_folder)
-    return text, data, worst_margin
+    text = rst(data, lines, conditions, sigmas, worst_margin, settling, quotes, area, out, plot_folder, picture,
+               data_folder)
+    return Datasheet(text, data, worst_margin, settling, readme_block(data, lines, sigmas, data_folder))
 
 
-def build(data_folder, out, plot_folder, **options):
-    text, data, worst_margin = compose(data_folder, out, plot_folder, **options)
-    plots(data, worst_margin, plot_folder, data_folder)
-    Path(out).write_text(text)
-    return text
+def build(data_folder, out, plot_folder, readme=None, **options):
+    sheet = compose(data_folder, out, plot_folder, **options)
+    updated = None
+    if readme:
+        if not Path(readme).is_file():
+            raise DatasheetError(f"{readme}: no such file")
+        updated = with_readme_block(Path(readme).read_text(), sheet.readme, readme)
+    plots(sheet.data, sheet.worst_margin, sheet.settling, plot_folder, data_folder)
+    Path(out).write_text(sheet.text)
+    if updated is not None:
+        Path(readme).write_text(updated)
+    return sheet.text
 
 
 def main(argv=None):
@@ -1151,6 +1509,7 @@ def main(argv=None):
     make.add_argument("--binned", default="doc/binned.md")
     make.add_argument("--crossings", default="doc/crossings.md")
     make.add_argument("--picture", default="doc/opamp.png")
+    make.add_argument("--readme", help="a README whose op-amp figures to write from the same data")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "collect":
@@ -1158,8 +1517,8 @@ def main(argv=None):
                           arguments.config, work=arguments.work, jobs=arguments.jobs)
             print(f"datasheet: collected into {out}")
         else:
-            build(arguments.data, arguments.out, arguments.plots, config=arguments.config, binned=arguments.binned,
-                  crossings=arguments.crossings, picture=arguments.picture)
+            build(arguments.data, arguments.out, arguments.plots, readme=arguments.readme, config=arguments.config,
+                  binned=arguments.binned, crossings=arguments.crossings, picture=arguments.picture)
             print(f"datasheet: {arguments.out} and its plots in {arguments.plots}")
     except (DatasheetError, SimulationError, OSError) as error:
         print(f"datasheet: FAIL: {error}", file=sys.stderr)
