@@ -108,13 +108,18 @@ datasheet-data:
 
 # loop, step and startup on the extracted op-amp under the continuous models and again under the
 # kit's binned library, at the six passive crossings and the worst corners of gain and GBW
-# (the phase margin's and settling's are among the crossings), reported in doc/binned.md
+# (the phase margin's and settling's are among the crossings), and dc over RUNS mismatch samples
+# at the MC corners under both, with one-device runs of the pair and the load, reported in
+# doc/binned.md; signoff sim fails when a row misses, so only a missing table stops it
 BINNED_CORNERS := ff_m40_rc_high,ff_m40_rc_low,ss_125_rc_high,ss_125_rc_low,sf_125_rc_high,sf_125_rc_low,sf_m40,fs_m40
 binned: pex
 	rm -rf $(BUILD)/binned
 	signoff sim signoff/opamp.toml loop step startup --corner $(BINNED_CORNERS) --samples 0 -j $(JOBS) \
 	    --out $(BUILD)/binned/signoff || test -f $(BUILD)/binned/signoff/spec/table.md
+	signoff sim signoff/opamp.toml dc --corner $(MC_CORNERS) --samples $(RUNS) -j $(JOBS) \
+	    --out $(BUILD)/binned/mc || test -f $(BUILD)/binned/mc/spec/table.md
 	$(PY) -m vibrant_tiles.binned $(BUILD)/binned/signoff/spec $(BUILD)/binned/runs --jobs $(JOBS) \
+	    --mc $(BUILD)/binned/mc/spec --schematic $(BUILD)/netlist/opamp.spice \
 	    --run "$(RUN_NAME)" \
 	    --report doc/binned.md
 
