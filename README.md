@@ -31,7 +31,7 @@ On a fresh machine two commands do the whole set-up:
 | `make mc` | the `dc` bench over `RUNS` fixed-seed mismatch samples (200 by default) at tt_27, ss_m40 and fs_125, under `build/mc/`; `SCHEMATIC=build/aware/opamp.spice` runs it on the parasitic-aware netlist |
 | `make sizing` | the sizing module's report, committed as `doc/sizing.txt` |
 | `make sizing-extracted` | the sizing module at tt_27 and 0.9 V with the wiring of the op-amp's extraction lumped between its nets, against a fit of the extracted `loop`'s response |
-| `make binned` | `loop`, `step` and `startup` on the extracted op-amp at the six passive crossings and the worst corners of gain and GBW, under the continuous models and again under the kit's binned library, reported in `doc/binned.md` |
+| `make binned` | `loop`, `step` and `startup` on the extracted op-amp at the six passive crossings and the worst corners of gain and GBW, and `dc` over 200 mismatch samples at tt_27, ss_m40 and fs_125 with one-device runs of the pair and the load, each under the continuous models and again under the kit's binned library, reported in `doc/binned.md` |
 | `make crossings` | `loop`, `step` and `dc` at the ten crossings of `signoff/crossings.toml`, and the extracted cdac6 at every corner with res and cap high or low, reported in `doc/crossings.md` |
 | `make stretch` | `noise`, `psrr`, `swing` and `startup` on the extracted op-amp at all 21 corners of `signoff/stretch.toml`, each stretch figure's least and greatest value set against those at the six corners where CI judges it, reported in `doc/stretch.md`; it fails where the six miss a side that a row judges (the side against the row's limit, or both where the row has none) |
 | `make model` | `models/opamp.va` compiled by OpenVAF into `build/models/opamp.osdi` |
@@ -202,7 +202,7 @@ The figures come from the signoff run of commit 951ee8f (verdict OPEN) on the ex
 
 The datasheet gives the stretch rows as well, and the design review, "The stretch benches", discusses them. The design review, "Binding rows on the schematic and after extraction", compares the binding rows on the plain and the parasitic-aware schematic with the extraction.
 
-The rows are also run outside CI under the kit's binned ngspice library, which xschem loads by default (`make binned`, report in `doc/binned.md`), and at the crossings of process, temperature and passives that the sign-off's corners leave out (`make crossings`, report in `doc/crossings.md`). The stretch rows of `noise`, `psrr`, `swing` and `startup` that CI judges at tt_27 and the five corners that bound them are run at all 21 corners by `make stretch`, whose report `doc/stretch.md` says whether those six hold each figure's least and greatest value. In the run of commit cd65ad4 they hold every figure's side against the block, and miss the favourable side of five figures by up to 43 mV (cm_min's least), a listed miss (`stretch_corners`). Under the binned library the worst phase margin is 59.6 degrees (sf_125, res and cap low), no step overshoots by more than 5%, and every start-up settles. At the crossings the GBW at fs_m40 with res and cap high reads 39.07 MHz at 0.7 V, a listed miss (see the design review, "Under the binned models and at the crossings").
+The rows are also run outside CI under the kit's binned ngspice library, which xschem loads by default (`make binned`, report in `doc/binned.md`), and at the crossings of process, temperature and passives that the sign-off's corners leave out (`make crossings`, report in `doc/crossings.md`). The stretch rows of `noise`, `psrr`, `swing` and `startup` that CI judges at tt_27 and the five corners that bound them are run at all 21 corners by `make stretch`, whose report `doc/stretch.md` says whether those six hold each figure's least and greatest value. In the run of commit cd65ad4 they hold every figure's side against the block, and miss the favourable side of five figures by up to 43 mV (cm_min's least), a listed miss (`stretch_corners`). Under the binned library the worst phase margin is 59.6 degrees (sf_125, res and cap low), no step overshoots by more than 5%, and every start-up settles. Its offset sigma over the same 200 samples reads 1.958 mV at worst (fs_125, 0.7 V) against 1.619 mV under the continuous models, because the binned models also spread the pair's voff and oxide thickness, which the pair in moderate inversion turns into 1.2 to 1.7 times the gate-voltage spread (`make binned` of commit f8e7bac). At the crossings the GBW at fs_m40 with res and cap high reads 39.07 MHz at 0.7 V, a listed miss (see the design review, "Under the binned models and at the crossings").
 
 `python -m vibrant_tiles.sizing` prints the lecture's hand figures (gain, unity-gain frequency, p2, p3, the zeros, noise, offset) at every corner and input level, at the passive extremes, and for each planted fault that a row of the specification must catch, from ngspice operating points of the built netlist. A fault's netlist is written by the cell sources in a private copy with the fault's patch from `signoff/opamp.toml` applied.
 
