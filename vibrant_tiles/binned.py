@@ -286,16 +286,20 @@ def agrees(figures, signoff_log, where="", tolerance=1e-5):
             raise BinnedError(f"{where}: {name} reads {ours} here against {printed} in signoff's own run")
 
 
-def spec_rows(limits_path, benches):
-    """The binding rows whose figures these benches print, those of any included file first."""
+def spec_entries(limits_path):
+    """The [[spec]] entries of a configuration, those of any included file first."""
     data = tomllib.loads(Path(limits_path).read_text())
     included = data.get("include", [])
     entries = []
     for name in [included] if isinstance(included, str) else included:
         entries += tomllib.loads(Path(name).read_text()).get("spec", [])
-    entries += data.get("spec", [])
+    return entries + data.get("spec", [])
+
+
+def spec_rows(limits_path, benches):
+    """The binding rows whose figures these benches print, those of any included file first."""
     rows = []
-    for row in entries:
+    for row in spec_entries(limits_path):
         bench, _, name = row.get("figure", "").partition(".")
         if bench in benches and "samples" not in row and not row.get("stretch"):
             rows.append((row["name"], bench, name.lower(), row.get("min"), row.get("max"), row.get("unit", "")))
@@ -372,14 +376,8 @@ def judge(runs, rows):
 
 def sigma_rows(limits_path):
     """The rows that judge a sigma over mismatch samples, those of any included file first."""
-    data = tomllib.loads(Path(limits_path).read_text())
-    included = data.get("include", [])
-    entries = []
-    for name in [included] if isinstance(included, str) else included:
-        entries += tomllib.loads(Path(name).read_text()).get("spec", [])
-    entries += data.get("spec", [])
     rows = []
-    for row in entries:
+    for row in spec_entries(limits_path):
         bench, _, name = row.get("figure", "").partition(".")
         if "samples" in row and row.get("statistic") == "sigma" and not row.get("stretch"):
             if row.get("max") is None:
