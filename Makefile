@@ -84,7 +84,7 @@ sim-aware: aware
 
 # the sizing module's hand figures at every corner, beside ngspice's at tt_27, committed as doc/sizing.txt
 sizing: netlists
-	$(PY) -m vibrant_tiles.sizing --jobs $(JOBS) --work $(BUILD)/sizing --against-ngspice > doc/sizing.txt
+	$(PY) -m vibrant_tiles.opamp.sizing --jobs $(JOBS) --work $(BUILD)/sizing --against-ngspice > doc/sizing.txt
 
 # the name of a run made from this tree, for the generated reports
 RUN_NAME = commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with uncommitted changes')
@@ -118,7 +118,7 @@ binned: pex
 	    --out $(BUILD)/binned/signoff || test -f $(BUILD)/binned/signoff/spec/table.md
 	signoff sim signoff/opamp.toml dc --corner $(MC_CORNERS) --samples $(RUNS) -j $(JOBS) \
 	    --out $(BUILD)/binned/mc || test -f $(BUILD)/binned/mc/spec/table.md
-	$(PY) -m vibrant_tiles.binned $(BUILD)/binned/signoff/spec $(BUILD)/binned/runs --jobs $(JOBS) \
+	$(PY) -m vibrant_tiles.opamp.binned $(BUILD)/binned/signoff/spec $(BUILD)/binned/runs --jobs $(JOBS) \
 	    --mc $(BUILD)/binned/mc/spec --schematic $(BUILD)/netlist/opamp.spice \
 	    --run "$(RUN_NAME)" \
 	    --report doc/binned.md
@@ -133,7 +133,7 @@ crossings: pex
 	signoff sim signoff/crossings.toml loop step dc --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 	    --out $(BUILD)/crossings/benches || test -f $(BUILD)/crossings/benches/spec/table.md
 	signoff sim signoff/crossings.toml load --corner $(CROSSINGS),$(RC_CORNERS) --samples 0 -j $(JOBS) --out $(BUILD)/crossings/load
-	$(PY) -m vibrant_tiles.crossings $(BUILD)/crossings/benches/spec $(BUILD)/crossings/load/spec \
+	$(PY) -m vibrant_tiles.opamp.crossings $(BUILD)/crossings/benches/spec $(BUILD)/crossings/load/spec \
 	    --run "$(RUN_NAME)" \
 	    --report doc/crossings.md
 
@@ -152,7 +152,7 @@ stretch: pex
 # nets, against a fit of the extracted loop's own response
 sizing-extracted: pex
 	signoff sim signoff/opamp.toml loop --corner tt_27 --samples 0 -j 1 --out $(BUILD)/sizing/extracted_loop
-	$(PY) -m vibrant_tiles.extracted_sizing $(BUILD)/sizing/extracted_loop/spec/loop/tt_27
+	$(PY) -m vibrant_tiles.opamp.extracted_sizing $(BUILD)/sizing/extracted_loop/spec/loop/tt_27
 
 # offset over RUNS fixed-seed samples at three corners, for make mc SCHEMATIC=build/aware/opamp.spice too
 mc: build-views
@@ -189,7 +189,7 @@ model-fit: pex model
 	    --out $(BUILD)/model/extracted || test -f $(BUILD)/model/extracted/spec/table.md
 	signoff sim signoff/loads.toml step_load --corner $(MODEL_CORNERS) --at cload=$(FITTED_LOADS) --samples 0 -j $(JOBS) \
 	    --out $(BUILD)/model/extracted_loads
-	$(PY) -m vibrant_tiles.opamp_model fit $(BUILD)/model/extracted/spec --corners $(MODEL_CORNERS) \
+	$(PY) -m vibrant_tiles.opamp.model fit $(BUILD)/model/extracted/spec --corners $(MODEL_CORNERS) \
 	    --loads $(FITTED_LOADS) --loads-spec $(BUILD)/model/extracted_loads/spec \
 	    --osdi $(BUILD)/models/opamp.osdi --work $(BUILD)/model/fit \
 	    --run "signoff sim of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!models' || echo ' with uncommitted changes')"
@@ -213,7 +213,7 @@ check-model: model
 	    --samples 0 -j 2 -D opamp_schematic=models/opamp_$(LOAD_CORNER).spice --out $(BUILD)/model/runs/loads
 	signoff sim signoff/loads.toml step_load --corner $(LOAD_CORNER) --at cload=$(COMPARED_LOADS) --samples 0 -j 2 \
 	    --out $(BUILD)/model/loads
-	$(PY) -m vibrant_tiles.opamp_model compare $(BUILD)/model/runs $(EXTRACTED_SPEC) --corners $(COMPARED_CORNERS) \
+	$(PY) -m vibrant_tiles.opamp.model compare $(BUILD)/model/runs $(EXTRACTED_SPEC) --corners $(COMPARED_CORNERS) \
 	    --loads $(COMPARED_LOADS) --load-corner $(LOAD_CORNER) --extracted-loads $(BUILD)/model/loads/spec
 
 # a user's own primitive, a 1:4 pfet mirror, from its definition to signoff run

@@ -8,7 +8,7 @@ from conftest import model_cards
 from vibrant_tiles import ngspice
 from vibrant_tiles.ngspice import SimulationError
 
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
+BENCHES = Path(__file__).resolve().parent.parent / "benches" / "opamp"
 CASES = Path(__file__).parent / "cases" / "benches"
 
 LEVELS = (0.7, 0.9, 1.1)

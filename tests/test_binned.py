@@ -4,8 +4,9 @@ from pathlib import Path
 import pytest
 
 from cells import opamp
-from vibrant_tiles import binned, tech
-from vibrant_tiles.binned import BinnedError, Run
+from vibrant_tiles import tech
+from vibrant_tiles.opamp import binned
+from vibrant_tiles.opamp.binned import BinnedError, Run
 from vibrant_tiles.ngspice import SimulationError, simulate
 
 KIT = "/opt/pdk/sky130A"

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from vibrant_tiles import crossings
-from vibrant_tiles.crossings import CrossingError
+from vibrant_tiles.opamp import crossings
+from vibrant_tiles.opamp.crossings import CrossingError
 
 CASES = Path(__file__).parent / "cases" / "crossings"
 

@@ -2,13 +2,13 @@ from pathlib import Path
 
 import pytest
 
-from vibrant_tiles.binned import BinnedError
-from vibrant_tiles.extracted_sizing import one_level
+from vibrant_tiles.opamp.binned import BinnedError
+from vibrant_tiles.opamp.extracted_sizing import one_level
 from vibrant_tiles.parasitics import ParasiticError, block_capacitors
 
 CASES = Path(__file__).parent / "cases" / "parasitics"
 NETS = {"VDD", "VSS", "INP", "INN", "OUT", "IBIAS", "N1", "N2", "NZ", "TAIL"}
-LOOP = Path(__file__).parent.parent / "benches" / "loop.spice"
+LOOP = Path(__file__).parent.parent / "benches" / "opamp" / "loop.spice"
 
 
 def test_pieces_are_joined_to_their_nets():
@@ -49,7 +49,7 @@ def test_a_loop_deck_of_another_form_fails(change):
 
 def test_wiring_on_no_net_of_the_op_amp_fails(tmp_path):
     from cells import opamp
-    from vibrant_tiles import sizing
+    from vibrant_tiles.opamp import sizing
     from vibrant_tiles.operating import Corner
 
     netlist = opamp.netlist(tmp_path)
@@ -59,14 +59,14 @@ def test_wiring_on_no_net_of_the_op_amp_fails(tmp_path):
 
 def test_block_nets_are_the_op_amp_definition_nets(tmp_path):
     from cells import opamp
-    from vibrant_tiles.extracted_sizing import block_nets
+    from vibrant_tiles.opamp.extracted_sizing import block_nets
 
     opamp.netlist(tmp_path)
     assert block_nets(tmp_path / "netlist" / "opamp.spice") == set(opamp.OPAMP.nets.values()) | set(opamp.OPAMP.ports)
 
 
 def test_block_nets_of_a_missing_schematic_fail(tmp_path):
-    from vibrant_tiles.extracted_sizing import block_nets
+    from vibrant_tiles.opamp.extracted_sizing import block_nets
 
     with pytest.raises(ParasiticError, match="no netlist"):
         block_nets(tmp_path / "absent.spice")

@@ -10,10 +10,10 @@ import pytest
 
 from cells import opamp
 from conftest import model_cards
-from vibrant_tiles import sizing
+from vibrant_tiles.opamp import sizing
 from vibrant_tiles.ngspice import SimulationError
 from vibrant_tiles.operating import Corner
-from vibrant_tiles.sizing import Schematic, SizingError
+from vibrant_tiles.opamp.sizing import Schematic, SizingError
 from vibrant_tiles.tech import kit
 
 ROOT = Path(__file__).parent.parent
@@ -712,7 +712,7 @@ def test_command_line_fails_on_a_garbled_limits_file(tmp_path, capsys):
 
 # the stretch benches on the schematic at tt_27, against the sizing module and a second simulation
 
-BENCHES = ROOT / "benches"
+BENCHES = ROOT / "benches" / "opamp"
 
 
 def bench_output(name, netlist, folder, edit=lambda text: text):

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .binned import meets, read_figures, run_deck, worst
+from .opamp.binned import meets, read_figures, run_deck, worst
 from .ngspice import SimulationError
 
 COLLECT = "python -m vibrant_tiles.datasheet collect"
@@ -1222,7 +1222,7 @@ def rst(data, lines, conditions, sigmas, worst_margin, settling, quotes, area, o
         text += ["Every row with a limit is met in this run.", ""]
 
     text += heading("Measurement", "-")
-    text += ["Each figure comes from a testbench in ``benches/`` run on the extracted op-amp, with OUT loaded by "
+    text += ["Each figure comes from a testbench in ``benches/opamp/`` run on the extracted op-amp, with OUT loaded by "
              f"the extracted CDAC topped up to {data.load_pf:g} pF except in the swing bench.", ""]
     text += list_table("How each figure is taken", ["Figure", "Testbench and criterion"],
                        [list(condition) for condition in CONDITIONS], [20, 60])

@@ -2,11 +2,11 @@ include = "tests/cases/stretch/limits.toml"
 
 [[bench]]
 name = "noise"
-deck = "benches/noise.spice"
+deck = "benches/opamp/noise.spice"
 
 [[bench]]
 name = "swing"
-deck = "benches/swing.spice"
+deck = "benches/opamp/swing.spice"
 
 [[spec]]
 name = "startup_late"

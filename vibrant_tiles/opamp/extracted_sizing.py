@@ -4,13 +4,13 @@ import re
 import sys
 from pathlib import Path
 
+from ..checks.common import CheckError
+from ..checks.trace import read_schematic
+from ..ngspice import SimulationError
+from ..operating import Corner
+from ..parasitics import ParasiticError, block_capacitors
 from . import sizing
 from .binned import BinnedError, run_deck
-from .checks.common import CheckError
-from .checks.trace import read_schematic
-from .ngspice import SimulationError
-from .operating import Corner
-from .parasitics import ParasiticError, block_capacitors
 
 LEVEL = 0.9
 CORNER = Corner("tt_27", "tt", 27)
@@ -63,7 +63,7 @@ def compare(schematic, whole, loop_run, work, level=LEVEL):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m vibrant_tiles.extracted_sizing",
+    parser = argparse.ArgumentParser(prog="python -m vibrant_tiles.opamp.extracted_sizing",
                                      description="The sizing module on the extraction's wiring against the extracted loop.")
     parser.add_argument("--schematic", default="build/netlist/opamp.spice")
     parser.add_argument("--whole", default="build/extracted/opamp.spice", help="Magic's extraction of the op-amp")

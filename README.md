@@ -37,10 +37,12 @@ On a fresh machine two commands do the whole set-up:
 | `make model` | `models/opamp.va` compiled by OpenVAF into `build/models/opamp.osdi` |
 | `make model-fit` | `loop`, `step`, `dc`, `noise` and `swing` on the extracted op-amp at tt_27, ss_125_rc_high and ff_m40_rc_high, and the model's cards fitted to them, committed as `models/opamp_CORNER.spice` |
 | `make check-model` | `loop` and `step` on the model at tt_27 and ss_125_rc_high, against the extracted op-amp's figures of the last `make signoff` |
-| `make example` | the example primitive of `examples/pmos_mirror.py` under `build/examples`, then `signoff run examples/pmos_mirror.toml` |
+| `make example` | the example primitive of `examples/pmos_mirror.py` under `build/examples` with its own checks, then `signoff run examples/pmos_mirror.toml` |
 | `make install` | a path file in the venv that points at this tree, so that `import vibrant_tiles` works from any folder with `.venv/bin/python`; `make` runs it when it makes the venv |
 
 The design runs outside CI take `JOBS` (2 by default) for the simulations that run at once. The design currents are generated files. Each holds, for every terminal of every finger, the largest current at each corner temperature over the five process corners, taken from the operating-point benches in `benches/`.
+
+The library's generic modules (primitives, drawing, netlists, views, operating points, the own checks, the extraction's reduction) stand at the top of `vibrant_tiles/`. The op-amp's own analyses stand in `vibrant_tiles/opamp/` (`sizing`, `model`, `binned`, `crossings`, `extracted_sizing`) and its sign-off benches in `benches/opamp/`, and the ADC's blocks take `vibrant_tiles/adc/` and `benches/adc/` beside them. The operating-point testbenches of the cells, `benches/op_CELL.spice`, stay at the top of `benches/`.
 
 ## Required tools
 
@@ -204,7 +206,7 @@ The datasheet gives the stretch rows as well, and the design review, "The stretc
 
 The rows are also run outside CI under the kit's binned ngspice library, which xschem loads by default (`make binned`, report in `doc/binned.md`), and at the crossings of process, temperature and passives that the sign-off's corners leave out (`make crossings`, report in `doc/crossings.md`). The stretch rows of `noise`, `psrr`, `swing` and `startup` that CI judges at tt_27 and the five corners that bound them are run at all 21 corners by `make stretch`, whose report `doc/stretch.md` says whether those six hold each figure's least and greatest value. In the run of commit cd65ad4 they hold every figure's side against the block, and miss the favourable side of five figures by up to 43 mV (cm_min's least), a listed miss (`stretch_corners`). Under the binned library the worst phase margin is 59.6 degrees (sf_125, res and cap low), no step overshoots by more than 5%, and every start-up settles. Its offset sigma over the same 200 samples reads 1.958 mV at worst (fs_125, 0.7 V) against 1.619 mV under the continuous models, because the binned models also spread the pair's voff and oxide thickness, which the pair in moderate inversion turns into 1.2 to 1.7 times the gate-voltage spread (`make binned` of commit f8e7bac). At the crossings the GBW at fs_m40 with res and cap high reads 39.07 MHz at 0.7 V, a listed miss (see the design review, "Under the binned models and at the crossings").
 
-`python -m vibrant_tiles.sizing` prints the lecture's hand figures (gain, unity-gain frequency, p2, p3, the zeros, noise, offset) at every corner and input level, at the passive extremes, and for each planted fault that a row of the specification must catch, from ngspice operating points of the built netlist. A fault's netlist is written by the cell sources in a private copy with the fault's patch from `signoff/opamp.toml` applied.
+`python -m vibrant_tiles.opamp.sizing` prints the lecture's hand figures (gain, unity-gain frequency, p2, p3, the zeros, noise, offset) at every corner and input level, at the passive extremes, and for each planted fault that a row of the specification must catch, from ngspice operating points of the built netlist. A fault's netlist is written by the cell sources in a private copy with the fault's patch from `signoff/opamp.toml` applied.
 
 The datasheet, `doc/opamp.rst`, holds the operating conditions, the ports, every row's typical and worst figure with the worst's corner and margin, the 200-sample offset sigmas, the binned-library and crossing results, the layout and plots of the loop gain, the step, its settling error and the offset. All of it is read from the committed data of one whole sign-off run and one mismatch run (`make datasheet-data`), and `make doc` writes the datasheet and the figures above from that data.
 
@@ -229,7 +231,7 @@ The model has the design's two stages. The first stage is a transconductance int
 | `supply` | supply current less the 20 uA of IBIAS (A) |
 | `noise` | input-referred white noise (V/rtHz) |
 
-Between the three levels each level-dependent parameter is interpolated on a quadratic in its logarithm and held at the end values beyond them. The DC gain is `gm1 r1 gm2 r2` with the window and the output's slope applied. `python -m vibrant_tiles.opamp_model fit` starts from the design's values (`cc` of 15 units, and `c1`, `rz` and the gm of M11 at tt_27 from the sizing report, with the second stage's 400 uA bias as `sink`). At each level it solves `gm1`, `r1` and `gm2` so that the loop with 2 pF gives the extraction's gain, GBW and phase margin. It then fits the current limits, the bias kicks at 0.7 V and 1.1 V, `bias_tau`, `rz` and `c1` by running the model's `step` with the cdac6 load and the `step_load` bench with a plain 1 pF and 3 pF, until their rise, fall, slew, settling and overshoot match the extraction's at the same loads. `r2` only splits the gain between the stages and no bench reaches `source`, so both keep round values. The fitted `c1` (1.2 pF to 1.5 pF) exceeds the node's own capacitance, because it also stands for the extraction's poles above the crossover. The slew rates weigh four times as much as the other figures in the fit, since the overshoots at 1 pF and 3 pF would otherwise be matched at the cost of slew rates up to 30% off. The swing, offset, supply current and noise are the extraction's own figures. The cards in `models/` were fitted to `signoff sim` of commit c305143 (`make model-fit`).
+Between the three levels each level-dependent parameter is interpolated on a quadratic in its logarithm and held at the end values beyond them. The DC gain is `gm1 r1 gm2 r2` with the window and the output's slope applied. `python -m vibrant_tiles.opamp.model fit` starts from the design's values (`cc` of 15 units, and `c1`, `rz` and the gm of M11 at tt_27 from the sizing report, with the second stage's 400 uA bias as `sink`). At each level it solves `gm1`, `r1` and `gm2` so that the loop with 2 pF gives the extraction's gain, GBW and phase margin. It then fits the current limits, the bias kicks at 0.7 V and 1.1 V, `bias_tau`, `rz` and `c1` by running the model's `step` with the cdac6 load and the `step_load` bench with a plain 1 pF and 3 pF, until their rise, fall, slew, settling and overshoot match the extraction's at the same loads. `r2` only splits the gain between the stages and no bench reaches `source`, so both keep round values. The fitted `c1` (1.2 pF to 1.5 pF) exceeds the node's own capacitance, because it also stands for the extraction's poles above the crossover. The slew rates weigh four times as much as the other figures in the fit, since the overshoots at 1 pF and 3 pF would otherwise be matched at the cost of slew rates up to 30% off. The swing, offset, supply current and noise are the extraction's own figures. The cards in `models/` were fitted to `signoff sim` of commit c305143 (`make model-fit`).
 
 `make check-model` runs `loop` and `step` on the tt_27 and ss_125_rc_high cards and compares them with the extraction's figures of the last sign-off run (`build/signoff/opamp/spec`, or `EXTRACTED_SPEC`) at each input level: gain within 1 dB, unity-gain frequency within 10%, phase margin within 3 degrees, settling within 10% and the overshoot of each edge within 2 mV. It also runs `step_load` (`signoff/loads.toml`) at tt_27 with 1 pF and 3 pF on the tt_27 card and on the extraction, and holds the settling to 10%. A miss must stand in `signoff/pending` as `vibrant-tiles:model:CORNER:FIGURE`, with the corner written `tt_27_cload_1p` for a load. The extraction that the check reads is the one that the cards were fitted to, so it holds the fit, not the model's behaviour at other corners. Against the fitting run every compared figure holds at all three corners:
 
