@@ -231,7 +231,7 @@ The model has the design's two stages. The first stage is a transconductance int
 | `supply` | supply current less the 20 uA of IBIAS (A) |
 | `noise` | input-referred white noise (V/rtHz) |
 
-Between the three levels each level-dependent parameter is interpolated on a quadratic in its logarithm and held at the end values beyond them. The DC gain is `gm1 r1 gm2 r2` with the window and the output's slope applied. `python -m vibrant_tiles.opamp.model fit` starts from the design's values (`cc` of 15 units, and `c1`, `rz` and the gm of M11 at tt_27 from the sizing report, with the second stage's 400 uA bias as `sink`). At each level it solves `gm1`, `r1` and `gm2` so that the loop with 2 pF gives the extraction's gain, GBW and phase margin. It then fits the current limits, the bias kicks at 0.7 V and 1.1 V, `bias_tau`, `rz` and `c1` by running the model's `step` with the cdac6 load and the `step_load` bench with a plain 1 pF and 3 pF, until their rise, fall, slew, settling and overshoot match the extraction's at the same loads. `r2` only splits the gain between the stages and no bench reaches `source`, so both keep round values. The fitted `c1` (1.2 pF to 1.5 pF) exceeds the node's own capacitance, because it also stands for the extraction's poles above the crossover. The slew rates weigh four times as much as the other figures in the fit, since the overshoots at 1 pF and 3 pF would otherwise be matched at the cost of slew rates up to 30% off. The swing, offset, supply current and noise are the extraction's own figures. The cards in `models/` were fitted to `signoff sim` of commit c305143 (`make model-fit`).
+Between the three levels each level-dependent parameter is interpolated on a quadratic in its logarithm and held at the end values beyond them. The DC gain is `gm1 r1 gm2 r2` with the window and the output's slope applied. `python -m vibrant_tiles.opamp.model fit` starts from the design's values (`cc` of 15 units, and `c1`, `rz` and the gm of M11 at tt_27 from the sizing report, with the second stage's 400 uA bias as `sink`). At each level it solves `gm1`, `r1` and `gm2` so that the loop with 2 pF gives the extraction's gain, GBW and phase margin. It then fits the current limits, the bias kicks at 0.7 V and 1.1 V, `bias_tau`, `rz` and `c1` by running the model's `step` with the cdac6 load and the `step_load` bench with a plain 1 pF and 3 pF, until their rise, fall, slew, settling and overshoot match the extraction's at the same loads. `r2` only splits the gain between the stages and no bench reaches `source`, so both keep round values. The fitted `c1` (1.2 pF to 1.5 pF) exceeds the node's own capacitance, because it also stands for the extraction's poles above the crossover. The slew rates weigh four times as much as the other figures in the fit, since the overshoots at 1 pF and 3 pF would otherwise be matched at the cost of slew rates up to 30% off. The swing, offset, supply current and noise are the extraction's own figures. The cards in `models/` were fitted to `signoff sim` of commit deda581 (`make model-fit`), with the same parameters as the fit to commit c305143 that the figures below were run with.
 
 `make check-model` runs `loop` and `step` on the tt_27 and ss_125_rc_high cards and compares them with the extraction's figures of the last sign-off run (`build/signoff/opamp/spec`, or `EXTRACTED_SPEC`) at each input level: gain within 1 dB, unity-gain frequency within 10%, phase margin within 3 degrees, settling within 10% and the overshoot of each edge within 2 mV. It also runs `step_load` (`signoff/loads.toml`) at tt_27 with 1 pF and 3 pF on the tt_27 card and on the extraction, and holds the settling to 10%. A miss must stand in `signoff/pending` as `vibrant-tiles:model:CORNER:FIGURE`, with the corner written `tt_27_cload_1p` for a load. The extraction that the check reads is the one that the cards were fitted to, so it holds the fit, not the model's behaviour at other corners. Against the fitting run every compared figure holds at all three corners:
 
