@@ -308,7 +308,7 @@ def trace_units(layout, cell, schematic):
         if not matches and "low" in nets:
             # a segment inside a series leg reaches an end of its device or an unlabelled inner net
             matches = [name for name, ends in schematic.series.items()
-                       if all(net in ends or net.startswith("$") for net in key) and key - {""} == key]
+                       if "" not in key and all(net in ends or net.startswith("$") for net in key)]
         device = matches[0] if matches else DUMMY_NAME if dummy in schematic.dummy_nets else ""
         traced.append(TracedUnit(unit.name, unit.group, device, nets, unit.area, unit.centre, box))
     return traced

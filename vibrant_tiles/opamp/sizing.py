@@ -407,13 +407,6 @@ def fault_netlists(design, faults, root, folder):
 
 # model library
 
-def library_sections(model_lib):
-    try:
-        return ngspice.library_sections(model_lib)
-    except SimulationError as error:
-        raise SizingError(str(error)) from error
-
-
 def library_lines(model_lib, process, passive=None):
     """Lines that load one process corner, with the kit's passive section swapped in if asked.
 
@@ -421,17 +414,12 @@ def library_lines(model_lib, process, passive=None):
     The hh and ll sections differ from tt only in their res and cap lines, so
     those lines replace the nominal ones in a copy of the process section.
     """
-    model_lib = Path(model_lib).resolve()
-    if passive is None:
-        try:
+    try:
+        if passive is None:
             return ngspice.library_cards(model_lib, process)
-        except SimulationError as error:
-            raise SizingError(str(error)) from error
-    sections = library_sections(model_lib)
-    for name in (process, "tt", passive):
-        if name not in sections:
-            raise SizingError(f"{model_lib}: no section {name}")
-    base, nominal, extreme = sections[process], sections["tt"], sections[passive]
+        base, nominal, extreme = [ngspice.library_cards(model_lib, name) for name in (process, "tt", passive)]
+    except SimulationError as error:
+        raise SizingError(str(error)) from error
     if not len(base) == len(nominal) == len(extreme):
         raise SizingError(f"{model_lib}: sections {process}, tt and {passive} differ in length")
     lines = []
@@ -440,9 +428,6 @@ def library_lines(model_lib, process, passive=None):
             if ours != typical:
                 raise SizingError(f"{model_lib}: {process} does not load the nominal passives of tt ({ours})")
             ours = swapped
-        words = ours.split()
-        if words[0].lower() == ".include":
-            ours = f".include {(model_lib.parent / words[1].strip(chr(34))).resolve()}"
         lines.append(ours)
     return lines
 
