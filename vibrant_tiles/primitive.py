@@ -29,6 +29,7 @@ RESISTORS = {"res_high_po_0p35": 0.35}
 # is left must be no narrower than the body is wide (P+ poly.1a)
 HEAD_OVERLAP = 0.08
 RING_TYPES = ("ptap", "ntap")
+OUTER_TERMINALS = ("d", "s")
 # the base name of the netlist's dummy instances (DUM_1, DUM_2 and so on)
 DUMMY_BASE = "DUM"
 # a name that SPICE, GDS and xschem all take as it is written
@@ -53,10 +54,15 @@ class Device:
     its net: d, g and s for nfet_01v8 and pfet_01v8, top and bottom for
     cap_mim_m3_1, r0 and r1 for res_high_po_0p35. Drain and source must
     differ, and no net may be named GND or 0, which ngspice takes as ground.
+
+    outer is the terminal, d or s, that a run of this transistor's fingers
+    puts on its first strip where the row leaves the choice, so on both ends
+    of an even run. The drain (d) is the default.
     """
 
     name: str
     nets: dict
+    outer: str = "d"
 
     def net(self, terminal):
         return self.nets[terminal]
@@ -131,6 +137,11 @@ class Primitive:
                 self._fail("devices", f"device name {device.name!r} ({letter}) is not a SPICE identifier")
             if not isinstance(device.nets, dict):
                 self._fail("devices", f"device {device.name} holds nets {device.nets!r}, not a dict")
+            if device.outer not in OUTER_TERMINALS:
+                self._fail("devices", f"device {device.name} has outer {device.outer!r}, not d or s")
+            if device.outer != "d" and self.device not in MOS_RINGS:
+                self._fail("devices", f"device {device.name} has outer {device.outer!r}, but a {self.device} "
+                                      f"has no drain or source to put on the outer strips")
             for terminal, net in device.nets.items():
                 if isinstance(net, str) and net.lower() in GROUND_NAMES:
                     self._fail("devices", f"device {device.name}: net {net!r} on {terminal} is ngspice's ground "

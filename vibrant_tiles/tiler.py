@@ -72,16 +72,20 @@ def strip_nets(letters, devices, supply, owner="primitive", row=None):
 
     A strip between two gates must carry a drain or source net of both. A
     dummy takes its active neighbour's net on the strip they share, and the
-    ring's supply everywhere else. Returns len(letters) + 1 nets. A row that
-    cannot share its diffusion raises SharingError, which names the two
-    fingers and the nets that each could put on the strip between them.
+    ring's supply everywhere else. Where the row leaves the choice, each run
+    of fingers starts with its first device's outer terminal (the drain
+    unless the Device says otherwise) on its left strip. Returns
+    len(letters) + 1 nets. A row that cannot share its diffusion raises
+    SharingError, which names the two fingers and the nets that each could
+    put on the strip between them.
     """
     count = len(letters)
     active = [index for index, letter in enumerate(letters) if letter != DUMMY]
     choices = {}
     for index in active:
         device = devices[letters[index]]
-        choices[index] = [(device.net("d"), device.net("s")), (device.net("s"), device.net("d"))]
+        drain_left = [(device.net("d"), device.net("s")), (device.net("s"), device.net("d"))]
+        choices[index] = drain_left if device.outer == "d" else drain_left[::-1]
 
     # nets that the strip right of each active finger can carry, left to right
     reachable = None
