@@ -142,6 +142,19 @@ write_views("pmos_mirror", "build/examples")
 
 Its default corners are the op-amp's locked limits, `signoff/opamp.limits.toml`, relative to the folder that it runs in.
 
+A cross-coupled pair, such as the latch of a StrongARM comparator, is defined with `cross.cross_coupled`, which returns a `Primitive` that the calls above take unchanged. Each device's gate is placed on the other's drain, so the definition gives the two drains, the two sources and the two device names as pairs with A's first, and its pattern holds the letters A, B and D only. The sources may be one net, as for a pfet latch on VDD with `ABBA/BAAB`, or two, as for a StrongARM's nfet latch, whose sources are its integration nodes. Where they differ, A and B have no strip in common, so a D must stand between their groups in every row (`AADBB/BBDAA` below). A run of an even number of fingers then has its device's drain on the strips between its own fingers and its source on both outer strips, which puts less diffusion on the latch nodes and leaves the inner dummy off between the two sources. This follows from the `Device` field `outer`, the terminal that a run of fingers puts on its outer strips where the row leaves the choice, which is `s` for both devices of the pair and the drain (`d`) by default. The ring defaults to the one that suits the device.
+
+```python
+from vibrant_tiles.build import write_netlist
+from vibrant_tiles.cross import cross_coupled
+
+latch = cross_coupled(name="nlatch", device="nfet_01v8", w=4, l=0.15, fingers=4, pattern="AADBB/BBDAA",
+                      drains=("LP", "LN"), sources=("XP", "XN"), devices=("M3", "M4"), dummies=1, ring="ptap")
+write_netlist(latch, "build/mine")
+```
+
+The netlist's ports are LN, LP, XN, XP and VSS. A cross-coupled pair has a defined operating point only when its testbench holds both drains with voltage sources (LP at 1.0 V and LN at 0.7 V over sources at 0.2 V, for example), and the design currents, layout and views then follow as for the mirror, here with the buses `{"left": ["XP", "LP"], "right": ["XN", "LN"]}`. Beyond what a `Primitive` refuses, the pair is refused with a `DefinitionError` for a pattern letter other than A, B and D, unequal finger counts of A and B, centroids of A and B that are not exactly one point of the pattern, a device other than nfet_01v8 or pfet_01v8, two drains on one net, a drain on a source net or on the ring's supply, and sources that differ only in case, which ngspice takes as one net. A pattern with distinct sources and no D between A and B is refused as a `SharingError`.
+
 Capacitor arrays and resistors are defined with the same fields and drawn by their own calls. A MIM array takes `cap_mim_m3_1` with `w` and `l` as the sides of one unit in um (at least 1 um, and no plate wider than 4 um), `fingers=1`, and a device of terminals `top` and `bottom`. A resistor takes `res_high_po_0p35` at its fixed width of 0.35 um, `l` as the length of one segment, a single row of one letter, and a device of terminals `r0` and `r1`. Its `fingers` segments stand in series in each leg, and the legs stand side by side in parallel, so `fingers=2, pattern="RRRR"` is two legs of two segments. Both are drawn in a ptap ring.
 
 ```python
