@@ -1,0 +1,1 @@
+"""The SAR ADC's own analyses, such as the comparator's noise bench."""
