@@ -202,7 +202,41 @@ def test_pieces_of_one_net_count_as_shorted():
     assert [(source.drain, source.source) for source in sources] == [("xdut.xp__1", "xdut.tail__2")]
 
 
+@pytest.mark.parametrize("xp, xn, balanced", [
+    (0.3, 0.3 - 0.17, True), (0.3 - 0.17, 0.3, True), (0.3, 0.3 - 0.19, False), (0.3 - 0.19, 0.3, False),
+])
+def test_the_latch_must_be_balanced(xp, xn, balanced):
+    values = {"v(xdut.xp)": xp, "v(xdut.xn)": xn}
+    point = Point(values, [], 27.0)
+    if balanced:
+        cnoise.check_balanced(point, VDD)
+    else:
+        with pytest.raises(NoiseError, match="took a side"):
+            cnoise.check_balanced(point, VDD)
+
+
+def test_the_balance_check_needs_the_latch_nets():
+    with pytest.raises(NoiseError, match="no v\\(xdut.xn\\)"):
+        cnoise.check_balanced(Point({"v(xdut.xp)": 0.1}, [], 27.0), VDD)
+
+
 # reading ngspice's output
+
+@pytest.mark.parametrize("ratio, matches", [(1 + 0.9e-3, True), (1 - 0.9e-3, True), (1 + 1.1e-3, False),
+                                            (1 - 1.1e-3, False)])
+def test_a_replica_must_share_its_device_gm(ratio, matches):
+    one = device("xm1", "xp", "tail")
+    names = [one.vector(quantity) for quantity in cnoise.QUANTITIES]
+    lines = [f"{name} = 1e-3" for name in names]
+    lines += ["cnoise_id0 = 2e-12", f"{cnoise.replica_vector(0, one, 'gm')} = {1e-3 * ratio}",
+              "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+    if matches:
+        point = cnoise.read_point("\n".join(lines), [one], names)
+        assert point.density[0] / 4e-24 == pytest.approx(1) and point.temp == 27.0
+    else:
+        with pytest.raises(NoiseError, match="replica of xm1"):
+            cnoise.read_point("\n".join(lines), [one], names)
+
 
 def waveform(tmp_path, rows):
     path = tmp_path / "decisions.txt"

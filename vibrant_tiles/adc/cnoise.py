@@ -241,6 +241,12 @@ def operating_deck(header, netlist, vdd, held=()):
              f"VDD vdd 0 {vdd}", f"VCLK clk 0 {vdd}", f"VINP inp 0 {COMMON_MODE}", f"VINN inn 0 {COMMON_MODE}",
              netlist.dut, "Rcnoise_out cnoise_out 0 1"]
     lines += [f"VCNOISE_HOLD_{net.upper()} xdut.{net} 0 {vdd}" for net in held]
+    # The balanced point is unstable, and without this tie the operating
+    # point of the schematic at ff_m40 fell to a decision. A symmetric cell
+    # draws no current through it.
+    nets = {net for device in devices for net in device.nets}
+    if not held and {"lp", "ln"} <= nets:
+        lines.append("VCNOISE_TIE xdut.lp xdut.ln 0")
     for index, device in enumerate(devices):
         name = replica_name(index)
         lines += [f"{name.upper()} {name}_d {name}_g 0 {name}_b {device.model} {' '.join(device.params)}",
@@ -358,6 +364,19 @@ def size_sources(devices, point):
     if not lumps:
         raise NoiseError("no device conducts at the balanced point, so there is no noise to place")
     return [Source(drain, source, total, names) for (drain, source), (total, names) in lumps.items()], left_out
+
+
+def check_balanced(point, vdd):
+    """The latch must sit at its balanced point, not at a decision that the operating point fell into."""
+    for first, second in (("xp", "xn"),):
+        names = [f"v(xdut.{first})", f"v(xdut.{second})"]
+        missing = [name for name in names if name not in point.values]
+        if missing:
+            raise NoiseError(f"the operating point has no {' or '.join(missing)}")
+        difference = point.values[names[0]] - point.values[names[1]]
+        if abs(difference) > VALID * vdd:
+            raise NoiseError(f"{first.upper()} and {second.upper()} differ by {difference:.3f} V at the balanced "
+                             "point, so the operating point took a side")
 
 
 def gamma(device, point, density):
@@ -664,6 +683,7 @@ def run(header, netlist, vdd, folder, cell=CELL, main_each=MAIN_EACH, pilot_each
     # decision passes through while the latch regenerates, so the pair, both
     # latch pairs and the tail all conduct there and the precharge devices are off.
     point = operate(header, parsed, vdd, folder / "operating")
+    check_balanced(point, vdd)
     sources, left_out = size_sources(parsed.devices, point)
     start = operate(header, parsed, vdd, folder / "integration", PRECHARGED)
     hand, terms = hand_figure(parsed, start)
