@@ -188,3 +188,39 @@ def test_pin_inside_the_channel_is_refused():
     channel = TrackChannel("rows", 6.0, 10.0)
     with pytest.raises(AssemblyError, match="inside the channel"):
         channel.add("A", 1.0, 8.0, 0.26, ["A_1:d"])
+
+
+def test_spread_moves_the_tracks_apart_by_its_amount(block):
+    def levels(spread):
+        channel = TrackChannel("rows", 6.0, 12.0)
+        channel.add("A", 1.0, 6.0, 0.26, ["A_1:d"])
+        channel.add("B", 1.5, 12.0, 0.26, ["B_1:d"])
+        return channel.route(block, [["A"], ["B"]], spread=spread)
+
+    plain, spread = levels(0.0), levels(0.5)
+    assert spread["A"] == plain["A"]
+    assert spread["B"] - spread["A"] == pytest.approx(plain["B"] - plain["A"] + 0.5)
+
+
+def test_spread_counts_against_the_channel_height(block):
+    def route(spread):
+        channel = TrackChannel("rows", 6.0, 10.0)
+        channel.add("A", 1.0, 6.0, 0.26, ["A_1:d"])
+        channel.add("B", 1.5, 10.0, 0.26, ["B_1:d"])
+        return channel.route(block, [["A"], ["B"]], spread=spread)
+
+    assert route(0.0)["B"] < 10.0
+    # 4 um between the two tracks leaves no room in a 4 um channel
+    with pytest.raises(AssemblyError, match="the tracks need"):
+        route(4.0)
+
+
+def test_drops_at_one_x_meet_in_their_pads_with_no_track(block, tmp_path):
+    channel = TrackChannel("rows", 6.0, 10.0)
+    channel.add("A", 2.0, 6.0, 0.26, ["A_1:d"])
+    channel.add("A", 2.0, 10.0, 0.26, ["A_1:d"])
+    channel.route(block, [["A"]])
+    block.write(tmp_path / "out")
+    segments = json.loads((tmp_path / "out" / "block.routes.json").read_text())["segments"]
+    assert not [segment for segment in segments if segment["layer"] == "met3"]
+    assert len([segment for segment in segments if segment["layer"] == "met2"]) == 2

@@ -256,11 +256,13 @@ class TrackChannel:
         """A point on the net's track that a wire of the caller's own leaves from, with no drop."""
         self.drops.append(Drop(net, snap(x), None, 0.0, list(feeds)))
 
-    def route(self, assembly, tracks, clearance=0.4, stretch=None):
+    def route(self, assembly, tracks, clearance=0.4, stretch=None, spread=0.0):
         """Draw the tracks, bottom first, each a list of the nets that share it; returns each net's track y.
 
         stretch carries a net's track on to an x beyond its pins, as the
-        mirror image of another net's reach.
+        mirror image of another net's reach. spread adds to the space between
+        tracks, for drops of two nets that stand at one x on neighbouring
+        tracks, whose cut pads grow along the drop to meet the metal's area.
         """
         stretch = stretch or {}
         placed_nets = [net for track in tracks for net in track]
@@ -292,13 +294,16 @@ class TrackChannel:
                 taken.append((net, span))
                 levels[net] = centre
                 spans[net] = span
-            y = centre + height / 2 + 2 * SPACE["met3"]
-        if y + clearance - 2 * SPACE["met3"] > self.top:
+            y = centre + height / 2 + 2 * SPACE["met3"] + spread
+        if y + clearance - 2 * SPACE["met3"] - spread > self.top:
             raise AssemblyError(f"{self.name}: the tracks need {y - self.bottom:.2f} um, the channel has "
                                 f"{self.top - self.bottom:.2f} um")
 
         for net in placed_nets:
             level = levels[net]
+            # drops that meet at one x join in their cuts' pads, with no track between them
+            if spans[net][0] == spans[net][1]:
+                continue
             assembly.wire(net, "met3", [(spans[net][0], level), (spans[net][1], level)], widths[net], self.feeds(net))
         for drop in self.drops:
             if drop.y is not None:
