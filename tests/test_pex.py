@@ -202,3 +202,40 @@ def test_the_command_prints_the_counts(tmp_path, capsys):
     assert pex.main([str(CASES / "chain.spice"), str(tmp_path / "out.spice")]) == 0
     printed = capsys.readouterr().out
     assert "3 resistors on 4 nodes reduced to 1 on 2, 0 capacitors kept" in printed
+
+
+# shorted wires
+
+def test_wires_under_the_bound_are_shorted_and_one_just_over_stays(tmp_path):
+    target, report = reduced(CASES / "held.spice", tmp_path, short=1.01)
+    # the 1 ohm wire between A__n1 and A__t0 and the 0.5 ohm one on VSS go, the 2 and 3 ohm ones stay
+    assert resistors(target) == {("A__n1", "A__n2"): 2, ("A__n2", "B__t0"): 3}
+    assert "resistors under 1.01 ohm shorted" in report[-1]
+    kept, _ = reduced(CASES / "held.spice", tmp_path / "kept", short=1.0)
+    assert ("A__n1", "A__t0") in resistors(kept)
+
+
+def test_a_shorted_node_takes_its_capacitance_and_device_terminals(tmp_path):
+    target, _ = reduced(CASES / "held.spice", tmp_path, short=1.5)
+    text = target.read_text()
+    assert "Cw0 A__n1 VSS 2e-15" in text
+    assert "X0 A__n1 A VSS VSS" in text
+    # a group holding the node named after its net takes that name
+    assert "X2 VSS A__n2 VSS VSS" in text and "VSS__t0" not in text
+
+
+def test_parallel_wires_left_by_a_short_merge():
+    rename, left = pex.short_out([("A", "A__t1", 0.1), ("A__t1", "B", 2.0), ("A", "B", 2.0)], 0.5)
+    assert rename["A__t1"] == "A"
+    assert left == [("A", "B", pytest.approx(1.0))]
+
+
+def test_a_short_that_joins_two_named_nets_fails():
+    with pytest.raises(PexError, match="joins the nets A and B"):
+        pex.short_out([("A", "B", 1.0), ("B", "B__t0", 5.0)], 2.0)
+
+
+def test_a_capacitor_across_a_shorted_wire_goes(tmp_path):
+    text = (CASES / "held.spice").read_text().replace(".ends", "Cx A__t0 A__n1 1e-15\n.ends")
+    target, _ = reduced(written(tmp_path, text), tmp_path, short=1.5)
+    assert "Cx" not in target.read_text()
