@@ -3,15 +3,18 @@ VENV := .venv
 PY := $(VENV)/bin/python
 # definitions that were once drawn wrong, judged beside the library's cells
 DEMO_CELLS := demo_npair demo_ppair demo_nmirror
+# the comparator's cells
+COMPARATOR_CELLS := comparator_tail comparator_pair comparator_latch_n comparator_logic_n comparator_logic_p \
+    comparator_latch_p comparator_precharge
 # cells whose wiring is sized for current, and passive ones
-MOS_CELLS := pair bias_mirror load_mirror $(DEMO_CELLS)
+MOS_CELLS := pair bias_mirror load_mirror $(DEMO_CELLS) $(COMPARATOR_CELLS)
 PASSIVE_CELLS := cdac6 miller_cap rnull
 CELLS := $(MOS_CELLS) $(PASSIVE_CELLS)
 # blocks of those cells, placed and wired
-BLOCKS := opamp
+BLOCKS := opamp comparator
 BUILD := build
 
-.PHONY: all install cells build-views views netlists currents sweeps aware sim-aware mc sizing sizing-extracted doc datasheet-data binned crossings stretch pex check test signoff check-cells check-current check-load example model model-fit check-model clean
+.PHONY: all install cells build-views views netlists currents sweeps aware sim-aware mc sizing sizing-extracted doc datasheet-data binned crossings stretch pex check test signoff signoff-comparator check-cells check-current check-load example model model-fit check-model clean
 
 all: cells build-views
 
@@ -162,15 +165,24 @@ mc: build-views
 test: cells
 	$(PY) -m pytest -q
 
-# the op-amp's extraction as the benches simulate it: Magic's netlist less the dummies whose every
+# the extractions as the benches simulate them: Magic's netlist less the dummies whose every
 # terminal lies on a supply, with its resistor network reduced and every capacitance kept, because
-# every run parses it; one thread, as the fault builds run beside the simulations
+# every run parses it; one thread, as the fault builds run beside the simulations. The comparator's
+# wires under COMPARATOR_SHORT ohms are shorted as well, because their picosecond time constants held
+# a decide run on Magic's netlist at 36 s against 5 s.
+COMPARATOR_SHORT := 20
 pex: build-views
-	signoff extract -D opamp_extracted= signoff/opamp.toml $(BLOCKS)
+	signoff extract -D opamp_extracted= signoff/opamp.toml opamp
 	OPENBLAS_NUM_THREADS=1 $(PY) -m vibrant_tiles.pex $(BUILD)/extracted/opamp.spice $(BUILD)/pex/opamp.spice
+	signoff extract -D comparator_extracted= signoff/comparator.toml comparator
+	OPENBLAS_NUM_THREADS=1 $(PY) -m vibrant_tiles.pex --short $(COMPARATOR_SHORT) $(BUILD)/extracted/comparator.spice \
+	    $(BUILD)/pex/comparator.spice
 
 signoff: pex
 	signoff run signoff/opamp.toml
+
+signoff-comparator: pex
+	signoff run signoff/comparator.toml
 
 # the behavioural model, compiled for ngspice; signoff/model.toml loads it
 model: $(BUILD)/models/opamp.osdi
@@ -221,7 +233,7 @@ example: $(VENV)/installed
 	$(PY) examples/pmos_mirror.py $(BUILD)/examples
 	signoff run -D example_build=$(BUILD)/examples examples/pmos_mirror.toml
 
-check: test check-cells check-current check-load signoff check-model example doc
+check: test check-cells check-current check-load signoff signoff-comparator check-model example doc
 
 clean:
 	rm -rf $(BUILD)

@@ -1,7 +1,7 @@
 import importlib
 import sys
 
-from cells import demos
+from cells import comparator_parts, demos
 
 
 def main(argv):
@@ -11,11 +11,22 @@ def main(argv):
         argv = argv[1:]
     build_dir, names = argv[0], argv[1:]
     for name in names:
-        if name in demos.DEMOS:
+        for group in (demos.DEMOS, comparator_parts.PARTS):
+            if name in group:
+                break
+        else:
+            group = None
+        if group is demos.DEMOS:
             if netlists:
                 demos.netlist(name, build_dir)
             else:
                 demos.build(name, build_dir)
+            continue
+        if group is comparator_parts.PARTS:
+            if netlists:
+                comparator_parts.netlist(name, build_dir)
+            else:
+                comparator_parts.build(name, build_dir)
             continue
         module = importlib.import_module(f"cells.{name}")
         if netlists:
