@@ -38,7 +38,7 @@ TAIL = Primitive(
     ring="ptap",
 )
 
-LATCH_N = cross_coupled(name="comparator_latch_n", device="nfet_01v8", w=1, l=0.15, fingers=2, pattern="AADBB/BBDAA",
+LATCH_N = cross_coupled(name="comparator_latch_n", device="nfet_01v8", w=2, l=0.3, fingers=2, pattern="AADBB/BBDAA",
                        drains=("LP", "LN"), sources=("XP", "XN"), devices=("M3", "M4"))
 
 LATCH_P = cross_coupled(name="comparator_latch_p", device="pfet_01v8", w=1, l=0.15, fingers=2, pattern="ABBA/BAAB",
