@@ -254,7 +254,7 @@ def test_decide_with_inp_held_through_the_evaluation_misses_the_kickback(tmp_pat
 
 # offset
 
-@pytest.mark.parametrize("offset", [3.21e-3, -7.77e-3, 24.6e-3, -24.6e-3])
+@pytest.mark.parametrize("offset", [3.21e-3, -7.77e-3, 12.1e-3, -12.1e-3])
 def test_offset_finds_the_reference_offset(tmp_path, offset):
     found = run(tmp_path, "offset", offset=offset)
     assert mismatches(found, {"vos_mv": [offset * 1e3]}) == set()
@@ -265,27 +265,26 @@ def test_offset_is_read_after_a_decision_not_from_the_operating_point(tmp_path):
     assert mismatches(found, {"vos_mv": [3.21]}) == set()
 
 
-@pytest.mark.parametrize("offset, message", [(25.4e-3, "above INN decides negative"),
-                                             (-25.4e-3, "below INN decides positive")])
-def test_offset_outside_the_bracket_fails(tmp_path, offset, message):
-    with pytest.raises(SimulationError, match=message):
+@pytest.mark.parametrize("offset", [12.9e-3, -12.9e-3])
+def test_offset_outside_the_bracket_fails(tmp_path, offset):
+    with pytest.raises(SimulationError, match="outside INN"):
         run(tmp_path, "offset", offset=offset)
 
 
 def test_offset_of_outputs_that_never_move_fails(tmp_path):
-    with pytest.raises(SimulationError, match="outputs end the evaluation at"):
+    with pytest.raises(SimulationError, match="no valid decision"):
         run(tmp_path, "offset", "stuck.spice")
 
 
 # a decision needs one output above 90% of the supply and the other below 10%;
-# outputs stuck on a valid decision fail at the bracket's end that opposes it
+# outputs stuck on a valid decision never move the bracket's other end
 @pytest.mark.parametrize("outp_level, outn_level, message", [
-    (0.91, 0.09, "below INN decides positive"),
-    (0.89, 0.09, "outputs end the evaluation at"),
-    (0.91, 0.11, "outputs end the evaluation at"),
-    (0.09, 0.91, "above INN decides negative"),
-    (0.09, 0.89, "outputs end the evaluation at"),
-    (0.11, 0.91, "outputs end the evaluation at"),
+    (0.91, 0.09, "outside INN"),
+    (0.89, 0.09, "no valid decision"),
+    (0.91, 0.11, "no valid decision"),
+    (0.09, 0.91, "outside INN"),
+    (0.09, 0.89, "no valid decision"),
+    (0.11, 0.91, "no valid decision"),
 ])
 def test_offset_reads_a_decision_only_from_valid_levels(tmp_path, outp_level, outn_level, message):
     with pytest.raises(SimulationError, match=message):
@@ -293,6 +292,13 @@ def test_offset_reads_a_decision_only_from_valid_levels(tmp_path, outp_level, ou
 
 
 def test_offset_of_outputs_settling_after_the_evaluation_fails(tmp_path):
-    late = {"rise_pos": 4.9, "fall_pos": 4.9, "rise_neg": 4.9, "fall_neg": 4.9, "regeneration": 0}
-    with pytest.raises(SimulationError, match="outputs end the evaluation at"):
+    late = {"rise_pos": 3.9, "fall_pos": 3.9, "rise_neg": 3.9, "fall_neg": 3.9, "regeneration": 0}
+    with pytest.raises(SimulationError, match="no valid decision"):
         run(tmp_path, "offset", **late)
+
+
+def test_offset_takes_outputs_settling_just_inside_the_evaluation(tmp_path):
+    # the window runs 3.8 ns from the clock's mid-point, and the outputs reach valid levels 0.11 ns after the delay
+    inside = {"rise_pos": 3.6, "fall_pos": 3.6, "rise_neg": 3.6, "fall_neg": 3.6, "regeneration": 0}
+    found = run(tmp_path, "offset", offset=3.21e-3, **inside)
+    assert mismatches(found, {"vos_mv": [3.21]}) == set()

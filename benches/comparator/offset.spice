@@ -1,57 +1,50 @@
 * comparator input offset by bisection
 
-* supply and clock, evaluating from 5 ns in every 10 ns cycle
+* supply and clock, evaluating from 2 ns in every 6 ns cycle
 VSUPPLY vdd 0 {vdd}
-VCLK clk 0 PULSE(0 {vdd} 5n 100p 100p 4.9n 10n)
+VCLK clk 0 PULSE(0 {vdd} 2n 100p 100p 3.8n 6n)
 
-* INP is sampled onto 2 pF from 0.2 ns to 4.5 ns of each cycle and floats
-* while the comparator evaluates. A trial is a decision at 0.7 V and then one
-* at the trial's difference from INN. The first decision leaves the comparator
-* as it is in operation. Trials from the operating point, whose floating tail
-* stood at 0.73 V against 0.38 V after a decision, put the offset of the
-* schematic StrongARM at tt_27 at 2.47 mV against -0.66 mV.
-.param difference=0
-VLEVEL level 0 PWL(0 0.7 10.5n 0.7 10.6n {0.9 + difference})
-VSAMPLE sample 0 PULSE(1 0 4.5n 10p 10p 5.68n 10n)
-SSAMPLE level inp sample 0 sampler
-.model sampler sw vt=0.5 vh=0 ron=10 roff=1e12
-CTOP inp 0 2p
-
-* INN at the common mode
+* Both inputs come from 50 ohm, so that the kickback of a decision, which a
+* floating INP and a driven INN turn into a few mV of offset that moves with
+* the timing, stays out of the mismatch figure. VLEVEL is altered at the end
+* of each evaluation and reaches INP before the next one.
+VLEVEL level 0 DC 0.7
+RLEVEL level inp 50
 VCM cm 0 0.9
 RCM cm inn 50
 
 XDUT vdd 0 inp inn clk outp outn comparator
 
-* On the schematic StrongARM at tt_27, ss_27 and ff_27 the offset at reltol
-* 1e-4 with steps of up to 0.2 ns was within one final bracket (0.05 mV) of
-* steps of up to 2 ps, in a twelfth of the time. At the default reltol the
-* same steps put it up to 0.29 mV off.
+* On the extracted comparator at tt_27 the offset at reltol 1e-4 with steps
+* of up to 0.2 ns agreed with 2 ps steps within one final bracket, and the
+* default reltol moved it by 0.9 mV.
 .option reltol=1e-4
 
 .control
 set num_threads=1
 
-* The bracket's ends are tried first and must decide opposite ways. Ten
-* halvings then leave it 50 mV/1024 wide, and its middle is the offset.
-let low = -25m
-let high = 25m
-let trial = 0
-while trial < 12
-  if trial eq 0
-    let trial_difference = low
-  else
-    if trial eq 1
-      let trial_difference = high
-    else
-      let trial_difference = (low + high)/2
-    end
-  end
-  alterparam difference = $&trial_difference
-  reset
-  tran 0.2n 20n
+* One transient holds every trial, each a cycle: it stops at the end of each
+* evaluation, reads the decision and sets the next level. The first cycle, at
+* 0.7 V, leaves the comparator as it is in operation, because a decision from
+* the operating point starts with the tail node well above its level after a
+* decision. Eight halvings of the 25 mV bracket leave it 0.1 mV wide, and its
+* middle is the offset; a bracket whose end never moved held no decision of
+* that side, so the offset lies outside it.
+let low = -12.5m
+let high = 12.5m
+let halvings = 8
+let cycle = 1
+while cycle le halvings + 1
+  let stop_at = cycle*6n - 0.15n
+  stop when time = $&stop_at
+  let cycle = cycle + 1
+end
+tran 0.2n 54n
 
-  * decision at the end of the second evaluation, from valid levels only
+let trial = 0
+let low_moved = 0
+let high_moved = 0
+while trial le halvings
   let last = length(time) - 1
   let supply = v(vdd)[last]
   let outp_end = v(outp)[last]
@@ -59,32 +52,31 @@ while trial < 12
   let positive = (outp_end gt 0.9*supply) and (outn_end lt 0.1*supply)
   let negative = (outn_end gt 0.9*supply) and (outp_end lt 0.1*supply)
   if (positive or negative) eq 0
-    echo "Error: at $&trial_difference V the outputs end the evaluation at $&outp_end V and $&outn_end V"
+    echo "Error: the outputs end evaluation $&trial at $&outp_end V and $&outn_end V, no valid decision"
     quit 1
   end
 
-  if trial eq 0
+  if trial gt 0
     if positive
-      echo "Error: INP 25 mV below INN decides positive, so the offset is outside the bracket"
-      quit 1
-    end
-  else
-    if trial eq 1
-      if negative
-        echo "Error: INP 25 mV above INN decides negative, so the offset is outside the bracket"
-        quit 1
-      end
+      let high = (low + high)/2
+      let high_moved = 1
     else
-      if positive
-        let high = trial_difference
-      else
-        let low = trial_difference
-      end
+      let low = (low + high)/2
+      let low_moved = 1
     end
   end
   let trial = trial + 1
+  if trial le halvings
+    let next_level = 0.9 + (low + high)/2
+    alter vlevel dc = $&next_level
+    resume
+  end
 end
 
+if (low_moved and high_moved) eq 0
+  echo "Error: every trial decided one way, so the offset lies outside INN +-12.5 mV"
+  quit 1
+end
 let vos_mv = (low + high)/2*1e3
 print vos_mv
 .endc
