@@ -14,7 +14,7 @@ CELLS := $(MOS_CELLS) $(PASSIVE_CELLS)
 BLOCKS := opamp comparator
 BUILD := build
 
-.PHONY: all install cells build-views views netlists currents sweeps aware sim-aware mc sizing sizing-extracted doc datasheet-data binned crossings stretch pex check test signoff signoff-comparator check-cells check-current check-load example model model-fit check-model clean
+.PHONY: all install cells build-views views netlists currents sweeps aware sim-aware mc sizing sizing-extracted doc datasheet-data binned crossings stretch pex pex-comparator check test signoff signoff-comparator check-cells check-current check-load example model model-fit check-model clean
 
 all: cells build-views
 
@@ -168,12 +168,14 @@ test: cells
 # the extractions as the benches simulate them: Magic's netlist less the dummies whose every
 # terminal lies on a supply, with its resistor network reduced and every capacitance kept, because
 # every run parses it; one thread, as the fault builds run beside the simulations. The comparator's
-# wires under COMPARATOR_SHORT ohms are shorted as well, because their picosecond time constants held
-# a decide run on Magic's netlist at 36 s against 5 s.
-COMPARATOR_SHORT := 20
-pex: build-views
+# wires under COMPARATOR_SHORT ohms are shorted as well, because their sub-picosecond time constants held
+# a decide run on Magic's netlist at 36 s against 3.3 s.
+COMPARATOR_SHORT := 50
+pex: pex-comparator
 	signoff extract -D opamp_extracted= signoff/opamp.toml opamp
 	OPENBLAS_NUM_THREADS=1 $(PY) -m vibrant_tiles.pex $(BUILD)/extracted/opamp.spice $(BUILD)/pex/opamp.spice
+
+pex-comparator: build-views
 	signoff extract -D comparator_extracted= signoff/comparator.toml comparator
 	OPENBLAS_NUM_THREADS=1 $(PY) -m vibrant_tiles.pex --short $(COMPARATOR_SHORT) $(BUILD)/extracted/comparator.spice \
 	    $(BUILD)/pex/comparator.spice
@@ -181,7 +183,7 @@ pex: build-views
 signoff: pex
 	signoff run signoff/opamp.toml
 
-signoff-comparator: pex
+signoff-comparator: pex-comparator
 	signoff run signoff/comparator.toml
 
 # the behavioural model, compiled for ngspice; signoff/model.toml loads it
