@@ -14,7 +14,7 @@ CELLS := $(MOS_CELLS) $(PASSIVE_CELLS)
 BLOCKS := opamp comparator
 BUILD := build
 
-.PHONY: all install cells build-views views netlists currents sweeps aware sim-aware mc sizing sizing-extracted doc datasheet-data binned crossings stretch pex pex-comparator check test signoff signoff-comparator check-cells check-current check-load example model model-fit check-model clean
+.PHONY: all install cells build-views views netlists currents sweeps aware sim-aware mc sizing sizing-extracted comparator-sizing doc datasheet-data binned crossings stretch pex pex-comparator check test signoff signoff-comparator check-cells check-current check-load example model model-fit check-model clean
 
 all: cells build-views
 
@@ -88,6 +88,17 @@ sim-aware: aware
 # the sizing module's hand figures at every corner, beside ngspice's at tt_27, committed as doc/sizing.txt
 sizing: netlists
 	$(PY) -m vibrant_tiles.opamp.sizing --jobs $(JOBS) --work $(BUILD)/sizing --against-ngspice > doc/sizing.txt
+
+# the comparator's hand figures at tt_27 beside ngspice's, with the offset from 40 fixed-seed samples
+# of the schematic, committed as doc/comparator_sizing.txt; the offset run's values table is the
+# tests' fixture, copied over it
+COMPARATOR_OFFSET_FIXTURE := tests/cases/comparator_sizing/offset_tt_27_values.csv
+comparator-sizing: netlists
+	signoff sim signoff/comparator.toml offset --schematic --samples 40 --corner tt_27 -j $(JOBS) \
+	    --out $(BUILD)/comparator_sizing/offset
+	cp $(BUILD)/comparator_sizing/offset/spec/values.csv $(COMPARATOR_OFFSET_FIXTURE)
+	$(PY) -m vibrant_tiles.adc.comparator_sizing --jobs $(JOBS) --work $(BUILD)/comparator_sizing \
+	    --offset $(COMPARATOR_OFFSET_FIXTURE) > doc/comparator_sizing.txt
 
 # the name of a run made from this tree, for the generated reports
 RUN_NAME = commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo ' with uncommitted changes')

@@ -208,15 +208,29 @@ def test_decide_delay_just_inside_the_evaluation(decide_run):
     assert mismatches(found, hand) == set()
 
 
+# a case whose outputs never turn over prints the whole evaluation, 4.95 ns from the clock's
+# mid-point to its fall, which fails the 3 ns row, and says so
+EVALUATION_NS = 4.95
+LIMIT_NS = 3
+
+
+def undecided(tmp_path, comparator="behavioural.spice", **changes):
+    output = ngspice.simulate(deck("decide", comparator, **changes), tmp_path)
+    return output, figures(output, DECIDE)
+
+
 def test_decide_outputs_settling_after_the_evaluation_fail(tmp_path):
     late = {"rise_pos": 4.9, "fall_pos": 4.9, "rise_neg": 4.9, "fall_neg": 4.9, "regeneration": 0}
-    with pytest.raises(SimulationError, match="neither run of case 0"):
-        run(tmp_path, "decide", **late)
+    output, found = undecided(tmp_path, **late)
+    assert "neither run turns the outputs over" in output
+    assert found["delay_ns"] == pytest.approx([EVALUATION_NS] * 4, abs=0.005)
+    assert min(found["delay_ns"]) > LIMIT_NS
 
 
 def test_decide_outputs_that_never_move_fail(tmp_path):
-    with pytest.raises(SimulationError, match="neither run of case 0"):
-        run(tmp_path, "decide", "stuck.spice")
+    output, found = undecided(tmp_path, "stuck.spice")
+    assert output.count("neither run turns the outputs over") == 4
+    assert min(found["delay_ns"] + found["delay_small_ns"] + found["delay_low_ns"] + found["delay_high_ns"]) > LIMIT_NS
 
 
 def test_decide_timed_from_the_start_of_the_clock_edge_misses_the_delays(tmp_path):
@@ -279,7 +293,7 @@ def test_offset_of_outputs_that_never_move_fails(tmp_path):
 # a decision needs one output above 90% of the supply and the other below 10%;
 # outputs stuck on a valid decision never move the bracket's other end
 @pytest.mark.parametrize("outp_level, outn_level, message", [
-    (0.91, 0.09, "outside INN"),
+    (0.91, 0.09, "below INN decides positive"),
     (0.89, 0.09, "no valid decision"),
     (0.91, 0.11, "no valid decision"),
     (0.09, 0.91, "outside INN"),
@@ -302,3 +316,17 @@ def test_offset_takes_outputs_settling_just_inside_the_evaluation(tmp_path):
     inside = {"rise_pos": 3.6, "fall_pos": 3.6, "rise_neg": 3.6, "fall_neg": 3.6, "regeneration": 0}
     found = run(tmp_path, "offset", offset=3.21e-3, **inside)
     assert mismatches(found, {"vos_mv": [3.21]}) == set()
+
+
+# a trial at the reference's trip point leaves its outputs at half the supply:
+# 3.22265625 mV is the eighth trial's level, in a bracket under 0.4 mV, and
+# 3.125 mV the third's, in one of 6.25 mV
+def test_offset_takes_an_undecided_trial_in_a_narrow_bracket_as_the_trip_point(tmp_path):
+    output = ngspice.simulate(deck("offset", offset=3.22265625e-3), tmp_path)
+    assert "ends undecided" in output
+    assert mismatches(figures(output, OFFSET), {"vos_mv": [3.22265625]}) == set()
+
+
+def test_offset_fails_on_an_undecided_trial_in_a_wide_bracket(tmp_path):
+    with pytest.raises(SimulationError, match="no valid decision"):
+        run(tmp_path, "offset", offset=3.125e-3)

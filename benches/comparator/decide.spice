@@ -40,6 +40,7 @@ let flipped = vector(10)*0
 let delay = vector(10)*0
 let energy = vector(10)*0
 let kick = vector(10)*0
+let window = vector(10)*0
 
 foreach cycle 1 2 3 5 7 9
   let start = $cycle*10n + 5n
@@ -59,6 +60,7 @@ foreach cycle 1 2 3 5 7 9
   let period_end = edge + 10n
   meas tran drawn integ power from=$&edge to=$&period_end
   let energy[$cycle] = drawn*1e15
+  let window[$cycle] = (stop - edge)*1e9
 
   * largest excursion of INP from its sampled level
   meas tran sampled find v(inp) at=$&start
@@ -83,7 +85,10 @@ end
 
 * The cases in print order are 0.9004 V, 0.8996 V, 0.7 V and 1.1 V. A 0.4 mV
 * case takes its run after the decision of the other sign, or the other run
-* where the offset turned the decision, and fails where neither run flips.
+* where the offset turned the decision. Where neither run flips, the delay is
+* longer than the evaluation, and the case prints the whole evaluation, from
+* the clock's mid-point to the clock's fall, so that its row fails rather than
+* losing the run.
 compose expected values 3 9 2 1
 compose other values 5 7 2 1
 let chosen = expected
@@ -93,8 +98,9 @@ foreach case 0 1 2 3
     let run = other[$case]
   end
   if flipped[run] eq 0
-    echo "Error: neither run of case $case turns the outputs over within the evaluation"
-    quit 1
+    let run = expected[$case]
+    echo "case $case: neither run turns the outputs over within the evaluation"
+    let delay[run] = window[run]
   end
   let chosen[$case] = run
 end

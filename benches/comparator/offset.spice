@@ -51,21 +51,41 @@ while trial le halvings
   let outn_end = v(outn)[last]
   let positive = (outp_end gt 0.9*supply) and (outn_end lt 0.1*supply)
   let negative = (outn_end gt 0.9*supply) and (outp_end lt 0.1*supply)
-  if (positive or negative) eq 0
-    echo "Error: the outputs end evaluation $&trial at $&outp_end V and $&outn_end V, no valid decision"
-    quit 1
-  end
+  let width = high - low
 
-  if trial gt 0
-    if positive
-      let high = (low + high)/2
-      let high_moved = 1
-    else
-      let low = (low + high)/2
-      let low_moved = 1
+  * A trial that no output leaves undecided lies so near the trip point that
+  * the comparator had not resolved it by the end of the evaluation, and its
+  * level is the offset. Within 0.4 mV the delay row already holds the
+  * comparator to 3 ns, so an undecided trial in a wider bracket, or at 0.7 V,
+  * is a comparator that does not decide.
+  if (positive or negative) eq 0
+    if (trial eq 0) or (width gt 0.4m)
+      echo "Error: the outputs end evaluation $&trial at $&outp_end V and $&outn_end V, no valid decision"
+      quit 1
     end
+    echo "evaluation $&trial ends undecided at $&outp_end V and $&outn_end V, at the trip point"
+    let low = (low + high)/2
+    let high = low
+    let low_moved = 1
+    let high_moved = 1
+    let trial = halvings + 1
+  else
+    if trial eq 0
+      if positive
+        echo "Error: INP 200 mV below INN decides positive"
+        quit 1
+      end
+    else
+      if positive
+        let high = (low + high)/2
+        let high_moved = 1
+      else
+        let low = (low + high)/2
+        let low_moved = 1
+      end
+    end
+    let trial = trial + 1
   end
-  let trial = trial + 1
   if trial le halvings
     let next_level = 0.9 + (low + high)/2
     alter vlevel dc = $&next_level
