@@ -37,9 +37,10 @@ def cell(netlist):
 
 # figures against ngspice
 
-@pytest.mark.xfail(strict=True, reason="the integration gain A = gm1 V_thn / I_D = 9.5 refers the latch's VT sigma "
-                                       "(33.5 mV for M3 and M4, 15.8 mV for M5 and M6) to 3.9 mV at the input, so "
-                                       "the hand figure is 4.07 mV against 2.68 mV over 40 samples (+52%)")
+@pytest.mark.xfail(strict=True, reason="the integration gain A = gm1 V_thn / I_D = 9.6 refers the latch's VT sigma "
+                                       "(8.0 mV for M3 and M4, 15.8 mV for M5 and M6) to 1.85 mV at the input, so "
+                                       "the hand figure is 2.21 mV against 1.27 mV over 40 samples (+73%); shifting a "
+                                       "gate in the bench gave no share to M5 and a gain of 13.2 for M3")
 def test_offset_sigma_against_the_offset_bench(comparison):
     hand, simulated = comparison.offset
     assert sizing.agrees(hand, simulated)
@@ -104,7 +105,7 @@ def test_device_sigma_refuses_a_missing_shape(cell):
 
 
 def test_offset_table_is_read():
-    assert sizing.read_offset_sigma(OFFSET_VALUES) == pytest.approx(2.6778519657762154e-3)
+    assert sizing.read_offset_sigma(OFFSET_VALUES) == pytest.approx(1.271068838201019e-3)
 
 
 @pytest.mark.parametrize("rows, says", [
