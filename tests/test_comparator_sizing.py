@@ -39,7 +39,7 @@ def cell(netlist):
 
 @pytest.mark.xfail(strict=True, reason="the integration gain A = gm1 V_thn / I_D = 9.6 refers the latch's VT sigma "
                                        "(8.0 mV for M3 and M4, 15.8 mV for M5 and M6) to 1.85 mV at the input, so "
-                                       "the hand figure is 2.21 mV against 1.27 mV over 40 samples (+73%); shifting a "
+                                       "the hand figure is 2.21 mV against 1.27 mV over 40 samples (+73%); on the 2/0.15 latch, shifting a "
                                        "gate in the bench gave no share to M5 and a gain of 13.2 for M3")
 def test_offset_sigma_against_the_offset_bench(comparison):
     hand, simulated = comparison.offset
