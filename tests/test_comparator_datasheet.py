@@ -348,3 +348,10 @@ def test_the_command_fails_with_its_reason_and_writes_nothing(run, capsys):
     assert sheet.main(["build", str(out), "--out", str(run.parent / "comparator.rst")]) == 1
     assert not (run.parent / "comparator.rst").exists()
 
+
+def test_the_committed_section_is_built_from_the_committed_data(monkeypatch):
+    monkeypatch.chdir(REPO)
+    text = sheet.compose("doc/comparator", sheet.CONFIG, REPO)
+    assert (REPO / "doc" / "comparator.rst").read_text() == text
+    words = (text + (REPO / "doc" / "comparator" / "runs.toml").read_text()).split()
+    assert not [word for word in words if word.startswith("/")]
