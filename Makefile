@@ -14,7 +14,7 @@ CELLS := $(MOS_CELLS) $(PASSIVE_CELLS)
 BLOCKS := opamp comparator
 BUILD := build
 
-.PHONY: all install cells build-views views netlists currents sweeps aware sim-aware mc sizing sizing-extracted comparator-sizing doc datasheet-data binned crossings stretch pex pex-comparator check test signoff signoff-comparator check-cells check-current check-load example model model-fit check-model clean
+.PHONY: all install cells build-views views netlists currents sweeps aware sim-aware mc sizing sizing-extracted comparator-sizing comparator-datasheet-data doc datasheet-data binned crossings stretch pex pex-comparator check test signoff signoff-comparator check-cells check-current check-load example model model-fit check-model clean
 
 all: cells build-views
 
@@ -109,6 +109,14 @@ RUN_NAME = commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':
 doc: cells
 	$(PY) doc/picture.py $(BUILD)/gds/opamp.gds doc/opamp.png
 	$(PY) -m vibrant_tiles.datasheet build doc/datasheet --out doc/opamp.rst --plots doc/plots --readme README.md
+	$(PY) -m vibrant_tiles.adc.comparator_datasheet build doc/comparator --out doc/comparator.rst
+
+# the comparator's datasheet section from the last whole run of make signoff-comparator, committed
+# under doc/comparator; name the run with COMPARATOR_RUN where it came from another commit
+COMPARATOR_RUN ?= $(RUN_NAME)
+COMPARATOR_SIGNOFF ?= $(BUILD)/signoff/comparator
+comparator-datasheet-data:
+	$(PY) -m vibrant_tiles.adc.comparator_datasheet collect $(COMPARATOR_SIGNOFF) --run "$(COMPARATOR_RUN)" --out doc/comparator
 
 # the datasheet's figures from the last whole signoff run (make signoff) and make mc, with the
 # loop and step waves of their worst corners run again, committed under doc/datasheet; name the

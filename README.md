@@ -15,13 +15,16 @@ On a fresh machine two commands do the whole set-up:
 |---|---|
 | `make` | venv, then every cell's GDS, netlist, placement grid and routing record, and its views |
 | `make views` | the views, copied into the committed folders `netlist/`, `views/`, `lef/` and `symbols/`; run it after any change to a cell and commit the result, because `signoff` compares each committed view with the one just built |
-| `make check` | `make test`, `make check-cells`, `make check-current`, `make check-load`, `make signoff`, `make check-model`, `make example` and `make doc` |
+| `make check` | `make test`, `make check-cells`, `make check-current`, `make check-load`, `make signoff`, `make signoff-comparator`, `make check-model`, `make example` and `make doc` |
 | `make test` | pytest |
 | `make check-cells` | the own geometric checks (centroid, dummies, ring) on every built cell and on the op-amp |
 | `make check-current` | fresh operating points of every cell at the 15 process and temperature corners of the limits, then the current-density check; the six passive crossings are left out, because the operating points load the process section alone and a transistor's current does not depend on the passives |
 | `make check-load` | the extracted cdac6's capacitance at its bottom plates at all 15 corners, against its hand figure and the 2 pF load |
 | `make signoff` | `make pex`, then `signoff run signoff/opamp.toml` |
-| `make pex` | the op-amp's RC extraction as the benches simulate it, `build/pex/opamp.spice`: Magic's netlist from `signoff extract`, less the dummies whose every terminal lies on a supply, with its resistor network reduced and every capacitance kept; it prints the counts before and after |
+| `make pex` | the op-amp's RC extraction as the benches simulate it, `build/pex/opamp.spice`: Magic's netlist from `signoff extract`, less the dummies whose every terminal lies on a supply, with its resistor network reduced and every capacitance kept; it prints the counts before and after. It runs `make pex-comparator` first |
+| `make pex-comparator` | the comparator's extraction, `build/pex/comparator.spice`, reduced the same way and with its wires under 50 ohm shorted |
+| `make signoff-comparator` | `make pex-comparator`, then `signoff run signoff/comparator.toml` |
+| `make comparator-sizing` | the comparator's hand figures at tt_27 beside ngspice's, with the offset of 40 mismatch samples of the schematic, committed as `doc/comparator_sizing.txt` |
 | `make doc` | the picture of the op-amp's layout in the kit's layer colours, committed as `doc/opamp.png`, and the datasheet `doc/opamp.rst` with its plots in `doc/plots/`, from the committed data in `doc/datasheet/` |
 | `make datasheet-data` | the datasheet's data from the last whole `make signoff` and `make mc`, with the loop and step waves of their worst corners run again, committed under `doc/datasheet/`; `SIGNOFF_RUN` and `MC_RUN` name runs of another commit, and `SIGNOFF_SPEC` points at another run's `spec` folder |
 | `make currents` | the design currents under `cells/currents/` that the router sizes wires and vias for; run it after a change to a cell's devices or to its operating-point bench, and commit the result |
@@ -66,6 +69,14 @@ The sky130A kit must lie in `$PDK_ROOT`. Where `PDK_ROOT` is not set, the librar
 | `miller_cap` | unit-capacitor array, fifteen cap_mim_m3_1 units of 3.7 x 12.1 um (1.41 pF), dummies on all edges, ptap ring | BOT TOP VSS |
 | `rnull` | nulling resistor, six res_high_po_0p35 segments of 0.35 x 4 um in parallel (0.82 kOhm at tt and 27 C), a dummy segment at each side, ptap ring | RA RB VSS |
 | `opamp` | two-stage Miller op-amp laid out from the cells above, 10,840 um2 | VDD VSS INP INN OUT IBIAS |
+| `comparator_pair` | common-centroid differential pair, nfet_01v8, M1 and M2 40/0.5 um each in fingers of 5 um, `ABBAABBA/BAABBAAB`, ptap ring | INN INP TAIL XN XP VSS |
+| `comparator_tail` | nfet_01v8, M0 8/0.15 um in 1 um fingers, `AAAA/AAAA`, ptap ring | CLK TAIL VSS |
+| `comparator_latch_n` | cross-coupled pair, nfet_01v8, M3 and M4 4/0.3 um each in 1 um fingers with their sources on XP and XN, `AADBB/BBDAA`, ptap ring | LN LP XN XP VSS |
+| `comparator_latch_p` | cross-coupled pair, pfet_01v8, M5 and M6 2/0.15 um each in 0.5 um fingers on VDD, `ABBA/BAAB`, ntap ring | LN LP VDD |
+| `comparator_precharge` | pfet_01v8, M7 to M10 2/0.15 um each in 0.5 um fingers on one centroid, `CCAABBEE/EEBBAACC`, ntap ring | CLK LN LP XN XP VDD |
+| `comparator_logic_n` | nfet_01v8, the inverters' and the NOR latch's six nfets of 1/0.15 um, two 0.5 um fingers each, mirrored between the rows with a dummy in the middle, ptap ring | LN LP OUTN OUTP SN SP VSS |
+| `comparator_logic_p` | pfet_01v8, the inverters' and the NOR latch's six pfets of 1/0.15 um, laid out as the nfets, ntap ring | LN LP NA NB OUTN OUTP SN SP VDD |
+| `comparator` | StrongARM comparator laid out from the seven cells above, 5,450 um2 | VDD VSS INP INN CLK OUTP OUTN |
 
 Three demonstration cells in `cells/demos.py` hold definitions that the generators once drew wrong, and are built, checked and judged by `signoff run` beside the cells above. None is used by the op-amp.
 
@@ -261,3 +272,27 @@ Between the three levels each level-dependent parameter is interpolated on a qua
 
 The figures are from the cards of commit d848197 against `signoff sim` of the extraction of commit c305143, with steps of up to 0.2 ns in both benches. The plain 2 pF and the cdac6 array topped up to 2 pF give the extraction the same figures within 0.01 ns and 0.01 mV. The 0.5 pF, 2 pF and 10 pF runs of `step_load` lie outside the fit. The model holds from 0.5 pF to 3 pF, and at 10 pF, five times the fitted range, it rings longer than the extraction after each edge and settles 60% later, so it does not serve a load of that size. At tt_27 and ss_125_rc_high the gain, GBW and phase margin agree within 0.01 dB, 0.2% and 0.06 degrees. The slew rates between 10% and 90% are not compared, and they agree within 1% at all three corners (64.6 V/us rising and 43.1 V/us falling against 64.8 V/us and 42.7 V/us at tt_27).
 
+
+## Comparator
+
+The comparator is the SAR ADC's StrongARM latch. An nfet pair (`comparator_pair`, 40/0.5 a side, 20 um2 for the offset) discharges the integration nodes XP and XN from its clocked tail (`comparator_tail`). The nfet cross-coupled pair (`comparator_latch_n`, 4/0.3 a side) hangs from XP and XN and the pfet pair (`comparator_latch_p`) from VDD, both on the latch nodes LP and LN, and four precharge pfets (`comparator_precharge`) pull XP, XN, LP and LN to VDD while CLK is low. Inverters from LP and LN set a NOR set-reset latch (`comparator_logic_n` and `comparator_logic_p`), which holds OUTP and OUTN from one evaluation to the next. The inverters give LP and LN the same load whatever the latch holds: a NAND latch on the latch nodes loaded them unequally and moved the trip point by more than 0.4 mV on the schematic.
+
+| port | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V and ground |
+| INP | input | the CDAC's top plate (TOP) |
+| INN | input | VCM, 0.9 V |
+| CLK | input | high evaluates, low resets |
+| OUTP, OUTN | output | OUTP high after a decision with INP above INN, held through the reset |
+
+The cross-coupled pairs are a primitive kind of their own, `vibrant_tiles.cross.cross_coupled` (see "Own primitives"). `cells/comparator.py` stands the seven cells in one column centred on the pair's centre line, the nfet cells below and the pfet cells above, and joins neighbours across the gaps between them on met3 tracks with met2 drops. XP, LP, CLK and OUTN rise past the cells on met4 spines outside the column, and every net of the INP side (XP, LP, SP, OUTN) is drawn as the mirror image of its twin, so both halves carry the same wiring. Every cell's pattern is its own mirror image, or its other row's, and its buses put the INP side's nets on the left. The block labels its inner nets (TAIL, XP, XN, LP, LN, SP, SN, NA, NB) for the own checks, LVS and the benches. In the extraction the wiring still differs between the twins by up to 0.7 fF (CLK to XN against CLK to XP in the precharge cell's rows), and with both inputs from 50 ohm the extracted comparator's offset is -1.03 mV without mismatch at tt_27, ss_125 and ff_m40.
+
+`signoff run signoff/comparator.toml` judges the comparator and its cells (DRC, LVS with sizes, LEF, RC extraction) and its rows on the extraction of `make pex-comparator`, in which the wires under 50 ohm are shorted as well, because their sub-picosecond time constants made a decide run take 36 s. The benches are `benches/comparator/decide.spice`, `offset.spice` and the command `python -m vibrant_tiles.adc.cnoise`:
+
+| bench | prints | how |
+|---|---|---|
+| `decide` | `delay_ns`, `energy_fj`, `kickback_mv` for INP at 0.9004 V, 0.8996 V, 0.7 V and 1.1 V against 0.9 V; `delay_small_ns`, `delay_low_ns`, `delay_high_ns` | ten 10 ns cycles, each case after a decision of the other sign; INP on 2 pF, floating while CLK is high, INN from 0.9 V through 50 ohm; delay from CLK's mid-point until both outputs have crossed half the supply, and the whole evaluation where they never turn over |
+| `offset` | `vos_mv` | a bisection of INP over INN +-12.5 mV, eight halvings that leave the offset within 0.05 mV, one 6 ns cycle a trial in one transient that stops after each evaluation, both inputs from 50 ohm so that kickback stays out of the mismatch figure |
+| `cnoise` | `noise_uv`, `noise_spread_uv`, `noise_hand_uv` | trrandom channel-noise sources sized from each device's operating point, the fraction of ones at several inputs about the trip point fitted to a Gaussian |
+
+`python -m vibrant_tiles.adc.comparator_sizing` (`make comparator-sizing`) prints the hand figures of the offset, the regeneration time constant and the energy beside ngspice's at tt_27, committed as `doc/comparator_sizing.txt`. The datasheet section `doc/comparator.rst` is generated from a whole run (`make comparator-datasheet-data`, then `make doc`).
