@@ -101,6 +101,31 @@ def test_fit_refuses_garbled_counts(levels, trials, ones):
         cnoise.fit(levels, trials, ones)
 
 
+def test_placement_takes_the_fit_where_there_is_one():
+    levels = np.repeat([-0.6e-3, -0.3e-3, 0.0, 0.3e-3, 0.6e-3], 20)
+    decisions = np.random.default_rng(3).random(100) < expected_ones(levels, 1, 0.1e-3, 0.3e-3)
+    mean, sigma, fitted = cnoise.placement(levels, decisions.astype(float), 1e-3)
+    found = cnoise.fit(*cnoise.counts(levels, decisions.astype(float)))
+    assert fitted and (mean, sigma) == (found.mean, found.sigma)
+
+
+@pytest.mark.parametrize("middle_ones, side", [(2, 0), (1, 1), (3, -1)])
+def test_placement_holds_sigma_at_the_hand_figure_where_no_sigma_fits(middle_ones, side):
+    levels = np.repeat([-0.4e-3, -0.2e-3, 0.0, 0.2e-3, 0.4e-3], 4)
+    decisions = np.concatenate([np.zeros(8), np.arange(4) < middle_ones, np.ones(8)])
+    mean, sigma, fitted = cnoise.placement(levels, decisions, 0.3e-3)
+    assert not fitted and sigma == 0.3e-3
+    # fewer ones at the middle level put the mean above it, more put it below
+    assert np.sign(round(mean * 1e9)) == side
+
+
+@pytest.mark.parametrize("ones", [0, 20])
+def test_placement_needs_both_ones_and_zeros(ones):
+    levels = np.repeat([-0.4e-3, -0.2e-3, 0.0, 0.2e-3, 0.4e-3], 4)
+    with pytest.raises(NoiseError, match="no S-curve"):
+        cnoise.placement(levels, np.full(20, ones / 20), 0.3e-3)
+
+
 # the whole bench on a behavioural comparator
 
 def test_bench_reads_the_known_noise_of_a_behavioural_comparator(header, tmp_path, capsys):
@@ -110,12 +135,24 @@ def test_bench_reads_the_known_noise_of_a_behavioural_comparator(header, tmp_pat
                         "--folder", str(tmp_path)]) == 0
     figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
     noise, spread = float(figures["noise_uv"]), float(figures["noise_spread_uv"])
-    assert 0 < spread < 0.1 * sigma * 1e6
+    # 112 decisions give the sigma to about 14%
+    assert 0 < spread < 0.2 * sigma * 1e6
     # two spreads either way, which a correct bench leaves in about 95 runs of 100
     assert abs(noise - sigma * 1e6) < 2 * spread
     # the stand-in's gates couple the clock and the stand-in's own noise into INP, which moved the centre by 0.24 mV
     assert float(figures["noise_centre_mv"]) == pytest.approx(offset * 1e3, abs=0.4)
-    assert int(figures["noise_decisions"]) == len(cnoise.MAIN_MULTIPLES) * cnoise.MAIN_EACH
+    pilot = len(cnoise.PILOT_LEVELS) * cnoise.PILOT_EACH
+    assert int(figures["noise_decisions"]) == pilot + cnoise.ROUNDS * len(cnoise.MAIN_MULTIPLES) * cnoise.MAIN_EACH
+
+
+def test_search_holds_its_steps_far_from_the_common_mode(header, tmp_path):
+    text = (CASES / "behavioural.spice").read_text()
+    text = re.sub(r"reference_sigma=\S+", "reference_sigma=0", re.sub(r"reference_offset=\S+",
+                                                                      "reference_offset=10.39e-3", text))
+    (tmp_path / "offset.spice").write_text(text)
+    netlist = cnoise.read_netlist(tmp_path / "offset.spice")
+    # the search checks that each step ran where it should, and the stand-in's gates move the centre as above
+    assert cnoise.centre(header, netlist, VDD, tmp_path / "centre") == pytest.approx(10.39e-3, abs=0.4e-3)
 
 
 # the source's density against ngspice's own noise analysis
@@ -137,38 +174,56 @@ def drain_noise(header, folder, bias):
 cnoise_low, cnoise_high = 1e9, 1e10
 
 
-def realised_density(header, folder, source, windows=300, steps=10):
-    """The density of the bench's own source line, from the spread of its charge over windows of `steps` steps."""
-    lines = cnoise.source_lines(0, Source("a", "0", source.density, source.devices))
-    stop = (windows * steps + 1) * cnoise.STEP
-    deck = "\n".join(["* the source alone", *lines, "R1 a 0 1", ".options interp", ".control", "set num_threads=1",
-                      f"tran {cnoise.STEP:g} {stop:g}", "set wr_singlescale", "wrdata values.txt v(a)", ".endc", ".end"])
+def realised_density(folder, density, windows=300):
+    """The density that the bench's own source line realises, from the spread of its charge over each window."""
+    lines = cnoise.source_lines(0, Source("a", "0", density, ()), windows, np.random.default_rng(5))
+    deck = "\n".join(["* the source alone", *lines, "R1 a 0 1", ".control", "set num_threads=1",
+                      f"tran {cnoise.FINE_STEP:g} {windows * cnoise.PERIOD:g} 0 {cnoise.MAX_STEP:g}",
+                      "set wr_singlescale", "wrdata values.txt v(a)", ".endc", ".end"])
     simulate(deck + "\n", folder)
     data = np.loadtxt(Path(folder) / "values.txt")
-    # the samples fall 5 ps before each step ends, inside the step, after the delay's first one
-    values = data[1:windows * steps + 1, 1]
-    assert np.all(values != 0)
-    charge = values.reshape(windows, steps).sum(axis=1) * cnoise.STEP
-    return 2 * np.var(charge) / (steps * cnoise.STEP)
+    corners = cnoise.corners()
+    # every corner is a time point, so the trapezoids give the charge exactly
+    charge = []
+    for window in range(windows):
+        start, stop = window * cnoise.PERIOD + corners[0], window * cnoise.PERIOD + corners[-1]
+        inside = (data[:, 0] >= start - 1e-15) & (data[:, 0] <= stop + 1e-15)
+        times, values = data[inside, 0], data[inside, 1]
+        assert len(times) >= len(corners) and np.any(values != 0)
+        charge.append(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2))
+    weights = (corners[2:] - corners[:-2]) / 2
+    return 2 * np.var(charge) / weights.sum()
 
 
 def test_source_density_matches_the_noise_analysis(header, tmp_path):
     netlist = cnoise.read_netlist(CASES / "one_nfet.spice")
     point = cnoise.operate(header, netlist, VDD, tmp_path / "operating")
-    sources, left_out = cnoise.size_sources(netlist.devices, point)
+    sources, left_out = cnoise.size_sources(netlist.devices, point, point)
     assert len(sources) == 1 and left_out == {"shorted": [], "off": []}
     reference = drain_noise(header, tmp_path / "noise", (cnoise.COMMON_MODE, VDD))
-    realised = realised_density(header, tmp_path / "source", sources[0])
     # the kit's channel term alone sits 5% under the whole drain noise of the .noise run
-    assert 2 * sources[0].sigma ** 2 * cnoise.STEP / reference == pytest.approx(1, rel=0.1)
+    assert sources[0].density / reference == pytest.approx(1, rel=0.1)
     # 300 windows give the variance to about 8%
-    assert realised / reference == pytest.approx(1, rel=0.25)
+    assert realised_density(tmp_path / "source", sources[0].density) / reference == pytest.approx(1, rel=0.25)
+
+
+def test_corners_carry_the_density_of_white_noise():
+    times = cnoise.corners()
+    sigmas = cnoise.corner_sigmas(4e-24)
+    weights = np.diff(times) / 2
+    weights = weights[1:] + weights[:-1]
+    assert sigmas[0] == sigmas[-1] == 0
+    # the charge of a window has the variance of white noise of that density over the interior corners' weights
+    assert np.sum(sigmas[1:-1] ** 2 * weights ** 2) == pytest.approx(4e-24 / 2 * weights.sum(), rel=1e-12)
+    assert times[1] - times[0] == pytest.approx(cnoise.FINE_STEP)
+    assert times[-1] - times[-2] == pytest.approx(cnoise.COARSE_STEP)
+    assert times[-1] - times[0] == pytest.approx(cnoise.NOISE_WINDOW)
 
 
 # sizing rules
 
-def device(name, drain, source):
-    return Device((name,), NFET, (drain, "inp", source, "vss"), ("W=1", "L=0.15"))
+def device(name, drain, source, gate="inp"):
+    return Device((name,), NFET, (drain, gate, source, "vss"), ("W=1", "L=0.15"))
 
 
 def point_of(devices, currents, densities):
@@ -182,7 +237,8 @@ def point_of(devices, currents, densities):
 @pytest.mark.parametrize("current, off", [(1.01e-9, False), (0.99e-9, True)])
 def test_a_device_below_a_nanoamp_is_off(current, off):
     devices = [device("xm1", "xp", "tail"), device("xm2", "xn", "tail")]
-    sources, left_out = cnoise.size_sources(devices, point_of(devices, [current, 1e-6], [1e-24, 2e-24]))
+    point = point_of(devices, [current, 1e-6], [1e-24, 2e-24])
+    sources, left_out = cnoise.size_sources(devices, point, point)
     assert left_out["off"] == (["xm1"] if off else [])
     assert len(sources) == (1 if off else 2)
 
@@ -190,16 +246,58 @@ def test_a_device_below_a_nanoamp_is_off(current, off):
 @pytest.mark.parametrize("first, second", [(("xp", "tail"), ("tail", "xp")), (("tail", "xp"), ("xp", "tail"))])
 def test_devices_on_the_same_two_nodes_are_lumped_either_way_round(first, second):
     devices = [device("xm1", *first), device("xm2", *second)]
-    sources, _ = cnoise.size_sources(devices, point_of(devices, [1e-6, 1e-6], [1e-24, 3e-24]))
+    point = point_of(devices, [1e-6, 1e-6], [1e-24, 3e-24])
+    sources, _ = cnoise.size_sources(devices, point, point)
     assert len(sources) == 1 and sources[0].density / 4e-24 == pytest.approx(1)
     assert sources[0].devices == ("xm1", "xm2")
 
 
-def test_pieces_of_one_net_count_as_shorted():
-    devices = [device("x0", "vss__3", "vss"), device("x1", "xp__1", "tail__2")]
-    sources, left_out = cnoise.size_sources(devices, point_of(devices, [1e-6, 1e-6], [1e-24, 2e-24]))
+def test_pieces_of_one_net_count_as_shorted_and_lump_on_the_named_nodes():
+    devices = [device("x0", "vss__3", "vss"), device("x1", "xp__1", "tail__2"), device("x2", "tail__4", "xp__5")]
+    point = point_of(devices, [1e-6, 1e-6, 1e-6], [1e-24, 2e-24, 3e-24])
+    sources, left_out = cnoise.size_sources(devices, point, point)
     assert left_out["shorted"] == ["x0"]
-    assert [(source.drain, source.source) for source in sources] == [("xdut.xp__1", "xdut.tail__2")]
+    assert [(source.drain, source.source, source.devices) for source in sources] == [
+        ("xdut.xp", "xdut.tail", ("x1", "x2"))]
+    assert sources[0].density / 5e-24 == pytest.approx(1)
+
+
+@pytest.mark.parametrize("pair_density, latch_density", [(1e-24, 5e-24), (5e-24, 1e-24)])
+def test_pair_and_tail_are_sized_at_the_start_and_the_latch_at_the_balanced_point(pair_density, latch_density):
+    devices = [device("pair", "xp", "tail"), device("tail", "tail", "vss", "clk"), device("latch", "lp", "xp", "ln")]
+    balanced = point_of(devices, [1e-6, 1e-6, 1e-6], [7e-24, 7e-24, latch_density])
+    start = point_of(devices, [1e-6, 1e-6, 1e-6], [pair_density, 2 * pair_density, 9e-24])
+    sources, _ = cnoise.size_sources(devices, balanced, start)
+    assert {source.devices[0]: source.density for source in sources} == {
+        "pair": pair_density, "tail": 2 * pair_density, "latch": latch_density}
+
+
+@pytest.mark.parametrize("start_current, balanced_current, kept", [(1e-6, 1e-12, True), (1e-12, 1e-6, False)])
+def test_the_pair_counts_as_off_only_at_the_start(start_current, balanced_current, kept):
+    devices = [device("pair", "xp", "tail"), device("latch", "lp", "xp", "ln")]
+    balanced = point_of(devices, [balanced_current, 1e-6], [1e-24, 1e-24])
+    start = point_of(devices, [start_current, 1e-12], [1e-24, 1e-24])
+    sources, left_out = cnoise.size_sources(devices, balanced, start)
+    assert left_out["off"] == ([] if kept else ["pair"])
+    assert [source.devices for source in sources] == ([("pair",)] if kept else []) + [("latch",)]
+
+
+def test_inert_devices_are_dropped_from_the_netlist_and_its_copy(tmp_path):
+    path = tmp_path / "cell.spice"
+    path.write_text("\n".join([
+        "* two dummies, one on a continuation line, and two devices that conduct",
+        ".subckt comparator VDD VSS INP INN CLK OUTP OUTN",
+        f"XD1 VSS VSS VSS VSS {NFET} W=1 L=0.15",
+        "XD2 vss VSS", f"+ Vss VSS {NFET} W=1 L=0.15",
+        f"XM1 VSS VSS TAIL VSS {NFET} W=1 L=0.15",
+        f"XM2 OUTP INP VSS VSS {NFET}", "+ W=1 L=0.15",
+        ".ends"]) + "\n")
+    netlist = cnoise.read_netlist(path)
+    assert [each.name for each in netlist.devices] == ["xm1", "xm2"] and netlist.inert == 2
+    copy = cnoise.write_active(path, tmp_path / "copy" / "cell.spice")
+    assert [line.split()[0] for line in copy.read_text().splitlines()] == [
+        "*", ".subckt", "XM1", "XM2", "+", ".ends"]
+    assert cnoise.read_netlist(copy).inert == 0
 
 
 @pytest.mark.parametrize("xp, xn, balanced", [
@@ -218,6 +316,119 @@ def test_the_latch_must_be_balanced(xp, xn, balanced):
 def test_the_balance_check_needs_the_latch_nets():
     with pytest.raises(NoiseError, match="no v\\(xdut.xn\\)"):
         cnoise.check_balanced(Point({"v(xdut.xp)": 0.1}, [], 27.0), VDD)
+
+
+# hand figure
+
+def hand_cell():
+    """A pair (the INN side drawn the other way round), an nfet latch device on XP and a capacitor on XP."""
+    devices = [device("m1", "xp", "tail", "inp"), device("m2", "tail", "xn", "inn"), device("m3", "lp", "xp", "ln")]
+    netlist = cnoise.Netlist(Path("cell.spice"), [port.lower() for port in cnoise.PORTS], devices,
+                             [("xp", "vss", 10e-15), ("xp", "xp", 5e-15)])
+    values = {}
+    for each in devices:
+        for quantity in cnoise.QUANTITIES:
+            values[each.vector(quantity)] = 0.0
+    for each in devices[:2]:
+        values[each.vector("gm")], values[each.vector("id")] = 2e-3, 200e-6
+    values[devices[0].vector("cdd")] = 20e-15
+    values[devices[2].vector("css")] = 10e-15
+    values[devices[2].vector("vth")] = 0.8
+    return netlist, Point(values, [8e-23, 8e-23, 1e-24], 27.0)
+
+
+def step_sigma():
+    # sigma^2 = S I_D / (gm1^2 C_X V_thn) with the XP-to-XP capacitor left out
+    return math.sqrt(8e-23 * 200e-6 / (2e-3 ** 2 * 40e-15 * 0.8))
+
+
+def ramp(ratio):
+    """A sweep whose current rises linearly to the start's, with gm1 / I_D at `ratio` times the start's."""
+    clock = np.linspace(0, VDD, 101)
+    current = 200e-6 * clock / VDD
+    return clock, 10 * current * ratio, current
+
+
+def test_without_a_sweep_the_edge_is_a_step():
+    netlist, point = hand_cell()
+    sigma, terms = cnoise.hand_figure(netlist, point)
+    assert sigma == pytest.approx(step_sigma(), rel=1e-9)
+    assert terms["end"] == pytest.approx(40e-15 * 0.8 / 200e-6) and terms["edge_share"] == 0
+
+
+def test_a_constant_gm_over_current_gives_the_step_figure_whatever_the_edge():
+    netlist, point = hand_cell()
+    clock, gm, current = ramp(1.0)
+    gm[-1] = 2e-3
+    sigma, terms = cnoise.hand_figure(netlist, point, (clock, gm, current))
+    assert sigma == pytest.approx(step_sigma(), rel=1e-6)
+    # the edge carries 200 uA x 50 ps = 10 fC of the 32 fC
+    assert terms["edge_share"] == pytest.approx(10 / 32)
+    assert terms["end"] == pytest.approx(cnoise.EDGE + 22e-15 / 200e-6)
+
+
+def test_a_higher_gm_over_current_on_the_edge_lowers_the_figure():
+    netlist, point = hand_cell()
+    clock, gm, current = ramp(2.0)
+    gm[-1] = 2e-3
+    sigma, _ = cnoise.hand_figure(netlist, point, (clock, gm, current))
+    # the edge's 10 fC count twice, so G is 42 / 32 of the step's, less the sweep's last step back to the start's gm1
+    assert sigma == pytest.approx(step_sigma() * math.sqrt(32 / 42), rel=3e-3)
+
+
+@pytest.mark.parametrize("quantity", [1, 2])
+@pytest.mark.parametrize("ratio, matches", [(1 + 0.9e-3, True), (1 - 0.9e-3, True), (1 + 1.1e-3, False),
+                                            (1 - 1.1e-3, False)])
+def test_the_sweep_must_end_at_the_start(quantity, ratio, matches):
+    netlist, point = hand_cell()
+    swept = list(ramp(1.0))
+    swept[1][-1] = 2e-3
+    swept[quantity][-1] *= ratio
+    if matches:
+        cnoise.hand_figure(netlist, point, tuple(swept))
+    else:
+        with pytest.raises(NoiseError, match="sweep of CLK ends"):
+            cnoise.hand_figure(netlist, point, tuple(swept))
+
+
+def test_pair_sides_take_either_way_round_and_need_both():
+    netlist, _ = hand_cell()
+    assert [[each.name for each in side] for side in cnoise.pair_sides(netlist.devices)] == [["m1"], ["m2"]]
+    with pytest.raises(NoiseError, match="between XN and TAIL"):
+        cnoise.pair_sides(netlist.devices[:1] + netlist.devices[2:])
+
+
+def ramp_file(tmp_path, rows, names=None):
+    netlist, _ = hand_cell()
+    sides = cnoise.pair_sides(netlist.devices)
+    names = names or ["v-sweep"] + [each.vector(quantity) for side in sides for each in side
+                                    for quantity in ("gm", "id")]
+    path = tmp_path / "ramp.txt"
+    path.write_text("\n".join([" ".join(names)] + [" ".join(map(str, row)) for row in rows]) + "\n")
+    return path, sides
+
+
+def test_the_sweep_is_read_as_the_mean_of_the_sides(tmp_path):
+    path, sides = ramp_file(tmp_path, [(0, 0, 0, 0, 0), (0.9, 1e-3, 1e-4, 3e-3, -3e-4), (1.8, 2e-3, 2e-4, 2e-3, -2e-4)])
+    clock, gm, current = cnoise.read_ramp(path, sides, VDD)
+    assert clock.tolist() == [0, 0.9, 1.8]
+    assert gm == pytest.approx([0, 2e-3, 2e-3]) and current == pytest.approx([0, 2e-4, 2e-4])
+
+
+@pytest.mark.parametrize("rows, names, message", [
+    ([(0, 0, 0, 0, 0), (1.8, 1, 1, 1, "nan")], None, "finite"),
+    ([(0, 0, 0, 0, 0), (1.8, 1, 1, 1, "x")], None, "not 5 numbers"),
+    ([(0, 0, 0, 0), (1.8, 1, 1, 1)], None, "not 5 finite columns"),
+    ([(0, 0, 0, 0, 0), (1.7, 1, 1, 1, 1)], None, "does not rise"),
+    ([(0.9, 0, 0, 0, 0), (0, 1, 1, 1, 1)], None, "does not rise"),
+    ([(0, 0, 0, 0, 0), (1.8, 1, 1, 1, 1)], ["v-sweep", "a", "b", "c", "d"], "column names"),
+])
+def test_a_garbled_sweep_fails(tmp_path, rows, names, message):
+    path, sides = ramp_file(tmp_path, rows, names)
+    with pytest.raises(NoiseError, match=message):
+        cnoise.read_ramp(path, sides, VDD)
+    with pytest.raises(NoiseError, match="no sweep"):
+        cnoise.read_ramp(tmp_path / "absent.txt", sides, VDD)
 
 
 # reading ngspice's output
@@ -240,36 +451,52 @@ def test_a_replica_must_share_its_device_gm(ratio, matches):
 
 def waveform(tmp_path, rows):
     path = tmp_path / "decisions.txt"
-    lines = ["time v(xdut.sp) v(xdut.sn) v(outp) v(outn)"]
+    lines = ["time " + " ".join(cnoise.WAVEFORM)]
     lines += [" ".join(f"{value:.9e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def cycles(decided, sp_high=VDD):
-    """Samples of whole cycles, each reset low and each decision at the given levels."""
-    per_cycle = round(cnoise.PERIOD / cnoise.SAMPLE)
+GRID = 50e-12
+
+
+def cycles(decided, sp_high=VDD, settle=None, imbalance=None):
+    """Samples of whole cycles on a 50 ps grid, each reset low and each decision at the given level.
+
+    Cycle n decides `settle[n]` (1 ns unless given) after the middle of its
+    rising edge, and its XP sits `imbalance[n]` above XN.
+    """
+    per_cycle = round(cnoise.PERIOD / GRID)
     rows = []
     for cycle, one in enumerate(decided):
+        late = cnoise.LOW + cnoise.EDGE / 2 + (settle[cycle] if settle else 1e-9)
+        xp = VDD + (imbalance[cycle] if imbalance else 0.0)
         for index in range(per_cycle):
-            moment = (cycle * per_cycle + index) * cnoise.SAMPLE
-            evaluating = moment - cycle * cnoise.PERIOD > cnoise.LOW + cnoise.EDGE / 2
-            high = sp_high if evaluating else 0.0
-            rows.append((moment, high if one else 0.0, 0.0 if one else high,
-                         VDD if one else 0.0, 0.0 if one else VDD))
+            high = sp_high if index * GRID > late - 1e-15 else 0.0
+            rows.append((cycle * cnoise.PERIOD + index * GRID, high if one else 0.0, 0.0 if one else high,
+                         VDD if one else 0.0, 0.0 if one else VDD, xp, VDD))
     return rows
 
 
 def test_decisions_are_read_after_the_warm_up(tmp_path):
-    path = waveform(tmp_path, cycles([1, 0, 1, 1]))
-    assert cnoise.read_decisions(path, 3, VDD).tolist() == [0, 1, 1]
+    path = waveform(tmp_path, cycles([1, 0, 1, 1], imbalance=[0.0, 1e-4, -2e-4, 3e-4]))
+    decisions, imbalance, settled = cnoise.read_decisions(path, 3, VDD)
+    assert decisions.tolist() == [0, 1, 1]
+    assert imbalance == pytest.approx([1e-4, -2e-4, 3e-4], abs=1e-9)
+    assert settled == pytest.approx([1e-9] * 3)
+
+
+@pytest.mark.parametrize("settle", [[1e-9, 1e-9, 3e-9], [1e-9, 3e-9, 1e-9]])
+def test_each_decision_is_valid_from_its_own_time(tmp_path, settle):
+    decisions, _, settled = cnoise.read_decisions(waveform(tmp_path, cycles([1, 0, 1], settle=settle)), 2, VDD)
+    assert settled == pytest.approx(settle[1:])
 
 
 @pytest.mark.parametrize("level, valid", [(0.9 * VDD + 1e-3, True), (0.9 * VDD - 1e-3, False)])
 def test_a_decision_must_reach_ninety_percent(tmp_path, level, valid):
     path = waveform(tmp_path, cycles([1, 1, 0], sp_high=level))
     if valid:
-        assert cnoise.read_decisions(path, 2, VDD).tolist() == [1, 0]
+        assert cnoise.read_decisions(path, 2, VDD)[0].tolist() == [1, 0]
     else:
         with pytest.raises(NoiseError, match="no valid decision"):
             cnoise.read_decisions(path, 2, VDD)
@@ -277,8 +504,8 @@ def test_a_decision_must_reach_ninety_percent(tmp_path, level, valid):
 
 def test_a_cycle_that_does_not_reset_fails(tmp_path):
     rows = cycles([1, 1, 0])
-    reset = round((cnoise.PERIOD + cnoise.LOW - cnoise.GUARD) / cnoise.SAMPLE)
-    rows[reset] = (rows[reset][0], 0.5, 0.0, VDD, 0.0)
+    reset = round((cnoise.PERIOD + cnoise.LOW - cnoise.GUARD) / GRID)
+    rows[reset] = (rows[reset][0], 0.5, *rows[reset][2:])
     with pytest.raises(NoiseError, match="did not reset"):
         cnoise.read_decisions(waveform(tmp_path, rows), 2, VDD)
 
@@ -286,14 +513,39 @@ def test_a_cycle_that_does_not_reset_fails(tmp_path):
 def test_a_garbled_or_short_waveform_fails(tmp_path):
     path = waveform(tmp_path, cycles([1, 0, 1]))
     lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:40] + ["4.0e-10 1.8 0.0 garbled 0.0"] + lines[41:]) + "\n")
-    with pytest.raises(NoiseError, match="not five numbers"):
+    path.write_text("\n".join(lines[:40] + ["1.95e-09 1.8 0.0 garbled 0.0 1.8 1.8"] + lines[41:]) + "\n")
+    with pytest.raises(NoiseError, match="not 7 numbers"):
         cnoise.read_decisions(path, 2, VDD)
-    path.write_text("\n".join(lines[:40]) + "\n")
+    path.write_text("\n".join(lines[:40] + [lines[42], lines[41]] + lines[43:]) + "\n")
+    with pytest.raises(NoiseError, match="go backwards"):
+        cnoise.read_decisions(path, 2, VDD)
+    path.write_text("\n".join(lines[:400]) + "\n")
     with pytest.raises(NoiseError, match="no sample"):
+        cnoise.read_decisions(path, 2, VDD)
+    path.write_text("\n".join(["time v(xdut.sp) v(xdut.sn) v(outp) v(outn)"] + lines[1:]) + "\n")
+    with pytest.raises(NoiseError, match="column names"):
         cnoise.read_decisions(path, 2, VDD)
     with pytest.raises(NoiseError, match="no waveform"):
         cnoise.read_decisions(tmp_path / "absent.txt", 2, VDD)
+
+
+@pytest.mark.parametrize("spread, erased", [(0.19e-3, True), (0.21e-3, False)])
+@pytest.mark.parametrize("larger_first", [True, False])
+def test_the_reset_must_erase_the_previous_decision(spread, erased, larger_first):
+    imbalance = [0.5e-3 + spread, 0.5e-3, 0.1e-3, 0.1e-3]
+    if not larger_first:
+        imbalance[:2] = imbalance[1::-1]
+    offsets = [1e-4, 1e-4, -1e-4, -1e-4]
+    if erased:
+        cnoise.check_memory(offsets, imbalance)
+    else:
+        with pytest.raises(NoiseError, match="does not erase"):
+            cnoise.check_memory(offsets, imbalance)
+
+
+def test_the_memory_check_needs_a_reset_for_each_offset():
+    with pytest.raises(NoiseError, match="3 resets for 4 offsets"):
+        cnoise.check_memory([1e-4, 1e-4, -1e-4, -1e-4], [0.0, 0.0, 0.0])
 
 
 def search_output(decisions, low_end=-VDD, high_end=VDD):
@@ -357,3 +609,4 @@ def test_bench_fails_on_an_unparsed_line(header, tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(cnoise, "simulate", garbled)
     assert bench(header, CASES / "one_nfet.spice", tmp_path) == 1
     assert "cnoise_id0" in capsys.readouterr().err
+

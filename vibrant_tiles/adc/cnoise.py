@@ -20,41 +20,57 @@ INPUT_CAP = 2e-12
 INN_RESISTANCE = 50
 SWITCH_ON = 10
 
-# clock: reset first, then evaluation; every time is a whole number of samples
-SAMPLE = 50e-12
+# clock: reset first, then evaluation
 EDGE = 100e-12
-LOW = 400e-12
-HIGH = 800e-12
+# On the extraction at ss_125, XP less XN at the end of a reset of 3 ns
+# still differed by 0.14 mV between cycles after a one and after a zero.
+LOW = 3.5e-9
+# The slowest of 112 decisions on the extraction at ss_125 was valid 3.5 ns
+# after the middle of the rising edge.
+HIGH = 5e-9
 PERIOD = LOW + 2 * EDGE + HIGH
 # the input switch opens this long before the clock starts to rise
 GUARD = 50e-12
 
-# Each noise source holds a Gaussian value for STEP. Its one-sided density is
-# 2 sigma^2 STEP times sinc^2(pi f STEP), 3 dB down at 22 GHz, and an
-# integration of 100 ps loses about STEP / (3 x 100 ps) = 7% of its variance.
-# With 900 decisions on the schematic at tt_27, steps of 20 ps and of 10 ps
-# both gave 340 uV, the latter in twice the time.
-STEP = 20e-12
-# The sources step 5 ps off the 10 ps grid that every clock and level corner
-# lies on. ngspice stopped with too small a time step where two sources'
-# steps nearly met. A current source with a trrandom delay stayed at zero in
-# ngspice 45, so each source is a unit voltage driving a transconductance.
+# Each noise source is a piecewise-linear current through independent
+# Gaussian values at its corners, zero outside a window of each cycle that
+# opens STEP_DELAY after the clock starts to rise. The corners lie FINE_STEP
+# apart for FINE, through the integration, and COARSE_STEP apart for the rest
+# of the window, through the regeneration. Each corner costs ngspice about
+# five time steps. The window's corners lie off the clock's, because ngspice
+# stopped with too small a time step where two corners nearly met.
+FINE_STEP = 20e-12
+FINE = 400e-12
+COARSE_STEP = 50e-12
+# With 40 decisions on the extraction at ss_125 and corners 20 ps apart
+# throughout, sources that acted until the end of the evaluation changed none
+# of them against a window of 900 ps and two against one of 600 ps.
+NOISE_WINDOW = 900e-12
 STEP_DELAY = 5e-12
+# time step limit and tolerance of the decision runs
+MAX_STEP = 200e-12
+RELTOL = 1e-4
+# XP less XN at the end of each reset may spread this much among the cycles of one level
+MEMORY = 0.2e-3
 NOISE_FREQUENCY = 1e6
 # below this drain current a device counts as off
 OFF_CURRENT = 1e-9
+# steps of the sweep of CLK for the hand figure
+RAMP_STEPS = 100
 # nets held at VDD for the first instant of evaluation
 PRECHARGED = ("xp", "xn", "lp", "ln")
+TAIL = "tail"
 # the replica's gm must match the device's to this fraction
 REPLICA_MATCH = 1e-3
 
 SEARCH = 20e-3
-SEARCH_STEPS = 15
-# the pilot's levels about the centre, and the main run's in units of the pilot's sigma
-PILOT_LEVELS = (-0.8e-3, -0.4e-3, -0.2e-3, -0.1e-3, 0.1e-3, 0.2e-3, 0.4e-3, 0.8e-3)
-PILOT_EACH = 10
-MAIN_MULTIPLES = (-1.8, -1.2, -0.6, 0.6, 1.2, 1.8)
-MAIN_EACH = 70
+SEARCH_STEPS = 10
+# the pilot's levels about the centre, and each later round's in units of the sigma fitted before it
+PILOT_LEVELS = tuple(step * 0.1e-3 for step in range(-5, 6))
+PILOT_EACH = 4
+MAIN_MULTIPLES = (-1.8, -1.2, 1.2, 1.8)
+MAIN_EACH = 9
+ROUNDS = 2
 LEVEL_SEED = 7
 SEED = 1
 
@@ -105,6 +121,8 @@ class Netlist:
     ports: list
     devices: list = field(default_factory=list)
     capacitors: list = field(default_factory=list)
+    inert: int = 0
+    simulated: Path = None
 
     @property
     def dut(self):
@@ -113,7 +131,7 @@ class Netlist:
 
     @property
     def include(self):
-        return f".include {self.path.resolve()}"
+        return f".include {(self.simulated or self.path).resolve()}"
 
 
 def base(net):
@@ -126,14 +144,37 @@ def node(net):
     return BENCH_NODES.get(net, f"xdut.{net}")
 
 
-def joined_lines(path):
-    lines = []
+def line_groups(path):
+    """Each line of the file with its continuation lines."""
+    groups = []
     for line in path.read_text(errors="replace").splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
+        if line.startswith("+") and groups:
+            groups[-1].append(line)
         else:
-            lines.append(line)
-    return lines
+            groups.append([line])
+    return groups
+
+
+def joined_lines(path):
+    return [" ".join([group[0]] + [line[1:] for line in group[1:]]) for group in line_groups(path)]
+
+
+def inert(words):
+    """A kit MOS instance whose four terminals share one net, which carries no current and holds no charge."""
+    positional = [word for word in words if "=" not in word]
+    return (len(positional) == 6 and words[0][0] in "xX" and MOS.fullmatch(positional[-1]) is not None
+            and len({word.lower() for word in positional[1:5]}) == 1)
+
+
+def write_active(path, copy):
+    """A copy of the netlist without its inert devices, which doubled the time of each step on the schematic."""
+    groups = line_groups(Path(path))
+    kept = [line for group, joined in zip(groups, joined_lines(Path(path))) if not inert(joined.split())
+            for line in group]
+    copy = Path(copy)
+    copy.parent.mkdir(parents=True, exist_ok=True)
+    copy.write_text("\n".join(kept) + "\n")
+    return copy
 
 
 def read_netlist(path, cell=CELL):
@@ -192,6 +233,8 @@ def read_netlist(path, cell=CELL):
                 if len(positional) - 2 != len(inner):
                     raise NoiseError(f"{where}: {words[0]} has {len(positional) - 2} nets for {len(inner)} ports")
                 expand(model, instance, dict(zip(inner, map(net, positional[1:-1]))), stack + (model,))
+            elif inert(words):
+                found.inert += 1
             elif MOS.fullmatch(model):
                 if len(positional) != 6:
                     raise NoiseError(f"{where}: {words[0]} has {len(positional) - 2} terminals, not 4")
@@ -228,13 +271,14 @@ def replica_name(index):
     return f"xcr{index}"
 
 
-def operating_deck(header, netlist, vdd, held=()):
+def operating_deck(header, netlist, vdd, held=(), swept=()):
     """The cell with CLK high and both inputs at 0.9 V, and a replica of each device fed with its terminal voltages.
 
     The replicas sit at 0 V until the operating point has been read, then take
     the device's terminal voltages, and a noise run reads each one's channel
     thermal noise as the current into its drain source. Nets in `held` are
-    tied to VDD.
+    tied to VDD. The gm and drain current of the `swept` devices are written
+    to ramp.txt over a sweep of CLK from 0 to VDD.
     """
     devices = netlist.devices
     lines = ["* cnoise operating point", *header_lines(header), netlist.include,
@@ -244,7 +288,7 @@ def operating_deck(header, netlist, vdd, held=()):
     # The balanced point is unstable, and without this tie the operating
     # point of the schematic at ff_m40 fell to a decision. A symmetric cell
     # draws no current through it.
-    nets = {net for device in devices for net in device.nets}
+    nets = {base(net) for device in devices for net in device.nets}
     if not held and {"lp", "ln"} <= nets:
         lines.append("VCNOISE_TIE xdut.lp xdut.ln 0")
     for index, device in enumerate(devices):
@@ -256,7 +300,9 @@ def operating_deck(header, netlist, vdd, held=()):
                   f"V{name}_i {name}_dd {name}_d 0",
                   f"F{name} 0 cnoise_out V{name}_i 1"]
 
-    nodes = sorted({node(net) for device in devices for net in device.nets} - {"0"})
+    # an extraction's named node of a net need not be a device terminal
+    named = {node(net) for net in nets & set(PRECHARGED)}
+    nodes = sorted(({node(net) for device in devices for net in device.nets} | named) - {"0"})
     voltages = [f"v({name})" for name in nodes]
     vectors = [device.vector(quantity) for device in devices for quantity in QUANTITIES]
     lines += [".control", "set num_threads=1", "set numdgt=12", "op"]
@@ -273,6 +319,10 @@ def operating_deck(header, netlist, vdd, held=()):
     lines += chunked([f"cnoise_id{index}" for index in range(len(devices))])
     lines += ["setplot op1"]
     lines += chunked([replica_vector(index, device, "gm") for index, device in enumerate(devices)])
+    if swept:
+        quantities = [device.vector(quantity) for device in swept for quantity in ("gm", "id")]
+        lines += ["save " + " ".join(quantities), f"dc vclk 0 {vdd} {vdd / RAMP_STEPS:g}", "set wr_singlescale",
+                  "set wr_vecnames", "wrdata ramp.txt " + " ".join(quantities)]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", voltages + vectors
 
@@ -322,13 +372,40 @@ def read_point(output, devices, names):
     return Point(values, density, temperature(output))
 
 
-def operate(header, netlist, vdd, folder, held=()):
-    deck, names = operating_deck(header, netlist, vdd, held)
+def operate(header, netlist, vdd, folder, held=(), swept=()):
+    deck, names = operating_deck(header, netlist, vdd, held, swept)
     output = simulate(deck, folder, name="operating.spice")
     try:
         return read_point(output, netlist.devices, names)
     except SimulationError as error:
         raise NoiseError(f"{folder}: {error}") from None
+
+
+def read_ramp(path, sides, vdd):
+    """CLK (V) and the mean over the two sides of each side's gm (S) and drain current (A) along the sweep."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path}: no sweep of CLK")
+    text = path.read_text().splitlines()
+    names = ["v-sweep"] + [device.vector(quantity) for side in sides for device in side for quantity in ("gm", "id")]
+    if not text or text[0].lower().split() != names:
+        raise NoiseError(f"{path}: the first line is not the expected column names")
+    columns = len(names)
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in text[1:]])
+    except ValueError as error:
+        raise NoiseError(f"{path}: a line is not {columns} numbers ({error})") from None
+    if data.ndim != 2 or data.shape[1] != columns or len(data) < 2 or not np.all(np.isfinite(data)):
+        raise NoiseError(f"{path}: the sweep is not {columns} finite columns")
+    clock = data[:, 0]
+    if np.any(np.diff(clock) <= 0) or abs(clock[0]) > 1e-9 or abs(clock[-1] - vdd) > 1e-9:
+        raise NoiseError(f"{path}: CLK does not rise from 0 to {vdd} V")
+    gm, current, column = 0.0, 0.0, 1
+    for side in sides:
+        gm = gm + data[:, column:column + 2 * len(side):2].sum(axis=1) / len(sides)
+        current = current + np.abs(data[:, column + 1:column + 2 * len(side):2]).sum(axis=1) / len(sides)
+        column += 2 * len(side)
+    return clock, gm, current
 
 
 @dataclass(frozen=True)
@@ -340,29 +417,41 @@ class Source:
     density: float
     devices: tuple
 
-    @property
-    def sigma(self):
-        return math.sqrt(self.density / (2 * STEP))
+
+def input_stage(device):
+    """The pair and the tail, whose channels end on TAIL."""
+    return TAIL in (base(device.net("d")), base(device.net("s")))
 
 
-def size_sources(devices, point):
-    """The noise sources and, by reason, the devices left out."""
+def size_sources(devices, balanced, start):
+    """The noise sources and, by reason, the devices left out.
+
+    The pair and the tail are sized at the start of integration, where the
+    pair is saturated and its noise counts, and every other device at the
+    balanced point, which a close decision passes through while the latch
+    regenerates. At the balanced point the pair sits in deep triode, and on
+    the schematic at tt_27 each side gave 8.9 pA/rtHz there against 10.9
+    pA/rtHz at the start of integration.
+    """
     lumps = {}
     left_out = {"shorted": [], "off": []}
-    for device, density in zip(devices, point.density):
+    for index, device in enumerate(devices):
+        point = start if input_stage(device) else balanced
         if base(device.net("d")) == base(device.net("s")):
             left_out["shorted"].append(device.name)
             continue
         if abs(point.value(device, "id")) < OFF_CURRENT:
             left_out["off"].append(device.name)
             continue
-        key = (node(device.net("d")), node(device.net("s")))
+        # The lumps join the named nodes of the nets, not the extraction's
+        # pieces, which gave the pair 16 sources in place of two.
+        key = (node(base(device.net("d"))), node(base(device.net("s"))))
         if key[::-1] in lumps:
             key = key[::-1]
         total, names = lumps.get(key, (0.0, ()))
-        lumps[key] = (total + density, names + (device.name,))
+        lumps[key] = (total + point.density[index], names + (device.name,))
     if not lumps:
-        raise NoiseError("no device conducts at the balanced point, so there is no noise to place")
+        raise NoiseError("no device conducts where its noise is sized, so there is no noise to place")
     return [Source(drain, source, total, names) for (drain, source), (total, names) in lumps.items()], left_out
 
 
@@ -385,37 +474,56 @@ def gamma(device, point, density):
 
 # hand figure
 
-def hand_figure(netlist, point):
-    """Input-referred sigma (V) of the integration phase, sigma^2 = 2 x 2 kT gamma / (gm1 T_int).
+def pair_sides(devices):
+    """The pair's nfets from XP to TAIL with the gate on INP, and from XN to TAIL with the gate on INN, either way round."""
+    def side(gate, drain):
+        found = [device for device in devices if device.polarity == "n" and base(device.net("g")) == gate
+                 and {base(device.net("d")), base(device.net("s"))} == {drain, TAIL}]
+        if not found:
+            raise NoiseError(f"no nfet between {drain.upper()} and TAIL with its gate on {gate.upper()}")
+        return found
 
-    The pair's drain current I_D runs down the integration node's C_X until
-    the nfet latch turns on, after T_int = C_X V_thn / I_D. gm1, gamma and
-    I_D are one side's, as the mean of the two sides, C_X is every device's
-    own capacitance on XP with the capacitors that join XP to another net,
-    and V_thn is the threshold of the nfets whose source is XP.
+    return side("inp", "xp"), side("inn", "xn")
 
-    The point should be the first instant of evaluation (PRECHARGED held at
-    VDD), where the pair is saturated. At the balanced point the pair of the
-    schematic sits in triode with 13 mV across it, and the same form read
-    there gave 2.6 times the bench's figure.
+
+def hand_figure(netlist, point, ramp=None):
+    """Input-referred sigma (V) of the integration, sigma^2 = 4 kT gamma / G with G the integral of gm1 over it.
+
+    gm1 and I_D are one side's (the mean of the two sides) and follow the
+    clock's rising edge of EDGE, linear from 0 to VDD and then at VDD. The
+    integration ends when the charge of I_D reaches C_X V_thn. Over it each
+    side's channel noise, of density 4 kT gamma gm1, leaves a charge of
+    variance 2 kT gamma G on its X node, so the two sides differ by a charge
+    of variance 4 kT gamma G, against G for each volt between the inputs. The
+    form rests on these assumptions:
+
+    - the pair alone adds noise, white and with gamma as read at the start of
+      integration, and the tail's noise is common to both sides;
+    - at each instant of the edge the pair carries the current of the DC point
+      at that CLK with XP, XN, LP and LN held at VDD (the sweep in `ramp`), so
+      the charge that TAIL itself holds is neglected;
+    - C_X is every device's own capacitance on XP with the capacitors that
+      join XP to another net, V_thn the threshold of the nfets whose source is
+      XP, both at the start of integration, and XP falls by V_thn before the
+      nfet latch conducts.
+
+    Without a sweep the edge is taken as a step, and the form becomes
+    4 kT gamma / (gm1 T_int) with T_int = C_X V_thn / I_D. On the extraction
+    at tt_27 the edge carries an eighth of C_X V_thn and the two forms agree
+    within 1%, and on the schematic the sweep gives 3% less. The point should
+    be the first instant of evaluation (PRECHARGED held at VDD), where the
+    pair is saturated.
     """
     devices = netlist.devices
     density = dict(zip(devices, point.density))
-
-    def side(gate, drain):
-        pair = [device for device in devices if device.polarity == "n" and base(device.net("g")) == gate
-                and base(device.net("d")) == drain and base(device.net("s")) == "tail"]
-        if not pair:
-            raise NoiseError(f"no nfet from {drain.upper()} to TAIL with its gate on {gate.upper()}")
-        return (sum(point.value(device, "gm") for device in pair), sum(point.value(device, "id") for device in pair),
-                sum(density[device] for device in pair))
-
-    sides = [side("inp", "xp"), side("inn", "xn")]
-    gm1, current, noise = (sum(values) / 2 for values in zip(*sides))
-    latch = [device for device in devices if device.polarity == "n" and base(device.net("s")) == "xp"
-             and base(device.net("d")) == "lp"]
+    sides = pair_sides(devices)
+    gm1, current, noise = (sum(values) / 2 for values in zip(*[
+        (sum(point.value(device, "gm") for device in side), sum(abs(point.value(device, "id")) for device in side),
+         sum(density[device] for device in side)) for side in sides]))
+    latch = [device for device in devices if device.polarity == "n"
+             and {base(device.net("d")), base(device.net("s"))} == {"lp", "xp"} and base(device.net("g")) == "ln"]
     if not latch:
-        raise NoiseError("no nfet latch device from LP to XP")
+        raise NoiseError("no nfet latch device between LP and XP with its gate on LN")
     threshold = sum(point.value(device, "vth") for device in latch) / len(latch)
 
     capacitance = 0.0
@@ -427,16 +535,32 @@ def hand_figure(netlist, point):
     for first, second, value in netlist.capacitors:
         if (base(first) == "xp") != (base(second) == "xp"):
             capacitance += value
-
-    kt = BOLTZMANN * (point.temp + 273.15)
-    pair_gamma = noise / (4 * kt * gm1)
-    integration = capacitance * threshold / current
     if not (gm1 > 0 and current > 0 and capacitance > 0 and threshold > 0):
         raise NoiseError(f"the hand figure has gm1 {gm1:.3g} S, I_D {current:.3g} A, C_X {capacitance:.3g} F "
                          f"and V_thn {threshold:.3g} V, which are not all positive")
-    sigma = math.sqrt(2 * 2 * kt * pair_gamma / (gm1 * integration))
+
+    if ramp is None:
+        edge, clock, swept_gm, swept_current = 0.0, np.array([0.0, 1.0]), np.zeros(2), np.zeros(2)
+    else:
+        edge, (clock, swept_gm, swept_current) = EDGE, ramp
+        for name, swept, held in (("gm1", swept_gm, gm1), ("I_D", swept_current, current)):
+            if abs(swept[-1] - held) > REPLICA_MATCH * held:
+                raise NoiseError(f"the sweep of CLK ends at {name} {swept[-1]:.4g}, not the start's {held:.4g}")
+    times = edge * clock / clock[-1]
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(times) * (swept_current[1:] + swept_current[:-1]) / 2)])
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(times) * (swept_gm[1:] + swept_gm[:-1]) / 2)])
+    total = capacitance * threshold
+    if charge[-1] >= total:
+        end, transconductance = np.interp(total, charge, times), np.interp(total, charge, integral)
+    else:
+        end = edge + (total - charge[-1]) / current
+        transconductance = integral[-1] + gm1 * (end - edge)
+
+    kt = BOLTZMANN * (point.temp + 273.15)
+    pair_gamma = noise / (4 * kt * gm1)
+    sigma = math.sqrt(4 * kt * pair_gamma / transconductance)
     return sigma, {"gm1": gm1, "id": current, "gamma": pair_gamma, "c_x": capacitance, "v_thn": threshold,
-                   "t_int": integration}
+                   "end": end, "edge_share": min(charge[-1] / total, 1.0)}
 
 
 # decisions
@@ -466,17 +590,22 @@ def search_deck(header, netlist, vdd):
     decision = "v(xdut.sp)[length(time)-1] - v(xdut.sn)[length(time)-1]"
     lines = ["* cnoise centre", *header_lines(header), netlist.include,
              f"VDD vdd 0 {vdd}", *input_network(vdd, COMMON_MODE), netlist.dut,
-             ".control", "set num_threads=1", "set numdgt=12"]
+             *transient(stop)[:-1], "set numdgt=12"]
+    run = transient(stop)[-1]
     for name, level in (("low", -SEARCH), ("high", SEARCH)):
-        lines += [f"alter vcnoise_level dc = {COMMON_MODE + level}", f"tran {SAMPLE:g} {stop:g}",
+        lines += [f"alter vcnoise_level dc = {COMMON_MODE + level}", run,
                   f"let cnoise_{name}_end = {decision}", f"print cnoise_{name}_end", "destroy all"]
-    lines += [f"set lo = {-SEARCH}", f"set hi = {SEARCH}"]
+    # The bounds are vectors of the const plot, which destroy leaves. As
+    # shell variables they kept six digits, and the search drifted off its
+    # steps 10 mV from the common mode.
+    lines += ["setplot const", f"let lo = {-SEARCH}", f"let hi = {SEARCH}"]
     for step in range(SEARCH_STEPS):
-        lines += ["let mid = ($lo + $hi) / 2", f"let level = {COMMON_MODE} + mid",
-                  "alter vcnoise_level dc = $&level", f"tran {SAMPLE:g} {stop:g}",
+        lines += ["let mid = (lo + hi) / 2", f"let level = {COMMON_MODE} + mid",
+                  "alter vcnoise_level dc = level", run,
                   f"let cnoise_mid{step} = mid", f"let cnoise_step{step} = {decision}",
                   f"print cnoise_mid{step} cnoise_step{step}",
-                  f"if cnoise_step{step} > 0", "set hi = \"$&mid\"", "else", "set lo = \"$&mid\"", "end",
+                  f"if cnoise_step{step} > 0", "setplot const", "let hi = mid", "else", "setplot const", "let lo = mid",
+                  "end",
                   "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -518,13 +647,45 @@ def schedule(levels, each, seed=LEVEL_SEED):
     return np.random.default_rng(seed).permutation(order)
 
 
-def source_lines(index, source):
-    """The source's current, from drain to source through the element, as a unit Gaussian times sigma."""
-    return [f"VCNOISE_UNIT{index} cnoise_unit{index} 0 dc 0 trrandom(2 {STEP:g} {STEP_DELAY:g} 1 0)",
-            f"GCNOISE{index} {source.drain} {source.source} cnoise_unit{index} 0 {source.sigma:.6e}"]
+def transient(stop):
+    return [f".options klu reltol={RELTOL:g}", ".control", "set num_threads=1",
+            f"tran {FINE_STEP:g} {stop:g} 0 {MAX_STEP:g}"]
 
 
-def decision_deck(header, netlist, vdd, sources, offsets, first):
+def corners():
+    """The corners of a noise window (s) from the start of its cycle."""
+    fine = np.arange(round(FINE / FINE_STEP)) * FINE_STEP
+    coarse = FINE + np.arange(round((NOISE_WINDOW - FINE) / COARSE_STEP) + 1) * COARSE_STEP
+    return np.concatenate([fine, coarse]) + LOW + STEP_DELAY
+
+
+def corner_sigmas(density):
+    """The rms value (A) at each corner that gives the source its one-sided density at low frequencies.
+
+    The charge of a piecewise-linear current is the sum of its corners'
+    values, each weighted by half the time between its neighbours, so a
+    corner of weight w carries sqrt(density / (2 w)). The first and last
+    corners are zero.
+    """
+    times = corners()
+    weights = (times[2:] - times[:-2]) / 2
+    return np.concatenate([[0.0], np.sqrt(density / (2 * weights)), [0.0]])
+
+
+def source_lines(index, source, cycles, rng):
+    """The source's current, from drain to source through the element, random at the corners of every cycle."""
+    times = (np.arange(cycles)[:, None] * PERIOD + corners()).ravel()
+    values = (rng.standard_normal((cycles, len(corners()))) * corner_sigmas(source.density)).ravel()
+    pairs = [f"{round(time * 1e15)}f {value:.4e}" for time, value in zip(times, values)]
+    lines = [f"ICNOISE{index} {source.drain} {source.source} pwl(0 0"]
+    lines += ["+ " + " ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)]
+    return lines + ["+ )"]
+
+
+WAVEFORM = ("v(xdut.sp)", "v(xdut.sn)", "v(outp)", "v(outn)", "v(xdut.xp)", "v(xdut.xn)")
+
+
+def decision_deck(header, netlist, vdd, sources, offsets, first, seed=SEED):
     """One transient of a warm-up cycle at `first` and one decision at each offset, with the noise sources."""
     points = [f"0 {COMMON_MODE + first:.9f}"]
     for cycle, offset in enumerate(offsets, 1):
@@ -533,59 +694,96 @@ def decision_deck(header, netlist, vdd, sources, offsets, first):
         points += [f"{change - 10e-12:.6e} {before:.9f}", f"{change:.6e} {COMMON_MODE + offset:.9f}"]
     network = input_network(vdd, COMMON_MODE)
     network[2] = "VCNOISE_LEVEL cnoise_level 0 pwl(" + " ".join(points) + ")"
-    stop = (len(offsets) + 1) * PERIOD
+    cycles = len(offsets) + 1
     lines = ["* cnoise decisions", *header_lines(header), netlist.include, f"VDD vdd 0 {vdd}", *network, netlist.dut]
+    rng = np.random.default_rng(seed)
     for index, source in enumerate(sources):
-        lines += source_lines(index, source)
-    lines += [".options interp", ".save v(xdut.sp) v(xdut.sn) v(outp) v(outn)", ".control", "set num_threads=1",
-              f"tran {SAMPLE:g} {stop:g}", "set wr_singlescale", "set wr_vecnames", "set wr_precision=6",
-              "wrdata decisions.txt v(xdut.sp) v(xdut.sn) v(outp) v(outn)", ".endc", ".end"]
+        lines += source_lines(index, source, cycles, rng)
+    lines += [".save " + " ".join(WAVEFORM), *transient(cycles * PERIOD), "set wr_singlescale", "set wr_vecnames",
+              "set wr_precision=6", "wrdata decisions.txt " + " ".join(WAVEFORM), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def read_decisions(path, count, vdd):
-    """One 0/1 a cycle after the warm-up, with every reset and every decision checked for valid levels."""
+    """One 0/1 a cycle after the warm-up, XP less XN at the end of its reset (V), and when it became valid (s).
+
+    Every reset and every decision is checked for valid levels. Both are read
+    where the clock or the input switch has a corner, so ngspice has a time
+    point there. A decision becomes valid at the last time point after the
+    middle of the rising edge from which on it is valid.
+    """
     path = Path(path)
     if not path.is_file():
         raise NoiseError(f"{path}: no waveform file")
     text = path.read_text().splitlines()
-    if not text or text[0].split() != ["time", "v(xdut.sp)", "v(xdut.sn)", "v(outp)", "v(outn)"]:
+    if not text or text[0].split() != ["time", *WAVEFORM]:
         raise NoiseError(f"{path}: the first line is not the expected column names")
+    columns = len(WAVEFORM) + 1
     try:
         data = np.array([[float(word) for word in line.split()] for line in text[1:]])
     except ValueError as error:
-        raise NoiseError(f"{path}: a line is not five numbers ({error})") from None
-    if data.ndim != 2 or data.shape[1] != 5 or not np.all(np.isfinite(data)):
-        raise NoiseError(f"{path}: the waveform is not five finite columns")
+        raise NoiseError(f"{path}: a line is not {columns} numbers ({error})") from None
+    if data.ndim != 2 or data.shape[1] != columns or not np.all(np.isfinite(data)):
+        raise NoiseError(f"{path}: the waveform is not {columns} finite columns")
+    times = data[:, 0]
+    if np.any(np.diff(times) < 0):
+        raise NoiseError(f"{path}: the times go backwards")
 
-    def row(moment):
-        index = int(round(moment / SAMPLE))
-        if index >= len(data) or abs(data[index, 0] - moment) > 1e-13:
+    def at(moment):
+        if not times[0] <= moment <= times[-1]:
             raise NoiseError(f"{path}: no sample at {moment:.4g} s")
-        return data[index, 1:]
+        return [np.interp(moment, times, data[:, column]) for column in range(1, columns)]
 
     high, low = (1 - VALID) * vdd, VALID * vdd
-    decisions = []
+
+    def valid(levels, one):
+        first, second = (levels[..., 0], levels[..., 2]), (levels[..., 1], levels[..., 3])
+        up, down = (first, second) if one else (second, first)
+        return (up[0] > high) & (down[0] < low) & (up[1] > high) & (down[1] < low)
+
+    decisions, imbalance, settled = [], [], []
     for cycle in range(count + 1):
         start = cycle * PERIOD
-        sp, sn, _, _ = row(start + LOW - GUARD)
+        sp, sn, _, _, xp, xn = at(start + LOW - GUARD)
         if sp > low or sn > low:
             raise NoiseError(f"cycle {cycle} did not reset: SP {sp:.3f} V, SN {sn:.3f} V")
-        sp, sn, outp, outn = row(start + LOW + EDGE + HIGH - SAMPLE)
-        if sp > high and sn < low and outp > high and outn < low:
+        imbalance.append(xp - xn)
+        read = start + LOW + EDGE + HIGH
+        levels = np.array(at(read))
+        if valid(levels, True):
             decisions.append(1)
-        elif sn > high and sp < low and outn > high and outp < low:
+        elif valid(levels, False):
             decisions.append(0)
         else:
-            raise NoiseError(f"cycle {cycle} reached no valid decision: SP {sp:.3f} V, SN {sn:.3f} V, "
-                             f"OUTP {outp:.3f} V, OUTN {outn:.3f} V")
-    return np.array(decisions[1:])
+            raise NoiseError(f"cycle {cycle} reached no valid decision: SP {levels[0]:.3f} V, SN {levels[1]:.3f} V, "
+                             f"OUTP {levels[2]:.3f} V, OUTN {levels[3]:.3f} V")
+        middle = start + LOW + EDGE / 2
+        span = np.flatnonzero((times >= middle) & (times < read))
+        late = span[~valid(data[span, 1:], decisions[-1] == 1)]
+        settled.append((times[late[-1] + 1] if len(late) else middle) - middle)
+    return np.array(decisions[1:]), np.array(imbalance[1:]), np.array(settled[1:])
 
 
-def decide(header, netlist, vdd, sources, offsets, first, folder):
-    deck = decision_deck(header, netlist, vdd, sources, offsets, first)
+def check_memory(offsets, imbalance):
+    """XP less XN at the end of the reset must not depend on the earlier decisions."""
+    offsets, imbalance = np.asarray(offsets), np.asarray(imbalance)
+    if offsets.shape != imbalance.shape:
+        raise NoiseError(f"{len(imbalance)} resets for {len(offsets)} offsets")
+    for level in np.unique(offsets):
+        values = imbalance[offsets == level]
+        spread = values.max() - values.min()
+        if spread > MEMORY:
+            raise NoiseError(f"XP less XN at the end of the reset spreads {spread * 1e3:.3f} mV among the cycles at "
+                             f"{level * 1e3:.4f} mV, so the reset does not erase the previous decision")
+
+
+def decide(header, netlist, vdd, sources, offsets, first, folder, seed=SEED):
+    """The decisions and the time that the slowest took to become valid (s)."""
+    deck = decision_deck(header, netlist, vdd, sources, offsets, first, seed)
     simulate(deck, folder, name="decisions.spice")
-    return read_decisions(Path(folder) / "decisions.txt", len(offsets), vdd)
+    decisions, imbalance, settled = read_decisions(Path(folder) / "decisions.txt", len(offsets), vdd)
+    check_memory(offsets, imbalance)
+    return decisions, settled.max()
 
 
 def counts(offsets, decisions):
@@ -651,6 +849,31 @@ def fit(levels, trials, ones):
     return Fit(mean, sigma, math.sqrt(covariance[0, 0]), math.sqrt(covariance[1, 1]))
 
 
+def placement(offsets, decisions, hand):
+    """Mean and sigma (V) about which a round places its levels, and whether the S-curve fit gave them.
+
+    The pilot's few decisions at each level can leave a single level with
+    both ones and zeros, which no sigma can be fitted to. The levels are then
+    placed about the mean fitted with sigma held at the hand figure.
+    """
+    found = counts(offsets, decisions)
+    try:
+        fitted = fit(*found)
+        return fitted.mean, fitted.sigma, True
+    except NoiseError as error:
+        levels, trials, ones = found
+        if ones.sum() == 0 or ones.sum() == trials.sum():
+            raise NoiseError(f"no S-curve to place the levels by: {error}") from None
+
+    def cost(mean):
+        z = (levels - mean) / hand
+        return -np.sum(ones * special.log_ndtr(z) + (trials - ones) * special.log_ndtr(-z))
+
+    best = optimize.minimize_scalar(cost, bounds=(levels.min() - 3 * hand, levels.max() + 3 * hand),
+                                    method="bounded", options={"xatol": 1e-6 * hand})
+    return best.x, hand, False
+
+
 # bench
 
 @dataclass
@@ -663,8 +886,9 @@ class Result:
     left_out: dict
     decisions: int
     seconds: dict
-    pilot: Fit
+    pilot: tuple
     counts: tuple
+    slowest: float
 
 
 def processor_seconds():
@@ -679,14 +903,14 @@ def run(header, netlist, vdd, folder, cell=CELL, main_each=MAIN_EACH, pilot_each
 
     started = processor_seconds()
     parsed = read_netlist(netlist, cell)
-    # The sources are sized at the balanced point of evaluation, which a close
-    # decision passes through while the latch regenerates, so the pair, both
-    # latch pairs and the tail all conduct there and the precharge devices are off.
-    point = operate(header, parsed, vdd, folder / "operating")
-    check_balanced(point, vdd)
-    sources, left_out = size_sources(parsed.devices, point)
-    start = operate(header, parsed, vdd, folder / "integration", PRECHARGED)
-    hand, terms = hand_figure(parsed, start)
+    parsed.simulated = write_active(parsed.path, folder / "cell.spice")
+    balanced = operate(header, parsed, vdd, folder / "operating")
+    check_balanced(balanced, vdd)
+    sides = pair_sides(parsed.devices)
+    start = operate(header, parsed, vdd, folder / "integration", PRECHARGED, sides[0] + sides[1])
+    sources, left_out = size_sources(parsed.devices, balanced, start)
+    ramp = read_ramp(folder / "integration" / "ramp.txt", sides, vdd)
+    hand, terms = hand_figure(parsed, start, ramp)
     seconds["operating"] = processor_seconds() - started
 
     started = processor_seconds()
@@ -695,17 +919,27 @@ def run(header, netlist, vdd, folder, cell=CELL, main_each=MAIN_EACH, pilot_each
 
     started = processor_seconds()
     offsets = middle + schedule(PILOT_LEVELS, pilot_each)
-    pilot = fit(*counts(offsets, decide(header, parsed, vdd, sources, offsets, middle, folder / "pilot")))
+    decisions, slowest = decide(header, parsed, vdd, sources, offsets, middle, folder / "pilot", SEED)
+    pilot = placement(offsets, decisions, hand)
     seconds["pilot"] = processor_seconds() - started
 
-    # The main run draws the pilot's noise again from the same seed, so the
-    # pilot only places the levels and is left out of the fit.
+    # Each round places its levels by the fit of every decision so far and
+    # draws its noise from a seed of its own, so every decision joins the fit.
+    # With one round placed by a pilot of 48 decisions on the extraction, the
+    # pilot's sigma came out 1.35 to 1.55 times the final one at the three
+    # corners.
     started = processor_seconds()
-    offsets = pilot.mean + pilot.sigma * schedule(MAIN_MULTIPLES, main_each)
-    found = counts(offsets, decide(header, parsed, vdd, sources, offsets, pilot.mean, folder / "main"))
-    main = fit(*found)
-    seconds["main"] = processor_seconds() - started
-    return Result(main, middle, hand, terms, sources, left_out, len(offsets), seconds, pilot, found)
+    mean, sigma, _ = pilot
+    for number in range(1, ROUNDS + 1):
+        levels = mean + sigma * schedule(MAIN_MULTIPLES, main_each, LEVEL_SEED + number)
+        more, late = decide(header, parsed, vdd, sources, levels, mean, folder / f"round{number}", SEED + number)
+        offsets, decisions = np.concatenate([offsets, levels]), np.concatenate([decisions, more])
+        slowest = max(slowest, late)
+        if number < ROUNDS:
+            mean, sigma, _ = placement(offsets, decisions, hand)
+    seconds["rounds"] = processor_seconds() - started
+    found = counts(offsets, decisions)
+    return Result(fit(*found), middle, hand, terms, sources, left_out, len(offsets), seconds, pilot, found, slowest)
 
 
 def environment(name, given):
@@ -723,7 +957,8 @@ def main(argv=None):
     parser.add_argument("--vdd", help="supply in V (default $SIGNOFF_VDD)")
     parser.add_argument("--folder", help="working folder (default $SIGNOFF_DIR/cnoise)")
     parser.add_argument("--cell", default=CELL)
-    parser.add_argument("--each", type=int, default=MAIN_EACH, help="decisions at each level of the main run")
+    parser.add_argument("--each", type=int, default=MAIN_EACH,
+                        help="decisions at each level of each round after the pilot")
     arguments = parser.parse_args(argv)
 
     try:
@@ -744,17 +979,22 @@ def main(argv=None):
         return 1
 
     for lump in result.sources:
-        print(f"# source {lump.drain} to {lump.source}: {lump.sigma * 1e6:.4g} uA rms, "
-              f"{math.sqrt(lump.density) * 1e12:.4g} pA/rtHz from {' '.join(lump.devices)}")
+        print(f"# source {lump.drain} to {lump.source}: {math.sqrt(lump.density) * 1e12:.4g} pA/rtHz "
+              f"from {' '.join(lump.devices)}")
     for reason, names in result.left_out.items():
         print(f"# left out, {reason}: {' '.join(names) or 'none'}")
     terms = result.hand_terms
     print(f"# hand terms: gm1 {terms['gm1'] * 1e3:.4g} mS, I_D {terms['id'] * 1e6:.4g} uA, gamma {terms['gamma']:.3g}, "
-          f"C_X {terms['c_x'] * 1e15:.4g} fF, V_thn {terms['v_thn']:.3g} V, T_int {terms['t_int'] * 1e12:.4g} ps")
-    print(f"# centre {result.centre * 1e3:.4f} mV, pilot mean {result.pilot.mean * 1e3:.4f} mV "
-          f"and sigma {result.pilot.sigma * 1e6:.1f} uV")
-    print("# main counts: " + ", ".join(f"{(level - result.pilot.mean) * 1e6:+.0f} uV {int(ones)}/{int(trials)}"
-                                        for level, trials, ones in zip(*result.counts)))
+          f"C_X {terms['c_x'] * 1e15:.4g} fF, V_thn {terms['v_thn']:.3g} V, integration ends "
+          f"{terms['end'] * 1e12:.4g} ps after the edge starts, {terms['edge_share'] * 100:.0f}% of its charge "
+          "in the edge")
+    mean, sigma, fitted = result.pilot
+    print(f"# centre {result.centre * 1e3:.4f} mV, pilot mean {mean * 1e3:.4f} mV and sigma {sigma * 1e6:.1f} uV"
+          + ("" if fitted else ", the hand figure's, as the pilot gave no sigma"))
+    print("# counts: " + ", ".join(f"{(level - result.fit.mean) * 1e6:+.0f} uV {int(ones)}/{int(trials)}"
+                                   for level, trials, ones in zip(*result.counts)))
+    print(f"# slowest decision valid {result.slowest * 1e9:.2f} ns after the middle of the rising edge, "
+          f"read at {(HIGH + EDGE / 2) * 1e9:.2f} ns")
     print("# run seconds: " + ", ".join(f"{name} {value:.1f}" for name, value in result.seconds.items()))
     print(f"noise_uv = {result.fit.sigma * 1e6:.2f}")
     print(f"noise_spread_uv = {result.fit.sigma_error * 1e6:.2f}")

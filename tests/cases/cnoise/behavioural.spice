@@ -11,8 +11,9 @@ XM4 LN LP XN VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
 RLP VDD LP 20k
 RLN VDD LN 20k
 
-* one draw of the noise for each half period of the bench's 1.4 ns clock, so each decision takes its own
-VNOISE NOISE VSS dc 0 trrandom(2 0.7n 0.2n {reference_sigma} 0)
+* a draw of the noise every 0.7 ns, so each decision takes its own, with the steps 30 ps off the bench's
+* clock corners, which all lie on 0.1 ns; where a step met the clock's fall, ngspice's time step collapsed
+VNOISE NOISE VSS dc 0 trrandom(2 0.7n 0.23n {reference_sigma} 0)
 BINPUT A VSS V = v(INP, INN) + v(NOISE, VSS) - {reference_offset}
 
 * the input is held from the rising clock edge, and only the held value is decided, to keep the steps finite
