@@ -610,3 +610,17 @@ def test_bench_fails_on_an_unparsed_line(header, tmp_path, monkeypatch, capsys):
     assert bench(header, CASES / "one_nfet.spice", tmp_path) == 1
     assert "cnoise_id0" in capsys.readouterr().err
 
+
+# the hand figure against the bench on the schematic that make cells writes
+
+SCHEMATIC = Path(__file__).resolve().parents[1] / "build" / "netlist" / "comparator.spice"
+
+
+def test_hand_figure_comes_within_thirty_percent_of_the_bench_on_the_schematic(header, tmp_path, capsys):
+    if not SCHEMATIC.is_file():
+        pytest.skip("build/netlist/comparator.spice is missing because the cells were not built (make cells)")
+    assert cnoise.main(["--header", str(header), "--netlist", str(SCHEMATIC), "--vdd", str(VDD),
+                        "--folder", str(tmp_path)]) == 0
+    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out))
+    noise, hand = float(figures["noise_uv"]), float(figures["noise_hand_uv"])
+    assert abs(hand / noise - 1) <= 0.3, f"hand {hand} uV against the bench's {noise} uV"
