@@ -207,6 +207,14 @@ def test_source_density_matches_the_noise_analysis(header, tmp_path):
     assert realised_density(tmp_path / "source", sources[0].density) / reference == pytest.approx(1, rel=0.25)
 
 
+def test_the_operating_point_runs_under_a_header_that_selects_klu(header, tmp_path):
+    klu = tmp_path / "klu.spice"
+    klu.write_text(header.read_text() + ".option klu\n")
+    netlist = cnoise.read_netlist(CASES / "one_nfet.spice")
+    plain = cnoise.operate(header, netlist, VDD, tmp_path / "plain")
+    assert cnoise.operate(klu, netlist, VDD, tmp_path / "klu").density == pytest.approx(plain.density, rel=1e-6)
+
+
 def test_corners_carry_the_density_of_white_noise():
     times = cnoise.corners()
     sigmas = cnoise.corner_sigmas(4e-24)

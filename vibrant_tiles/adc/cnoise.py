@@ -305,7 +305,8 @@ def operating_deck(header, netlist, vdd, held=(), swept=()):
     nodes = sorted(({node(net) for device in devices for net in device.nets} | named) - {"0"})
     voltages = [f"v({name})" for name in nodes]
     vectors = [device.vector(quantity) for device in devices for quantity in QUANTITIES]
-    lines += [".control", "set num_threads=1", "set numdgt=12", "op"]
+    # ngspice 45 runs no noise analysis with KLU, which the sign-off's header selects
+    lines += [".options sparse", ".control", "set num_threads=1", "set numdgt=12", "op"]
     lines += chunked(voltages + vectors)
     for index, device in enumerate(devices):
         source = voltage(device.net("s"))
