@@ -14,7 +14,7 @@ CELLS := $(MOS_CELLS) $(PASSIVE_CELLS)
 BLOCKS := opamp comparator
 BUILD := build
 
-.PHONY: all install cells build-views views netlists currents sweeps aware sim-aware mc sizing sizing-extracted comparator-sizing comparator-datasheet-data doc datasheet-data binned crossings stretch pex pex-comparator check test signoff signoff-comparator check-cells check-current check-load example model model-fit check-model clean
+.PHONY: all install cells build-views views netlists currents sweeps aware sim-aware mc sizing sizing-extracted comparator-sizing comparator-datasheet-data doc datasheet-data binned crossings stretch pex pex-comparator comparator-views check test signoff signoff-comparator check-cells check-current check-load example model model-fit check-model clean
 
 all: cells build-views
 
@@ -190,11 +190,16 @@ test: cells
 # wires under COMPARATOR_SHORT ohms are shorted as well, because their sub-picosecond time constants held
 # a decide run on Magic's netlist at 36 s against 3.3 s.
 COMPARATOR_SHORT := 50
-pex: pex-comparator
+pex: build-views pex-comparator
 	signoff extract -D opamp_extracted= signoff/opamp.toml opamp
 	OPENBLAS_NUM_THREADS=1 $(PY) -m vibrant_tiles.pex $(BUILD)/extracted/opamp.spice $(BUILD)/pex/opamp.spice
 
-pex-comparator: build-views
+# the comparator alone, so that its fault's copy rebuilds no other cell
+comparator-views: $(VENV)/installed
+	$(PY) -m cells $(BUILD) comparator
+	$(PY) -m vibrant_tiles.views $(BUILD) $(COMPARATOR_CELLS) comparator
+
+pex-comparator: comparator-views
 	signoff extract -D comparator_extracted= signoff/comparator.toml comparator
 	OPENBLAS_NUM_THREADS=1 $(PY) -m vibrant_tiles.pex --short $(COMPARATOR_SHORT) $(BUILD)/extracted/comparator.spice \
 	    $(BUILD)/pex/comparator.spice

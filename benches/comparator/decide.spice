@@ -24,9 +24,10 @@ XDUT vdd 0 inp inn clk outp outn comparator
 
 * On the schematic StrongARM at tt_27, steps of up to 20 ps at the default
 * reltol put the 0.4 mV delays up to 6 ps short of steps of up to 2 ps at
-* reltol 1e-4. With reltol 1e-5 and steps of up to 100 ps every delay was
-* within 2 ps of the latter, in less time than either.
-.option reltol=1e-5
+* reltol 1e-4. On the extracted comparator at tt_27, ss_m40 and sf_125,
+* reltol 1e-4 with steps of up to 100 ps moved no delay by more than 13 ps
+* from reltol 1e-5 and took a quarter less time.
+.option reltol=1e-4
 
 .control
 set num_threads=1

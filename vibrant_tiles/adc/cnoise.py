@@ -69,7 +69,9 @@ SEARCH_STEPS = 10
 PILOT_LEVELS = tuple(step * 0.1e-3 for step in range(-5, 6))
 PILOT_EACH = 4
 MAIN_MULTIPLES = (-1.8, -1.2, 1.2, 1.8)
-MAIN_EACH = 9
+# 6 a later level leaves 92 decisions and a spread of about a sixth of sigma; 9 gave 116 and about
+# a seventh. Two a pilot level left the behavioural reference with no level of both ones and zeros.
+MAIN_EACH = 6
 ROUNDS = 2
 LEVEL_SEED = 7
 SEED = 1
