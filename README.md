@@ -293,6 +293,8 @@ The cross-coupled pairs are a primitive kind of their own, `vibrant_tiles.cross.
 |---|---|---|
 | `decide` | `delay_ns`, `energy_fj`, `kickback_mv` for INP at 0.9004 V, 0.8996 V, 0.7 V and 1.1 V against 0.9 V; `delay_small_ns`, `delay_low_ns`, `delay_high_ns` | ten 10 ns cycles, each case after a decision of the other sign; INP on 2 pF, floating while CLK is high, INN from 0.9 V through 50 ohm; delay from CLK's mid-point until both outputs have crossed half the supply, and the whole evaluation where they never turn over |
 | `offset` | `vos_mv` | a bisection of INP over INN +-12.5 mV, eight halvings that leave the offset within 0.05 mV, one 6 ns cycle a trial in one transient that stops after each evaluation, both inputs from 50 ohm so that kickback stays out of the mismatch figure |
-| `cnoise` | `noise_uv`, `noise_spread_uv`, `noise_hand_uv` | trrandom channel-noise sources sized from each device's operating point, the fraction of ones at several inputs about the trip point fitted to a Gaussian |
+| `cnoise` | `noise_uv`, `noise_spread_uv`, `noise_hand_uv` | a channel-noise current across each device, sized from its operating point (the pair and the tail at the first instant of evaluation, the others at the balanced point) and drawn from a fixed seed; the fraction of ones at levels about the trip point, placed by a pilot and two rounds, fitted to a Gaussian by maximum likelihood |
+
+The noise sources are piecewise-linear currents through Gaussian values drawn from a fixed seed, 20 ps apart for the first 400 ps of each evaluation and 50 ps apart for the next 500 ps, and zero for the rest of the cycle. ngspice's `trrandom` sources, which the plan names, repeat for a seed as well, but cannot rest between windows: each breaks the time step every 20 ps of the whole run, about fourteen times as many breaks as the windows need, and each break costs some five time steps. The windows were checked against sources that act until the end of the evaluation, which changed none of 40 decisions at ss_125 (see the design review, "The comparator").
 
 `python -m vibrant_tiles.adc.comparator_sizing` (`make comparator-sizing`) prints the hand figures of the offset, the regeneration time constant and the energy beside ngspice's at tt_27, committed as `doc/comparator_sizing.txt`. The datasheet section `doc/comparator.rst` is generated from a whole run (`make comparator-datasheet-data`, then `make doc`).
