@@ -444,9 +444,9 @@ The review of the second release's plan read the requirements of the SAR ADC, it
    * - S5
      - A StrongARM with an 8/0.5 nfet pair decides 0.4 mV in 0.36 ns at 0.9 V common mode but in 3.45 ns at 0.7 V at fs_m40.
      - major
-     - The small-input delay is judged about 0.9 V, where the two inputs of this ADC come close, and the 0.7 V and 1.1 V cases at 200 mV.
+     - The small-input delay is judged about 0.9 V, where the two inputs of this ADC come close, and the 0.7 V and 1.1 V cases at 200 mV. On the extracted comparator (see "The comparator") the worst delays are 2.062 ns at 0.4 mV about 0.9 V, 1.898 ns at 200 mV with INP at 0.7 V and 1.591 ns with INP at 1.1 V, each at ss_m40.
      - the ``decide`` bench in all three cases at every corner (row ``comparator:spec:delay``)
-     - pending
+     - done
 
 The reduced extraction and CI time
 ----------------------------------
