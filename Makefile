@@ -187,8 +187,8 @@ test: cells
 # the extractions as the benches simulate them: Magic's netlist less the dummies whose every
 # terminal lies on a supply, with its resistor network reduced and every capacitance kept, because
 # every run parses it; one thread, as the fault builds run beside the simulations. The comparator's
-# wires under COMPARATOR_SHORT ohms are shorted as well, because their sub-picosecond time constants held
-# a decide run on Magic's netlist at 36 s against 3.3 s.
+# wires under COMPARATOR_SHORT ohms are shorted as well, because their sub-picosecond time constants set
+# the time step: a decide run took 36 s with the wires under 1 ohm shorted and 3.3 s under 50 ohm.
 COMPARATOR_SHORT := 50
 pex: build-views pex-comparator
 	signoff extract -D opamp_extracted= signoff/opamp.toml opamp

@@ -580,3 +580,106 @@ The whole ``.ci/run`` of commit c784ec2 on a clean clone, with an empty HOME and
    * - ``check-model``, ``example`` and ``doc``
      - 9 s
      -
+
+The comparator
+--------------
+
+The comparator is a StrongARM latch of seven cells, each in its own ring (README, "Comparator"). The schematic's first cut had a NAND set-reset latch on the latch nodes, whose inputs loaded LP and LN unequally with the state that it held, and 0.4 mV decisions then followed the last decision rather than the input. Inverters now buffer LP and LN into a NOR latch. The nfet latch went from 2/0.15 to 4/0.3 a side after the first extracted run gave an offset sigma of 3.66 mV at ss_125: on the schematic the change took the 40-sample sigma from 2.68 mV to 1.25 mV at tt_27 and from 2.97 mV to 1.32 mV at ss_125, and the extracted delay at ss_m40 moved by 2 ps.
+
+Each hand figure of ``doc/comparator_sizing.txt`` (``make comparator-sizing``) and the noise bench's was compared once with ngspice on the schematic at tt_27.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Hand
+     - ngspice
+     - Ratio
+   * - offset sigma, pair and latch referred through gm1 V_thn / I_D
+     - 2.21 mV
+     - 1.27 mV, 40 samples
+     - 1.73, a listed miss
+   * - regeneration time constant C / (gm3 + gm5)
+     - 38 ps
+     - 42.2 ps
+     - 0.90
+   * - energy of one decision, four cases
+     - 619 to 632 fJ
+     - 540 to 656 fJ
+     - 0.96 to 1.15
+   * - input-referred noise, integration phase
+     - 309 uV
+     - 321 uV with a spread of 51 uV, 92 decisions
+     - 0.96
+
+The offset form counts the pfet latch's spread through the same gain as the nfet latch's. On the 2/0.15 latch a 20 mV shift of M5's gate in the offset bench moved the offset by less than the bisection's 0.05 mV, and one of M3's moved it by 1.51 mV, a gain of 13.2 against 9.6, so the form overstates both latches' share. It stands as the listed miss ``comparator_offset_hand``.
+
+``make pex-comparator`` shorts the extraction's wires under 50 ohm besides the op-amp's reduction, because their sub-picosecond time constants set ngspice's time step: on the extraction with the 2/0.15 latch a ``decide`` run at tt_27 took 36 s with the wires under 1 ohm shorted, 7.8 s under 10 ohm and 3.3 s under 50 ohm. The reduced netlist keeps 834 resistors on 450 nodes and every capacitance. ``decide`` on both netlists of one extraction at tt_27, ss_m40 and fs_125 (``signoff sim``) gave every delay 15 ps to 38 ps shorter on the reduced netlist (1.8% at most), every energy within 3 fJ and every kickback within 0.14 mV, and ``offset`` without mismatch gave -1.025 mV on both at tt_27. The mismatch draws of the two netlists differ, because the reduction leaves out the idle dummies, so samples were not compared one by one.
+
+The offset bench drives both inputs from 50 ohm. With INP floating on 2 pF and INN from 50 ohm, as in ``decide``, the kickback of a decision moves the trip point by 8 to 11 mV on the extraction (the noise bench's centre is 10.5 mV at tt_27, 11.5 mV at ss_125 and 9.7 mV at ff_m40), and the figure moved with the reset's length. With both inputs from 50 ohm the extraction's offset without mismatch is -1.03 mV at tt_27, ss_125 and ff_m40, which the twins' remaining wiring differences give (0.7 fF more from CLK to XN than to XP in the precharge cell). A reset of 4 ns in place of 2 ns moved one of 16 samples at tt_27 and ss_125 by one final bracket (0.1 mV), and one of 1.5 ns moved three by up to 0.2 mV.
+
+The kickback's offset also means that ``decide``'s 0.4 mV cases about 0.9 V see some 10 mV of overdrive from the comparator's own trip point, and both decide the same way. Decisions within a fraction of a mV of the trip point take longer: the noise bench's slowest decision at ss_125 was valid 3.39 ns after the clock's mid-point, within its 5 ns evaluation. The delay row is judged as the limits state it, about 0.9 V.
+
+The fault ``latch_open`` leaves the nfet latch's LP inside its cell, so M3's drain and M4's gate are cut from the pfet latch, the precharge device and the inverter on LP. LP then never falls, no case turns the outputs over, and ``decide`` prints the whole evaluation, 4.95 ns, as the delay at every corner, which fails ``spec:delay``.
+
+The figures below are the sign-off run of commit 19d76d3 on the extraction (SIGNOFF PASS).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Typical, tt_27
+   * - delay
+     - at most 3 ns
+     - 2.060 ns (ss_m40)
+     - 1.625 ns
+   * - delay at 0.4 mV about 0.9 V
+     -
+     - 2.060 ns (ss_m40)
+     - 1.625 ns
+   * - delay at 200 mV, INP at 0.7 V
+     -
+     - 1.911 ns (ss_m40)
+     - 1.485 ns
+   * - delay at 200 mV, INP at 1.1 V
+     -
+     - 1.589 ns (ss_m40)
+     - 1.279 ns
+   * - offset sigma, 40 samples
+     - at most 3 mV
+     - 1.480 mV (ss_125)
+     - 1.405 mV
+   * - noise
+     - at most 450 uV
+     - 256.9 uV (ss_125)
+     - 242.5 uV
+   * - energy (stretch)
+     - at most 300 fJ
+     - 1,287 fJ (fs_125), a listed miss
+     - 1,082 to 1,207 fJ
+   * - kickback (stretch)
+     -
+     - 51.2 mV (sf_125)
+     - 27.0 to 45.7 mV
+
+The noise bench's spread is 39 uV to 41 uV at its three corners, so the worst figure lies more than four spreads under the limit. The energy is a listed miss (``comparator_energy``): XP and XN are charged from VDD in every cycle, the hand figure finds about 80 fF on each on the schematic, the 40/0.5 pair's channel included, and the layout's wiring adds some 43 fF to each.
+
+The comparator's whole ``signoff run`` took 4 min 9 s on 2 cores (``taskset -c 0,1``, commit 19d76d3, quiet machine), against its 4-minute share, and stands as the listed miss ``comparator_ci_time``. Two earlier runs under load from other work took 4 min 28 s and 4 min 34 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Time
+   * - lock, rebuilt, LEF, DRC, extraction, LVS
+     - 21 s
+   * - spec: 15 ``decide`` runs of about 3.5 s, 200 ``offset`` runs of about 1.4 s, three ``cnoise`` runs of about 31 s
+     - 220 s
+   * - faults: the patched comparator extracted, and 15 ``decide`` runs
+     - 28 s
+   * - whole run
+     - 4 min 9 s
+
+An offset run spends 1.1 s of its 1.9 s of CPU in ngspice's set-up of the kit's models for the extraction's 108 transistors, and 0.8 s in its transient of nine 6 ns cycles. The third noise run has no other run beside it. Shorting the wires, KLU, the offset's bisection in one transient that stops after each evaluation (twelve transients of 20 ns took 5.8 s a run), ``decide`` at reltol 1e-4 and 92 noise decisions in place of 116 took the run from 10 min 44 s to 4 min 9 s. Fewer pilot decisions in the noise bench left its behavioural reference with no level of both ones and zeros, and a reset shorter than 2 ns moved the offset.

@@ -287,7 +287,7 @@ The comparator is the SAR ADC's StrongARM latch. An nfet pair (`comparator_pair`
 
 The cross-coupled pairs are a primitive kind of their own, `vibrant_tiles.cross.cross_coupled` (see "Own primitives"). `cells/comparator.py` stands the seven cells in one column centred on the pair's centre line, the nfet cells below and the pfet cells above, and joins neighbours across the gaps between them on met3 tracks with met2 drops. XP, LP, CLK and OUTN rise past the cells on met4 spines outside the column, and every net of the INP side (XP, LP, SP, OUTN) is drawn as the mirror image of its twin, so both halves carry the same wiring. Every cell's pattern is its own mirror image, or its other row's, and its buses put the INP side's nets on the left. The block labels its inner nets (TAIL, XP, XN, LP, LN, SP, SN, NA, NB) for the own checks, LVS and the benches. In the extraction the wiring still differs between the twins by up to 0.7 fF (CLK to XN against CLK to XP in the precharge cell's rows), and with both inputs from 50 ohm the extracted comparator's offset is -1.03 mV without mismatch at tt_27, ss_125 and ff_m40.
 
-`signoff run signoff/comparator.toml` judges the comparator and its cells (DRC, LVS with sizes, LEF, RC extraction) and its rows on the extraction of `make pex-comparator`, in which the wires under 50 ohm are shorted as well, because their sub-picosecond time constants made a decide run take 36 s. The benches are `benches/comparator/decide.spice`, `offset.spice` and the command `python -m vibrant_tiles.adc.cnoise`:
+`signoff run signoff/comparator.toml` judges the comparator and its cells (DRC, LVS with sizes, LEF, RC extraction) and its rows on the extraction of `make pex-comparator`, in which the wires under 50 ohm are shorted as well, because their sub-picosecond time constants set ngspice's time step (a decide run took 36 s with the wires under 1 ohm shorted and 3.3 s under 50 ohm). The benches are `benches/comparator/decide.spice`, `offset.spice` and the command `python -m vibrant_tiles.adc.cnoise`:
 
 | bench | prints | how |
 |---|---|---|
@@ -296,5 +296,7 @@ The cross-coupled pairs are a primitive kind of their own, `vibrant_tiles.cross.
 | `cnoise` | `noise_uv`, `noise_spread_uv`, `noise_hand_uv` | a channel-noise current across each device, sized from its operating point (the pair and the tail at the first instant of evaluation, the others at the balanced point) and drawn from a fixed seed; the fraction of ones at levels about the trip point, placed by a pilot and two rounds, fitted to a Gaussian by maximum likelihood |
 
 The noise sources are piecewise-linear currents through Gaussian values drawn from a fixed seed, 20 ps apart for the first 400 ps of each evaluation and 50 ps apart for the next 500 ps, and zero for the rest of the cycle. ngspice's `trrandom` sources, which the plan names, repeat for a seed as well, but cannot rest between windows: each breaks the time step every 20 ps of the whole run, about fourteen times as many breaks as the windows need, and each break costs some five time steps. The windows were checked against sources that act until the end of the evaluation, which changed none of 40 decisions at ss_125 (see the design review, "The comparator").
+
+In the sign-off run of commit 19d76d3 (SIGNOFF PASS) the comparator decides in 2.060 ns at worst (ss_m40, 0.4 mV about 0.9 V), against 3 ns, and in 1.911 ns and 1.589 ns at 200 mV with INP at 0.7 V and 1.1 V. Its offset sigma is 1.480 mV at worst (ss_125) against 3 mV, and its noise 256.9 uV (ss_125) against 450 uV, with a spread of 41 uV. It draws 923 to 1,287 fJ a decision against the 300 fJ stretch row, a listed miss, and kicks INP by up to 51.2 mV (sf_125). With INP floating on 2 pF and INN from 50 ohm the kickback moves its trip point some 10 mV from 0.9 V, so the 0.4 mV cases about 0.9 V see about 10 mV of overdrive; the design review, "The comparator", gives the figures and the whole run's time, 4 min 9 s on 2 cores against a 4-minute share, a listed miss.
 
 `python -m vibrant_tiles.adc.comparator_sizing` (`make comparator-sizing`) prints the hand figures of the offset, the regeneration time constant and the energy beside ngspice's at tt_27, committed as `doc/comparator_sizing.txt`. The datasheet section `doc/comparator.rst` is generated from a whole run (`make comparator-datasheet-data`, then `make doc`).
