@@ -1,5 +1,7 @@
 import functools
 import json
+import math
+import re
 import shutil
 
 import klayout.db as db
@@ -110,3 +112,31 @@ def ring_edges(files):
     scale = layout.dbu
     return ((outer.left * scale, outer.bottom * scale, outer.right * scale, outer.top * scale),
             (hole.left * scale, hole.bottom * scale, hole.right * scale, hole.top * scale))
+
+
+# the figures that a bench prints as "name = number"
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class FigureError(ValueError):
+    pass
+
+
+def figures(output, counts):
+    """The values printed as 'name = number' for each name, which must appear exactly count times."""
+    found = {name: [] for name in counts}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if not match or match[1].lower() not in found:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise FigureError(f"{match[1]}: {match[2]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise FigureError(f"{match[1]}: {match[2]!r} is not a finite number")
+        found[match[1].lower()].append(value)
+    for name, count in counts.items():
+        if len(found[name]) != count:
+            raise FigureError(f"{name} is printed {len(found[name])} times, not {count}")
+    return found

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import model_cards
+from conftest import FigureError, figures, model_cards
 from vibrant_tiles import ngspice
 from vibrant_tiles.ngspice import SimulationError
 
@@ -41,31 +41,6 @@ REFERENCE = {
     "cold_offset": 0, "outp_level": 0.5, "outn_level": 0.5,
 }
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-
-
-class FigureError(ValueError):
-    pass
-
-
-def figures(output, counts):
-    """The values printed as 'name = number' for each name, which must appear exactly count times."""
-    found = {name: [] for name in counts}
-    for line in output.splitlines():
-        match = FIGURE.match(line)
-        if not match or match[1].lower() not in found:
-            continue
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise FigureError(f"{match[1]}: {match[2]!r} is not a number") from None
-        if not math.isfinite(value):
-            raise FigureError(f"{match[1]}: {match[2]!r} is not a finite number")
-        found[match[1].lower()].append(value)
-    for name, count in counts.items():
-        if len(found[name]) != count:
-            raise FigureError(f"{name} is printed {len(found[name])} times, not {count}")
-    return found
 
 
 def deck(bench, comparator="behavioural.spice", edit=None, **changes):
