@@ -108,9 +108,6 @@ def build(build_dir="build"):
         spine_x[left, "left"] = -offset
         spine_x[right, "right"] = offset
 
-    def spine(net, side):
-        return spine_x[net, side]
-
     # each gap: the nets joined across it, and those of them that also meet a spine there
     cells = [placed[name] for name in STACK]
     gaps = [(None, cells[0])] + list(zip(cells, cells[1:])) + [(cells[-1], None)]
