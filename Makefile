@@ -190,7 +190,7 @@ test: cells
 # wires under COMPARATOR_SHORT ohms are shorted as well, because their sub-picosecond time constants set
 # the time step: a decide run took 36 s with the wires under 1 ohm shorted and 3.3 s under 50 ohm.
 COMPARATOR_SHORT := 50
-pex: build-views pex-comparator
+pex: build-views
 	signoff extract -D opamp_extracted= signoff/opamp.toml opamp
 	OPENBLAS_NUM_THREADS=1 $(PY) -m vibrant_tiles.pex $(BUILD)/extracted/opamp.spice $(BUILD)/pex/opamp.spice
 

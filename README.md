@@ -21,7 +21,7 @@ On a fresh machine two commands do the whole set-up:
 | `make check-current` | fresh operating points of every cell at the 15 process and temperature corners of the limits, then the current-density check; the six passive crossings are left out, because the operating points load the process section alone and a transistor's current does not depend on the passives |
 | `make check-load` | the extracted cdac6's capacitance at its bottom plates at all 15 corners, against its hand figure and the 2 pF load |
 | `make signoff` | `make pex`, then `signoff run signoff/opamp.toml` |
-| `make pex` | the op-amp's RC extraction as the benches simulate it, `build/pex/opamp.spice`: Magic's netlist from `signoff extract`, less the dummies whose every terminal lies on a supply, with its resistor network reduced and every capacitance kept; it prints the counts before and after. It runs `make pex-comparator` first |
+| `make pex` | the op-amp's RC extraction as the benches simulate it, `build/pex/opamp.spice`: Magic's netlist from `signoff extract`, less the dummies whose every terminal lies on a supply, with its resistor network reduced and every capacitance kept; it prints the counts before and after |
 | `make pex-comparator` | the comparator's extraction, `build/pex/comparator.spice`, reduced the same way and with its wires under 50 ohm shorted |
 | `make signoff-comparator` | `make pex-comparator`, then `signoff run signoff/comparator.toml` |
 | `make comparator-sizing` | the comparator's hand figures at tt_27 beside ngspice's, with the offset of 40 mismatch samples of the schematic, committed as `doc/comparator_sizing.txt` |
