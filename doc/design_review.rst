@@ -666,7 +666,7 @@ The figures below are the sign-off run of commit 19d76d3 on the extraction (SIGN
 
 The noise bench's spread is 39 uV to 41 uV at its three corners, so the worst figure lies more than four spreads under the limit. The energy is a listed miss (``comparator_energy``): XP and XN are charged from VDD in every cycle, the hand figure finds about 80 fF on each on the schematic, the 40/0.5 pair's channel included, and the layout's wiring adds some 43 fF to each.
 
-The comparator's whole ``signoff run`` took 4 min 9 s on 2 cores (``taskset -c 0,1``, commit 19d76d3, quiet machine), against its 4-minute share, and stands as the listed miss ``comparator_ci_time``. Two earlier runs under load from other work took 4 min 28 s and 4 min 34 s.
+The comparator's whole ``signoff run`` took 4 min 9 s on 2 cores (``taskset -c 0,1``, commit 19d76d3), against its 4-minute share, and stands as the listed miss ``comparator_ci_time``. Two earlier runs beside other work took 4 min 28 s and 4 min 34 s, and in the clean-clone run of ``.ci/run`` below it took 4 min 31 s.
 
 .. list-table::
    :header-rows: 1
@@ -683,3 +683,30 @@ The comparator's whole ``signoff run`` took 4 min 9 s on 2 cores (``taskset -c 0
      - 4 min 9 s
 
 An offset run spends 1.1 s of its 1.9 s of CPU in ngspice's set-up of the kit's models for the extraction's 108 transistors, and 0.8 s in its transient of nine 6 ns cycles. The third noise run has no other run beside it. Shorting the wires, KLU, the offset's bisection in one transient that stops after each evaluation (twelve transients of 20 ns took 5.8 s a run), ``decide`` at reltol 1e-4 and 92 noise decisions in place of 116 took the run from 10 min 44 s to 4 min 9 s. Fewer pilot decisions in the noise bench left its behavioural reference with no level of both ones and zeros, and a reset shorter than 2 ns moved the offset.
+
+The whole ``.ci/run`` of commit 83fa2da on a clean clone, with an empty HOME and pinned to 2 cores (``taskset -c 0,1``), passed in 29 min 57 s. The op-amp's sign-off ended SIGNOFF OPEN with only the listed ``tail_half_settling`` fault open, and the comparator's SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Time
+     - Share
+   * - venv, cells and pytest (1,278 passed, 3 listed misses)
+     - 4 min 18 s
+     -
+   * - own checks (``check-cells``, ``check-current``, ``check-load``)
+     - 1 min 21 s
+     -
+   * - pytest and the own checks
+     - 5 min 39 s
+     - 6 min
+   * - op-amp: ``make pex`` and ``signoff run`` (spec 799 s, faults 346 s)
+     - 19 min 17 s
+     - 25 min
+   * - comparator: ``make pex-comparator`` and ``signoff run`` (spec 246 s, faults 25 s)
+     - 4 min 37 s
+     - 4 min
+   * - ``check-model``, ``example`` and ``doc``
+     - 24 s
+     -
