@@ -140,3 +140,21 @@ def figures(output, counts):
         if len(found[name]) != count:
             raise FigureError(f"{name} is printed {len(found[name])} times, not {count}")
     return found
+
+
+def tolerated(tolerances):
+    """The check of printed figures against their hand figures, each name within its (absolute, relative) tolerance.
+
+    It returns the names whose values fall outside.
+    """
+    def mismatches(found, hand):
+        wrong = set()
+        for name, expected in hand.items():
+            absolute, relative = tolerances[name]
+            if not all(math.isclose(value, figure, rel_tol=relative, abs_tol=absolute)
+                       for value, figure in zip(found[name], expected, strict=True)):
+                wrong.add(name)
+        return wrong
+
+    return mismatches
+

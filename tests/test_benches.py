@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import FigureError, figures, model_cards
+from conftest import FigureError, figures, model_cards, tolerated
 from vibrant_tiles import ngspice
 from vibrant_tiles.ngspice import SimulationError
 
@@ -33,6 +33,8 @@ TOLERANCES = {
     "vos_high_mv": (0, 0.002),
     "idd_ua": (0, 0.001),
 }
+
+mismatches = tolerated(TOLERANCES)
 
 LOOP = {"gain_db": 3, "gbw_mhz": 3, "pm_deg": 3}
 STEP = {name: 1 for name in ("settle_ns", "rise_ns", "fall_ns", "slew_rise_vus", "slew_fall_vus",
@@ -69,17 +71,6 @@ def run_bench(tmp_path_factory):
         return done[key]
 
     return run
-
-
-def mismatches(found, hand):
-    """Names whose printed values are outside the tolerance of their hand figures."""
-    wrong = set()
-    for name, expected in hand.items():
-        absolute, relative = TOLERANCES[name]
-        if not all(math.isclose(value, figure, rel_tol=relative, abs_tol=absolute)
-                   for value, figure in zip(found[name], expected, strict=True)):
-            wrong.add(name)
-    return wrong
 
 
 def swap_nodes(text, element):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import FigureError, figures, model_cards
+from conftest import FigureError, figures, model_cards, tolerated
 from vibrant_tiles import ngspice
 from vibrant_tiles.ngspice import SimulationError
 
@@ -32,6 +32,8 @@ TOLERANCES = {
     "kickback_mv": (0, 0.001),
     "vos_mv": (0.05, 0),
 }
+
+mismatches = tolerated(TOLERANCES)
 
 # the behavioural reference (delays in ns, swings in V, capacitances in F) and
 # the stuck one (output levels as fractions of the supply)
@@ -90,17 +92,6 @@ def decide_figures(**changes):
     plus, minus, low, high = hand["delay_ns"]
     hand |= {"delay_small_ns": [max(plus, minus)], "delay_low_ns": [low], "delay_high_ns": [high]}
     return hand
-
-
-def mismatches(found, hand):
-    """Names whose printed values are outside the tolerance of their hand figures."""
-    wrong = set()
-    for name, expected in hand.items():
-        absolute, relative = TOLERANCES[name]
-        if not all(math.isclose(value, figure, rel_tol=relative, abs_tol=absolute)
-                   for value, figure in zip(found[name], expected, strict=True)):
-            wrong.add(name)
-    return wrong
 
 
 # decks
