@@ -66,8 +66,8 @@ CONDITIONS = [
     ("offset, supply current", "follower at 0.7 V, 0.9 V and 1.1 V; offset is OUT less INP, and the supply "
      "current includes the bias current"),
     ("noise", "the follower's output noise over its gain from INP, at 1 MHz"),
-    ("PSRR, CMRR", "loop closed at DC and open at AC; the differential gain over the gain from VDD, and over "
-     "the gain from both inputs together, at 1 MHz"),
+    ("PSRR, CMRR", "loop closed at DC and open at AC, with INP at 0.9 V; the differential gain over the gain "
+     "from VDD, and over the gain from both inputs together, at 1 MHz"),
     ("output swing", "the output levels at which the open-loop gain falls 6 dB below its value at 0.9 V out, "
      "swept by a slow ramp with the loop closed at DC"),
     ("input swing", "the follower's input levels at which OUT less INP moves 1 mV from its value at 0.9 V, "
@@ -1212,6 +1212,8 @@ def rst(data, lines, conditions, sigmas, worst_margin, settling, quotes, area, o
     own = [line for line in lines if not line.row.own]
     extra = [line for line in lines if line.row.own]
     text += list_table(f"Specification rows, {data.run}", header, spec_lines(own, data.values, data.levels), widths)
+    text += ["PSRR and CMRR are taken with INP at 0.9 V only. At 0.7 V the tail leaves saturation, and both are "
+             "lower, the common-mode rejection much lower.", ""]
     if extra:
         text += ["The project adds rows of its own to the specification.", ""]
         text += list_table(f"Project rows, {data.run}", header, spec_lines(extra, data.values, data.levels), widths)

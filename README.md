@@ -204,7 +204,7 @@ The op-amp is a two-stage Miller op-amp of the cells above: the pair, the PMOS l
 
 ![The op-amp's layout](doc/opamp.png)
 
-`signoff` judges the op-amp's DRC, LVS with sizes, LEF and extraction with parasitics `rc`, and its rows on the RC-extracted netlist of `make pex` at every corner, with the extracted cdac6 and a top-up to 2 pF as its load. The benches in `benches/` are plain ngspice decks: `loop` (Tian's double-injection loop gain of the follower at 0.7 V, 0.9 V and 1.1 V), `step` (0.7 V to 1.1 V and back), `dc` (offset over 40 mismatch samples, and supply current, in one sweep of the three input levels), `noise` (the follower's input-referred noise at 1 MHz), `psrr` (supply and common-mode rejection at 1 MHz, the loop opened at AC), `swing` and `startup`, each with its criterion in the datasheet (`doc/opamp.rst`, "Measurement"). The swing is swept by slow transients, because in the kit's compatibility mode every point of a DC sweep falls back on gmin stepping. The project's own row `startup_reached` requires both start-up orders' final outputs within 1 mV of 0.9 V. The specification's 21 corners are the 15 process and temperature corners and ff_m40, ss_125 and sf_125 with res and cap both high and both low. Its stretch rows of `noise`, `psrr` and `swing`, and the stretch row `startup`, are judged at six of them (tt_27, fs_125, fs_m40, sf_m40 and ss_125 with res and cap high and low), while `startup` runs at all 21 for the project's own binding row. ngspice solves with KLU.
+`signoff` judges the op-amp's DRC, LVS with sizes, LEF and extraction with parasitics `rc`, and its rows on the RC-extracted netlist of `make pex` at every corner, with the extracted cdac6 and a top-up to 2 pF as its load. The benches in `benches/` are plain ngspice decks: `loop` (Tian's double-injection loop gain of the follower at 0.7 V, 0.9 V and 1.1 V), `step` (0.7 V to 1.1 V and back), `dc` (offset over 40 mismatch samples, and supply current, in one sweep of the three input levels), `noise` (the follower's input-referred noise at 1 MHz), `psrr` (supply and common-mode rejection at 1 MHz with INP at 0.9 V, the loop opened at AC), `swing` and `startup`, each with its criterion in the datasheet (`doc/opamp.rst`, "Measurement"). The swing is swept by slow transients, because in the kit's compatibility mode every point of a DC sweep falls back on gmin stepping. The project's own row `startup_reached` requires both start-up orders' final outputs within 1 mV of 0.9 V. The specification's 21 corners are the 15 process and temperature corners and ff_m40, ss_125 and sf_125 with res and cap both high and both low. Its stretch rows of `noise`, `psrr` and `swing`, and the stretch row `startup`, are judged at six of them (tt_27, fs_125, fs_m40, sf_m40 and ss_125 with res and cap high and low), while `startup` runs at all 21 for the project's own binding row. ngspice solves with KLU.
 
 The benches simulate Magic's extraction as `make pex` reduces it. Transistors whose every terminal lies on one supply net are dropped, since they carry nothing. The resistor network of each net is then made smaller in two steps. A resistor that stands beside a path of much lower resistance is dropped, as long as the resistors dropped from one net lower its conductance, seen from any pattern of node voltages, by no more than 10% (`vibrant_tiles.pex.RATIO`), and the spanning tree of greatest conductance is always kept, so no net comes apart. A node that holds no capacitance, no device terminal and no port, and that does not bear its net's own name, is then removed exactly (series merge, or the star-to-mesh step where the mesh has no more resistors than the star). Every capacitance stays on its node, so `signoff`'s LVS and extraction checks judge the reduced netlist as they judge Magic's. A device terminal whose net reaches no other terminal or port fails the reduction, as does a line that it cannot read. On the op-amp the reduction leaves 5,057 of Magic's 18,194 resistors on 1,465 of its 1,858 nodes, and the design review, "SAR round", compares the benches on both netlists.
 
